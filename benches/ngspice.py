@@ -1,0 +1,94 @@
+# ----------------------------------------------------------------------------
+# ngspice.py           Deck runner shared by the command benches
+# ----------------------------------------------------------------------------
+"""Runs ngspice decks for the command benches of signoff/pll.toml.
+
+Each deck gets the corner's header ($SIGNOFF_HEADER) and the cells under test
+($SIGNOFF_NETLIST). Any error line, a non-zero exit or a failed measure stops
+the bench with a non-zero exit, so a figure is never printed from a broken run.
+"""
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+ERROR = re.compile(r"^\s*(error|fatal)\b(?!\s*=)|simulation\(s\) aborted|timestep too small|"
+                   r"no such command|unable to open|undefined parameter|too (few|many) parameters|"
+                   r"could not find a valid modelname|unknown subckt|singular matrix",
+                   re.I | re.M)
+FAILED = re.compile(r"^\s*(?:error: measure\s+(\S+)|\.?meas(?:ure)?\s+\w+\s+(\S+).*failed)", re.I | re.M)
+VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+|nan|inf)\b", re.M)
+
+
+class Failure(RuntimeError):
+    pass
+
+
+class Corner:
+    """The corner that signoff hands the command, read from its environment."""
+
+    def __init__(self):
+        missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER",
+                                     "SIGNOFF_VDD", "SIGNOFF_TEMP") if not os.environ.get(name)]
+        if missing:
+            raise Failure("not run by signoff: " + ", ".join(missing) + " unset")
+        self.header = Path(os.environ["SIGNOFF_HEADER"])
+        self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        self.folder = Path(os.environ["SIGNOFF_DIR"])
+        self.name = os.environ["SIGNOFF_CORNER"]
+        self.process = os.environ.get("SIGNOFF_PROCESS", "tt")
+        self.vdd = float(os.environ["SIGNOFF_VDD"])
+        self.temp = float(os.environ["SIGNOFF_TEMP"])
+        self.seed = os.environ.get("SIGNOFF_SEED", "")
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                raise Failure(f"{path} is missing")
+
+
+def deck(corner, title, body, includes=()):
+    """A whole deck: title line, corner header, cells, extra includes, then the body."""
+    lines = [title, f'.include "{corner.header}"', f'.include "{corner.netlist}"']
+    lines += [f'.include "{ROOT / path}"' for path in includes]
+    return "\n".join(lines) + "\n" + body.strip() + "\n.end\n"
+
+
+def simulate(corner, name, text, minutes=30, expect=()):
+    """Run one deck in the corner's folder and return its output and measured values."""
+    path = corner.folder / f"{name}.sp"
+    path.write_text(text)
+    try:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=corner.folder, capture_output=True,
+                              text=True, timeout=minutes * 60)
+    except subprocess.TimeoutExpired:
+        raise Failure(f"{name}: ngspice ran past {minutes} minutes") from None
+    output = done.stdout + done.stderr
+    (corner.folder / f"{name}.log").write_text(output)
+    if done.returncode != 0:
+        raise Failure(f"{name}: ngspice exited {done.returncode}; see {name}.log")
+    if errors := ERROR.findall(output) and [line for line in output.splitlines() if ERROR.search(line)]:
+        raise Failure(f"{name}: {errors[0].strip()}")
+    if failed := [a or b for a, b in FAILED.findall(output)]:
+        raise Failure(f"{name}: measure {failed[0]} failed")
+    values = {key.lower(): float(value) for key, value in VALUE.findall(output)}
+    if missing := [key for key in expect if key.lower() not in values]:
+        raise Failure(f"{name}: no value printed for {', '.join(missing)}")
+    return output, values
+
+
+def report(figures):
+    """Print the bench's figures as signoff reads them."""
+    for key, value in figures.items():
+        print(f"{key} = {value:.6g}")
+    sys.stdout.flush()
+
+
+def main(function):
+    """Run a bench's function and turn any failure into a message and exit 1."""
+    try:
+        function(Corner())
+    except (Failure, ValueError, KeyError, IndexError) as error:
+        print(f"bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
