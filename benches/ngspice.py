@@ -11,6 +11,7 @@ import os
 import re
 import subprocess
 import sys
+import threading
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -56,25 +57,37 @@ def deck(corner, title, body, includes=()):
 
 
 def simulate(corner, name, text, minutes=30, expect=()):
-    """Run one deck in the corner's folder and return its output and measured values."""
+    """Run one deck in the corner's folder and return its output and measured values.
+
+    The values also hold ngspice_cpu_s, the CPU seconds of this ngspice run
+    alone, because the kit's models stop ngspice's own rusage from printing.
+    """
     path = corner.folder / f"{name}.sp"
     path.write_text(text)
-    try:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=corner.folder, capture_output=True,
-                              text=True, timeout=minutes * 60)
-    except subprocess.TimeoutExpired:
-        raise Failure(f"{name}: ngspice ran past {minutes} minutes") from None
-    output = done.stdout + done.stderr
-    (corner.folder / f"{name}.log").write_text(output)
-    if done.returncode != 0:
-        raise Failure(f"{name}: ngspice exited {done.returncode}; see {name}.log")
-    if errors := ERROR.findall(output) and [line for line in output.splitlines() if ERROR.search(line)]:
+    log = corner.folder / f"{name}.log"
+    with open(log, "w") as stream:
+        process = subprocess.Popen(["ngspice", "-b", path.name], cwd=corner.folder, stdout=stream,
+                                   stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+        timer = threading.Timer(minutes * 60, process.kill)
+        timer.start()
+        try:
+            _, status, usage = os.wait4(process.pid, 0)
+        finally:
+            timer.cancel()
+    process.returncode = os.waitstatus_to_exitcode(status)
+    output = log.read_text(errors="replace")
+    if process.returncode == -9:
+        raise Failure(f"{name}: ngspice ran past {minutes} minutes")
+    if process.returncode != 0:
+        raise Failure(f"{name}: ngspice exited {process.returncode}; see {name}.log")
+    if errors := [line for line in output.splitlines() if ERROR.search(line)]:
         raise Failure(f"{name}: {errors[0].strip()}")
     if failed := [a or b for a, b in FAILED.findall(output)]:
         raise Failure(f"{name}: measure {failed[0]} failed")
     values = {key.lower(): float(value) for key, value in VALUE.findall(output)}
     if missing := [key for key in expect if key.lower() not in values]:
         raise Failure(f"{name}: no value printed for {', '.join(missing)}")
+    values["ngspice_cpu_s"] = usage.ru_utime + usage.ru_stime
     return output, values
 
 

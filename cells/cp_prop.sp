@@ -1,0 +1,120 @@
+* ----------------------------------------------------------------------------
+* cp_prop.sp           Proportional current-steering charge pump
+* ----------------------------------------------------------------------------
+* Binary-weighted pmos sources and nmos sinks run continuously and sum into
+* two nodes. Four switches steer each sum either to the output or to a dump
+* node, and a complementary follower holds the dump node at the output
+* voltage, so the source and sink drains barely move when they are steered.
+* The sinks mirror iref_cp at L=2 and the sources mirror a pmos diode fed by
+* one sink unit. Each code bit enables its source and sink in series.
+
+.subckt cp_prop up upb dn dnb kp0 kp1 kp2 kp3 kp4 kp5 iref_cp out vdd vss
+
+* ----------------------------------------------------------------------------
+* Source bias
+* ----------------------------------------------------------------------------
+Xbias_n   pbias iref_cp vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58  * one unit
+Xbias_p   pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=7.8 l=1 ad=2.26 as=2.26 pd=16.18 ps=16.18  * 2.5% under a unit, centres up against dn
+
+* ----------------------------------------------------------------------------
+* Code inversion
+* ----------------------------------------------------------------------------
+Xkinv0    kp0 vss vss vdd vdd kpb0   sky130_fd_sc_hd__inv_1
+Xkinv1    kp1 vss vss vdd vdd kpb1   sky130_fd_sc_hd__inv_1
+Xkinv2    kp2 vss vss vdd vdd kpb2   sky130_fd_sc_hd__inv_1
+Xkinv3    kp3 vss vss vdd vdd kpb3   sky130_fd_sc_hd__inv_1
+Xkinv4    kp4 vss vss vdd vdd kpb4   sky130_fd_sc_hd__inv_1
+Xkinv5    kp5 vss vss vdd vdd kpb5   sky130_fd_sc_hd__inv_1
+
+* ----------------------------------------------------------------------------
+* Sinks, 6.25 uA a unit
+* ----------------------------------------------------------------------------
+Xsink0    sink0 iref_cp vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 m=1  ad=1.45 as=1.45 pd=10.58 ps=10.58
+Xsink1    sink1 iref_cp vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 m=2  ad=1.45 as=1.45 pd=10.58 ps=10.58
+Xsink2    sink2 iref_cp vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 m=4  ad=1.45 as=1.45 pd=10.58 ps=10.58
+Xsink3    sink3 iref_cp vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 m=8  ad=1.45 as=1.45 pd=10.58 ps=10.58
+Xsink4    sink4 iref_cp vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 m=16 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Xsink5    sink5 iref_cp vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 m=32 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+Xnen0     nsum kp0 sink0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=1  ad=0.29 as=0.29 pd=2.58 ps=2.58  * 10 mV at full code
+Xnen1     nsum kp1 sink1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=2  ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xnen2     nsum kp2 sink2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=4  ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xnen3     nsum kp3 sink3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=8  ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xnen4     nsum kp4 sink4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xnen5     nsum kp5 sink5 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=32 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ----------------------------------------------------------------------------
+* Sources, 6.25 uA a unit
+* ----------------------------------------------------------------------------
+Xsrc0     src0 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 m=1  ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xsrc1     src1 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 m=2  ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xsrc2     src2 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 m=4  ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xsrc3     src3 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 m=8  ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xsrc4     src4 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 m=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xsrc5     src5 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 m=32 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+Xpen0     psum kpb0 src0 vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 m=1  ad=0.87 as=0.87 pd=6.58 ps=6.58  * 10 mV at full code
+Xpen1     psum kpb1 src1 vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 m=2  ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xpen2     psum kpb2 src2 vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 m=4  ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xpen3     psum kpb3 src3 vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 m=8  ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xpen4     psum kpb4 src4 vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 m=16 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xpen5     psum kpb5 src5 vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 m=32 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+* ----------------------------------------------------------------------------
+* Steering switches
+* ----------------------------------------------------------------------------
+Xup_out   out  upb psum vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58  * 40 mV at 200 uA
+Xup_dump  dump up  psum vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
+Xdn_out   out  dn  nsum vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58    * 20 mV at 200 uA
+Xdn_dump  dump dnb nsum vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+* ----------------------------------------------------------------------------
+* Dump follower
+* ----------------------------------------------------------------------------
+* Two five-transistor stages with opposite input pairs share the dump node,
+* so one of them keeps gain wherever the output sits in 0.5 to 1.3 V.
+Xn_tail   ntail iref_cp vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 m=4 ad=1.45 as=1.45 pd=10.58 ps=10.58  * 25 uA
+Xn_in     nload out  ntail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xn_fb     dump  dump ntail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xn_ld1    nload nload vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xn_ld2    dump  nload vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+Xp_tail   ptail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 m=4 ad=2.32 as=2.32 pd=16.58 ps=16.58   * 25 uA
+Xp_in     pload out  ptail vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xp_fb     dump  dump ptail vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xp_ld1    pload pload vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xp_ld2    dump  pload vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+Xdump_cap dump vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12    * absorbs steering steps
+
+* ----------------------------------------------------------------------------
+* Wire estimates
+* ----------------------------------------------------------------------------
+Cw_pbias  pbias  vss 5f
+Cw_kpb0   kpb0   vss 0.5f
+Cw_kpb1   kpb1   vss 0.5f
+Cw_kpb2   kpb2   vss 0.5f
+Cw_kpb3   kpb3   vss 0.5f
+Cw_kpb4   kpb4   vss 0.5f
+Cw_kpb5   kpb5   vss 0.5f
+Cw_sink0  sink0  vss 0.5f
+Cw_sink1  sink1  vss 0.5f
+Cw_sink2  sink2  vss 1f
+Cw_sink3  sink3  vss 1f
+Cw_sink4  sink4  vss 2f
+Cw_sink5  sink5  vss 3f
+Cw_src0   src0   vss 0.5f
+Cw_src1   src1   vss 0.5f
+Cw_src2   src2   vss 1f
+Cw_src3   src3   vss 1f
+Cw_src4   src4   vss 2f
+Cw_src5   src5   vss 3f
+Cw_nsum   nsum   vss 4f
+Cw_psum   psum   vss 4f
+Cw_dump   dump   vss 3f
+Cw_ntail  ntail  vss 1f
+Cw_nload  nload  vss 1f
+Cw_ptail  ptail  vss 1f
+Cw_pload  pload  vss 1f
+
+.ends cp_prop
