@@ -26,9 +26,9 @@ STEP_PS       = 2
 def quadrature_error(rising, period):
     """Largest deviation from 90 degrees between successive phases I, Q, IB, QB.
 
-    rising holds one rising-edge time for each of "i", "q", "ib" and "qb", all
-    within one period of I. Phases out of order give gaps far from 90 degrees,
-    so a swapped pair or a reversed sequence reads as a large error.
+    rising holds one rising-edge time for each of "i", "q", "ib" and "qb", in
+    any period. Phases out of order give gaps far from 90 degrees, so a swapped
+    pair or a reversed sequence reads as a large error.
     """
     if not period > 0:
         raise ValueError(f"period {period} is not positive")
@@ -46,7 +46,6 @@ def quadrature_error(rising, period):
 # ----------------------------------------------------------------------------
 def body(corner, tank_ghz):
     half = corner.vdd / 2
-    period = 1 / (tank_ghz * 1e9 / 2)
     stop = max(36e-9, (RESET_NS * 1e-9) + 3.2 * 32 / (tank_ghz * 1e9))
     measures = []
     for name, node in (("i", "tree_i"), ("q", "tree_q"), ("ib", "tree_ib"), ("qb", "tree_qb")):
@@ -94,8 +93,8 @@ Xclk_i       ip in clk_i  nb_cml vdd_buffers 0 cml2cmos
 Xclk_ib      in ip clk_ib nb_cml vdd_buffers 0 cml2cmos
 Xclk_q       qp qn clk_q  nb_cml vdd_buffers 0 cml2cmos
 Xclk_qb      qn qp clk_qb nb_cml vdd_buffers 0 cml2cmos
-Xclk_fb      ip in clk_fb nb_cml vdd_buffers 0 cml2cmos
-Xclk_dummy   qp qn clk_dummy nb_cml vdd_buffers 0 cml2cmos
+Xclk_fb      qp qn clk_fb nb_cml vdd_buffers 0 cml2cmos
+Xclk_dummy   ip in clk_dummy nb_cml vdd_buffers 0 cml2cmos
 Xtree_i      clk_i  tree_i  vdd_buffers 0 ctree_stage
 Xtree_ib     clk_ib tree_ib vdd_buffers 0 ctree_stage
 Xtree_q      clk_q  tree_q  vdd_buffers 0 ctree_stage

@@ -46,9 +46,10 @@ def ties(codes):
     return lines
 
 
-def kick(instance):
-    """Unbalance the gate tank so that the oscillator starts within a few cycles."""
-    return [f".ic v({instance}.g1)=1.35 v({instance}.g2)=1.05"]
+def kick(instance, corner):
+    """Unbalance the gate tank about its bias so that the oscillator starts within a few cycles."""
+    bias = 1.2 * corner.vdd / 1.8
+    return [f".ic v({instance}.g1)={bias + 0.15:.3f} v({instance}.g2)={bias - 0.15:.3f}"]
 
 
 def codes_for(band, mode):
@@ -86,17 +87,18 @@ def loop_deck(corner, band, mode, vtune_i, t_ref, t_stop, measures):
         "",
         "* start from the lock voltage; the oscillator is kicked off its balance point",
         f".ic v(xpll.vtune_i)={vtune_i:.5f} v(xpll.vtune_p)={vcm:.5f}",
-        *kick("xpll.xvco"),
+        *kick("xpll.xvco", corner),
         "",
         ".option method=trap",
         ".control",
         "set num_threads=1",
+        "set numdgt=10",
         "save v(ref) v(fbi) v(xpll.vtune_i) v(xpll.vtune_p) i(vdd)",
         f"tran {T_STEP:.3e} {t_stop:.6e} 0 {T_STEP:.3e}",
         *measures,
         ".endc",
     ]
-    return ngspice.deck(corner, f"PLL closed loop, {mode} band {band}", "\n".join(lines), includes=["cells/pll_top.sp"])
+    return ngspice.deck(corner, f"PLL closed loop, {mode} band {band}", "\n".join(lines), includes=["cells/vco.sp", "cells/pll_top.sp"])
 
 
 def edge_measures(corner, t_ref, t_stop):

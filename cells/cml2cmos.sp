@@ -29,15 +29,15 @@ XM3   tail    nb_cml  vss   vss  sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.
 * ----------------------------------------------------------------------------
 XCc   pair_n  trip   sky130_fd_pr__cap_mim_m3_1 w=6 l=6                        $ 76 fF coupling
 XRf   trip    slice  vss  sky130_fd_pr__res_high_po w=0.35 l=53                 $ 50 kohm, holds the trip point
-XM4   slice   trip   vss  vss  sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM4   slice   trip   vss  vss  sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58     $ trip near vdd/2
 XM5   slice   trip   vdd  vdd  sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ sets the rising edge
 
 * ----------------------------------------------------------------------------
 * Output inverters
 * ----------------------------------------------------------------------------
-XM6   mid     slice  vss  vss  sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58     $ same ratio as the trip inverter
-XM7   mid     slice  vdd  vdd  sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XM8   out     mid    vss  vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM6   mid     slice  vss  vss  sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58     $ its fall sets the rising output edge
+XM7   mid     slice  vdd  vdd  sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58   $ same ratio as the trip inverter
+XM8   out     mid    vss  vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58     $ output
 XM9   out     mid    vdd  vdd  sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58   $ equal edges into one tree stage
 
 * ----------------------------------------------------------------------------

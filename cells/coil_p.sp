@@ -1,9 +1,9 @@
 * ----------------------------------------------------------------------------
 * coil_p.sp            Centre-tapped coil, pi model of Q 10
 * ----------------------------------------------------------------------------
-* Each half is a series L and R. Every terminal has an oxide capacitance in
-* series with a substrate resistance to vss. The halves are uncoupled, so the
-* differential inductance is twice a half and the common mode sees one half.
+* Each half is a series L and R, and every terminal has an oxide capacitance
+* in series with a substrate resistance to vss. The halves are uncoupled, so
+* the odd mode sees one half per side and so does the even mode.
 
 .subckt coil_p a b ct vss
 Ra   a    xa   10.3

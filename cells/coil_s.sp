@@ -1,20 +1,20 @@
 * ----------------------------------------------------------------------------
 * coil_s.sp            Centre-tapped coil, pi model of Q 10
 * ----------------------------------------------------------------------------
-* Each half is a series L and R. Every terminal has an oxide capacitance in
-* series with a substrate resistance to vss. The halves are uncoupled, so the
-* differential inductance is twice a half and the common mode sees one half.
+* Each half is a series L and R, and every terminal has an oxide capacitance
+* in series with a substrate resistance to vss. The halves are uncoupled, so
+* the odd mode sees one half per side and so does the even mode.
 
 .subckt coil_s a b ct vss
-Ra   a    xa   10.3
-La   xa   ct   5e-09
-Lb   ct   xb   5e-09
-Rb   xb   b    10.3
+Ra   a    xa   3.6
+La   xa   ct   1.5e-09
+Lb   ct   xb   1.5e-09
+Rb   xb   b    3.6
 
 * substrate
-Coa  a    sa   2e-14
+Coa  a    sa   1e-14
 Rsa  sa   vss  400
-Cob  b    sb   2e-14
+Cob  b    sb   1e-14
 Rsb  sb   vss  400
 Coc  ct   sc   1e-14
 Rsc  sc   vss  400

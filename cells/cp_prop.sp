@@ -13,8 +13,8 @@
 * ----------------------------------------------------------------------------
 * Source bias
 * ----------------------------------------------------------------------------
-Xbias_n   pbias iref_cp vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58  * one unit
-Xbias_p   pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=7.8 l=1 ad=2.26 as=2.26 pd=16.18 ps=16.18  * 2.5% under a unit, centres up against dn
+Xbias_n   pbias iref_cp vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ one unit
+Xbias_p   pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=7.8 l=1 ad=2.26 as=2.26 pd=16.18 ps=16.18  $ 2.5% under a unit, centres up against dn
 
 * ----------------------------------------------------------------------------
 * Code inversion
@@ -36,7 +36,7 @@ Xsink3    sink3 iref_cp vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 m=8  ad=1.45 as=
 Xsink4    sink4 iref_cp vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 m=16 ad=1.45 as=1.45 pd=10.58 ps=10.58
 Xsink5    sink5 iref_cp vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 m=32 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-Xnen0     nsum kp0 sink0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=1  ad=0.29 as=0.29 pd=2.58 ps=2.58  * 10 mV at full code
+Xnen0     nsum kp0 sink0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=1  ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 10 mV at full code
 Xnen1     nsum kp1 sink1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=2  ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xnen2     nsum kp2 sink2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=4  ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xnen3     nsum kp3 sink3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=8  ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -53,7 +53,7 @@ Xsrc3     src3 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 m=8  ad=2.32 as=2.3
 Xsrc4     src4 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 m=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Xsrc5     src5 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 m=32 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-Xpen0     psum kpb0 src0 vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 m=1  ad=0.87 as=0.87 pd=6.58 ps=6.58  * 10 mV at full code
+Xpen0     psum kpb0 src0 vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 m=1  ad=0.87 as=0.87 pd=6.58 ps=6.58  $ 10 mV at full code
 Xpen1     psum kpb1 src1 vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 m=2  ad=0.87 as=0.87 pd=6.58 ps=6.58
 Xpen2     psum kpb2 src2 vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 m=4  ad=0.87 as=0.87 pd=6.58 ps=6.58
 Xpen3     psum kpb3 src3 vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 m=8  ad=0.87 as=0.87 pd=6.58 ps=6.58
@@ -63,29 +63,29 @@ Xpen5     psum kpb5 src5 vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 m=32 ad=0.87 as=
 * ----------------------------------------------------------------------------
 * Steering switches
 * ----------------------------------------------------------------------------
-Xup_out   out  upb psum vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58  * 40 mV at 200 uA
+Xup_out   out  upb psum vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ 40 mV at 200 uA
 Xup_dump  dump up  psum vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
-Xdn_out   out  dn  nsum vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58    * 20 mV at 200 uA
-Xdn_dump  dump dnb nsum vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xdn_out   out  dn  nsum vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ low drop keeps nsum still
+Xdn_dump  dump dnb nsum vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * ----------------------------------------------------------------------------
 * Dump follower
 * ----------------------------------------------------------------------------
 * Two five-transistor stages with opposite input pairs share the dump node,
 * so one of them keeps gain wherever the output sits in 0.5 to 1.3 V.
-Xn_tail   ntail iref_cp vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 m=4 ad=1.45 as=1.45 pd=10.58 ps=10.58  * 25 uA
+Xn_tail   ntail iref_cp vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 m=4 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ 25 uA
 Xn_in     nload out  ntail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xn_fb     dump  dump ntail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xn_ld1    nload nload vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xn_ld2    dump  nload vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-Xp_tail   ptail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 m=4 ad=2.32 as=2.32 pd=16.58 ps=16.58   * 25 uA
+Xp_tail   ptail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 m=4 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ 25 uA
 Xp_in     pload out  ptail vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Xp_fb     dump  dump ptail vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Xp_ld1    pload pload vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xp_ld2    dump  pload vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-Xdump_cap dump vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12    * absorbs steering steps
+Xdump_cap dump vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5  $ 2 pF holds dump within 10 mV over 100 ps of one-sided pumping
 
 * ----------------------------------------------------------------------------
 * Wire estimates

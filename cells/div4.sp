@@ -12,13 +12,13 @@
 * ----------------------------------------------------------------------------
 * Reset
 * ----------------------------------------------------------------------------
-Xrst  rst  vss  vss  vdd  vdd  reset_b  sky130_fd_sc_hd__inv_1
+Xrst  rst  vss  vss  vdd  vdd  reset_b  sky130_fd_sc_hd__inv_1                $ drives two reset pins
 
 * ----------------------------------------------------------------------------
 * Johnson counter
 * ----------------------------------------------------------------------------
-Xff1  clk  fbq_b  reset_b  vss  vss  vdd  vdd  fbi  fbi_b  sky130_fd_sc_hd__dfrbp_1
-Xff2  clk  fbi    reset_b  vss  vss  vdd  vdd  fbq  fbq_b  sky130_fd_sc_hd__dfrbp_1
+Xff1  clk  fbq_b  reset_b  vss  vss  vdd  vdd  fbi  fbi_b  sky130_fd_sc_hd__dfrbp_1  $ D from ff2 Q_N, the one inversion
+Xff2  clk  fbi    reset_b  vss  vss  vdd  vdd  fbq  fbq_b  sky130_fd_sc_hd__dfrbp_1  $ D from ff1 Q
 
 * ----------------------------------------------------------------------------
 * Wire estimates

@@ -13,18 +13,19 @@
 * ----------------------------------------------------------------------------
 * Proportional path
 * ----------------------------------------------------------------------------
-Xrp       rp_mid vcm vss sky130_fd_pr__res_high_po w=0.35 l=9.6        * 10.55 kohm, 10.7 kohm with the gate
-Xrp_tgn   vtune_p p_run rp_mid vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  * 150 ohm in series
-Xrp_tgp   vtune_p p_run_n rp_mid vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xrp       rp_mid vcm vss sky130_fd_pr__res_high_po w=0.35 l=9.4        $ 10.3 kohm, 10.7 kohm with the switch
+Xrp_tgn   vtune_p p_run rp_mid vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ about 0.4 kohm at tt
+Xrp_tgp   vtune_p p_run_n rp_mid vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58     $ small, vtune_p sits near vcm
 
-* C_p is sized for 0.58 pF at vtune_p with a proportional varactor load of
-* 0.10 pF assumed until the oscillator bench reports its value.
-Xcp       vtune_p vcm sky130_fd_pr__cap_mim_m3_1 w=15.3 l=15.3         * 0.48 pF
+* C_p is sized for 0.58 pF at vtune_p together with the pump output, the
+* switches and a proportional varactor load of 0.10 pF, which is assumed until
+* the oscillator bench reports its value.
+Xcp       vtune_p vcm sky130_fd_pr__cap_mim_m3_1 w=13.8 l=13.8         $ 0.39 pF
 
 * ----------------------------------------------------------------------------
 * Integral path
 * ----------------------------------------------------------------------------
-Xci1      vtune_i vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2         * 1 pF of 4
+Xci1      vtune_i vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2         $ 1 pF of 4
 Xci2      vtune_i vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 Xci3      vtune_i vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 Xci4      vtune_i vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
@@ -46,12 +47,12 @@ Xpd_runi  p_run vss vss vdd vdd p_run_n                  sky130_fd_sc_hd__inv_1
 * ----------------------------------------------------------------------------
 * Proportional preset gates
 * ----------------------------------------------------------------------------
-Xpg_lon   vtune_p p_lo   vp_lo vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  * C_p only
-Xpg_lop   vtune_p p_lo_n vp_lo vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xpg_cmn   vtune_p p_cm   vcm   vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xpg_cmp   vtune_p p_cm_n vcm   vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xpg_hin   vtune_p p_hi   vp_hi vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xpg_hip   vtune_p p_hi_n vp_hi vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xpg_lon   vtune_p p_lo   vp_lo vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ C_p only
+Xpg_lop   vtune_p p_lo_n vp_lo vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xpg_cmn   vtune_p p_cm   vcm   vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xpg_cmp   vtune_p p_cm_n vcm   vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xpg_hin   vtune_p p_hi   vp_hi vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xpg_hip   vtune_p p_hi_n vp_hi vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ----------------------------------------------------------------------------
 * Integral preset decode
@@ -68,12 +69,12 @@ Xid_hii   i_hi_n vss vss vdd vdd i_hi                    sky130_fd_sc_hd__inv_1
 * ----------------------------------------------------------------------------
 * Integral preset gates
 * ----------------------------------------------------------------------------
-Xig_lon   vtune_i i_lo    v_lo  vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  * 4 pF in 64 ns at ss
-Xig_lop   vtune_i i_lo_n  v_lo  vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Xig_midn  vtune_i i_mid   v_mid vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xig_midp  vtune_i i_mid_n v_mid vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Xig_hin   vtune_i i_hi    v_hi  vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xig_hip   vtune_i i_hi_n  v_hi  vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xig_lon   vtune_i i_lo    v_lo  vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ lvt conducts at mid-rail
+Xig_lop   vtune_i i_lo_n  v_lo  vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xig_midn  vtune_i i_mid   v_mid vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xig_midp  vtune_i i_mid_n v_mid vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xig_hin   vtune_i i_hi    v_hi  vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xig_hip   vtune_i i_hi_n  v_hi  vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * ----------------------------------------------------------------------------
 * Wire estimates

@@ -3,13 +3,17 @@
 * ----------------------------------------------------------------------------
 * The drain coil runs from d1 to d2 with its centre tap fed by itank, and the
 * gate coil from g1 to g2 with its centre tap at vg_osc. The coils stay
-* outside the core and the bank, which is the block to be drawn.
+* outside the core and the bank, which is the block to be drawn. vcm is not
+* used at this level, because the varactor gates take their bias from a
+* ladder in the core.
 
 .subckt vco d1 d2 vtune_i vtune_p vcm band0 band1 band2 band3 mode itank vg_osc vdd vss
-Xlp    d1 d2 itank vss coil_p
+Xlp    d1 d2 itank  vss coil_p
 Xls    g1 g2 vg_osc vss coil_s
-Xcore  d1 d2 g1 g2 vtune_i vtune_p itank vdd vss vco_core
+Xcore  d1 d2 g1 g2 vtune_i vtune_p vcm itank vdd vss vco_core
 Xbank  d1 d2 g1 g2 band0 band1 band2 band3 mode vdd vss bank
-Cw_g1  g1 vss 5f   $ wire estimate
-Cw_g2  g2 vss 5f   $ wire estimate
+
+* wire estimates
+Cw_g1  g1 vss 5f
+Cw_g2  g2 vss 5f
 .ends vco

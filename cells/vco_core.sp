@@ -3,102 +3,105 @@
 * ----------------------------------------------------------------------------
 
 * Cross-coupled nfet_g5v0d10v5 pair. Each drain drives the opposite gate
-* through Cv, and Cs spans the gates, so the gate tank (Ls, Cs) resonates with
-* the drain tank (Lp, Cp in the bank) and the gate swings about 2.5 times the
-* drain. Varactors hang on the drains behind series MIM. Each pair is floating,
-* with its wells joined at a node fed from the tuning input through a resistor,
-* so it loads only the odd mode and leaves the even-mode resonance to the tank.
-* The proportional varactor is three pairs whose gates are biased 0.4 V
-* apart, so that their transitions overlap and its gain stays straight over
-* vcm +- 0.4 V.
+* through Cv, and Cs spans the gates, so the gate tank (Ls, Cs) and the drain
+* tank (Lp, Cp in the bank) form one resonator whose upper odd mode sets the
+* frequency, with the gate swinging about 2.5 times the drain. The varactors
+* hang on the drains behind series MIM. Each pair is floating, its wells
+* joined at a node fed from the tuning input through a resistor, so it loads
+* only the odd mode. The proportional varactor is three pairs whose gates are
+* biased 0.4 V apart, so that their transitions overlap and its gain stays
+* straight over vcm +- 0.4 V.
 
-.subckt vco_core d1 d2 g1 g2 vtune_i vtune_p itank vdd vss
-
+.subckt vco_core d1 d2 g1 g2 vtune_i vtune_p vcm itank vdd vss
 
 * ----------------------------------------------------------------------------
 * Pair and coupling
 * ----------------------------------------------------------------------------
-
-XM1      d1 g1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=60 l=0.5 ad=17.4 as=17.4 pd=120.6 ps=120.6   $ clips the drain at 8 mA
-XM2      d2 g2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=60 l=0.5 ad=17.4 as=17.4 pd=120.6 ps=120.6   $ clips the drain at 8 mA
-XCv1     d1     g2     sky130_fd_pr__cap_mim_m3_1 w=9.07 l=9.07   $ Cv, sets G with Cs
-XCv2     d2     g1     sky130_fd_pr__cap_mim_m3_1 w=9.07 l=9.07   $ Cv
-XCs      g1     g2     sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43   $ Cs, floating
+XM1       d1     g1     vss    vss  sky130_fd_pr__nfet_g5v0d10v5 w=100 l=0.5 ad=29 as=29 pd=200.6 ps=200.6   $ clips the drain at 8 mA
+XM2       d2     g2     vss    vss  sky130_fd_pr__nfet_g5v0d10v5 w=100 l=0.5 ad=29 as=29 pd=200.6 ps=200.6
+XCv1      d1     g2     sky130_fd_pr__cap_mim_m3_1 w=14.85 l=14.85   $ Cv, sets G with Cs and Cp
+XCv2      d2     g1     sky130_fd_pr__cap_mim_m3_1 w=14.85 l=14.85
 
 * ----------------------------------------------------------------------------
 * Centre-tap decoupling
 * ----------------------------------------------------------------------------
-
-XCct0    itank  vss    sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99   $ ct decoupling
-XCct1    itank  vss    sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
-XCct2    itank  vss    sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
-XCct3    itank  vss    sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
-XCct4    itank  vss    sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+XCct_0    itank  vss    sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21   $ holds the centre tap at the second harmonic
+XCct_1    itank  vss    sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 
 * ----------------------------------------------------------------------------
-* Integral varactor
+* Integral varactor i
 * ----------------------------------------------------------------------------
-
-XCi1     d1     vi1    sky130_fd_pr__cap_mim_m3_1 w=23.83 l=23.83   $ dc block, keeps 90% of the drain swing
-XCi2     d2     vi2    sky130_fd_pr__cap_mim_m3_1 w=23.83 l=23.83
-XVi1     vi1    wi     vss  sky130_fd_pr__cap_var_lvt w=5 l=0.5 vm=11   $ integral
-XVi2     vi2    wi     vss  sky130_fd_pr__cap_var_lvt w=5 l=0.5 vm=11
-XRiw     vtune_i wi     vss sky130_fd_pr__res_high_po w=0.35 l=19   $ well feed
-XRi1     vi1    vbmid  vss sky130_fd_pr__res_high_po w=0.35 l=190.5   $ gate bias, 0.5 MHz corner
-XRi2     vi2    vbmid  vss sky130_fd_pr__res_high_po w=0.35 l=190.5
+XCci1     g1     vi1    sky130_fd_pr__cap_mim_m3_1 w=14.93 l=14.93   $ dc block
+XCci2     g2     vi2    sky130_fd_pr__cap_mim_m3_1 w=14.93 l=14.93
+XVi1      vi1    wi     vss  sky130_fd_pr__cap_var_lvt w=3 l=0.3 vm=65
+XVi2      vi2    wi     vss  sky130_fd_pr__cap_var_lvt w=3 l=0.3 vm=65
+XRbi1     vi1    vcm    vss  sky130_fd_pr__res_high_po w=0.35 l=2.1   $ gate bias, settles in 3 ns
+XRbi2     vi2    vcm    vss  sky130_fd_pr__res_high_po w=0.35 l=2.1
 
 * ----------------------------------------------------------------------------
-* Proportional varactor
+* Proportional varactor p0
 * ----------------------------------------------------------------------------
-
-XCp0a    d1     vp0a   sky130_fd_pr__cap_mim_m3_1 w=17.17 l=17.17
-XCp0b    d2     vp0b   sky130_fd_pr__cap_mim_m3_1 w=17.17 l=17.17
-XVp0a    vp0a   wp     vss  sky130_fd_pr__cap_var_lvt w=5 l=0.5 vm=6
-XVp0b    vp0b   wp     vss  sky130_fd_pr__cap_var_lvt w=5 l=0.5 vm=6
-XRp0a    vp0a   vblo   vss sky130_fd_pr__res_high_po w=0.35 l=190.5
-XRp0b    vp0b   vblo   vss sky130_fd_pr__res_high_po w=0.35 l=190.5
-XCp1a    d1     vp1a   sky130_fd_pr__cap_mim_m3_1 w=24.34 l=24.34
-XCp1b    d2     vp1b   sky130_fd_pr__cap_mim_m3_1 w=24.34 l=24.34
-XVp1a    vp1a   wp     vss  sky130_fd_pr__cap_var_lvt w=5 l=0.5 vm=12
-XVp1b    vp1b   wp     vss  sky130_fd_pr__cap_var_lvt w=5 l=0.5 vm=12
-XRp1a    vp1a   vbmid  vss sky130_fd_pr__res_high_po w=0.35 l=190.5
-XRp1b    vp1b   vbmid  vss sky130_fd_pr__res_high_po w=0.35 l=190.5
-XCp2a    d1     vp2a   sky130_fd_pr__cap_mim_m3_1 w=17.17 l=17.17
-XCp2b    d2     vp2b   sky130_fd_pr__cap_mim_m3_1 w=17.17 l=17.17
-XVp2a    vp2a   wp     vss  sky130_fd_pr__cap_var_lvt w=5 l=0.5 vm=6
-XVp2b    vp2b   wp     vss  sky130_fd_pr__cap_var_lvt w=5 l=0.5 vm=6
-XRp2a    vp2a   vbhi   vss sky130_fd_pr__res_high_po w=0.35 l=190.5
-XRp2b    vp2b   vbhi   vss sky130_fd_pr__res_high_po w=0.35 l=190.5
-XRpw     vtune_p wp     vss sky130_fd_pr__res_high_po w=0.35 l=19   $ well feed
+XCcp01    g1     vp01   sky130_fd_pr__cap_mim_m3_1 w=13.72 l=13.72   $ dc block
+XCcp02    g2     vp02   sky130_fd_pr__cap_mim_m3_1 w=13.72 l=13.72
+XVp01     vp01   wp     vss  sky130_fd_pr__cap_var_lvt w=3 l=0.3 vm=55
+XVp02     vp02   wp     vss  sky130_fd_pr__cap_var_lvt w=3 l=0.3 vm=55
+XRbp01    vp01   vblo   vss  sky130_fd_pr__res_high_po w=0.35 l=2.1   $ gate bias, settles in 3 ns
+XRbp02    vp02   vblo   vss  sky130_fd_pr__res_high_po w=0.35 l=2.1
 
 * ----------------------------------------------------------------------------
-* Varactor gate bias, 0.44, 0.67 and 0.89 vdd
+* Proportional varactor p1
 * ----------------------------------------------------------------------------
+XCcp11    g1     vp11   sky130_fd_pr__cap_mim_m3_1 w=13.72 l=13.72   $ dc block
+XCcp12    g2     vp12   sky130_fd_pr__cap_mim_m3_1 w=13.72 l=13.72
+XVp11     vp11   wp     vss  sky130_fd_pr__cap_var_lvt w=3 l=0.3 vm=55
+XVp12     vp12   wp     vss  sky130_fd_pr__cap_var_lvt w=3 l=0.3 vm=55
+XRbp11    vp11   vbmid  vss  sky130_fd_pr__res_high_po w=0.35 l=2.1   $ gate bias, settles in 3 ns
+XRbp12    vp12   vbmid  vss  sky130_fd_pr__res_high_po w=0.35 l=2.1
 
-XRl1     vdd    vbhi   vss sky130_fd_pr__res_high_po w=0.35 l=19   $ 10 uA ladder
-XRl2     vbhi   vbmid  vss sky130_fd_pr__res_high_po w=0.35 l=38.1
-XRl3     vbmid  vblo   vss sky130_fd_pr__res_high_po w=0.35 l=38.1
-XRl4     vblo   vss    vss sky130_fd_pr__res_high_po w=0.35 l=76.2
-XCl1     vbhi   vss    sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99   $ ladder decoupling
-XCl2     vbmid  vss    sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
-XCl3     vblo   vss    sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+* ----------------------------------------------------------------------------
+* Proportional varactor p2
+* ----------------------------------------------------------------------------
+XCcp21    g1     vp21   sky130_fd_pr__cap_mim_m3_1 w=13.72 l=13.72   $ dc block
+XCcp22    g2     vp22   sky130_fd_pr__cap_mim_m3_1 w=13.72 l=13.72
+XVp21     vp21   wp     vss  sky130_fd_pr__cap_var_lvt w=3 l=0.3 vm=55
+XVp22     vp22   wp     vss  sky130_fd_pr__cap_var_lvt w=3 l=0.3 vm=55
+XRbp21    vp21   vbhi   vss  sky130_fd_pr__res_high_po w=0.35 l=2.1   $ gate bias, settles in 3 ns
+XRbp22    vp22   vbhi   vss  sky130_fd_pr__res_high_po w=0.35 l=2.1
+
+* ----------------------------------------------------------------------------
+* Well feeds
+* ----------------------------------------------------------------------------
+XRwi      vtune_i wi     vss  sky130_fd_pr__res_high_po w=0.35 l=4.1
+XRwp      vtune_p wp     vss  sky130_fd_pr__res_high_po w=0.35 l=4.1
+
+* ----------------------------------------------------------------------------
+* Varactor gate bias ladder
+* ----------------------------------------------------------------------------
+XRl_vbhi  vdd    vbhi   vss  sky130_fd_pr__res_high_po w=0.35 l=10
+XRl_vbmid vbhi   vbmid  vss  sky130_fd_pr__res_high_po w=0.35 l=4.4
+XRl_vblo  vbmid  vblo   vss  sky130_fd_pr__res_high_po w=0.35 l=4.4
+XRl_vss   vblo   vss    vss  sky130_fd_pr__res_high_po w=0.35 l=1.4
+XCl_vbhi_0 vbhi   vss    sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21   $ decoupling
+XCl_vbhi_1 vbhi   vss    sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+XCl_vbmid_0 vbmid  vss    sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21   $ decoupling
+XCl_vbmid_1 vbmid  vss    sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+XCl_vblo_0 vblo   vss    sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21   $ decoupling
+XCl_vblo_1 vblo   vss    sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 
 * ----------------------------------------------------------------------------
 * Wire estimates
 * ----------------------------------------------------------------------------
-
-Cw_vi1      vi1      vss  2f
-Cw_vi2      vi2      vss  2f
 Cw_wi       wi       vss  2f
 Cw_wp       wp       vss  2f
 Cw_vbhi     vbhi     vss  2f
 Cw_vbmid    vbmid    vss  2f
 Cw_vblo     vblo     vss  2f
-Cw_vp0a     vp0a     vss  2f
-Cw_vp0b     vp0b     vss  2f
-Cw_vp1a     vp1a     vss  2f
-Cw_vp1b     vp1b     vss  2f
-Cw_vp2a     vp2a     vss  2f
-Cw_vp2b     vp2b     vss  2f
-
+Cw_vi1      vi1      vss  2f
+Cw_vi2      vi2      vss  2f
+Cw_vp01     vp01     vss  2f
+Cw_vp02     vp02     vss  2f
+Cw_vp11     vp11     vss  2f
+Cw_vp12     vp12     vss  2f
+Cw_vp21     vp21     vss  2f
+Cw_vp22     vp22     vss  2f
 .ends vco_core
