@@ -88,6 +88,7 @@ def loop_deck(corner, band, mode, vtune_i, t_ref, t_stop, measures):
         "* start from the lock voltage; the oscillator is kicked off its balance point",
         f".ic v(xpll.vtune_i)={vtune_i:.5f} v(xpll.vtune_p)={vcm:.5f}",
         *kick("xpll.xvco", corner),
+        *vco.nodesets(corner, band, bank="xpll.xvco.xbank"),
         "",
         ".option method=trap",
         ".control",

@@ -4,10 +4,10 @@
 # ----------------------------------------------------------------------------
 """Command bench "vco": tuning curves of both modes, with the divider load.
 
-Every band of each mode runs once, with vtune_i stepped through 0.4, 0.9 and
-1.4 V. Each step settles for SETTLE_S and then times 40 cycles of d1 - d2
-from zero crossing to zero crossing. The band nearest 4 GHz then runs again
-with vtune_p stepped about vcm for the chord and local proportional gain.
+Frequencies come from 40 cycles of d1 - d2, zero crossing to zero crossing,
+after the tuning inputs and the varactor bias have settled. The proportional
+points each run from their own start, because the ladder taps take longer
+to settle after a step than the local gain can tolerate.
 """
 import math
 import sys
@@ -29,6 +29,10 @@ SETTLE_S = 12e-9
 HOLD_S = 24e-9
 CYCLES = 40
 JOBS = 2
+
+# bank switch bias as a fraction of vdd, on and off (res_high_po divider in the bank)
+BIAS_ON = 0.194
+BIAS_OFF = 0.502
 
 RATING_THICK_V = 5.5
 RATING_THIN_V = 1.8
@@ -54,8 +58,8 @@ def gate_switches(bit):
     return [(a, b), (a, f"band{bit}"), (b, f"band{bit}"), (a, "0"), (b, "0")]
 
 
-THIN = VARACTORS + MODE_SWITCH + DIVIDER_INPUT + [p for bit in range(4) for p in drain_switches(bit)]
-THICK = PAIR + [p for bit in range(4) for p in gate_switches(bit)]
+THIN = VARACTORS + MODE_SWITCH + DIVIDER_INPUT + [p for bit in range(4) for p in drain_switches(bit) + gate_switches(bit)]
+THICK = PAIR
 
 
 # ----------------------------------------------------------------------------
@@ -106,7 +110,16 @@ def fundamental_measures(step):
     return lines
 
 
-def oscillator_deck(corner, mode, band, vtune_i, vtune_p, extra_load=None, probes=False, tag="vco"):
+def nodesets(corner, band, bank="xv.xbank"):
+    """Starting guesses for the bank switch nodes, which the operating point needs at ff_n40C_1v89."""
+    guesses = []
+    for bit in range(4):
+        level = (BIAS_ON if (band >> bit) & 1 else BIAS_OFF) * corner.vdd
+        guesses += [f"v({bank}.{node}{bit})={level:.4f}" for node in ("da", "db", "ga", "gb")]
+    return [".nodeset " + " ".join(guesses)]
+
+
+def oscillator_deck(corner, mode, band, vtune_i, vtune_p, extra_load=None, probes=False, tag="vco", even=False):
     vdd = corner.vdd
     codes = {f"band{bit}": (band >> bit) & 1 for bit in range(4)}
     codes["mode"] = MODES[mode]
@@ -133,6 +146,7 @@ def oscillator_deck(corner, mode, band, vtune_i, vtune_p, extra_load=None, probe
         "Xv d1 d2 vtune_i vtune_p vcm band0 band1 band2 band3 mode itank vg_osc vdd vss vco",
         "Xdiv d1 d2 ip in qp qn nb_cml vdd vss div_cml",
         *(extra_load or []),
+        *nodesets(corner, band),
         "",
         "* start-up kick and even-mode probe",
         "Ikick 0 d1 PULSE(0 1m 0.1n 20p 20p 100p 1)",
@@ -142,8 +156,11 @@ def oscillator_deck(corner, mode, band, vtune_i, vtune_p, extra_load=None, probe
         ".control",
         "set num_threads=1",
     ]
-    if probes:
-        lines += ["op", "ac lin 401 3g 13g", f"wrdata {tag}_even.txt mag(v(d1)+v(d2))"]
+    if even:
+        # A deck solves one operating point only. At ff_n40C_1v89 a second solve in the same run
+        # can flag a singular matrix at a varactor's internal node while source stepping.
+        lines += ["ac lin 401 3g 13g", f"wrdata {tag}_even.txt mag(v(d1)+v(d2))", ".endc"]
+        return deck(corner, f"* vco {mode} band {band} even mode", "\n".join(lines), includes=["cells/vco.sp"])
     lines += [f"tran {T_STEP:.3e} {stop:.4e} 0 {T_STEP:.3e}",
               "let vdif = v(d1) - v(d2)"]
     for k in range(steps):
@@ -193,6 +210,8 @@ def frequencies(values, steps, name):
 def run_band(corner, mode, band, vtune_i, vtune_p, extra_load=None, probes=False, tag="vco"):
     name = f"{tag}_{mode}_b{band}"
     text = oscillator_deck(corner, mode, band, vtune_i, vtune_p, extra_load, probes, name)
+    if probes:
+        simulate(corner, f"{name}_even", oscillator_deck(corner, mode, band, vtune_i[1:2], vtune_p, extra_load, False, name, True))
     steps = max(len(vtune_i), len(vtune_p))
     expect = [f"ta{k}" for k in range(steps)] + [f"tb{k}" for k in range(steps)]
     _, values = simulate(corner, name, text, minutes=20, expect=expect)

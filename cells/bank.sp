@@ -5,13 +5,13 @@
 * Cp is a MIM pair from d1 to cpm to d2. With mode low cpm floats, so Cp
 * carries only the odd mode and the drains keep their even-mode resonance
 * near twice the oscillation frequency. With mode high the switch grounds
-* cpm. Each band unit is a floating MIM pair with a series switch at its
+* cpm. Each band unit is a floating MIM pair with a series nfet_01v8 at its
 * midpoint, on the drains and on the gates, so the bank adds to the odd mode
-* only. Drain and gate get equal steps, which moves the frequency while the
-* gate gain stays put. The drain switches are nfet_01v8, their nodes biased
-* at 0.35 V when on and 0.9 V when off by a kit inverter and a res_high_po
-* divider. The gate switches see the whole gate swing when off, so they are
-* nfet_g5v0d10v5 with their nodes at 0 V when on and vdd when off.
+* only. The gate steps are slightly larger than the drain steps, which keeps
+* the gate gain within 1.05 to 1.25 over the bands. Neither tank swings more
+* than 1.7 V peak to peak, so thin-oxide switches stand the off state. A kit
+* inverter and a res_high_po divider per bit bias the switch nodes at 0.35 V
+* when on and 0.9 V when off.
 
 .subckt bank d1 d2 g1 g2 band0 band1 band2 band3 mode vdd vss
 
@@ -39,9 +39,9 @@ XRd0a     da0    x0     vss  sky130_fd_pr__res_high_po w=0.35 l=49.3
 XRd0b     db0    x0     vss  sky130_fd_pr__res_high_po w=0.35 l=49.3
 XCg01     g1     ga0    sky130_fd_pr__cap_mim_m3_1 w=3.46 l=3.46
 XCg02     g2     gb0    sky130_fd_pr__cap_mim_m3_1 w=3.46 l=3.46
-XMg0      ga0    band0  gb0    vss  sky130_fd_pr__nfet_g5v0d10v5 w=23.4 l=0.5 ad=6.786 as=6.786 pd=47.38 ps=47.38
-XRg0a     ga0    nb0    vss  sky130_fd_pr__res_high_po w=0.35 l=49.3
-XRg0b     gb0    nb0    vss  sky130_fd_pr__res_high_po w=0.35 l=49.3
+XMg0      ga0    band0  gb0    vss  sky130_fd_pr__nfet_01v8 w=7.8 l=0.15 ad=2.262 as=2.262 pd=16.18 ps=16.18
+XRg0a     ga0    x0     vss  sky130_fd_pr__res_high_po w=0.35 l=49.3
+XRg0b     gb0    x0     vss  sky130_fd_pr__res_high_po w=0.35 l=49.3
 
 * ----------------------------------------------------------------------------
 * Band bit 1, 2 units
@@ -57,9 +57,9 @@ XRd1a     da1    x1     vss  sky130_fd_pr__res_high_po w=0.35 l=49.3
 XRd1b     db1    x1     vss  sky130_fd_pr__res_high_po w=0.35 l=49.3
 XCg11     g1     ga1    sky130_fd_pr__cap_mim_m3_1 w=4.95 l=4.95
 XCg12     g2     gb1    sky130_fd_pr__cap_mim_m3_1 w=4.95 l=4.95
-XMg1      ga1    band1  gb1    vss  sky130_fd_pr__nfet_g5v0d10v5 w=46.8 l=0.5 ad=13.57 as=13.57 pd=94.18 ps=94.18
-XRg1a     ga1    nb1    vss  sky130_fd_pr__res_high_po w=0.35 l=49.3
-XRg1b     gb1    nb1    vss  sky130_fd_pr__res_high_po w=0.35 l=49.3
+XMg1      ga1    band1  gb1    vss  sky130_fd_pr__nfet_01v8 w=15.6 l=0.15 ad=4.524 as=4.524 pd=31.78 ps=31.78
+XRg1a     ga1    x1     vss  sky130_fd_pr__res_high_po w=0.35 l=49.3
+XRg1b     gb1    x1     vss  sky130_fd_pr__res_high_po w=0.35 l=49.3
 
 * ----------------------------------------------------------------------------
 * Band bit 2, 4 units
@@ -75,9 +75,9 @@ XRd2a     da2    x2     vss  sky130_fd_pr__res_high_po w=0.35 l=49.3
 XRd2b     db2    x2     vss  sky130_fd_pr__res_high_po w=0.35 l=49.3
 XCg21     g1     ga2    sky130_fd_pr__cap_mim_m3_1 w=7.06 l=7.06
 XCg22     g2     gb2    sky130_fd_pr__cap_mim_m3_1 w=7.06 l=7.06
-XMg2      ga2    band2  gb2    vss  sky130_fd_pr__nfet_g5v0d10v5 w=93.6 l=0.5 ad=27.14 as=27.14 pd=187.8 ps=187.8
-XRg2a     ga2    nb2    vss  sky130_fd_pr__res_high_po w=0.35 l=49.3
-XRg2b     gb2    nb2    vss  sky130_fd_pr__res_high_po w=0.35 l=49.3
+XMg2      ga2    band2  gb2    vss  sky130_fd_pr__nfet_01v8 w=31.2 l=0.15 ad=9.048 as=9.048 pd=62.98 ps=62.98
+XRg2a     ga2    x2     vss  sky130_fd_pr__res_high_po w=0.35 l=49.3
+XRg2b     gb2    x2     vss  sky130_fd_pr__res_high_po w=0.35 l=49.3
 
 * ----------------------------------------------------------------------------
 * Band bit 3, 8 units
@@ -93,9 +93,9 @@ XRd3a     da3    x3     vss  sky130_fd_pr__res_high_po w=0.35 l=49.3
 XRd3b     db3    x3     vss  sky130_fd_pr__res_high_po w=0.35 l=49.3
 XCg31     g1     ga3    sky130_fd_pr__cap_mim_m3_1 w=10.05 l=10.05
 XCg32     g2     gb3    sky130_fd_pr__cap_mim_m3_1 w=10.05 l=10.05
-XMg3      ga3    band3  gb3    vss  sky130_fd_pr__nfet_g5v0d10v5 w=187.2 l=0.5 ad=54.29 as=54.29 pd=375 ps=375
-XRg3a     ga3    nb3    vss  sky130_fd_pr__res_high_po w=0.35 l=49.3
-XRg3b     gb3    nb3    vss  sky130_fd_pr__res_high_po w=0.35 l=49.3
+XMg3      ga3    band3  gb3    vss  sky130_fd_pr__nfet_01v8 w=62.4 l=0.15 ad=18.1 as=18.1 pd=125.4 ps=125.4
+XRg3a     ga3    x3     vss  sky130_fd_pr__res_high_po w=0.35 l=49.3
+XRg3b     gb3    x3     vss  sky130_fd_pr__res_high_po w=0.35 l=49.3
 
 * ----------------------------------------------------------------------------
 * Wire estimates

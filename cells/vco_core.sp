@@ -2,24 +2,29 @@
 * vco_core.sp          Dual-tank hard-clipping oscillator core
 * ----------------------------------------------------------------------------
 
-* Cross-coupled nfet_g5v0d10v5 pair. Each drain drives the opposite gate
-* through Cv, and Cs spans the gates, so the gate tank (Ls, Cs) and the drain
-* tank (Lp, Cp in the bank) form one resonator whose upper odd mode sets the
-* frequency, with the gate swinging about 2.5 times the drain. The varactors
-* hang on the drains behind series MIM. Each pair is floating, its wells
-* joined at a node fed from the tuning input through a resistor, so it loads
-* only the odd mode. The proportional varactor is three pairs whose gates are
-* biased 0.4 V apart, so that their transitions overlap and its gain stays
-* straight over vcm +- 0.4 V.
+* Cross-coupled nfet_g5v0d10v5 pair, each drain driving the opposite gate
+* through Cv. The gate tank (Ls, with the varactors, the gate bank and the
+* pair's gate capacitance as Cs) and the drain tank (Lp, Cp and the drain
+* bank) form one resonator whose upper odd mode sets the frequency. The
+* varactors sit on the gates, where a femtofarad moves the frequency several
+* times more than on the drains. Each is behind a small series MIM, which
+* keeps its swing inside the thin-oxide rating and hides its lossy
+* accumulation region. Each pair is floating, its wells joined at a node fed
+* from the tuning input through a resistor, so it loads the odd mode only.
+* The integral gates are biased from vcm. The proportional varactor is three
+* pairs whose gates sit 0.4 V apart on a res_high_po ladder (0.1, 0.32 and
+* 0.54 vdd), mostly in depletion at vcm, so that the swing carries each one
+* into its transition for part of the cycle. The chord gain over vcm +- 0.4 V
+* then stays close to the gain at vcm.
 
 .subckt vco_core d1 d2 g1 g2 vtune_i vtune_p vcm itank vdd vss
 
 * ----------------------------------------------------------------------------
 * Pair and coupling
 * ----------------------------------------------------------------------------
-XM1       d1     g1     vss    vss  sky130_fd_pr__nfet_g5v0d10v5 w=100 l=0.5 ad=29 as=29 pd=200.6 ps=200.6   $ clips the drain at 8 mA
-XM2       d2     g2     vss    vss  sky130_fd_pr__nfet_g5v0d10v5 w=100 l=0.5 ad=29 as=29 pd=200.6 ps=200.6
-XCv1      d1     g2     sky130_fd_pr__cap_mim_m3_1 w=14.85 l=14.85   $ Cv, sets G with Cs and Cp
+XM1       d1     g1     vss    vss  sky130_fd_pr__nfet_g5v0d10v5 w=130 l=0.5 ad=37.7 as=37.7 pd=260.6 ps=260.6   $ sinks 8 mA at ss from vg_osc near 1.2 V
+XM2       d2     g2     vss    vss  sky130_fd_pr__nfet_g5v0d10v5 w=130 l=0.5 ad=37.7 as=37.7 pd=260.6 ps=260.6
+XCv1      d1     g2     sky130_fd_pr__cap_mim_m3_1 w=14.85 l=14.85   $ Cv, sets G with the gate capacitance
 XCv2      d2     g1     sky130_fd_pr__cap_mim_m3_1 w=14.85 l=14.85
 
 * ----------------------------------------------------------------------------
@@ -31,19 +36,19 @@ XCct_1    itank  vss    sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 * ----------------------------------------------------------------------------
 * Integral varactor i
 * ----------------------------------------------------------------------------
-XCci1     g1     vi1    sky130_fd_pr__cap_mim_m3_1 w=14.93 l=14.93   $ dc block
-XCci2     g2     vi2    sky130_fd_pr__cap_mim_m3_1 w=14.93 l=14.93
-XVi1      vi1    wi     vss  sky130_fd_pr__cap_var_lvt w=3 l=0.3 vm=65
-XVi2      vi2    wi     vss  sky130_fd_pr__cap_var_lvt w=3 l=0.3 vm=65
+XCci1     g1     vi1    sky130_fd_pr__cap_mim_m3_1 w=16.58 l=16.58   $ 7 fF a unit, limits the varactor swing
+XCci2     g2     vi2    sky130_fd_pr__cap_mim_m3_1 w=16.58 l=16.58
+XVi1      vi1    wi     vss  sky130_fd_pr__cap_var_lvt w=3 l=0.3 vm=80   $ short units for Q, vm sets the count
+XVi2      vi2    wi     vss  sky130_fd_pr__cap_var_lvt w=3 l=0.3 vm=80
 XRbi1     vi1    vcm    vss  sky130_fd_pr__res_high_po w=0.35 l=2.1   $ gate bias, settles in 3 ns
 XRbi2     vi2    vcm    vss  sky130_fd_pr__res_high_po w=0.35 l=2.1
 
 * ----------------------------------------------------------------------------
 * Proportional varactor p0
 * ----------------------------------------------------------------------------
-XCcp01    g1     vp01   sky130_fd_pr__cap_mim_m3_1 w=13.72 l=13.72   $ dc block
+XCcp01    g1     vp01   sky130_fd_pr__cap_mim_m3_1 w=13.72 l=13.72   $ 7 fF a unit, limits the varactor swing
 XCcp02    g2     vp02   sky130_fd_pr__cap_mim_m3_1 w=13.72 l=13.72
-XVp01     vp01   wp     vss  sky130_fd_pr__cap_var_lvt w=3 l=0.3 vm=55
+XVp01     vp01   wp     vss  sky130_fd_pr__cap_var_lvt w=3 l=0.3 vm=55   $ short units for Q, vm sets the count
 XVp02     vp02   wp     vss  sky130_fd_pr__cap_var_lvt w=3 l=0.3 vm=55
 XRbp01    vp01   vblo   vss  sky130_fd_pr__res_high_po w=0.35 l=2.1   $ gate bias, settles in 3 ns
 XRbp02    vp02   vblo   vss  sky130_fd_pr__res_high_po w=0.35 l=2.1
@@ -51,9 +56,9 @@ XRbp02    vp02   vblo   vss  sky130_fd_pr__res_high_po w=0.35 l=2.1
 * ----------------------------------------------------------------------------
 * Proportional varactor p1
 * ----------------------------------------------------------------------------
-XCcp11    g1     vp11   sky130_fd_pr__cap_mim_m3_1 w=13.72 l=13.72   $ dc block
+XCcp11    g1     vp11   sky130_fd_pr__cap_mim_m3_1 w=13.72 l=13.72   $ 7 fF a unit, limits the varactor swing
 XCcp12    g2     vp12   sky130_fd_pr__cap_mim_m3_1 w=13.72 l=13.72
-XVp11     vp11   wp     vss  sky130_fd_pr__cap_var_lvt w=3 l=0.3 vm=55
+XVp11     vp11   wp     vss  sky130_fd_pr__cap_var_lvt w=3 l=0.3 vm=55   $ short units for Q, vm sets the count
 XVp12     vp12   wp     vss  sky130_fd_pr__cap_var_lvt w=3 l=0.3 vm=55
 XRbp11    vp11   vbmid  vss  sky130_fd_pr__res_high_po w=0.35 l=2.1   $ gate bias, settles in 3 ns
 XRbp12    vp12   vbmid  vss  sky130_fd_pr__res_high_po w=0.35 l=2.1
@@ -61,9 +66,9 @@ XRbp12    vp12   vbmid  vss  sky130_fd_pr__res_high_po w=0.35 l=2.1
 * ----------------------------------------------------------------------------
 * Proportional varactor p2
 * ----------------------------------------------------------------------------
-XCcp21    g1     vp21   sky130_fd_pr__cap_mim_m3_1 w=13.72 l=13.72   $ dc block
+XCcp21    g1     vp21   sky130_fd_pr__cap_mim_m3_1 w=13.72 l=13.72   $ 7 fF a unit, limits the varactor swing
 XCcp22    g2     vp22   sky130_fd_pr__cap_mim_m3_1 w=13.72 l=13.72
-XVp21     vp21   wp     vss  sky130_fd_pr__cap_var_lvt w=3 l=0.3 vm=55
+XVp21     vp21   wp     vss  sky130_fd_pr__cap_var_lvt w=3 l=0.3 vm=55   $ short units for Q, vm sets the count
 XVp22     vp22   wp     vss  sky130_fd_pr__cap_var_lvt w=3 l=0.3 vm=55
 XRbp21    vp21   vbhi   vss  sky130_fd_pr__res_high_po w=0.35 l=2.1   $ gate bias, settles in 3 ns
 XRbp22    vp22   vbhi   vss  sky130_fd_pr__res_high_po w=0.35 l=2.1

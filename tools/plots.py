@@ -47,16 +47,22 @@ def lock_transient(run, out):
     figure.savefig(out / "lock_transient.png", dpi=90)
 
 
+def band_table(path):
+    """Rows of vco_MODE_bands.txt: band, then the frequency at vtune_i 0.4, 0.9 and 1.4 V."""
+    if not path.is_file():
+        raise SystemExit(f"plots: {path} is missing; run the vco bench first")
+    rows = [line.split() for line in path.read_text().splitlines()[1:] if line.strip()]
+    return {int(row[0]): [float(value) for value in row[1:4]] for row in rows}
+
+
 def tuning_curves(run, out):
-    rows = read(run / "spec" / "vco" / CORNER / "tuning.csv")
     figure, axes = plt.subplots(1, 2, sharey=True, figsize=(7.2, 4.0))
     for axis, mode in zip(axes, ("dual", "fallback")):
-        for band in sorted({int(row["band"]) for row in rows if row["mode"] == mode}):
-            points = sorted((float(row["vtune_i_v"]), float(row["f_ghz"])) for row in rows
-                            if row["mode"] == mode and int(row["band"]) == band)
-            axis.plot([v for v, _ in points], [f for _, f in points], color="C0", linewidth=0.8)
+        bands = band_table(run / "spec" / "vco" / CORNER / f"vco_{mode}_bands.txt")
+        for band, frequencies in sorted(bands.items()):
+            axis.plot([0.4, 0.9, 1.4], frequencies, color="C0", linewidth=0.8, marker=".")
         axis.axhspan(3.90, 4.10, color="0.9")
-        axis.set_title(f"{mode}", fontsize=9)
+        axis.set_title(mode, fontsize=9)
         axis.set_xlabel("vtune_i (V)")
     axes[0].set_ylabel("frequency (GHz)")
     figure.suptitle(f"Tuning curves of the 16 bands, schematic, vco bench at {CORNER}", fontsize=9)
