@@ -109,9 +109,55 @@ and capacitor corners of the kit.
 4. Performance
 --------------
 
-PERFORMANCE
+The measured figures at the three corners, each with the bench that made it,
+are tabulated in section 1 of README.md. All come from schematic simulation
+with junction areas and estimated wire loads.
 
 5. Blocks
 ---------
 
-BLOCKS
+The blocks below make up the top level. Power is at tt_27C_1v80 from the
+block decks named, schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Topology
+     - Power
+     - Deck
+   * - bias
+     - beta multiplier with start-up, V/R pump reference, tank source, preset ladder
+     - 0.68 mW and the 8 mA tank current
+     - benches/bias.sp
+   * - pfd
+     - NAND tri-state with reset delay, late and early samplers
+     - 0.19 mW
+     - benches/pfd_cp.sp
+   * - cp_prop, cp_int
+     - current steering with a held dump node, 6-bit and 5-bit codes
+     - 0.46 and 0.08 mW
+     - benches/pfd_cp.sp
+   * - lpf
+     - R_p and C_p to vcm, C_i, preset transmission gates
+     - none
+     - benches/cp_lpf.sp
+   * - vco
+     - dual-tank hard-clipping core, coils of Q 10, 4-bit bank with mode switch
+     - 14.3 mW (7.94 mA)
+     - vco bench
+   * - div_cml
+     - CML master-slave divide-by-two, I and Q
+     - 3.3 mW
+     - divider bench
+   * - cml2cmos, ctree_stage
+     - six buffers (four phases, feedback, dummy), four tree stages
+     - 5.4 mW
+     - divider bench
+   * - div_tspc, div4
+     - two TSPC stages, Johnson divide-by-four
+     - 0.19 mW
+     - divider bench
+
+The loop bench measures 24.8 mW in all at tt in dual-tank mode, against the
+36 mW limit.
