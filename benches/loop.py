@@ -31,21 +31,10 @@ PHASE_STEP = 1e-9
 WINDOW = 40
 KP, KI = 32, 16
 
-TIE = "X{name} vss vss vdd vdd {hi} {lo} sky130_fd_sc_hd__conb_1"
-
 
 # ----------------------------------------------------------------------------
 # Deck
 # ----------------------------------------------------------------------------
-def ties(codes):
-    """Each static code bit from its own kit tie cell."""
-    lines = []
-    for net, bit in codes.items():
-        hi, lo = (net, f"tie_lo_{net}") if bit else (f"tie_hi_{net}", net)
-        lines.append(TIE.format(name=f"tie_{net}", hi=hi, lo=lo))
-    return lines
-
-
 def kick(instance, corner):
     """Unbalance the gate tank about its bias so that the oscillator starts within a few cycles."""
     bias = 1.2 * corner.vdd / 1.8
@@ -80,7 +69,7 @@ def loop_deck(corner, band, mode, vtune_i, t_ref, t_stop, measures):
         "Xreset_buffer reset_drive vss vss vdd_bench vdd_bench rst_div sky130_fd_sc_hd__buf_2",
         "",
         "* static codes",
-        *ties(codes_for(band, mode)),
+        *vco.ties(codes_for(band, mode)),
         "",
         "Xpll ref en rst_div band0 band1 band2 band3 mode kp0 kp1 kp2 kp3 kp4 kp5 ki0 ki1 ki2 ki3 ki4",
         "+ preset_p0 preset_p1 preset_i0 preset_i1 clk_i clk_ib clk_q clk_qb fbi fbq late early vdd vss pll_top",

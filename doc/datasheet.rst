@@ -144,7 +144,7 @@ block decks named, schematic.
      - benches/cp_lpf.sp
    * - vco
      - dual-tank hard-clipping core, coils of Q 10, 4-bit bank with mode switch
-     - 14.3 mW (7.94 mA)
+     - 14.3 mW (7.93 mA)
      - vco bench
    * - div_cml
      - CML master-slave divide-by-two, I and Q
@@ -159,5 +159,18 @@ block decks named, schematic.
      - 0.19 mW
      - divider bench
 
-The loop bench measures 24.8 mW in all at tt in dual-tank mode, against the
-36 mW limit.
+The loop bench of the CI run measures 24.8 mW in all at tt in dual-tank
+mode, against the 36 mW limit.
+
+6. Deviations from the plan
+---------------------------
+
+The oscillator departs from the first-cut plan, and signoff/pending lists
+each point. The kit varactor has a Q of only 2 to 5 at 4 GHz in its
+transition, so the varactors sit on the gates behind small series MIM
+capacitors, and the gate gain G is 1.05 to 1.23 rather than 2.5. The gates
+need about 1.2 V of bias to start (threshold plus 0.35 V). The even-mode
+resonance sits at 1.12 to 1.30 times 2·f0 (vco bench, worst band), so the
+dual-tank shaping is weak and both modes tune alike. The vco bench reads a
+1.97 V peak across a thin-oxide device at ff_n40C_1v89 against its 1.89 V
+rating.

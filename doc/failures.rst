@@ -62,6 +62,13 @@ were schematic simulations of single blocks or of the closed loop.
    The bias resistors were shortened (10 ns), and the loop then locked at
    the voltage that the tuning run gave.
 
+2.6 Varactors moved to the gates
+   Enough drain varactor for the planned k_vi and k_vp dropped the tank to
+   about 38 Ω a side, and at G = 2.5 the gates had no room for it. The
+   varactors sit on the gates behind small series MIM capacitors, where a
+   femtofarad moves the frequency several times more. This set a smaller
+   gate coil and a gate gain near 1.2 instead of 2.5.
+
 3. Dividers and buffers
 -----------------------
 
@@ -159,3 +166,19 @@ were schematic simulations of single blocks or of the closed loop.
 5.4 Slow reference divider
    A 1 pF filter on the 46 kΩ reference divider held vref at 87% of its
    value 100 ns into a cold start at ss. The filter was cut to 0.25 pF.
+
+6. Benches
+----------
+
+6.1 Converged operating point rejected
+   The vco bench failed at ff_n40C_1v89 on "Warning: singular matrix",
+   which ngspice printed during gmin stepping before source stepping
+   converged. The deck runner had counted that warning as an error. It now
+   fails only on errors, aborted runs and failed measures, and the oscillator
+   decks give starting guesses for the bank switch nodes.
+
+6.2 Drift below the printed resolution
+   In steady state the loop repeats its time steps each reference cycle, so
+   the drift between windows reads about 4e-11 ps, which signoff took for a
+   figure without its unit prefix. The loop bench lists phase_drift_ps as
+   printed.

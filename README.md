@@ -27,23 +27,22 @@ estimated wire loads. None comes from an extracted layout, because no block is
 drawn yet. The table names the bench of `signoff/pll.toml` that made each
 figure and its corner.
 
-The figures below come from `signoff sim signoff/pll.toml BENCH --corner
-CORNER` runs of the committed benches, one bench at one corner, and from the
-CI run of `signoff run signoff/pll.toml`. "Dual" and "fallback" are the two
-oscillator modes.
+The figures below come from the CI run of `signoff run signoff/pll.toml`
+on this commit's cells, one bench at each corner. "Dual" and "fallback" are
+the two oscillator modes.
 
 | Figure | tt_27C_1v80 | ss_105C_1v71 | ff_n40C_1v89 | Limit | Bench |
 |---|---|---|---|---|---|
-| Lowest frequency, dual / fallback (GHz) | 3.538 / 3.540 | 3.478 / 3.479 | 3.525 / 3.524 | at most 3.90 | vco |
-| Highest frequency, dual / fallback (GHz) | 4.377 / 4.381 | 4.355 / 4.358 | 4.299 / 4.297 | at least 4.10 | vco |
-| Least band overlap, dual / fallback (MHz) | 108 / 109 | 89 / 90 | 138 / 141 | at least 10 | vco |
-| k_vi, dual (MHz/V) | 166 | 153 | 198 | | vco |
-| k_vp chord / local at vcm, dual (MHz/V) | 241 / 235 | 181 / 168 | 260 / 273 | | vco |
+| Lowest frequency, dual / fallback (GHz) | 3.479 / 3.480 | 3.478 / 3.479 | 3.525 / 3.524 | at most 3.90 | vco |
+| Highest frequency, dual / fallback (GHz) | 4.324 / 4.326 | 4.355 / 4.358 | 4.299 / 4.297 | at least 4.10 | vco |
+| Least band overlap, dual / fallback (MHz) | 135 / 137 | 89 / 90 | 138 / 141 | at least 10 | vco |
+| k_vi, dual (MHz/V) | 198 | 153 | 198 | | vco |
+| k_vp chord / local at vcm, dual (MHz/V) | 235 / 230 | 181 / 168 | 260 / 273 | | vco |
 | Quadrature error, worst of 20 mismatch samples (°) | 3.84 | | | at most 5 | divider |
-| Detector phase error, last 40 cycles, dual / fallback (ps) | 35 / 35 | 27 | 40 | at most 50 | loop |
-| Phase drift between the last two 20-cycle windows (ps) | 0.25 / 0.00 | 0.00 | 0.00 | at most 5 | loop |
+| Detector phase error, last 40 cycles, dual / fallback (ps) | 33 / 34 | 27 | 40 | at most 50 | loop |
+| Phase drift between the last two 20-cycle windows (ps) | below 0.001 | below 0.001 | below 0.001 | at most 5 | loop |
 | Supply power in lock, dual (mW) | 24.8 | 22.4 | 27.4 | at most 36 at tt | loop |
-| CPU time of the loop bench (s) | 766 dual + 788 fallback | 690 | 785 | 1800 a corner | loop |
+| CPU time of the loop bench (s) | 860 dual + 860 fallback | 796 | 879 | 1800 a corner | loop |
 
 The transistor loop starts from the band and vtune_i lock voltage chosen by
 a tuning run of the oscillator in the same command, with Kp 32, Ki 16 and
@@ -55,6 +54,11 @@ the whole loop on transistors in under 30 minutes of CPU, so the two-run form
 of the specification is not needed. The figures of the loop model, the
 oscillator noise and the control logic are not built yet and stand in
 `signoff/pending`.
+
+The plots in doc/plots are drawn by `make plots` (tools/plots.py) from the
+folders of that CI run: the tuning curves of both modes at tt
+(tuning_curves.png) and the lock transient of the loop bench at tt in both
+modes (lock_transient.png).
 
 ## 2. Sign-off
 
