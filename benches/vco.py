@@ -207,6 +207,15 @@ def frequencies(values, steps, name):
     return out
 
 
+def gate_gain(values, name):
+    """Gate over drain fundamental, from the sine and cosine integrals of the two differences."""
+    drain = math.hypot(values["d_sin"], values["d_cos"])
+    gate = math.hypot(values["g_sin"], values["g_cos"])
+    if not drain > 0:
+        raise Failure(f"{name}: no drain swing")
+    return gate / drain
+
+
 def run_band(corner, mode, band, vtune_i, vtune_p, extra_load=None, probes=False, tag="vco"):
     name = f"{tag}_{mode}_b{band}"
     text = oscillator_deck(corner, mode, band, vtune_i, vtune_p, extra_load, probes, name)
@@ -219,11 +228,7 @@ def run_band(corner, mode, band, vtune_i, vtune_p, extra_load=None, probes=False
     if probes:
         middle = steps // 2
         f0 = result["f"][middle]
-        drain = math.hypot(values["d_sin"], values["d_cos"])
-        gate = math.hypot(values["g_sin"], values["g_cos"])
-        if not drain > 0:
-            raise Failure(f"{name}: no drain swing")
-        result["gain"] = gate / drain
+        result["gain"] = gate_gain(values, name)
         result["drain_pp"] = values["d1_max"] - values["d1_min"]
         result["gate_pp"] = values["g1_max"] - values["g1_min"]
         result["even_ratio"] = even_peak(corner.folder / f"{name}_even.txt", f0) / (2 * f0)
