@@ -6,9 +6,9 @@ KIT_SPICE = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.s
 PYTHON   ?= python3
 CORNER   ?= tt_27C_1v80
 
-.PHONY: all kit test signoff sim plots clean
+.PHONY: all kit model model-test test signoff sim loop-whole plots clean
 
-all: kit
+all: kit model
 
 # Kit cells with junction estimates
 kit: build/kit/sky130_fd_sc_hd.sp
@@ -17,8 +17,15 @@ build/kit/sky130_fd_sc_hd.sp: tools/kitcells.py $(KIT_SPICE)
 	mkdir -p $(dir $@)
 	$(PYTHON) tools/kitcells.py $(KIT_SPICE) $@
 
+# Loop model around the Verilated control logic
+model:
+	$(MAKE) -C model
+
+model-test:
+	$(MAKE) -C model test
+
 # Unit tests of the project's own measurements
-test: kit
+test: kit model-test
 	$(PYTHON) tests/run.py
 
 # Whole sign-off, as CI runs it
@@ -28,6 +35,13 @@ signoff: kit
 # One bench at one corner, while designing (make sim BENCH=vco CORNER=ss_105C_1v71)
 sim: kit
 	signoff sim signoff/pll.toml $(BENCH) --corner $(CORNER)
+
+# Whole transistor loop from a 1 ns step, both modes at tt (about 75 CPU-minutes
+# a run on an 8-core host); LOOP_WHOLE_CYCLES=N shortens each run for a trial
+loop-whole: kit model
+	for corner in tt_27C_1v80 ss_105C_1v71 ff_n40C_1v89; do \
+	    LOOP_WHOLE=1 signoff sim signoff/pll.toml loop --corner $$corner --out build/loop_whole/$$corner || exit 1; \
+	done
 
 # Committed plots, from the last signoff run's folders
 plots:
