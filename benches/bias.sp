@@ -90,7 +90,7 @@ print vcm_ripple_mv vcm_shift_mv
 * ----------------------------------------------------------------------------
 alter @vstim[pulse] = [ $&vsupply $&vsupply 0 100p 100p 10u 20u ]
 op
-let iu_ua = @m.xbias.xcp_n.msky130_fd_pr__nfet_01v8[id]*1e6
+let iu_ua = @m.xbias.xcp_n.msky130_fd_pr__nfet_01v8[id]*1e6/4
 let icml_ua = @m.xbias.xcml_n.msky130_fd_pr__nfet_01v8[id]*1e6
 let rp_kohm = -1/i(vrp)/1000
 let iu_rp_over_vdd = iu_ua*rp_kohm/tran1.vsupply/1000

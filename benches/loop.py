@@ -1,19 +1,20 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# loop.py              Closed loop on transistors, settling from a step
+# loop.py              Loop model inputs, settling and transistor step runs
 # ----------------------------------------------------------------------------
-"""Command bench "loop": the whole PLL as transistors, locking from a phase step.
+"""Command benches "model" and "loop" of signoff/pll.toml, chosen by the first argument.
 
-The band whose frequency at v_mid is nearest 4.000 GHz and its vtune_i lock
-voltage come from a tuning run of the oscillator with its divider load, in
-this command and at this corner. The loop then starts with Kp 32 and Ki 16,
-vtune_i at the lock voltage and vtune_p at vcm, and the reference edge 1 ns
-after the first feedback edge. A short first run finds that feedback edge;
-the main run repeats it and goes on to 2.3 us with a 5 ps maximum step.
+LOOP_WHOLE=1 makes the loop stage run the whole transistor loop from a 1 ns
+step in place of its two runs (make loop-whole), and LOOP_WHOLE_CYCLES=N
+shortens that run for a trial.
 """
-import concurrent.futures
 import csv
+import math
+import os
+import resource
+import subprocess
 import sys
+import time
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -21,154 +22,877 @@ import ngspice  # noqa: E402
 import phase  # noqa: E402
 import vco  # noqa: E402
 
-F_TARGET = 4.000e9
-F_REF = 125e6
-PERIOD = 1 / F_REF
-T_STOP = 2.3e-6
-T_STEP = 5e-12
-T_RELEASE = 20e-9
-PHASE_STEP = 1e-9
-WINDOW = 40
-KP, KI = 32, 16
+ROOT = ngspice.ROOT
+MODEL = ROOT / "build" / "model" / "pll_model"
+
+F_TARGET  = 4.000e9
+F_REF     = 125e6
+PERIOD    = 1 / F_REF
+N_DIV     = 32
+N0        = 31                        # trim target count difference
+COUNTS_HZ = 4 * 128 / (N_DIV * F_REF)  # counts a window per Hz of oscillator
+WINDOW    = 40
+
+TUNE_SPAN      = 0.2                  # V either side of vdd/2 for the lock fit
+TUNE_POINTS    = [round(0.4 + 0.1 * k, 1) for k in range(11)]
+SETTLE_STEP    = 1e-9                 # reference after the first feedback edge
+SETTLE_CYCLES  = 240
+SETTLE_MAX_DT  = 1e-9
+STEP_SHIFT     = 250e-12              # feedback early, beyond the settled offset
+STEP_CYCLES    = 10
+WHOLE_STEP     = 1e-9
+WHOLE_STOP     = 2.3e-6
+T_STEP         = 5e-12
+T_RELEASE      = 10e-9
+REF_EDGE       = 50e-12
+RUN_MINUTES    = 30
+WHOLE_MINUTES  = 200
+STAGE_SECONDS  = 90 * 60
 
 
 # ----------------------------------------------------------------------------
-# Deck
+# Pure steps
 # ----------------------------------------------------------------------------
-def kick(instance, corner):
-    """Unbalance the gate tank about its bias so that the oscillator starts within a few cycles."""
-    bias = 1.2 * corner.vdd / 1.8
-    return [f".ic v({instance}.g1)={bias + 0.15:.3f} v({instance}.g2)={bias - 0.15:.3f}"]
+def band_guess(f_first, f_last, target=F_TARGET, bands=16):
+    """Band nearest target from the two end bands, taking 1/f^2 as linear in the code."""
+    if not (f_first > 0 and f_last > 0) or f_first == f_last:
+        raise ValueError("end bands give no usable tuning range")
+    share = (target ** -2 - f_first ** -2) / (f_last ** -2 - f_first ** -2)
+    return min(bands - 1, max(0, round(share * (bands - 1))))
 
 
-def codes_for(band, mode):
+def next_bands(measured, target=F_TARGET, bands=16):
+    """Bands still to measure before the nearest band at vdd/2 is certain.
+
+    measured maps band to frequency. The frequency falls as the code rises, so
+    the nearest band is certain once both its neighbours are measured.
+    """
+    if not measured:
+        raise ValueError("no band measured")
+    nearest = min(measured, key=lambda band: abs(measured[band] - target))
+    return [band for band in (nearest - 1, nearest + 1) if 0 <= band < bands and band not in measured]
+
+
+def quadratic(points, values):
+    """f(x) = a + b*(x - x1) + c*(x - x1)^2 through three points, x1 the middle one."""
+    if len(points) != 3 or len(values) != 3:
+        raise ValueError("a quadratic needs exactly three points")
+    if any(not math.isfinite(v) for v in (*points, *values)):
+        raise ValueError("a tuning point is not a number")
+    x0, x1, x2 = points
+    f0, f1, f2 = values
+    if not x0 < x1 < x2:
+        raise ValueError("tuning points must rise")
+    slope_low = (f1 - f0) / (x1 - x0)
+    slope_high = (f2 - f1) / (x2 - x1)
+    c = (slope_high - slope_low) / (x2 - x0)
+    b = slope_low + c * (x1 - x0)
+    return {"x1": x1, "a": f1, "b": b, "c": c}
+
+
+def solve(fit, target):
+    """x where the fit reaches target, nearest the middle point, with the slope and curvature there."""
+    a, b, c = fit["a"], fit["b"], fit["c"]
+    discriminant = b * b + 4 * c * (target - a)
+    if discriminant < 0 or b == 0:
+        raise ValueError(f"the fit never reaches {target:.6g}")
+    root = 2 * (target - a) / (b + math.copysign(math.sqrt(discriminant), b))
+    return {"x": fit["x1"] + root, "slope": b + 2 * c * root, "curvature": c}
+
+
+def count_difference(f_low, f_high):
+    """Count difference of the trim, as the logic's 128-cycle windows would read it."""
+    return round((f_high - f_low) * COUNTS_HZ)
+
+
+def trim_codes(dn, n0=N0):
+    """Kp and Ki from the trim's count difference, as the logic sets them."""
+    if dn < n0 / 4:
+        raise ValueError(f"trim count difference {dn} is below n0/4, so the logic sets cal_fail")
+    kp = round(32 * n0 / dn)
+    if not 8 <= kp <= 63:
+        raise ValueError(f"trim gives Kp {kp}, outside 8 to 63, so the logic sets cal_fail")
+    return kp, min(31, (kp + 1) // 2)
+
+
+def chain_delay(stages):
+    """Sum of stage delays, each from the last input crossing before the stage's output edge.
+
+    stages is a list of (input crossings, output edge time), in the order of
+    the chain. A stage whose output edge has no input crossing before it
+    cannot be timed.
+    """
+    total = 0.0
+    for number, (crossings, edge) in enumerate(stages):
+        before = [time for time in crossings if time <= edge]
+        if not before:
+            raise ValueError(f"stage {number}: no input crossing before its output edge")
+        total += edge - max(before)
+    return total
+
+
+def crossings(samples, threshold, rising_only=False):
+    """Times where a sampled waveform crosses threshold, linearly interpolated."""
+    out = []
+    for (t0, v0), (t1, v1) in zip(samples, samples[1:]):
+        if (v0 < threshold <= v1) or (not rising_only and v0 >= threshold > v1):
+            out.append(t0 + (threshold - v0) * (t1 - t0) / (v1 - v0))
+    return out
+
+
+def model_difference(transistor, model, step):
+    """Largest difference of two step responses, each taken from its own first cycle, in percent of the step."""
+    if len(transistor) != len(model) or len(transistor) < 2:
+        raise ValueError("step responses differ in length or are too short")
+    if step == 0:
+        raise ValueError("no step to compare against")
+    values = (*transistor, *model)
+    if any(not math.isfinite(v) for v in values):
+        raise ValueError("a step response value is not a number")
+    gaps = [abs((t - transistor[0]) - (m - model[0])) for t, m in zip(transistor, model)]
+    return 100 * max(gaps) / abs(step)
+
+
+def param_lines(entries):
+    """Lines of the loop model's parameter file: NAME VALUE [VALUE ...] in SI units."""
+    lines = []
+    for entry in entries:
+        if isinstance(entry, str):
+            lines.append(f"# {entry}" if entry else "")
+            continue
+        name, *values = entry
+        if not values:
+            raise ValueError(f"{name} has no value")
+        words = []
+        for value in values:
+            if isinstance(value, str):
+                words.append(value)
+            elif isinstance(value, int):
+                words.append(str(value))
+            elif math.isfinite(value):
+                words.append(f"{value:.9g}")
+            else:
+                raise ValueError(f"{name} holds a value that is not a number")
+        lines.append(" ".join([name, *words]))
+    return "\n".join(lines) + "\n"
+
+
+def model_values(output):
+    """name = value lines printed by the loop model."""
+    values = {}
+    for line in output.splitlines():
+        match = ngspice.VALUE.match(line)
+        if match:
+            values[match.group(1).lower()] = float(match.group(2))
+    return values
+
+
+# ----------------------------------------------------------------------------
+# Oscillator measurements
+# ----------------------------------------------------------------------------
+def codes_for(band, mode, kp=0, ki=0):
     codes = {f"band{bit}": (band >> bit) & 1 for bit in range(4)}
     codes["mode"] = 1 if mode == "fallback" else 0
-    codes |= {f"kp{bit}": (KP >> bit) & 1 for bit in range(6)}
-    codes |= {f"ki{bit}": (KI >> bit) & 1 for bit in range(5)}
+    codes |= {f"kp{bit}": (kp >> bit) & 1 for bit in range(6)}
+    codes |= {f"ki{bit}": (ki >> bit) & 1 for bit in range(5)}
     codes |= {"preset_p0": 0, "preset_p1": 0, "preset_i0": 0, "preset_i1": 0, "en": 1}
     return codes
 
 
-def loop_deck(corner, band, mode, vtune_i, t_ref, t_stop, measures):
+def lock_point(corner, mode):
+    """Band nearest F_TARGET at vdd/2, and the quadratic fit of its curve around vdd/2."""
+    v_mid = corner.vdd / 2
+    points = [v_mid - TUNE_SPAN, v_mid, v_mid + TUNE_SPAN]
+    curves = {}
+
+    # end bands, then the guess and its neighbours until the nearest is bracketed
+    bands = [0, 15]
+    while bands:
+        table = vco.tuning(corner, mode, bands, points, tag=f"lock_{mode}")
+        curves |= {band: [table[(band, v)] for v in points] for band in bands}
+        at_mid = {band: curve[1] for band, curve in curves.items()}
+        if len(curves) == 2:
+            guess = band_guess(at_mid[0], at_mid[15])
+            bands = [b for b in (guess - 1, guess, guess + 1) if 0 <= b < 16 and b not in curves]
+        else:
+            bands = next_bands(at_mid)
+    band = min(at_mid, key=lambda b: abs(at_mid[b] - F_TARGET))
+
+    try:
+        lock = solve(quadratic(points, curves[band]), F_TARGET)
+    except ValueError as error:
+        raise ngspice.Failure(f"{mode} band {band}: {error}")
+    if not 0.4 <= lock["x"] <= 1.4:
+        raise ngspice.Failure(f"{mode}: band {band} reaches {F_TARGET / 1e9:.3f} GHz at vtune_i "
+                              f"{lock['x']:.3f} V, outside 0.4 to 1.4 V")
+    return {"band": band, "points": points, "curve": curves[band], "f_mid": at_mid[band],
+            "vtune_i": lock["x"], "kvi": lock["slope"], "qvi": lock["curvature"]}
+
+
+def trim(corner, mode, band, levels):
+    """Proportional curve at vp_lo, vcm and vp_hi with vtune_i at vdd/2, and the trimmed codes."""
+    order = [levels["vp_lo"], levels["vcm"], levels["vp_hi"]]
+    frequencies = list(vco.proportional_curve(corner, mode, band, order))
+    dn = count_difference(frequencies[0], frequencies[2])
+    try:
+        kp, ki = trim_codes(dn)
+    except ValueError as error:
+        raise ngspice.Failure(f"{mode}: {error}")
+    fit = quadratic(order, frequencies)
+    return {"levels": order, "curve": frequencies, "dn": dn, "kp": kp, "ki": ki,
+            "kvp": fit["b"], "qvp": fit["c"]}
+
+
+def loads_deck(corner, mode, band, vtune_i):
+    """Operating point and a 1 MHz AC run of the oscillator with its divider load."""
     vdd = corner.vdd
-    vcm = vdd / 2
-    ref_delay = f"{t_ref:.6e}" if t_ref is not None else f"{2 * t_stop:.6e}"
+    lines = [
+        f"Vdd vdd 0 {vdd}",
+        "Vss vss 0 0",
+        *vco.ties(codes_for(band, mode)),
+        "Xbias en iref_cp nb_cml vg_osc itank_bias vcm v_lo v_mid v_hi vp_lo vp_hi vdd vss bias",
+        "Vitank itank_bias itank 0",
+        f"Vti vtune_i 0 DC {vtune_i:.5f} AC 1",
+        f"Vtp vtune_p 0 DC {vdd / 2:.5f} AC 1",
+        "Xv d1 d2 vtune_i vtune_p vcm band0 band1 band2 band3 mode itank vg_osc vdd vss vco",
+        "Xdiv d1 d2 ip in qp qn nb_cml vdd vss div_cml",
+        *vco.nodesets(corner, band, mode),
+        ".control",
+        "set num_threads=1",
+        "op",
+        "print v(itank) i(Vitank)",
+        "ac lin 1 1e6 1e6",
+        "let c_vtune_i = abs(imag(i(Vti)))/(2*pi*1e6)",
+        "let c_vtune_p = abs(imag(i(Vtp)))/(2*pi*1e6)",
+        "print c_vtune_i c_vtune_p",
+        ".endc",
+    ]
+    return ngspice.deck(corner, f"oscillator loads, {mode} band {band}", "\n".join(lines), includes=["cells/vco.sp"])
+
+
+def oscillator_loads(corner, mode, band, vtune_i):
+    """Varactor loads on the tuning inputs and the tank's DC load on the bias."""
+    name = f"loads_{mode}_b{band}"
+    keys = ["v(itank)", "i(vitank)", "c_vtune_i", "c_vtune_p"]
+    output, _ = ngspice.simulate(corner, name, loads_deck(corner, mode, band, vtune_i))
+    values = {}
+    for line in output.splitlines():
+        words = line.split("=")
+        if len(words) == 2 and words[0].strip().lower() in keys:
+            values[words[0].strip().lower()] = float(words[1].split()[0])
+    if missing := [key for key in keys if key not in values]:
+        raise ngspice.Failure(f"{name}: no value printed for {', '.join(missing)}")
+    current = abs(values["i(vitank)"])
+    if not current > 0 or not values["c_vtune_i"] > 0 or not values["c_vtune_p"] > 0:
+        raise ngspice.Failure(f"{name}: no tank current or no varactor load")
+    return {"c_vtune_i": values["c_vtune_i"], "c_vtune_p": values["c_vtune_p"],
+            "r_tank": values["v(itank)"] / current}
+
+
+# ----------------------------------------------------------------------------
+# Divider delay
+# ----------------------------------------------------------------------------
+TANK_SWING = 1.25                     # V a side, drains swing 0 to 2.5 V
+TANK_OHMS  = 200                      # source impedance a side, near the tank's
+DELAY_STOP = 16e-9
+
+# chain as placed in pll_top, with the node whose edge each stage is timed from
+DELAY_CHAIN = [("tank", "0"), ("qdiff", "0"), ("fb_2g", "half"), ("fb_1g", "half"), ("fb_500m", "half"),
+               ("fbi", "half")]
+
+
+def delay_deck(corner, frequency):
+    vdd = corner.vdd
+    body = f"""
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Vbench vdd_bench 0 {vdd}
+Xtie vss vss vdd_bench vdd_bench en tie_lo sky130_fd_sc_hd__conb_1
+Xbias en iref_cp nb_cml vg_osc itank vcm v_lo v_mid v_hi vp_lo vp_hi vdd vss bias
+Rtank_load itank vss 100
+
+* tank drains through the tank's own source impedance
+Vtank_p tank_p 0 SIN({TANK_SWING} {TANK_SWING} {frequency:.6e} 0 0 0)
+Vtank_n tank_n 0 SIN({TANK_SWING} {TANK_SWING} {frequency:.6e} 0 0 180)
+Rtank_p tank_p d1 {TANK_OHMS}
+Rtank_n tank_n d2 {TANK_OHMS}
+
+* divide-by-four reset from the logic, through a kit buffer
+Vreset reset_source 0 PWL(0 {vdd} 3n {vdd} 3.05n 0)
+Rreset reset_source reset_drive 50
+Xreset reset_drive vss vss vdd_bench vdd_bench rst_div sky130_fd_sc_hd__buf_2
+
+* chain and loads as in pll_top
+Xdiv d1 d2 ip in qp qn nb_cml vdd vss div_cml
+Xbuf_i ip in clk_i_drive nb_cml vdd vss cml2cmos
+Xbuf_ib in ip clk_ib_drive nb_cml vdd vss cml2cmos
+Xbuf_q qp qn clk_q_drive nb_cml vdd vss cml2cmos
+Xbuf_qb qn qp clk_qb_drive nb_cml vdd vss cml2cmos
+Xtree_i clk_i_drive clk_i vdd vss ctree_stage
+Xtree_ib clk_ib_drive clk_ib vdd vss ctree_stage
+Xtree_q clk_q_drive clk_q vdd vss ctree_stage
+Xtree_qb clk_qb_drive clk_qb vdd vss ctree_stage
+Xbuf_fb qp qn fb_2g nb_cml vdd vss cml2cmos
+Xbuf_dummy ip in dummy_2g nb_cml vdd vss cml2cmos
+Xtspc1 fb_2g fb_1g fb_1g_b vdd vss div_tspc
+Xtspc2 fb_1g fb_500m fb_500m_b vdd vss div_tspc
+Xdiv4 fb_500m rst_div fbi fbq vdd vss div4
+
+* detector input on fbi
+Xfb_load fbi vss vss vdd vdd fb_n sky130_fd_sc_hd__inv_2
+
+* kit buffer of the behavioural divider, driven with a 30 ps edge
+Vedge edge_source 0 PULSE(0 {vdd} 4n 30p 30p 2n 4n)
+Redge edge_source edge 50
+Xedge_buffer edge vss vss vdd vdd edge_out sky130_fd_sc_hd__clkbuf_2
+Xedge_load edge_out vss vss vdd vdd edge_n sky130_fd_sc_hd__inv_2
+
+Cw_d1 d1 vss 3f
+Cw_d2 d2 vss 3f
+Cw_ip ip vss 4f
+Cw_in in vss 4f
+Cw_qp qp vss 4f
+Cw_qn qn vss 4f
+Cw_fb_2g fb_2g vss 3f
+Cw_dummy_2g dummy_2g vss 3f
+Cw_fb_1g fb_1g vss 2f
+Cw_fb_500m fb_500m vss 2f
+Cw_fbi fbi vss 5f
+
+.option method=trap
+.control
+set num_threads=1
+save v(d1) v(d2) v(qp) v(qn) v(fb_2g) v(fb_1g) v(fb_500m) v(fbi) v(edge) v(edge_out)
+tran {T_STEP:.3e} {DELAY_STOP:.4e} 0 {T_STEP:.3e}
+let tank = v(d1) - v(d2)
+let qdiff = v(qp) - v(qn)
+wrdata delay_chain.txt tank qdiff v(fb_2g) v(fb_1g) v(fb_500m) v(fbi)
+meas tran buffer_delay trig v(edge) val={vdd / 2:.4f} rise=1 targ v(edge_out) val={vdd / 2:.4f} rise=1
+.endc
+"""
+    return ngspice.deck(corner, f"divider delay at {frequency / 1e9:.3f} GHz", body)
+
+
+def read_columns(path, count):
+    """wrdata output with count vectors: a list of (time, value) samples for each."""
+    columns = [[] for _ in range(count)]
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if len(words) != 2 * count:
+            raise ngspice.Failure(f"{path}: line with {len(words)} columns, {2 * count} expected")
+        numbers = [float(word) for word in words]
+        for k in range(count):
+            columns[k].append((numbers[2 * k], numbers[2 * k + 1]))
+    if not columns[0]:
+        raise ngspice.Failure(f"{path}: no samples")
+    return columns
+
+
+def divider_delay(corner, frequency=F_TARGET):
+    """Tank crossing to fbi at the detector input, and the kit buffer delay of the behavioural divider."""
+    name = f"delay_{round(frequency / 1e6)}mhz"
+    _, values = ngspice.simulate(corner, name, delay_deck(corner, frequency), expect=["buffer_delay"])
+    columns = read_columns(corner.folder / "delay_chain.txt", len(DELAY_CHAIN))
+    half = corner.vdd / 2
+    levels = [0.0 if level == "0" else half for _, level in DELAY_CHAIN]
+    release = 3.05e-9 + 2e-9
+    edges = [t for t in crossings(columns[-1], levels[-1], rising_only=True) if t > release]
+    if not edges:
+        raise ngspice.Failure(f"{name}: no fbi edge after the divider reset")
+    stages, edge = [], edges[0]
+    for k in range(len(DELAY_CHAIN) - 1, 0, -1):
+        inputs = crossings(columns[k - 1], levels[k - 1])
+        stages.insert(0, (inputs, edge))
+        earlier = [time for time in inputs if time <= edge]
+        if not earlier:
+            raise ngspice.Failure(f"{name}: {DELAY_CHAIN[k][0]} edge at {edge:.4e} s has no input edge before it")
+        edge = max(earlier)
+    return {"div_delay": chain_delay(stages), "buffer_delay": values["buffer_delay"],
+            "cpu_s": values["ngspice_cpu_s"]}
+
+
+# ----------------------------------------------------------------------------
+# Settling run, behavioural oscillator and dividers
+# ----------------------------------------------------------------------------
+LOOP_WIRES = [("up", 4), ("upb", 4), ("dn", 4), ("dnb", 4), ("iref_cp", 5), ("nb_cml", 10), ("vtune_p", 5),
+              ("vtune_i", 5), ("vcm", 5), ("fbi", 5)]
+
+
+def reference_lines(corner, start=1.0):
+    """Reference through a kit buffer, first edge at start (far off when it is placed during the run)."""
+    vdd = corner.vdd
+    return [
+        f"Vref ref_source 0 PULSE(0 {vdd} {start:.9e} {REF_EDGE:.3e} {REF_EDGE:.3e} {PERIOD / 2 - REF_EDGE:.6e} {PERIOD:.6e})",
+        "Rref ref_source ref_drive 50",
+        "Xref_buffer ref_drive vss vss vdd_bench vdd_bench ref sky130_fd_sc_hd__clkbuf_2",
+    ]
+
+
+def logic_loads(nets):
+    """A kit inverter on each net that the control logic samples."""
+    return ["* control logic inputs"] + [f"Xlogic_{net} {net} vss vss vdd vdd {net}_logic sky130_fd_sc_hd__inv_1"
+                                         for net in nets]
+
+
+def place_reference(corner, feedback, lead):
+    """Stop at the first feedback edge and start the reference lead after it, at its source."""
+    vdd = corner.vdd
+    return [
+        f"meas tran tfirst when v({feedback})={vdd / 2:.4f} rise=1",
+        f"let ref_start = tfirst + {lead:.6e}",
+        "let ref_margin = ref_start - time[length(time) - 1]",
+        "print ref_margin",
+        f"alter @vref[pulse] = [ 0 {vdd} $&ref_start {REF_EDGE:.3e} {REF_EDGE:.3e} "
+        f"{PERIOD / 2 - REF_EDGE:.6e} {PERIOD:.6e} ]",
+        "delete all",
+        "resume",
+    ]
+
+
+def settle_deck(corner, mode, point, codes, loads, delays, cycles):
+    vdd = corner.vdd
+    behaviour = (f"f0={F_TARGET:.9e} vi0={point['vtune_i']:.6f} kvi={point['kvi']:.6e} qvi={point['qvi']:.6e} "
+                 f"kvp={codes['kvp']:.6e} qvp={codes['qvp']:.6e} "
+                 f"delay={max(0.0, delays['div_delay'] - delays['buffer_delay']):.6e} "
+                 f"cvi={loads['c_vtune_i']:.6e} cvp={loads['c_vtune_p']:.6e} rtank={loads['r_tank']:.4f}")
+
+    # The behavioural feedback first rises half a cycle in, so the reference
+    # is placed from that time and needs no edge search.
+    first_reference = PERIOD / 2 + SETTLE_STEP
+    stop = first_reference + (cycles - 0.5) * PERIOD
     lines = [
         "* supplies; the bench drivers have their own so that power is the IP's",
         f"Vdd vdd 0 {vdd}",
         "Vss vss 0 0",
         f"Vbench vdd_bench 0 {vdd}",
         "",
-        "* reference and divider reset through kit buffers",
-        f"Vref ref_source 0 PULSE(0 {vdd} {ref_delay} 50p 50p {PERIOD / 2 - 50e-12:.6e} {PERIOD:.6e})",
-        "Rref ref_source ref_drive 50",
-        "Xref_buffer ref_drive vss vss vdd_bench vdd_bench ref sky130_fd_sc_hd__clkbuf_2",
+        *reference_lines(corner, first_reference - REF_EDGE / 2),
+        "",
+        *vco.ties(codes_for(point["band"], mode, codes["kp"], codes["ki"])),
+        "",
+        "* loop blocks as placed in pll_top, around the behavioural oscillator and dividers",
+        "Xbias en iref_cp nb_cml vg_osc itank vcm v_lo v_mid v_hi vp_lo vp_hi vdd vss bias",
+        "Xpfd ref fbi up upb dn dnb late early vdd vss pfd",
+        "Xcpp up upb dn dnb kp0 kp1 kp2 kp3 kp4 kp5 iref_cp vtune_p vdd vss cp_prop",
+        "Xcpi up upb dn dnb ki0 ki1 ki2 ki3 ki4 iref_cp vtune_i vdd vss cp_int",
+        "Xlpf vtune_p vtune_i vcm preset_p0 preset_p1 preset_i0 preset_i1 v_lo v_mid v_hi vp_lo vp_hi vdd vss lpf",
+        f"Xosc fbi vtune_i vtune_p vcm itank vdd vss osc_div {behaviour}",
+        *[f"Cw_{net} {net} vss {value}f" for net, value in LOOP_WIRES],
+        *logic_loads(["fbi", "late", "early"]),
+        "",
+        f".ic v(vtune_i)={point['vtune_i']:.6f}",
+        ".option method=trap",
+        ".control",
+        "set num_threads=1",
+        "save v(ref) v(ref_source) v(fbi) v(vtune_i) v(vtune_p) v(xlpf.rp_mid)",
+        f"tran {SETTLE_MAX_DT:.3e} {stop:.6e} 0 {SETTLE_MAX_DT:.3e}",
+        f"meas tran ref_lag trig v(ref_source) val={vdd / 2:.4f} rise=1 targ v(ref) val={vdd / 2:.4f} rise=1",
+        *phase.measures("e", "ref", "fbi", vdd / 2, f"{max(0.0, first_reference - PERIOD / 2):.6e}", PERIOD, cycles,
+                        vectors=[("vi", "v(vtune_i)"), ("vp", "v(vtune_p)")]),
+        "meas tran final_rp find v(xlpf.rp_mid) at=$&e_quiet",
+        ".endc",
+    ]
+    return ngspice.deck(corner, f"PLL settling run, behavioural oscillator, {mode} band {point['band']}",
+                        "\n".join(lines), includes=["benches/behavioural/osc_div.sp"])
+
+
+def write_table(path, rows, model=None):
+    with open(path, "w", newline="") as table:
+        writer = csv.writer(table)
+        writer.writerow(["cycle", "t_ref_s", "error_ps", "vtune_i_v", "vtune_p_v"] + (["model_error_ps"] if model else []))
+        for k, row in enumerate(rows):
+            extra = [f"{model[k] * 1e12:.4f}"] if model else []
+            writer.writerow([k, f"{row['t_ref']:.9e}", f"{row['error'] * 1e12:.4f}", f"{row['vi']:.6f}",
+                             f"{row['vp']:.6f}", *extra])
+
+
+def cycle_rows(values, errors, prefix="e"):
+    return [{"t_ref": values[f"{prefix}_t{k}"], "error": error, "vi": values[f"{prefix}_vi{k}"],
+             "vp": values[f"{prefix}_vp{k}"]} for k, error in enumerate(errors)]
+
+
+def settle(corner, mode, point, codes, loads, delays):
+    name = f"settle_{mode}"
+    text = settle_deck(corner, mode, point, codes, loads, delays, SETTLE_CYCLES)
+    _, values = ngspice.simulate(corner, name, text, minutes=RUN_MINUTES, expect=["ref_lag", "final_rp"])
+    errors = phase.errors(values, "e", SETTLE_CYCLES, PERIOD)
+    rows = cycle_rows(values, errors)
+    write_table(corner.folder / f"settle_{mode}.csv", rows)
+    figures = phase.lock_figures(errors, WINDOW)
+    return {**figures, "settle_step_ps": errors[0] * 1e12, "settle_cpu_s": values["ngspice_cpu_s"],
+            "ref_lag": values["ref_lag"], "offset": figures["phase_mean_ps"] * 1e-12,
+            "final": {"vtune_i": rows[-1]["vi"], "vtune_p": rows[-1]["vp"], "rp_mid": values["final_rp"]}}
+
+
+# ----------------------------------------------------------------------------
+# Transistor run, whole deck
+# ----------------------------------------------------------------------------
+def transistor_deck(corner, mode, band, codes, start, lead, cycles, name):
+    """Whole deck from a given state; the reference starts lead after the first feedback edge."""
+    vdd = corner.vdd
+    stop = T_RELEASE + 5e-9 + lead + (cycles + 0.5) * PERIOD
+    first_window = f"tfirst + {lead - PERIOD / 2:.6e}"
+    lines = [
+        "* supplies; the bench drivers have their own so that power is the IP's",
+        f"Vdd vdd 0 {vdd}",
+        "Vss vss 0 0",
+        f"Vbench vdd_bench 0 {vdd}",
+        "",
+        *reference_lines(corner),
         f"Vreset reset_source 0 PWL(0 {vdd} {T_RELEASE:.6e} {vdd} {T_RELEASE + 50e-12:.6e} 0)",
         "Rreset reset_source reset_drive 50",
         "Xreset_buffer reset_drive vss vss vdd_bench vdd_bench rst_div sky130_fd_sc_hd__buf_2",
         "",
-        "* static codes",
-        *vco.ties(codes_for(band, mode)),
+        *vco.ties(codes_for(band, mode, codes["kp"], codes["ki"])),
         "",
         "Xpll ref en rst_div band0 band1 band2 band3 mode kp0 kp1 kp2 kp3 kp4 kp5 ki0 ki1 ki2 ki3 ki4",
         "+ preset_p0 preset_p1 preset_i0 preset_i1 clk_i clk_ib clk_q clk_qb fbi fbq late early vdd vss pll_top",
         "",
-        "* start from the lock voltage; the oscillator is kicked off its balance point",
-        f".ic v(xpll.vtune_i)={vtune_i:.5f} v(xpll.vtune_p)={vcm:.5f}",
-        *kick("xpll.xvco", corner),
-        *vco.nodesets(corner, band, bank="xpll.xvco.xbank"),
+        *logic_loads(["fbi", "fbq", "late", "early"]),
         "",
-        ".option method=trap",
+        " ".join([".ic", *[f"v(xpll.{node})={value:.6f}" for node, value in start.items()]]),
+        *vco.start_lines("xpll.xvco", corner),
+        *vco.nodesets(corner, band, mode, bank="xpll.xvco.xbank"),
+        "",
+        ".option method=trap klu",
         ".control",
         "set num_threads=1",
-        "set numdgt=10",
-        "save v(ref) v(fbi) v(xpll.vtune_i) v(xpll.vtune_p) i(vdd)",
-        f"tran {T_STEP:.3e} {t_stop:.6e} 0 {T_STEP:.3e}",
-        *measures,
+        "save v(ref) v(ref_source) v(fbi) v(xpll.vtune_i) v(xpll.vtune_p) i(vdd)",
+        f"stop when v(fbi) > {vdd / 2:.4f}",
+        f"tran {T_STEP:.3e} {stop:.6e} 0 {T_STEP:.3e}",
+        *place_reference(corner, "fbi", lead),
+        *phase.measures("e", "ref", "fbi", vdd / 2, first_window, PERIOD, cycles,
+                        vectors=[("vi", "v(xpll.vtune_i)"), ("vp", "v(xpll.vtune_p)")]),
+        f"let power_from = e_t{max(0, cycles - WINDOW)}",
+        f"let power_to = e_t{cycles - 1}",
+        "meas tran supply_current avg i(vdd) from=$&power_from to=$&power_to",
+        f"wrdata {name}_fbi.txt v(fbi)",
         ".endc",
     ]
-    return ngspice.deck(corner, f"PLL closed loop, {mode} band {band}", "\n".join(lines), includes=["cells/vco.sp", "cells/pll_top.sp"])
+    return ngspice.deck(corner, f"PLL whole transistor deck, {mode} band {band}", "\n".join(lines),
+                        includes=["cells/vco.sp", "cells/pll_top.sp"])
 
 
-def edge_measures(corner, t_ref, t_stop):
-    """One meas a cycle for the reference and the feedback at the detector inputs."""
-    half = corner.vdd / 2
-    lines, cycles = [], 0
-    while t_ref + cycles * PERIOD + PERIOD / 2 < t_stop:
-        nominal = t_ref + cycles * PERIOD
-        lines.append(f"meas tran tref{cycles} when v(ref)={half} rise=1 from={nominal - 0.1e-9:.6e} to={nominal + 1.5e-9:.6e}")
-        lines.append(f"meas tran tfb{cycles} when v(fbi)={half} rise=1 from={nominal - 3.5e-9:.6e} to={nominal + 4.4e-9:.6e}")
-        lines.append(f"meas tran vi{cycles} find v(xpll.vtune_i) at={nominal:.6e}")
-        cycles += 1
-    start = t_ref + (cycles - WINDOW) * PERIOD
-    lines.append(f"meas tran supply_current avg i(vdd) from={start:.6e} to={t_ref + cycles * PERIOD - PERIOD / 2:.6e}")
-    return lines, cycles
+def transistor_run(corner, mode, band, codes, start, lead, cycles, name, minutes):
+    text = transistor_deck(corner, mode, band, codes, start, lead, cycles, name)
+    _, values = ngspice.simulate(corner, name, text, minutes=minutes, expect=["ref_margin", "supply_current"])
+    if not values["ref_margin"] > 0:
+        raise ngspice.Failure(f"{name}: the first reference edge was placed before the stop")
+
+    reference = [values[f"e_t{k}"] for k in range(cycles)]
+    samples = read_columns(corner.folder / f"{name}_fbi.txt", 1)[0]
+    counted = phase.rising_edges(samples, corner.vdd / 2, reference[0] - PERIOD / 2, reference[-1] + PERIOD / 2)
+    result = {"count_error": abs(counted - cycles), "cpu_s": values["ngspice_cpu_s"],
+              "power_mw": -values["supply_current"] * corner.vdd * 1e3}
+    if counted != cycles:
+        return result
+    errors = phase.errors(values, "e", cycles, PERIOD)
+    result["rows"] = cycle_rows(values, errors)
+    result["errors"] = errors
+    return result
+
+
+def step_start(settled):
+    """Node voltages for .ic from the settling run's last quiet point."""
+    return {"vtune_i": settled["final"]["vtune_i"], "vtune_p": settled["final"]["vtune_p"],
+            "xlpf.rp_mid": settled["final"]["rp_mid"]}
 
 
 # ----------------------------------------------------------------------------
-# Runs
+# Loop model
 # ----------------------------------------------------------------------------
-def lock_point(corner, mode):
-    """Band nearest the target at v_mid, and the vtune_i that gives the target in it."""
-    v_mid = 0.5 * corner.vdd
-    at_mid = vco.tuning(corner, mode, range(16), [v_mid], tag=f"loop_{mode}_bands")
-    band = min(range(16), key=lambda b: abs(at_mid[(b, v_mid)] - F_TARGET))
-    points = [0.4 + 0.2 * k for k in range(6)]
-    curve = vco.tuning(corner, mode, [band], points, tag=f"loop_{mode}_curve")
-    frequencies = [curve[(band, v)] for v in points]
-    for (v0, f0), (v1, f1) in zip(zip(points, frequencies), zip(points[1:], frequencies[1:])):
-        if min(f0, f1) <= F_TARGET <= max(f0, f1) and f1 != f0:
-            return band, v0 + (F_TARGET - f0) * (v1 - v0) / (f1 - f0), at_mid[(band, v_mid)]
-    raise ngspice.Failure(f"{mode}: band {band} does not reach {F_TARGET / 1e9:.3f} GHz over vtune_i 0.4 to 1.4 V")
+def run_model(corner, params, scenario, mode, *arguments):
+    if not MODEL.is_file():
+        raise ngspice.Failure(f"{MODEL.relative_to(ROOT)} is missing; build it with make model")
+    command = [str(MODEL), str(params), scenario, "--mode", mode, *[str(word) for word in arguments]]
+    result = subprocess.run(command, capture_output=True, text=True, timeout=600)
+    log = corner.folder / f"pll_model_{scenario}_{mode}.log"
+    log.write_text(" ".join(command) + "\n" + result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise ngspice.Failure(f"pll_model {scenario} exited {result.returncode}: {result.stderr.strip()[:300]}")
+    return model_values(result.stdout)
 
 
-def run_mode(corner, mode):
-    band, vtune_i, f_mid = lock_point(corner, mode)
-
-    # first feedback edge after the divider reset, with the reference held low
-    probe = [f"meas tran tfirst when v(fbi)={corner.vdd / 2} rise=1 from={T_RELEASE:.6e}"]
-    _, first = ngspice.simulate(corner, f"loop_{mode}_start", loop_deck(corner, band, mode, vtune_i, None, T_RELEASE + 6e-9, probe),
-                                expect=["tfirst"])
-    t_ref = first["tfirst"] + PHASE_STEP
-
-    measures, cycles = edge_measures(corner, t_ref, T_STOP)
-    output, values = ngspice.simulate(corner, f"loop_{mode}", loop_deck(corner, band, mode, vtune_i, t_ref, T_STOP, measures),
-                                      minutes=120, expect=["supply_current"])
-    reference = [values[f"tref{k}"] for k in range(cycles)]
-    feedback = [values[f"tfb{k}"] for k in range(cycles)]
-    errors = phase.pair_edges(reference, feedback, PERIOD)
-    figures = phase.lock_figures(errors, WINDOW)
-
-    with open(corner.folder / f"loop_{mode}.csv", "w", newline="") as table:
-        writer = csv.writer(table)
-        writer.writerow(["cycle", "t_ref_s", "error_ps", "vtune_i_v"])
-        for k in range(cycles):
-            writer.writerow([k, f"{reference[k]:.6e}", f"{errors[k] * 1e12:.3f}", f"{values[f'vi{k}']:.5f}"])
-
-    return {
-        "band": band,
-        "vtune_i_start_v": vtune_i,
-        "f_mid_ghz": f_mid / 1e9,
-        "phase_step_ps": errors[0] * 1e12,
-        "power_mw": -values["supply_current"] * corner.vdd * 1e3,
-        "cpu_s": values["ngspice_cpu_s"] + first["ngspice_cpu_s"],
-        **figures,
-    }
+def model_step(corner, params, mode, band, codes, vtune_i, vtune_p, step, cycles):
+    values = run_model(corner, params, "step", mode, "--band", band, "--kp", codes["kp"],
+                       "--ki", codes["ki"], "--vtune-i", f"{vtune_i:.6f}", "--vtune-p", f"{vtune_p:.6f}",
+                       "--step-ps", f"{step * 1e12:.4f}", "--cycles", cycles)
+    missing = [k for k in range(cycles) if f"error_ps_{k}" not in values]
+    if missing:
+        raise ngspice.Failure(f"pll_model step printed no error_ps_{missing[0]}")
+    return [values[f"error_ps_{k}"] * 1e-12 for k in range(cycles)]
 
 
-def bench(corner):
+def block_entries(corner, blocks_figures, loads, delays):
+    """Entries that every scenario needs, from the block benches and the oscillator loads."""
+    pumps = blocks_figures["pumps"]
+    filters = blocks_figures["filter"]
+    detector = blocks_figures["detector"]
+    presets = blocks_figures["presets"]
+    entries = [
+        f"loop model parameters at {corner.name}, measured by benches/loop.py",
+        ("corner", corner.name),
+        ("vdd", corner.vdd),
+        ("temp", corner.temp),
+        ("f_ref", F_REF),
+        ("n_div", N_DIV),
+        "",
+        "filter, with the varactor loads of the oscillator",
+        ("r_p", filters["r_p"]),
+        ("c_p", filters["c_p"] + loads["c_vtune_p"]),
+        ("c_i", filters["c_i"] + loads["c_vtune_i"]),
+        *[(key, presets[key]) for key in ("vcm", "v_lo", "v_mid", "v_hi", "vp_lo", "vp_hi")],
+        ("preset_settle", presets["settle_i_s"]),
+        ("preset_settle_p", presets["settle_p_s"]),
+        ("startup", blocks_figures["startup"]),
+        "",
+        "detector and dividers",
+        ("pfd_reset", detector["reset_s"]),
+        ("pfd_window", detector["window_s"]),
+        ("pfd_delay", detector["delay_s"]),
+        ("div_delay", delays["div_delay"]),
+        "",
+        "pumps, per bit, at each cp_v",
+        ("cp_v", *pumps["v"]),
+    ]
+    for name, key, bits in (("cp_prop_up", "prop_up", 6), ("cp_prop_dn", "prop_dn", 6),
+                            ("cp_int_up", "int_up", 5), ("cp_int_dn", "int_dn", 5)):
+        if len(pumps[key]) != bits:
+            raise ngspice.Failure(f"pump table {key} has {len(pumps[key])} bits, {bits} expected")
+        entries += [(name, bit, *pumps[key][bit]) for bit in range(bits)]
+    return entries
+
+
+def measure_blocks(corner):
+    """Detector, pumps, filter, presets and start-up at the corner."""
+    import blocks
+    return {"pumps": blocks.pump_tables(corner), "detector": blocks.detector(corner),
+            "filter": blocks.filter_values(corner), "presets": blocks.presets(corner),
+            "startup": blocks.startup(corner)["startup_s"]}
+
+
+# ----------------------------------------------------------------------------
+# Loop stage
+# ----------------------------------------------------------------------------
+def loop_mode(corner, mode, blocks_figures, delays, whole):
+    point = lock_point(corner, mode)
+    band = point["band"]
+    loads = oscillator_loads(corner, mode, band, point["vtune_i"])
+    codes = trim(corner, mode, band, blocks_figures["presets"])
+    params = corner.folder / f"step_{mode}.params"
+    entries = block_entries(corner, blocks_figures, loads, delays)
+    entries += [f"band {band} of {mode} mode around vdd/2", ("tune_v", *point["points"]),
+                (f"tune_{mode}", band, *point["curve"]), ("tune_p_v", *codes["levels"]),
+                (f"tune_p_{mode}", band, *codes["curve"])]
+    params.write_text(param_lines(entries))
+    result = {"band": band, "kp": codes["kp"], "ki": codes["ki"], "trim_dn": codes["dn"],
+              "vtune_i_lock_v": point["vtune_i"], "kvi_mhz_v": point["kvi"] / 1e6, "kvp_mhz_v": codes["kvp"] / 1e6,
+              "c_vtune_i_ff": loads["c_vtune_i"] * 1e15, "c_vtune_p_ff": loads["c_vtune_p"] * 1e15}
+
+    # whole transistor loop from the lock point, or the settling run and ten transistor cycles
+    if whole:
+        cycles = int(os.environ.get("LOOP_WHOLE_CYCLES", 0)) or int((WHOLE_STOP - T_RELEASE - 5e-9) / PERIOD)
+        start = {"vtune_i": point["vtune_i"], "vtune_p": blocks_figures["presets"]["vcm"]}
+        run = transistor_run(corner, mode, band, codes, start, WHOLE_STEP - REF_EDGE / 2 - delays["buffer_delay"],
+                             cycles, f"whole_{mode}", WHOLE_MINUTES)
+        offset = 0.0
+    else:
+        settled = settle(corner, mode, point, codes, loads, delays)
+        result |= {key: settled[key] for key in ("phase_error_ps", "phase_drift_ps", "phase_offset_ps",
+                                                 "phase_mean_ps", "settle_step_ps", "settle_cpu_s")}
+        offset = settled["offset"]
+
+        # fb early by STEP_SHIFT beyond the offset; the source leads the detector by its buffer
+        lead = STEP_SHIFT - offset - REF_EDGE / 2 - settled["ref_lag"]
+        run = transistor_run(corner, mode, band, codes, step_start(settled), lead, STEP_CYCLES, f"step_{mode}",
+                             RUN_MINUTES)
+    result |= {"step_count_error": run["count_error"], "power_mw": run["power_mw"], "transistor_cpu_s": run["cpu_s"]}
+    if "errors" not in run:
+        return result
+
+    # the transistor response against the model's from the same start
+    errors, rows = run["errors"], run["rows"]
+    if whole and len(errors) >= WINDOW:
+        lock = phase.lock_figures(errors, WINDOW)
+        result |= lock
+        offset = lock["phase_mean_ps"] * 1e-12
+    model = model_step(corner, params, mode, band, codes, rows[0]["vi"], rows[0]["vp"], -errors[0], len(errors))
+    write_table(corner.folder / f"{'whole' if whole else 'step'}_{mode}.csv", rows, model)
+    figures = phase.step_figures(errors, offset)
+    result |= figures
+    result["model_error_pct"] = model_difference(errors, model, figures["step_ps"] * 1e-12)
+    return result
+
+
+def children_cpu():
+    """CPU seconds of every finished child process: ngspice runs and the loop model."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def loop_stage(corner):
+    began, cpu = time.monotonic(), children_cpu()
+    whole = os.environ.get("LOOP_WHOLE") == "1"
     modes = ["dual", "fallback"] if corner.process == "tt" else ["dual"]
-    with concurrent.futures.ThreadPoolExecutor(len(modes)) as pool:
-        results = dict(zip(modes, pool.map(lambda mode: run_mode(corner, mode), modes)))
+    blocks_figures = measure_blocks(corner)
+    delays = divider_delay(corner)
+
+    results = {}
+    for mode in modes:
+        results[mode] = loop_mode(corner, mode, blocks_figures, delays, whole)
+        if not whole and time.monotonic() - began > STAGE_SECONDS:
+            raise ngspice.Failure(f"loop stage ran past {STAGE_SECONDS / 60:.0f} minutes")
 
     figures = {f"{mode}_{key}": value for mode, result in results.items() for key, value in result.items()}
-    figures["phase_error_ps"] = max(result["phase_error_ps"] for result in results.values())
-    figures["phase_drift_ps"] = max(result["phase_drift_ps"] for result in results.values())
+    worst = {"phase_error_ps": max, "phase_drift_ps": max, "phase_offset_ps": max, "step_count_error": max,
+             "step_correction_pct": min, "model_error_pct": max}
+    for key, pick in worst.items():
+        present = [result[key] for result in results.values() if key in result]
+        if len(present) == len(results):
+            figures[key] = pick(present)
     figures["power_mw"] = results["dual"]["power_mw"]
-    figures["cpu_s"] = sum(result["cpu_s"] for result in results.values())
+    figures["div_delay_ps"] = delays["div_delay"] * 1e12
+    figures["cpu_s"] = children_cpu() - cpu
+    ngspice.report(figures)
+    if any("errors" not in result and result.get("step_count_error") for result in results.values()):
+        raise ngspice.Failure("feedback edges missing or extra in the transistor run")
+
+
+# ----------------------------------------------------------------------------
+# Model stage
+# ----------------------------------------------------------------------------
+MODES = ("dual", "fallback")
+
+
+def interpolate(points, values, x):
+    """Piecewise-linear value at x, from rising points."""
+    if not points[0] <= x <= points[-1]:
+        raise ValueError(f"{x:.4g} lies outside {points[0]:.4g} to {points[-1]:.4g}")
+    for (x0, y0), (x1, y1) in zip(zip(points, values), zip(points[1:], values[1:])):
+        if x0 <= x <= x1:
+            return y0 + (y1 - y0) * (x - x0) / (x1 - x0)
+    raise ValueError("points do not rise")
+
+
+def table_lock(points, curve, target=F_TARGET):
+    """vtune_i where a piecewise-linear tuning curve crosses target, nearest the middle of the range."""
+    roots = []
+    for (x0, f0), (x1, f1) in zip(zip(points, curve), zip(points[1:], curve[1:])):
+        if f0 != f1 and min(f0, f1) <= target <= max(f0, f1):
+            roots.append(x0 + (target - f0) * (x1 - x0) / (f1 - f0))
+    if not roots:
+        raise ValueError(f"the curve never reaches {target / 1e9:.3f} GHz")
+    middle = (points[0] + points[-1]) / 2
+    return min(roots, key=lambda x: abs(x - middle))
+
+
+def noise_entries(pump_noise, oscillators, dividers):
+    entries = ["noise, estimates from .noise and the impulse sensitivity function"]
+    for mode in MODES:
+        entries.append((f"vco_pn_{mode}", oscillators[mode]["pn_1mhz_dbc"], oscillators[mode]["flicker_corner_hz"]))
+    for name, kind in (("cp_prop_noise", "prop"), ("cp_int_noise", "int")):
+        entries.append((name, pump_noise[f"{kind}_on_white_a2_per_hz"], pump_noise[f"{kind}_on_flicker_corner_hz"]))
+    entries.append(("bias_noise", pump_noise["bias_relative_white_per_hz"], pump_noise["bias_flicker_corner_hz"]))
+    entries.append(("div_noise", dividers["div_noise_dbc"]))
+    entries.append(("out_noise", dividers["out_noise_dbc"]))
+    return entries
+
+
+def model_stage(corner):
+    import blocks
+    import vco_noise
+
+    cpu = children_cpu()
+    v_mid = corner.vdd / 2
+    blocks_figures = measure_blocks(corner)
+    levels = blocks_figures["presets"]
+    delays = divider_delay(corner)
+
+    # tuning of every band in both modes, and the trim in the band nearest 4 GHz
+    tables, points, trims = {}, {}, {}
+    for mode in MODES:
+        table = vco.tuning(corner, mode, range(16), TUNE_POINTS, tag=f"model_{mode}")
+        tables[mode] = {band: [table[(band, v)] for v in TUNE_POINTS] for band in range(16)}
+        at_mid = {band: interpolate(TUNE_POINTS, curve, v_mid) for band, curve in tables[mode].items()}
+        band = min(at_mid, key=lambda b: abs(at_mid[b] - F_TARGET))
+        try:
+            vtune_i = table_lock(TUNE_POINTS, tables[mode][band])
+        except ValueError as error:
+            raise ngspice.Failure(f"{mode} band {band}: {error}")
+        points[mode] = {"band": band, "vtune_i": vtune_i}
+        trims[mode] = trim(corner, mode, band, levels)
+    loads = oscillator_loads(corner, "dual", points["dual"]["band"], points["dual"]["vtune_i"])
+
+    # noise of the blocks at the trimmed codes
+    pump_noise = blocks.pump_noise(corner, trims["dual"]["kp"], trims["dual"]["ki"])
+    oscillators = {mode: vco_noise.oscillator_noise(corner, mode, points[mode]["band"], points[mode]["vtune_i"])
+                   for mode in MODES}
+    dividers = vco_noise.divider_noise(corner)
+
+    # parameter file
+    entries = block_entries(corner, blocks_figures, loads, delays)
+    entries += ["tuning, vtune_p at vcm", ("tune_v", *TUNE_POINTS)]
+    for mode in MODES:
+        entries += [(f"tune_{mode}", band, *tables[mode][band]) for band in range(16)]
+    entries += ["proportional tuning, vtune_i at vdd/2", ("tune_p_v", *trims["dual"]["levels"])]
+    for mode in MODES:
+        entries.append((f"tune_p_{mode}", points[mode]["band"], *trims[mode]["curve"]))
+    entries += noise_entries(pump_noise, oscillators, dividers)
+    params = corner.folder / f"model_{corner.name}.params"
+    params.write_text(param_lines(entries))
+
+    # the model from reset and about the trimmed point
+    figures = {}
+    for mode in MODES:
+        reset = run_model(corner, params, "reset", mode)
+        linear = run_model(corner, params, "linear", mode, "--band", points[mode]["band"],
+                           "--kp", trims[mode]["kp"], "--ki", trims[mode]["ki"],
+                           "--vtune-i", f"{points[mode]['vtune_i']:.6f}")
+        for key, source in (("lock_time_us", reset), ("bandwidth_mhz", linear), ("peaking_db", linear),
+                            ("jitter_ps", linear)):
+            if key not in source:
+                raise ngspice.Failure(f"pll_model printed no {key} in {mode} mode")
+            figures[f"{mode}_{key}"] = source[key]
+        figures[f"{mode}_band"] = points[mode]["band"]
+        figures[f"{mode}_kp"] = trims[mode]["kp"]
+        figures[f"{mode}_ki"] = trims[mode]["ki"]
+        figures[f"{mode}_pn_1mhz_dbc"] = oscillators[mode]["pn_1mhz_dbc"]
+        figures |= {f"{mode}_model_{key}": reset[key] for key in ("band", "kp", "ki") if key in reset}
+
+    # detector and pump rows, and what the model was given
+    if corner.name.startswith("ss"):
+        spur = blocks.ref_spur(corner, trims["dual"]["kvp"], trims["dual"]["kp"], trims["dual"]["ki"],
+                               points["dual"]["vtune_i"], levels["vcm"])
+        figures["ref_spur_dbc"] = spur["spur_dbc"]
+    detector = blocks_figures["detector"]
+    pumps = blocks_figures["pumps"]
+    figures |= {
+        "pfd_reset_ps": detector["reset_s"] * 1e12,
+        "pfd_offset_ps": detector["offset_s"] * 1e12,
+        "cp_prop_mismatch_pct": pumps["prop_mismatch_pct"],
+        "cp_int_mismatch_pct": pumps["int_mismatch_pct"],
+        "preset_settle_i_ns": levels["settle_i_s"] * 1e9,
+        "preset_settle_p_ns": levels["settle_p_s"] * 1e9,
+        "startup_us": blocks_figures["startup"] * 1e6,
+        "div_delay_ps": delays["div_delay"] * 1e12,
+        "c_vtune_i_ff": loads["c_vtune_i"] * 1e15,
+        "c_vtune_p_ff": loads["c_vtune_p"] * 1e15,
+        "cpu_s": children_cpu() - cpu,
+    }
+    print("note = jitter and phase noise are estimates from .noise and the impulse sensitivity function")
     ngspice.report(figures)
 
 
+# ----------------------------------------------------------------------------
+# Entry
+# ----------------------------------------------------------------------------
+STAGES = {"loop": loop_stage, "model": model_stage}
+
+
 if __name__ == "__main__":
-    ngspice.main(bench)
+    if len(sys.argv) != 2 or sys.argv[1] not in STAGES:
+        print(f"usage: loop.py {'|'.join(STAGES)}", file=sys.stderr)
+        sys.exit(2)
+    ngspice.main(STAGES[sys.argv[1]])

@@ -44,8 +44,8 @@
 .include /opt/pdk/sky130A/libs.tech/combined/continuous/models_capacitors.spice
 .include /opt/pdk/sky130A/libs.tech/combined/corners/ss.spice
 .include /opt/pdk/sky130A/libs.tech/combined/corners/ss/specialized_cells.spice
-.include /opt/pdk/sky130A/libs.tech/combined/rescap/res_typical__cap_typical.spice
-.include /opt/pdk/sky130A/libs.tech/combined/rescap/res_typical__cap_typical__lin.spice
+.include /opt/pdk/sky130A/libs.tech/combined/rescap/res_high__cap_high.spice
+.include /opt/pdk/sky130A/libs.tech/combined/rescap/res_high__cap_high__lin.spice
 .temp 105
 .param supply=1.71
 .endl ss_105C_1v71
@@ -67,8 +67,8 @@
 .include /opt/pdk/sky130A/libs.tech/combined/continuous/models_capacitors.spice
 .include /opt/pdk/sky130A/libs.tech/combined/corners/ff.spice
 .include /opt/pdk/sky130A/libs.tech/combined/corners/ff/specialized_cells.spice
-.include /opt/pdk/sky130A/libs.tech/combined/rescap/res_typical__cap_typical.spice
-.include /opt/pdk/sky130A/libs.tech/combined/rescap/res_typical__cap_typical__lin.spice
+.include /opt/pdk/sky130A/libs.tech/combined/rescap/res_low__cap_low.spice
+.include /opt/pdk/sky130A/libs.tech/combined/rescap/res_low__cap_low__lin.spice
 .temp -40
 .param supply=1.89
 .endl ff_n40C_1v89

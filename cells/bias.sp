@@ -7,9 +7,9 @@
 * oscillator gate bias, and the reference leg of the PMOS tank current mirror.
 * A start-up leg pulls the PMOS rail down while the NMOS rail is still low.
 * The pump reference is a separate loop, in which a five-transistor OTA and an
-* NMOS follower hold a fixed fraction of vdd across four copies of the loop
+* NMOS follower hold a fixed fraction of vdd across a copy of the loop
 * filter's R_p, so the pump unit current is VDD/R and I_u*R_p tracks vdd. The
-* preset ladder is four res_high_po segments in the ratio 5:4:4:5. With en low
+* preset taps come from two ladders of res_high_po in the ratio 5:4:4:5. With en low
 * every bias rail is clamped to its off rail, while the ladder and the
 * reference divider stay powered so that vcm is settled before en.
 
@@ -51,22 +51,56 @@ Xoff_cml    nb_cml     en_b       vss      vss      sky130_fd_pr__nfet_01v8     
 * ----------------------------------------------------------------------------
 * Oscillator gate bias
 * ----------------------------------------------------------------------------
-* The replica runs in strong inversion at 25 uA, about 0.35 V above the
-* threshold of the core pair, which the core needs to start. Trim vg_osc by
-* the width of Xosc_n (1.07 V at w=2, 0.97 V at w=4).
-Xosc_p      vg_osc     pbias      vdd      vdd      sky130_fd_pr__pfet_01v8      w=16    l=1     ad=4.64   as=4.64   pd=32.58  ps=32.58           $ 1 x core, 25 uA
-Xosc_n      vg_osc     vg_osc     vss      vss      sky130_fd_pr__nfet_g5v0d10v5 w=1     l=0.5   ad=0.29   as=0.29   pd=2.58   ps=2.58            $ 1.2 V at tt, starts the core
+* The replica runs at the current density of the core pair at 8 mA (20 uA per
+* um of width), so the pair takes the whole tank current in saturation before
+* it starts. vg_osc is about 1.15 V at tt, 1.20 V at ss_105C_1v71 and 1.10 V
+* at ff_n40C_1v89. The gate bias moves the frequency, so the replica's noise is
+* filtered below about 15 kHz. A transmission gate shorts the filter while
+* settle is high. The replica runs at 100 uA, because the gate coil, the gate
+* tank and Xosc_c hang about 7 pF on vg_osc, which 25 uA took 0.3 us to
+* charge.
+Xosc_p      vg_rep     pbias      vdd      vdd      sky130_fd_pr__pfet_01v8      w=16    l=1     ad=4.64   as=4.64   pd=32.58  ps=32.58  m=4      $ 4 x core, 100 uA
+Xosc_n      vg_rep     vg_rep     vss      vss      sky130_fd_pr__nfet_g5v0d10v5 w=1.25  l=0.5   ad=0.3625 as=0.3625 pd=3.08   ps=3.08   m=4      $ 20 uA/um, as the core pair
+Xosc_rf     vg_rep     vg_osc     vss               sky130_fd_pr__res_high_po    w=0.35  l=2000                                                   $ 2 Mohm, vg_osc draws no current
+Xosc_swn    vg_osc     settle     vg_rep   vss      sky130_fd_pr__nfet_01v8      w=4     l=0.15  ad=1.16   as=1.16   pd=8.58   ps=8.58
+Xosc_swp    vg_osc     settle_b   vg_rep   vdd      sky130_fd_pr__pfet_01v8      w=8     l=0.15  ad=2.32   as=2.32   pd=16.58  ps=16.58
 Xosc_c      vg_osc     vss                          sky130_fd_pr__cap_mim_m3_1   w=36    l=36                                                     $ 2.3 pF at cap low
-Xoff_osc    vg_osc     en_b       vss      vss      sky130_fd_pr__nfet_01v8      w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
+Xosc_cr     vg_rep     vss                          sky130_fd_pr__cap_mim_m3_1   w=20    l=20                                                     $ keeps the tank ripple off the diode
+Xoff_osc    vg_rep     en_b       vss      vss      sky130_fd_pr__nfet_01v8      w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
+
+* wire estimates
+Cw_vg_rep      vg_rep      vss  5f
 
 * ----------------------------------------------------------------------------
 * Tank current source
 * ----------------------------------------------------------------------------
+* The oscillator turns tank current into frequency, and the mirror copies the
+* beta multiplier's noise 336 times, so the output gates are filtered below
+* about 10 kHz. A transmission gate shorts the filter while settle is high,
+* from en for 0.25 to 0.5 us, to keep the tank current's start-up.
 Xtank_ref   tank_gate  nbias      vss      vss      sky130_fd_pr__nfet_01v8      w=4     l=1     ad=1.16   as=1.16   pd=8.58   ps=8.58   m=4      $ 4 x core, 100 uA
 Xtank_dio   tank_gate  tank_gate  vdd      vdd      sky130_fd_pr__pfet_01v8      w=10    l=0.5   ad=2.9    as=2.9    pd=20.58  ps=20.58
-Xtank_out   itank      tank_gate  vdd      vdd      sky130_fd_pr__pfet_01v8      w=10    l=0.5   ad=2.9    as=2.9    pd=20.58  ps=20.58  m=84     $ 84 x reference, 8 mA
-Xtank_c     tank_gate  vdd                          sky130_fd_pr__cap_mim_m3_1   w=50    l=50                                                     $ holds Vsg against tank ripple
+Xtank_rf    tank_gate  tank_filt  vss               sky130_fd_pr__res_high_po    w=0.35  l=2000                                                   $ 2 Mohm
+Xtank_swn   tank_gate  settle     tank_filt vss     sky130_fd_pr__nfet_01v8      w=8     l=0.15  ad=2.32   as=2.32   pd=16.58  ps=16.58           $ the filter starts at vdd
+Xtank_swp   tank_gate  settle_b   tank_filt vdd     sky130_fd_pr__pfet_01v8      w=16    l=0.15  ad=4.64   as=4.64   pd=32.58  ps=32.58
+Xtank_out   itank      tank_filt  vdd      vdd      sky130_fd_pr__pfet_01v8      w=10    l=0.5   ad=2.9    as=2.9    pd=20.58  ps=20.58  m=84     $ 84 x reference, 8 mA
+Xtank_c     tank_filt  vdd                          sky130_fd_pr__cap_mim_m3_1   w=50    l=50                                                     $ also holds Vsg against tank ripple
 Xoff_tank   tank_gate  en         vdd      vdd      sky130_fd_pr__pfet_01v8      w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
+
+* settle pulse
+Xset_r      en         set_dly    vss               sky130_fd_pr__res_high_po    w=0.35  l=600                                                    $ with Xset_c, 0.25 to 0.5 us to the threshold
+Xset_c      set_dly    vss                          sky130_fd_pr__cap_mim_m3_1   w=20    l=20
+Xset_rst    set_dly    en_b       vss      vss      sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.1218 as=0.1218 pd=1.42   ps=1.42            $ holds settle high while en is low
+Xset_p      settle     set_dly    vdd      vdd      sky130_fd_pr__pfet_01v8      w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
+Xset_n      settle     set_dly    vss      vss      sky130_fd_pr__nfet_01v8      w=0.5   l=0.15  ad=0.145  as=0.145  pd=1.58   ps=1.58
+Xset_bp     settle_b   settle     vdd      vdd      sky130_fd_pr__pfet_01v8      w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
+Xset_bn     settle_b   settle     vss      vss      sky130_fd_pr__nfet_01v8      w=0.5   l=0.15  ad=0.145  as=0.145  pd=1.58   ps=1.58
+
+* wire estimates
+Cw_tank_filt   tank_filt   vss  30f
+Cw_set_dly     set_dly     vss  3f
+Cw_settle      settle      vss  3f
+Cw_settle_b    settle_b    vss  3f
 
 * ----------------------------------------------------------------------------
 * Pump reference
@@ -87,45 +121,48 @@ Xota_nb     ota_out    ota_mirror vss      vss      sky130_fd_pr__nfet_01v8     
 Xota_cc     ota_out    vss                          sky130_fd_pr__cap_mim_m3_1   w=11    l=11                                                     $ dominant pole
 Xoff_ota    ota_out    en_b       vss      vss      sky130_fd_pr__nfet_01v8      w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
 
-* follower and four R_p copies
-* Each copy must match the filter's R_p exactly (res_high_po w=0.35 l=9.8),
+* follower and one R_p copy
+* The copy must match the filter's R_p exactly (res_high_po w=0.35 l=9.8),
 * heads included, for I_u*R_p to track vdd across the resistor corners.
 Xforce_n    force_top  ota_out    force    vss      sky130_fd_pr__nfet_01v8_lvt  w=10    l=0.5   ad=2.9    as=2.9    pd=20.58  ps=20.58           $ low threshold keeps ota_out below the tail
-Xrref1      force      rref1      vss               sky130_fd_pr__res_high_po    w=0.35  l=9.8
-Xrref2      rref1      rref2      vss               sky130_fd_pr__res_high_po    w=0.35  l=9.8
-Xrref3      rref2      rref3      vss               sky130_fd_pr__res_high_po    w=0.35  l=9.8
-Xrref4      rref3      vss        vss               sky130_fd_pr__res_high_po    w=0.35  l=9.8
+Xrref       force      vss        vss               sky130_fd_pr__res_high_po    w=0.35  l=9.8                                                    $ 25 uA, four pump units
 
 * copy to the pump mirror diode
-Xcopy_dio   force_top  force_top  vdd      vdd      sky130_fd_pr__pfet_01v8      w=8     l=2     ad=2.32   as=2.32   pd=16.58  ps=16.58           $ same Vsd as Xcopy_out
-Xcopy_out   iref_cp    force_top  vdd      vdd      sky130_fd_pr__pfet_01v8      w=8     l=2     ad=2.32   as=2.32   pd=16.58  ps=16.58
+* The diode carries four pump units, so its transconductance settles the pump
+* mirror gates with a 25 ns time constant instead of 100 ns.
+Xcopy_dio   force_top  force_top  vdd      vdd      sky130_fd_pr__pfet_01v8      w=8     l=2     ad=2.32   as=2.32   pd=16.58  ps=16.58  m=4      $ same Vsd as Xcopy_out
+Xcopy_out   iref_cp    force_top  vdd      vdd      sky130_fd_pr__pfet_01v8      w=8     l=2     ad=2.32   as=2.32   pd=16.58  ps=16.58  m=4
 Xoff_copy   force_top  en         vdd      vdd      sky130_fd_pr__pfet_01v8      w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
-Xcp_n       iref_cp    iref_cp    vss      vss      sky130_fd_pr__nfet_01v8      w=5     l=2     ad=1.45   as=1.45   pd=10.58  ps=10.58           $ mirrored by the pumps
+Xcp_n       iref_cp    iref_cp    vss      vss      sky130_fd_pr__nfet_01v8      w=5     l=2     ad=1.45   as=1.45   pd=10.58  ps=10.58  m=4      $ four units, each pump unit copies one
 Xoff_cp     iref_cp    en_b       vss      vss      sky130_fd_pr__nfet_01v8      w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
 
 * pump gate precharge
-* The pumps hang about 6 pF of mirror gates on iref_cp, which 6.25 uA alone
-* takes about 0.6 us to charge. A follower lifts the node until a copy of the
-* diode, carrying a twentieth of its current, turns the follower off. It then
-* stays reverse biased.
-Xboost_pu   boost      en_b       vdd      vdd      sky130_fd_pr__pfet_01v8      w=0.42  l=10    ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-Xboost_pd   boost      iref_cp    vss      vss      sky130_fd_pr__nfet_01v8      w=5     l=2     ad=1.45   as=1.45   pd=10.58  ps=10.58           $ copy of Xcp_n
+* The pumps hang about 8 pF of mirror gates on iref_cp. A 100 uA copy of the
+* core current charges them until a unit copy of the diode carries 90% of a
+* pump unit, which leaves about 5 mV for the diode to settle. The threshold
+* is a copy of the reference itself, so it holds at every corner.
+Xboost_ref  boost      force_top  vdd      vdd      sky130_fd_pr__pfet_01v8      w=7.2   l=2     ad=2.09   as=2.09   pd=14.98  ps=14.98           $ 0.9 of a pump unit
+Xboost_pd   boost      iref_cp    vss      vss      sky130_fd_pr__nfet_01v8      w=5     l=2     ad=1.45   as=1.45   pd=10.58  ps=10.58           $ copy of one Xcp_n unit
 Xboost_off  boost      en_b       vss      vss      sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-Xboost_n    vdd        boost      iref_cp  vss      sky130_fd_pr__nfet_01v8      w=4     l=0.15  ad=1.16   as=1.16   pd=8.58   ps=8.58
+Xboost_src  boost_s    pbias      vdd      vdd      sky130_fd_pr__pfet_01v8      w=16    l=1     ad=4.64   as=4.64   pd=32.58  ps=32.58  m=4      $ 4 x core, 100 uA
+Xboost_n    boost_s    boost      iref_cp  vss      sky130_fd_pr__nfet_01v8      w=4     l=0.15  ad=1.16   as=1.16   pd=8.58   ps=8.58
 
 * ----------------------------------------------------------------------------
-* Preset ladder
+* Preset ladders
 * ----------------------------------------------------------------------------
-Xlad_top    vdd        v_hi       vss               sky130_fd_pr__res_high_po    w=1     l=20.8                                                   $ 5 units, 70 uA ladder
-Xlad_hi     v_hi       vcm        vss               sky130_fd_pr__res_high_po    w=1     l=16.4                                                   $ 4 units
-Xlad_lo     vcm        v_lo       vss               sky130_fd_pr__res_high_po    w=1     l=16.4                                                   $ 4 units
-Xlad_bot    v_lo       vss        vss               sky130_fd_pr__res_high_po    w=1     l=20.8                                                   $ 5 units
+* Two ladders of four res_high_po segments in the ratio 5:4:4:5. The integral
+* taps have a ladder of their own, so a preset of C_i never pulls vcm and its
+* 20 pF, which would hold every tap for several of its time constants.
+Xlad_top    vdd        vp_hi      vss               sky130_fd_pr__res_high_po    w=4.5   l=20.8                                                   $ 5 units, 315 uA ladder
+Xlad_hi     vp_hi      vcm        vss               sky130_fd_pr__res_high_po    w=4.5   l=16.4                                                   $ 4 units
+Xlad_lo     vcm        vp_lo      vss               sky130_fd_pr__res_high_po    w=4.5   l=16.4                                                   $ 4 units
+Xlad_bot    vp_lo      vss        vss               sky130_fd_pr__res_high_po    w=4.5   l=20.8                                                   $ 5 units
 Xvcm_c      vcm        vss                          sky130_fd_pr__cap_mim_m3_1   w=100   l=100                                                    $ 20 pF, takes the R_p current
 
-* metal straps to the shared taps (wire estimates)
-Rw_vp_hi    v_hi       vp_hi      5
-Rw_v_mid    vcm        v_mid      5
-Rw_vp_lo    v_lo       vp_lo      5
+Xint_top    vdd        v_hi       vss               sky130_fd_pr__res_high_po    w=4.5   l=20.8                                                   $ 315 uA, about 1.15 kohm at a tap
+Xint_hi     v_hi       v_mid      vss               sky130_fd_pr__res_high_po    w=4.5   l=16.4
+Xint_lo     v_mid      v_lo       vss               sky130_fd_pr__res_high_po    w=4.5   l=16.4
+Xint_bot    v_lo       vss        vss               sky130_fd_pr__res_high_po    w=4.5   l=20.8
 
 * ----------------------------------------------------------------------------
 * Wire estimates
@@ -143,8 +180,6 @@ Cw_ota_mirror  ota_mirror  vss  2f
 Cw_ota_out     ota_out     vss  5f
 Cw_force_top   force_top   vss  5f
 Cw_force       force       vss  5f
-Cw_rref1       rref1       vss  1f
-Cw_rref2       rref2       vss  1f
-Cw_rref3       rref3       vss  1f
+Cw_boost_s     boost_s     vss  2f
 
 .ends bias

@@ -6,16 +6,16 @@
 * the odd mode sees one half per side and so does the even mode.
 
 .subckt coil_p a b ct vss
-Ra   a    xa   10.3
-La   xa   ct   5e-09
-Lb   ct   xb   5e-09
-Rb   xb   b    10.3
+Ra   a    xa   4.12     $ Q 10 at 4 GHz with the substrate branch
+La   xa   ct   2n
+Lb   ct   xb   2n
+Rb   xb   b    4.12
 
 * substrate
-Coa  a    sa   2e-14
+Coa  a    sa   8f
 Rsa  sa   vss  400
-Cob  b    sb   2e-14
+Cob  b    sb   8f
 Rsb  sb   vss  400
-Coc  ct   sc   1e-14
+Coc  ct   sc   10f
 Rsc  sc   vss  400
 .ends coil_p

@@ -6,16 +6,16 @@
 * the odd mode sees one half per side and so does the even mode.
 
 .subckt coil_s a b ct vss
-Ra   a    xa   3.6
-La   xa   ct   1.5e-09
-Lb   ct   xb   1.5e-09
-Rb   xb   b    3.6
+Ra   a    xa   2.62     $ Q 10 at 4 GHz with the substrate branch
+La   xa   ct   1.27234n
+Lb   ct   xb   1.27234n
+Rb   xb   b    2.62
 
 * substrate
-Coa  a    sa   1e-14
+Coa  a    sa   5.1f
 Rsa  sa   vss  400
-Cob  b    sb   1e-14
+Cob  b    sb   5.1f
 Rsb  sb   vss  400
-Coc  ct   sc   1e-14
+Coc  ct   sc   10f
 Rsc  sc   vss  400
 .ends coil_s

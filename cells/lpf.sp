@@ -69,12 +69,12 @@ Xid_hii   i_hi_n vss vss vdd vdd i_hi                    sky130_fd_sc_hd__inv_1
 * ----------------------------------------------------------------------------
 * Integral preset gates
 * ----------------------------------------------------------------------------
-Xig_lon   vtune_i i_lo    v_lo  vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ lvt conducts at mid-rail
-Xig_lop   vtune_i i_lo_n  v_lo  vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Xig_midn  vtune_i i_mid   v_mid vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xig_midp  vtune_i i_mid_n v_mid vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Xig_hin   vtune_i i_hi    v_hi  vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xig_hip   vtune_i i_hi_n  v_hi  vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xig_lon   vtune_i i_lo    v_lo  vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ lvt conducts at mid-rail
+Xig_lop   vtune_i i_lo_n  v_lo  vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58
+Xig_midn  vtune_i i_mid   v_mid vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+Xig_midp  vtune_i i_mid_n v_mid vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58
+Xig_hin   vtune_i i_hi    v_hi  vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+Xig_hip   vtune_i i_hi_n  v_hi  vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
 * ----------------------------------------------------------------------------
 * Wire estimates

@@ -3,9 +3,7 @@
 * ----------------------------------------------------------------------------
 * The drain coil runs from d1 to d2 with its centre tap fed by itank, and the
 * gate coil from g1 to g2 with its centre tap at vg_osc. The coils stay
-* outside the core and the bank, which is the block to be drawn. vcm is not
-* used at this level, because the varactor gates take their bias from a
-* ladder in the core.
+* outside the core and the bank, which is the block to be drawn.
 
 .subckt vco d1 d2 vtune_i vtune_p vcm band0 band1 band2 band3 mode itank vg_osc vdd vss
 Xlp    d1 d2 itank  vss coil_p

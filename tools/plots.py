@@ -8,6 +8,7 @@ usage: plots.py RUN_FOLDER OUT_FOLDER, where RUN_FOLDER is build/signoff/pll
 of a whole `signoff run` (or of `signoff sim`, which keeps the same layout).
 """
 import csv
+import math
 import sys
 from pathlib import Path
 
@@ -47,20 +48,19 @@ def lock_transient(run, out):
     figure.savefig(out / "lock_transient.png", dpi=90)
 
 
-def band_table(path):
-    """Rows of vco_MODE_bands.txt: band, then the frequency at vtune_i 0.4, 0.9 and 1.4 V."""
-    if not path.is_file():
-        raise SystemExit(f"plots: {path} is missing; run the vco bench first")
-    rows = [line.split() for line in path.read_text().splitlines()[1:] if line.strip()]
-    return {int(row[0]): [float(value) for value in row[1:4]] for row in rows}
+def mode_tables(run, name):
+    """The vco bench's table of one kind for both modes, from its folder at CORNER."""
+    folder = run / "spec" / "vco" / CORNER
+    return {mode: read(folder / f"vco_{mode}_{name}.csv") for mode in ("dual", "fallback")}
 
 
 def tuning_curves(run, out):
     figure, axes = plt.subplots(1, 2, sharey=True, figsize=(7.2, 4.0))
-    for axis, mode in zip(axes, ("dual", "fallback")):
-        bands = band_table(run / "spec" / "vco" / CORNER / f"vco_{mode}_bands.txt")
-        for band, frequencies in sorted(bands.items()):
-            axis.plot([0.4, 0.9, 1.4], frequencies, color="C0", linewidth=0.8, marker=".")
+    for axis, (mode, rows) in zip(axes, mode_tables(run, "curves").items()):
+        columns = [key for key in rows[0] if key.startswith("f_")]
+        volts = [float(key[2:].removesuffix("v_hz")) for key in columns]
+        for row in rows:
+            axis.plot(volts, [float(row[key]) / 1e9 for key in columns], color="C0", linewidth=0.8, marker=".")
         axis.axhspan(3.90, 4.10, color="0.9")
         axis.set_title(mode, fontsize=9)
         axis.set_xlabel("vtune_i (V)")
@@ -70,10 +70,53 @@ def tuning_curves(run, out):
     figure.savefig(out / "tuning_curves.png", dpi=90)
 
 
+def waveforms(run, out):
+    figure, axes = plt.subplots(1, 2, sharey=True, figsize=(7.2, 4.0))
+    for axis, (mode, rows) in zip(axes, mode_tables(run, "cycle").items()):
+        time_ps = [float(row["t_ps"]) for row in rows]
+        for key, style in (("d1_v", "C0-"), ("d2_v", "C0--"), ("g1_v", "C3-"), ("g2_v", "C3--")):
+            axis.plot(time_ps, [float(row[key]) for row in rows], style, linewidth=1.0, label=key.removesuffix("_v"))
+        axis.axhline(0.2, color="0.6", linewidth=0.6)
+        axis.set_title(mode, fontsize=9)
+        axis.set_xlabel("time (ps)")
+    axes[0].set_ylabel("voltage (V)")
+    axes[0].legend(fontsize=8)
+    figure.suptitle(f"One cycle of drains and gates, band nearest 4 GHz, schematic, vco bench at {CORNER}",
+                    fontsize=9)
+    figure.tight_layout()
+    figure.savefig(out / "vco_waveforms.png", dpi=90)
+
+
+def phase_noise(run, out):
+    rows = read(run / "spec" / "vco_noise" / CORNER / "vco_noise_sources.csv")
+    floor = -160.0
+    levels = {mode: [max(float(row[f"{mode}_dbc"]), floor) if row[f"{mode}_dbc"] != "nan" else floor
+                     for row in rows] for mode in ("dual", "fallback")}
+    order = sorted(range(len(rows)), key=lambda k: levels["dual"][k])
+    names = [rows[k]["source"] for k in order]
+    figure, axis = plt.subplots(figsize=(7.2, 4.8))
+    for offset, (mode, color) in ((-0.2, ("dual", "C0")), (0.2, ("fallback", "C1"))):
+        values = [levels[mode][k] for k in order]
+        total = 10 * math.log10(sum(10 ** (v / 10) for v in values))
+        axis.barh([k + offset for k in range(len(order))], [v - floor for v in values], left=floor, height=0.4,
+                  color=color, label=f"{mode}, total {total:.1f} dBc/Hz")
+    axis.axvline(-108, color="0.3", linewidth=0.8, linestyle="--", label="limit, dual at every corner")
+    axis.set_yticks(range(len(order)), names, fontsize=8)
+    axis.set_xlim(floor, -100)
+    axis.set_xlabel("contribution to L(1 MHz) (dBc/Hz)")
+    axis.legend(fontsize=8, loc="lower right")
+    figure.suptitle(f"Oscillator phase noise by source, estimate from the ISF and .noise, schematic, "
+                    f"vco_noise bench at {CORNER}", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(out / "phase_noise.png", dpi=90)
+
+
 def main(run, out):
     out.mkdir(parents=True, exist_ok=True)
     tuning_curves(run, out)
+    waveforms(run, out)
     lock_transient(run, out)
+    phase_noise(run, out)
 
 
 if __name__ == "__main__":

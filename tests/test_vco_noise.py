@@ -1,0 +1,343 @@
+# ----------------------------------------------------------------------------
+# test_vco_noise.py    Known answers for the phase-noise estimate
+# ----------------------------------------------------------------------------
+import math
+import unittest
+from pathlib import Path
+
+import numpy as np
+
+import vco_noise as vn
+from ngspice import Failure
+
+CASES = Path(__file__).resolve().parent / "cases" / "vco_noise"
+PERIOD = 250e-12
+KT_300 = 4 * 1.380649e-23 * 300.0
+
+
+def sinusoid_isf(x, a=4e11, b=1.5e11):
+    """h(x) = a sin x + b cos 2x, rms sqrt((a^2 + b^2) / 2)."""
+    return a * np.sin(x) + b * np.cos(2 * x)
+
+
+def kicked_crossings(isf, count=20, drift=2e-15, ring=400e-15):
+    """Crossing times of an oscillator kicked by kick_schedule, with a slow drift and a ring after each kick.
+
+    A kick of charge q at phase x shifts every later crossing by
+    -isf(x) * q * T / (2 pi), and the first two crossings after it carry a
+    large ringing that the fit must leave out.
+    """
+    kicks = vn.kick_schedule(PERIOD, count, 0)
+    span = int((kicks[-1][0] + 12 * PERIOD) / PERIOD)
+    cycle = np.arange(span)
+    times = cycle * PERIOD + drift * (cycle / 40.0) ** 2
+    truth = []
+    for time, _, node, charge, _ in kicks:
+        first = int(np.searchsorted(times, time))
+        phase = 2 * math.pi * (time - times[first - 1]) / (times[first] - times[first - 1])
+        mapped = (phase + (math.pi if node in (vn.DRAINS[1], vn.GATES[1]) else 0.0)) % (2 * math.pi)
+        h = isf(mapped)
+        times[first:] -= h * charge * PERIOD / (2 * math.pi)
+        times[first] += ring * math.copysign(1, charge)
+        times[first + 1] -= 0.5 * ring * math.copysign(1, charge)
+        truth.append((phase, h))
+    return times, kicks, truth
+
+
+class Crossings(unittest.TestCase):
+    def test_sine_crossings_at_known_times(self):
+        time = np.arange(0, 2e-9, 1e-12)
+        found = vn.rising_crossings(time, np.sin(2 * math.pi * (time - 37e-12) / PERIOD))
+        expected = 37e-12 + PERIOD * np.arange(found.size)
+        self.assertLess(np.max(np.abs(found - expected)), 1e-17)
+
+    def test_falling_edges_are_not_taken(self):
+        time = np.arange(0, 1e-9, 1e-12)
+        rising = vn.rising_crossings(time, np.sin(2 * math.pi * time / PERIOD))
+        falling = vn.rising_crossings(time, -np.sin(2 * math.pi * time / PERIOD))
+        self.assertAlmostEqual((falling[0] - rising[0]) / PERIOD % 1.0, 0.5, places=6)
+
+    def test_garbled_waveform_fails(self):
+        time = np.arange(0, 1e-9, 1e-12)
+        value = np.sin(2 * math.pi * time / PERIOD)
+        value[100] = math.nan
+        with self.assertRaises(ValueError):
+            vn.rising_crossings(time, value)
+        with self.assertRaises(ValueError):
+            vn.rising_crossings(time[:-1], np.sin(time))
+
+
+class KickJumps(unittest.TestCase):
+    def test_sinusoidal_isf_recovered_with_its_rms(self):
+        times, kicks, truth = kicked_crossings(sinusoid_isf)
+        jumps = vn.kick_jumps(times, [k[0] for k in kicks])
+        for (phase, shift), (true_phase, h), (_, _, _, charge, _) in zip(jumps, truth, kicks):
+            self.assertAlmostEqual(phase, true_phase, places=3)
+            self.assertAlmostEqual(shift / charge / 4e11, h / 4e11, places=2)
+        samples = [((p + (math.pi if k[2] in (vn.DRAINS[1], vn.GATES[1]) else 0)) % (2 * math.pi), s / k[3])
+                   for (p, s), k in zip(jumps, kicks) if k[1] == "drain"]
+        series, residual = vn.isf_from(samples, 6)
+        self.assertAlmostEqual(vn.isf_rms(series) / math.sqrt((4e11 ** 2 + 1.5e11 ** 2) / 2), 1.0, places=2)
+        self.assertLess(residual, 0.02)
+
+    def test_delay_reads_as_a_negative_phase(self):
+        times = np.arange(200) * PERIOD
+        times[100:] += 1e-15
+        phase, shift = vn.kick_jumps(times, [99.5 * PERIOD], ring=2, knots=40)[0]
+        self.assertAlmostEqual(phase, math.pi, places=6)
+        self.assertAlmostEqual(shift, -2 * math.pi * 1e-15 / PERIOD, places=9)
+
+    def test_kick_without_crossings_after_it_fails(self):
+        times = np.arange(50) * PERIOD
+        with self.assertRaises(ValueError):
+            vn.kick_jumps(times, [48.5 * PERIOD])
+        with self.assertRaises(ValueError):
+            vn.kick_jumps(times[::-1], [20.5 * PERIOD])
+
+
+def charge(points, start=-1.0, stop=1.0):
+    """Integral of a PWL current between two times."""
+    time, value = (np.array(x, dtype=float) for x in zip(*points))
+    grid = np.union1d(time, [start, stop])
+    grid = grid[(grid >= start) & (grid <= stop)]
+    return float(np.trapezoid(np.interp(grid, time, value), grid))
+
+
+class KickCurrents(unittest.TestCase):
+    def test_each_kick_carries_its_charge_and_draws_it_back(self):
+        kicks = vn.kick_schedule(PERIOD, 6, 0)
+        shapes = vn.kick_currents(kicks, PERIOD, back=2)
+        self.assertEqual(sorted(shapes), sorted(vn.DRAINS + vn.GATES))
+        for time, _, node, q, _ in kicks:
+            points = shapes[node]
+            self.assertAlmostEqual(charge(points, time - 4e-12, time + 3e-12) / q, 1.0, delta=0.002)
+            self.assertAlmostEqual(charge(points, time - 4e-12, time + 3 * PERIOD) / q, 0.0, places=9)
+            # drawn back evenly over two whole cycles, not within one
+            self.assertAlmostEqual(charge(points, time + 3e-12, time + PERIOD + 3e-12) / q, -0.5, delta=0.01)
+
+    def test_overlapping_kicks_fail(self):
+        kicks = [(1e-9, "drain", "d1", 1e-15, 0), (1.1e-9, "drain", "d1", -1e-15, 1)]
+        with self.assertRaises(ValueError):
+            vn.kick_currents(kicks, PERIOD, back=2)
+
+
+class Probes(unittest.TestCase):
+    def test_pulse_and_doublet_charges(self):
+        pulse = vn.probe_shape(10e-9, 2e-6, "pulse")
+        self.assertAlmostEqual(charge(pulse, 0, 1e-6) / (2e-6 * (vn.PROBE_WIDTH - vn.PROBE_EDGE)), 1.0, places=9)
+        doublet = vn.probe_shape(10e-9, 2e-6, "doublet")
+        self.assertAlmostEqual(charge(doublet, 0, 1e-6) / 1e-14, 0.0, places=9)
+        self.assertGreater(charge(doublet, 0, 10e-9 + vn.PROBE_WIDTH / 2), 0.0)
+        with self.assertRaises(ValueError):
+            vn.probe_shape(10e-9, 2e-6, "ramp")
+
+    def test_every_varactor_gate_and_well_is_read(self):
+        read = {node for *_, reads in vn.PROBES for node, _ in reads}
+        for node in ("vi1", "vi2", "vp01", "vp02", "vp11", "vp12", "vp21", "vp22", "wi", "wp"):
+            self.assertIn(f"xv.xcore.{node}", read)
+        for *_, reads in vn.PROBES:
+            self.assertAlmostEqual(sum(share for _, share in reads), 1.0, places=12)
+
+
+class Isf(unittest.TestCase):
+    def test_fit_and_rms_of_known_series(self):
+        x = np.linspace(0, 2 * math.pi, 24, endpoint=False)
+        series = vn.fourier_fit(x, 1e10 + sinusoid_isf(x), 4)
+        self.assertAlmostEqual(series[0] / 1e10, 1.0, places=6)
+        amplitudes = vn.harmonic_amplitudes(series)
+        self.assertAlmostEqual(amplitudes[1] / 4e11, 1.0, places=6)
+        self.assertAlmostEqual(amplitudes[2] / 1.5e11, 1.0, places=6)
+        rms = math.sqrt(1e20 + (16e22 + 2.25e22) / 2)
+        self.assertAlmostEqual(vn.isf_rms(series) / rms, 1.0, places=6)
+        doubled = vn.fourier_fit(x, 2 * (1e10 + sinusoid_isf(x)), 4)
+        self.assertAlmostEqual(vn.isf_rms(doubled) / rms, 2.0, places=6)
+
+    def test_samples_bunched_in_half_the_cycle_fail(self):
+        x = np.linspace(0, math.pi, 16, endpoint=False)
+        with self.assertRaises(ValueError):
+            vn.isf_from(list(zip(x, sinusoid_isf(x))), 4)
+        x = np.linspace(0, 2 * math.pi, 16, endpoint=False)
+        series, residual = vn.isf_from(list(zip(x, sinusoid_isf(x))), 4)
+        self.assertLess(residual, 1e-9)
+
+    def test_mapped_kick_phases_step_through_the_cycle(self):
+        kicks = [k for k in vn.kick_schedule(PERIOD, 16, 0) if k[1] == "drain"]
+        mapped = [((t - vn.KICK_START) / PERIOD + (0.5 if node == vn.DRAINS[1] else 0.0)) % 1
+                  for t, _, node, _, _ in kicks]
+        self.assertTrue(np.allclose(mapped, np.arange(16) / 16))
+        self.assertEqual([k[2] for k in kicks[:2]], list(vn.DRAINS))
+        self.assertEqual([math.copysign(1, k[3]) for k in kicks[:3]], [1, -1, 1])
+
+    def test_too_few_samples_fail(self):
+        with self.assertRaises(ValueError):
+            vn.fourier_fit([0.1, 0.2, 0.3], [1.0, 2.0, 3.0], 2)
+
+    def test_linearity_of_half_kicks(self):
+        x = np.linspace(0, 2 * math.pi, 20, endpoint=False)
+        series = vn.fourier_fit(x, sinusoid_isf(x), 4)
+        half = [(4.4, sinusoid_isf(4.4)), (4.7, sinusoid_isf(4.7)), (5.0, sinusoid_isf(5.0))]
+        self.assertAlmostEqual(vn.linearity(half, series), 1.0, places=6)
+        self.assertAlmostEqual(vn.linearity([(p, 0.5 * h) for p, h in half], series), 0.5, places=6)
+        # a kick on the flank, where the fit is small, is not counted
+        flank = half + [(3.3, 5 * sinusoid_isf(3.3))]
+        self.assertAlmostEqual(vn.linearity(flank, series), 1.0, places=6)
+        self.assertIsNone(vn.linearity([], series))
+
+
+class PhaseNoise(unittest.TestCase):
+    def test_white_source_known_level(self):
+        # constant ISF of 1e11 rad/C and 1e-22 A^2/Hz: rate power 1, L = -10 log10(2 (2 pi 1 MHz)^2)
+        power, flicker = vn.cyclostationary_power(np.full(8, 1e11), np.full(8, 1e-22), np.zeros(8))
+        self.assertAlmostEqual(power, 1.0, places=9)
+        self.assertEqual(flicker, 0.0)
+        self.assertAlmostEqual(vn.phase_noise_dbc(power), -138.974, places=3)
+        self.assertAlmostEqual(vn.phase_noise_dbc(2 * power) - vn.phase_noise_dbc(power), 3.0103, places=4)
+        self.assertAlmostEqual(vn.phase_noise_dbc(power, 10e6) - vn.phase_noise_dbc(power), -20.0, places=6)
+
+    def test_effective_isf_of_a_modulated_source(self):
+        x = 2 * math.pi * np.arange(64) / 64
+        # white: mean(sin^2 x * (1 + cos x)) = 1/2; flicker: mean((1 + sin x) * (1 + sin x))^2 = 9/4
+        white, flicker = vn.cyclostationary_power(np.sin(x), 1 + np.cos(x), np.zeros(64))
+        self.assertAlmostEqual(white, 0.5, places=9)
+        _, flicker = vn.cyclostationary_power(1 + np.sin(x), np.zeros(64), (1 + np.sin(x)) ** 2)
+        self.assertAlmostEqual(flicker, 2.25, places=9)
+        _, shifted = vn.cyclostationary_power(1 + np.sin(x), np.zeros(64), (1 - np.sin(x)) ** 2)
+        self.assertAlmostEqual(shifted, 0.25, places=9)
+
+    def test_harmonic_weights(self):
+        self.assertAlmostEqual(vn.harmonic_power([7.0, 2.0, 1.0], [3.0, 5.0]), 0.5 * (4 * 3 + 5), places=12)
+        with self.assertRaises(ValueError):
+            vn.harmonic_power([1.0, 1.0], [1.0, 1.0])
+        with self.assertRaises(ValueError):
+            vn.harmonic_power([1.0, 1.0], [-1.0])
+
+    def test_fm_conversion_of_a_bias_resistor(self):
+        # 10 kohm at 300 K on a node of 100 MHz/V: S_f = 1.6568 Hz^2/Hz, L = S_f / (2 f^2)
+        density = KT_300 * 1e4
+        level = vn.phase_noise_dbc(vn.fm_power(100e6, density))
+        self.assertAlmostEqual(level, 10 * math.log10((1e8) ** 2 * density / 2e12), places=9)
+        self.assertAlmostEqual(level, -120.818, places=3)
+        self.assertAlmostEqual(vn.phase_noise_dbc(vn.fm_power(-100e6, density)), level, places=12)
+        self.assertAlmostEqual(vn.phase_noise_dbc(vn.fm_power(200e6, density)) - level, 6.0206, places=4)
+
+    def test_missing_or_garbled_power_fails(self):
+        for bad in (0.0, -1.0, math.nan):
+            with self.assertRaises(ValueError):
+                vn.phase_noise_dbc(bad)
+        with self.assertRaises(ValueError):
+            vn.cyclostationary_power(np.ones(4), -np.ones(4), np.zeros(4))
+        with self.assertRaises(ValueError):
+            vn.cyclostationary_power(np.ones(4), np.ones(3), np.zeros(4))
+
+    def test_flicker_corner(self):
+        self.assertAlmostEqual(vn.flicker_corner(4.0, 1.0), 250e3, places=6)
+        with self.assertRaises(ValueError):
+            vn.flicker_corner(0.0, 1.0)
+
+
+class Replacement(unittest.TestCase):
+    def test_closed_switch_gives_4kt_over_ron(self):
+        self.assertAlmostEqual(vn.replaced_thermal(1 / 250.0, 26.85) / (KT_300 / 250.0), 1.0, places=9)
+        self.assertAlmostEqual(vn.replaced_thermal(1 / 250.0, 26.85), 6.6271e-23, delta=1e-27)
+
+    def test_which_densities_are_replaced(self):
+        self.assertTrue(vn.needs_replacing(-6.8e-21))
+        self.assertTrue(vn.needs_replacing(math.nan))
+        self.assertFalse(vn.needs_replacing(1.2e-21))
+        with self.assertRaises(ValueError):
+            vn.replaced_thermal(-1e-3, 27.0)
+
+
+class Bands(unittest.TestCase):
+    def test_nearest_band_in_either_order(self):
+        self.assertEqual(vn.nearest_band({6: 4.031e9, 7: 3.975e9}), 7)
+        self.assertEqual(vn.nearest_band({7: 3.975e9, 6: 4.031e9}), 7)
+        self.assertEqual(vn.nearest_band({8: 3.98e9, 9: 4.02e9}), 8)
+        self.assertEqual(vn.nearest_band({9: 4.02e9, 8: 3.98e9}), 8)
+
+    def test_garbled_bands_fail(self):
+        with self.assertRaises(ValueError):
+            vn.nearest_band({})
+        with self.assertRaises(ValueError):
+            vn.nearest_band({3: math.nan, 4: 4e9})
+
+
+class Gains(unittest.TestCase):
+    def test_two_probes_with_drift_and_coupling(self):
+        time = np.arange(0, 40e-9, 250e-12)
+        first, second = (time > 5e-9) & (time < 10e-9), (time > 25e-9) & (time < 30e-9)
+        gate = 0.02 * first + 0.004 * second
+        well = 0.003 * first + 0.025 * second
+        frequency = 4e9 + 2e14 * time - 1e22 * time ** 2 - 2e8 * gate + 2.3e8 * well
+        windows = [(2.5e-9, 14e-9, 5e-9, 10e-9), (22.5e-9, 34e-9, 25e-9, 30e-9)]
+        for names in (("gate", "well"), ("well", "gate")):
+            columns = {name: {"gate": gate, "well": well}[name] for name in names}
+            order = windows if names[0] == "gate" else windows[::-1]
+            gains = vn.frequency_gains(time, frequency, columns, order, 1e-9)
+            self.assertAlmostEqual(gains["gate"] / -2e8, 1.0, places=4)
+            self.assertAlmostEqual(gains["well"] / 2.3e8, 1.0, places=4)
+
+    def test_cycles_after_every_step_are_left_out(self):
+        time = np.arange(0, 20e-9, 250e-12)
+        gate = 0.02 * ((time > 5e-9) & (time < 10e-9))
+        frequency = 4e9 - 2e8 * gate
+        # a disturbance within 1 ns of the middle step only, left out through its edge
+        frequency = frequency + 5e6 * ((time >= 7.5e-9) & (time < 8.5e-9))
+        window = (2e-9, 14e-9, 5e-9, 7.5e-9, 10e-9)
+        gains = vn.frequency_gains(time, frequency, {"gate": gate}, [window], 1e-9)
+        self.assertAlmostEqual(gains["gate"] / -2e8, 1.0, places=6)
+
+    def test_probe_that_moved_nothing_fails(self):
+        time = np.arange(0, 20e-9, 250e-12)
+        with self.assertRaises(ValueError):
+            vn.frequency_gains(time, np.full(time.size, 4e9), {"flat": np.zeros(time.size)},
+                               [(2e-9, 12e-9, 4e-9, 8e-9)], 1e-9)
+
+    def test_cycle_means_of_an_offset_sine(self):
+        time = np.arange(0, 2e-9, 1e-12)
+        crossings = vn.rising_crossings(time, np.sin(2 * math.pi * time / PERIOD))
+        means = vn.cycle_means(time, 0.7 + 0.5 * np.sin(2 * math.pi * time / PERIOD), crossings)
+        self.assertLess(np.max(np.abs(means - 0.7)), 1e-6)
+
+
+class NoiseFiles(unittest.TestCase):
+    def test_terms_of_a_transistor_and_a_resistor(self):
+        terms = vn.noise_terms(vn.read_raw(CASES / "noise_terms.spectrum"))
+        self.assertEqual(sorted(terms), ["m.xp0.msky130_fd_pr__nfet_g5v0d10v5", "r.xr1.rbody"])
+        white, flicker, channel = vn.split_terms(terms["m.xp0.msky130_fd_pr__nfet_g5v0d10v5"], 1e6)
+        self.assertAlmostEqual(channel, -6.0e-21, delta=1e-30)
+        self.assertAlmostEqual(flicker, 1.0e-21, delta=1e-30)
+        self.assertAlmostEqual(white, 1.0e-21, delta=1e-30)
+        self.assertTrue(vn.needs_replacing(channel))
+        self.assertEqual(vn.group_of("m.xbias.xtank_out.msky130_fd_pr__pfet_01v8"), "tank current source")
+        self.assertEqual(vn.group_of("r.xv.xlp.rsa"), "drain coil and substrate")
+
+    def test_garbled_or_missing_file_fails(self):
+        with self.assertRaises(Failure):
+            vn.read_raw(CASES / "garbled.spectrum")
+        with self.assertRaises(Failure):
+            vn.read_raw(CASES / "absent.spectrum")
+
+
+class EdgeJitter(unittest.TestCase):
+    def test_known_floor(self):
+        # 100 fs on every 125 MHz edge: (2 pi f)^2 sigma^2 / f
+        level = vn.jitter_floor_dbc(1e-26, 125e6)
+        self.assertAlmostEqual(level, 10 * math.log10((2 * math.pi * 125e6) ** 2 * 1e-26 / 125e6), places=9)
+        self.assertAlmostEqual(level, -163.07, places=2)
+        self.assertAlmostEqual(vn.jitter_floor_dbc(4e-26, 125e6) - level, 6.0206, places=4)
+        with self.assertRaises(ValueError):
+            vn.jitter_floor_dbc(1e-26, 0.0)
+
+    def test_transition_of_a_node(self):
+        # 1e-22 A^2/Hz on a node charged by 100 uA at 10 V/ns over 1.8 V: 90 ps to the crossing
+        variance = vn.transition_variance(1e-22, 100e-6, 1e10, 1.8)
+        self.assertAlmostEqual(variance / (1e-22 * 90e-12 / (2 * 1e-8)), 1.0, places=9)
+        self.assertAlmostEqual(vn.transition_variance(1e-22, -100e-6, -1e10, 1.8), variance, places=40)
+        self.assertAlmostEqual(vn.transition_variance(1e-22, 200e-6, 1e10, 1.8) / variance, 0.25, places=9)
+        with self.assertRaises(ValueError):
+            vn.transition_variance(1e-22, 0.0, 1e10, 1.8)
+
+
+if __name__ == "__main__":
+    unittest.main()
