@@ -6,7 +6,7 @@ KIT_SPICE = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.s
 PYTHON   ?= python3
 CORNER   ?= tt_27C_1v80
 
-.PHONY: all kit model model-test test signoff sim loop-whole plots clean
+.PHONY: all kit model model-test test signoff sim loop-whole crossings plots clean
 
 all: kit model
 
@@ -37,11 +37,27 @@ sim: kit
 	signoff sim signoff/pll.toml $(BENCH) --corner $(CORNER)
 
 # Whole transistor loop from a 1 ns step, both modes at tt (about 75 CPU-minutes
-# a run on an 8-core host); LOOP_WHOLE_CYCLES=N shortens each run for a trial
+# a run on an 8-core host); LOOP_WHOLE_CYCLES=N shortens each run for a trial.
+# Its configuration holds the loop bench alone with a time-out of its own.
 loop-whole: kit model
 	for corner in tt_27C_1v80 ss_105C_1v71 ff_n40C_1v89; do \
-	    LOOP_WHOLE=1 signoff sim signoff/pll.toml loop --corner $$corner --out build/loop_whole/$$corner || exit 1; \
+	    LOOP_WHOLE=1 signoff sim benches/loop_whole.toml loop --corner $$corner --out build/loop_whole/$$corner || exit 1; \
 	done
+
+# Shortest bench of each block at the crossings of the ranges, outside CI
+CROSSINGS = ss_n40C_1v71 ff_105C_1v71 ss_lowrc_105C_1v71 ff_highrc_n40C_1v89
+# (two mismatch samples of the divider, whose row is sampled)
+crossings: kit
+	mkdir -p build/crossings
+	status=0; \
+	for corner in $(CROSSINGS); do \
+	    for bench in vco divider blocks; do \
+	        samples=; [ $$bench = divider ] && samples="--samples 2"; \
+	        signoff sim benches/crossings.toml $$bench --corner $$corner $$samples \
+	            --out build/crossings/$${bench}_$$corner > build/crossings/$${bench}_$$corner.txt 2>&1 || status=1; \
+	    done; \
+	done; \
+	exit $$status
 
 # Committed plots, from the last signoff run's folders
 plots:

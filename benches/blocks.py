@@ -5,7 +5,7 @@ import concurrent.futures
 import math
 import os
 
-from ngspice import Failure, deck, simulate
+from ngspice import Failure, deck, main, report, simulate
 
 BOLTZMANN = 1.380649e-23
 F_REF = 125e6
@@ -29,7 +29,8 @@ START_BAND = 0.01
 
 def workers():
     """Pool width: the run's cores, but never more than two ngspice processes."""
-    return max(1, min(2, os.cpu_count() or 1))
+    cores = len(os.sched_getaffinity(0)) if hasattr(os, "sched_getaffinity") else os.cpu_count() or 1
+    return max(1, min(2, cores))
 
 
 # ----------------------------------------------------------------------------
@@ -851,3 +852,33 @@ echo "done = 1"
         "vtune_i_drift_v_per_s": drift,
         "cpu_s": charges["cpu_s"] + run_values["ngspice_cpu_s"],
     }
+
+
+# ----------------------------------------------------------------------------
+# Crossing bench
+# ----------------------------------------------------------------------------
+def bench(corner):
+    """The block figures alone, for the runs at the crossings of the ranges."""
+    pumps_run = pump_tables(corner)
+    detect = detector(corner)
+    filters = filter_values(corner)
+    preset = presets(corner)
+    start = startup(corner)
+    report({
+        "pfd_reset_ps": detect["reset_s"] * 1e12,
+        "pfd_offset_ps": detect["offset_s"] * 1e12,
+        "window_late_ps": detect["late_threshold_s"] * 1e12,
+        "window_early_ps": detect["early_threshold_s"] * 1e12,
+        "cp_prop_mismatch_pct": pumps_run["prop_mismatch_pct"],
+        "cp_int_mismatch_pct": pumps_run["int_mismatch_pct"],
+        "r_p_kohm": filters["r_p"] / 1e3,
+        "c_p_pf": filters["c_p"] * 1e12,
+        "c_i_pf": filters["c_i"] * 1e12,
+        "preset_settle_ns": max(preset["settle_p_s"], preset["settle_i_s"]) * 1e9,
+        "startup_ns": start["startup_s"] * 1e9,
+        "cpu_s": sum(part["cpu_s"] for part in (pumps_run, detect, filters, preset, start)),
+    })
+
+
+if __name__ == "__main__":
+    main(bench)

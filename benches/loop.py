@@ -15,6 +15,7 @@ import resource
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -29,12 +30,17 @@ F_TARGET  = 4.000e9
 F_REF     = 125e6
 PERIOD    = 1 / F_REF
 N_DIV     = 32
-N0        = 31                        # trim target count difference
+N0        = 25                        # trim count step at the nominal gain, as the logic
 COUNTS_HZ = 4 * 128 / (N_DIV * F_REF)  # counts a window per Hz of oscillator
 WINDOW    = 40
 
-TUNE_SPAN      = 0.2                  # V either side of vdd/2 for the lock fit
+TUNE_SPAN      = 0.2                  # V either side of vdd/2 for the band ramps
+SETTLED_SPAN   = 0.1                  # V either side of the lock estimate, held levels
+PROP_TABLE     = (-0.2, -0.1, 0.1, 0.2)  # V about vcm, proportional table steps beside the trim's
 TUNE_POINTS    = [round(0.4 + 0.1 * k, 1) for k in range(11)]
+TUNE_RAMP      = (0.3, 1.6)           # V, vtune_i ramp that covers TUNE_POINTS
+RAMP_MARGIN    = 0.25                 # V of ramp beyond the band search points (the
+                                      # equivalent voltage lags the ramp by up to 0.1 V)
 SETTLE_STEP    = 1e-9                 # reference after the first feedback edge
 SETTLE_CYCLES  = 240
 SETTLE_MAX_DT  = 1e-9
@@ -46,7 +52,7 @@ T_STEP         = 5e-12
 T_RELEASE      = 10e-9
 REF_EDGE       = 50e-12
 RUN_MINUTES    = 30
-WHOLE_MINUTES  = 200
+WHOLE_MINUTES  = 420
 STAGE_SECONDS  = 90 * 60
 
 
@@ -199,16 +205,20 @@ def codes_for(band, mode, kp=0, ki=0):
     return codes
 
 
-def lock_point(corner, mode):
-    """Band nearest F_TARGET at vdd/2, and the quadratic fit of its curve around vdd/2."""
+def nearest_band(corner, mode):
+    """Band nearest F_TARGET at vdd/2 from ramps of the end bands, the guess and its neighbours.
+
+    The ramp reads a few MHz low, because the varactor current moves the
+    bias ladder taps of the proportional varactors while vtune_i ramps, so
+    it only chooses the band and a first lock estimate.
+    """
     v_mid = corner.vdd / 2
     points = [v_mid - TUNE_SPAN, v_mid, v_mid + TUNE_SPAN]
+    ramp = (points[0] - RAMP_MARGIN, points[-1] + RAMP_MARGIN)
     curves = {}
-
-    # end bands, then the guess and its neighbours until the nearest is bracketed
     bands = [0, 15]
     while bands:
-        table = vco.tuning(corner, mode, bands, points, tag=f"lock_{mode}")
+        table = vco.tuning(corner, mode, bands, points, tag=f"lock_{mode}", span=ramp)
         curves |= {band: [table[(band, v)] for v in points] for band in bands}
         at_mid = {band: curve[1] for band, curve in curves.items()}
         if len(curves) == 2:
@@ -217,30 +227,104 @@ def lock_point(corner, mode):
         else:
             bands = next_bands(at_mid)
     band = min(at_mid, key=lambda b: abs(at_mid[b] - F_TARGET))
-
     try:
-        lock = solve(quadratic(points, curves[band]), F_TARGET)
+        estimate = solve(quadratic(points, curves[band]), F_TARGET)["x"]
+    except ValueError as error:
+        raise ngspice.Failure(f"{mode} band {band}: {error}")
+    return band, estimate
+
+
+def settled_levels(estimate, levels):
+    """(vtune_i, vtune_p) pairs of the staircase: the lock fit about estimate, then the trim steps."""
+    fit = [(estimate + k * SETTLED_SPAN, levels["vcm"]) for k in (-1, 0, 1)]
+    return fit + trim_levels(levels)
+
+
+def trim_levels(levels):
+    """The trim's steps of vtune_p with vtune_i at its v_mid preset, as the logic takes them."""
+    return [(levels["v_mid"], levels[key]) for key in ("vp_lo", "vcm", "vp_hi")]
+
+
+def table_levels(levels):
+    """Further steps of vtune_p near vcm for the model's proportional table.
+
+    The trim's steps lie 0.4 V apart, and the proportional curve bends enough
+    over that span (133 MHz/V below vcm and 191 above it at ff_n40C_1v89)
+    that a table of those three points alone gives the model the wrong gain
+    for the small excursions of lock.
+    """
+    return [(levels["v_mid"], levels["vcm"] + dv) for dv in PROP_TABLE]
+
+
+def with_table(codes, pairs, frequencies):
+    """The trim's codes with its proportional table widened by the steps of table_levels."""
+    table = sorted(zip(codes["levels"] + [vp for _, vp in pairs], codes["curve"] + list(frequencies)))
+    return codes | {"levels": [vp for vp, _ in table], "curve": [f for _, f in table]}
+
+
+def settled_frequencies(values, count):
+    """Frequency of each held level of the staircase deck, from its timed crossings."""
+    out = []
+    for k in range(count):
+        span = values.get(f"tb{k}", math.nan) - values.get(f"ta{k}", math.nan)
+        if not span > 0:
+            raise ngspice.Failure(f"staircase level {k}: no whole cycles timed")
+        out.append(8 * vco.CYCLES / span)
+    return out
+
+
+def lock_fit(points, frequencies, margin=SETTLED_SPAN / 2):
+    """Lock voltage, slope and curvature from three settled points about the estimate."""
+    lock = solve(quadratic(points, frequencies), F_TARGET)
+    if not points[0] - margin <= lock["x"] <= points[-1] + margin:
+        raise ValueError(f"settled curve reaches {F_TARGET / 1e9:.3f} GHz at {lock['x']:.3f} V, "
+                         f"beyond {points[0]:.3f} to {points[-1]:.3f} V")
+    return lock
+
+
+def staircase(corner, mode, band, pairs, name):
+    """Frequency of the oscillator with its divider load at each held (vtune_i, vtune_p) pair."""
+    text = vco.oscillator_deck(corner, mode, band, [vi for vi, _ in pairs], [vp for _, vp in pairs], tag=name)
+    expect = [f"{key}{k}" for k in range(len(pairs)) for key in ("ta", "tb")]
+    _, values = ngspice.simulate(corner, name, text, minutes=20, expect=expect)
+    return settled_frequencies(values, len(pairs))
+
+
+def trim_from(mode, band, pairs, frequencies):
+    """Kp and Ki from the settled trim steps, with the proportional fit about vcm."""
+    order = [vp for _, vp in pairs]
+    dn = count_difference(frequencies[0], frequencies[2])
+    try:
+        kp, ki = trim_codes(dn)
+    except ValueError as error:
+        raise ngspice.Failure(f"{mode} band {band}: {error}")
+    fit = quadratic(order, frequencies)
+    return {"levels": order, "curve": list(frequencies), "dn": dn, "kp": kp, "ki": ki, "kvp": fit["b"],
+            "qvp": fit["c"]}
+
+
+def settled_trim(corner, mode, band, levels):
+    """The trim of one band from held levels, as the logic takes it."""
+    pairs, extra = trim_levels(levels), table_levels(levels)
+    frequencies = staircase(corner, mode, band, pairs + extra, f"trim_{mode}_b{band}")
+    return with_table(trim_from(mode, band, pairs, frequencies[:3]), extra, frequencies[3:])
+
+
+def settled_point(corner, mode, band, estimate, levels):
+    """Lock point and trim of the lock band, from held tuning levels after the oscillator has settled."""
+    pairs, extra = settled_levels(estimate, levels), table_levels(levels)
+    frequencies = staircase(corner, mode, band, pairs + extra, f"settled_{mode}_b{band}")
+    points, curve = [vi for vi, _ in pairs[:3]], frequencies[:3]
+    try:
+        lock = lock_fit(points, curve)
     except ValueError as error:
         raise ngspice.Failure(f"{mode} band {band}: {error}")
     if not 0.4 <= lock["x"] <= 1.4:
         raise ngspice.Failure(f"{mode}: band {band} reaches {F_TARGET / 1e9:.3f} GHz at vtune_i "
                               f"{lock['x']:.3f} V, outside 0.4 to 1.4 V")
-    return {"band": band, "points": points, "curve": curves[band], "f_mid": at_mid[band],
-            "vtune_i": lock["x"], "kvi": lock["slope"], "qvi": lock["curvature"]}
-
-
-def trim(corner, mode, band, levels):
-    """Proportional curve at vp_lo, vcm and vp_hi with vtune_i at vdd/2, and the trimmed codes."""
-    order = [levels["vp_lo"], levels["vcm"], levels["vp_hi"]]
-    frequencies = list(vco.proportional_curve(corner, mode, band, order))
-    dn = count_difference(frequencies[0], frequencies[2])
-    try:
-        kp, ki = trim_codes(dn)
-    except ValueError as error:
-        raise ngspice.Failure(f"{mode}: {error}")
-    fit = quadratic(order, frequencies)
-    return {"levels": order, "curve": frequencies, "dn": dn, "kp": kp, "ki": ki,
-            "kvp": fit["b"], "qvp": fit["c"]}
+    point = {"band": band, "points": points, "curve": curve, "vtune_i": lock["x"], "kvi": lock["slope"],
+             "qvi": lock["curvature"], "estimate": estimate}
+    return point, with_table(trim_from(mode, band, pairs[3:], frequencies[3:6]), extra, frequencies[6:])
 
 
 def loads_deck(corner, mode, band, vtune_i):
@@ -462,6 +546,12 @@ def settle_deck(corner, mode, point, codes, loads, delays, cycles):
     # is placed from that time and needs no edge search.
     first_reference = PERIOD / 2 + SETTLE_STEP
     stop = first_reference + (cycles - 0.5) * PERIOD
+    tie = {net: "tie_hi" if bit else "tie_lo" for net, bit in codes_for(point["band"], mode, codes["kp"],
+                                                                         codes["ki"]).items()}
+
+    def pins(prefix, bits):
+        return " ".join(tie[f"{prefix}{bit}"] for bit in range(bits))
+
     lines = [
         "* supplies; the bench drivers have their own so that power is the IP's",
         f"Vdd vdd 0 {vdd}",
@@ -470,14 +560,16 @@ def settle_deck(corner, mode, point, codes, loads, delays, cycles):
         "",
         *reference_lines(corner, first_reference - REF_EDGE / 2),
         "",
-        *vco.ties(codes_for(point["band"], mode, codes["kp"], codes["ki"])),
+        "* one kit tie cell holds every code pin, so that no tie is simulated twice",
+        "Xtie vss vss vdd vdd tie_hi tie_lo sky130_fd_sc_hd__conb_1",
         "",
         "* loop blocks as placed in pll_top, around the behavioural oscillator and dividers",
-        "Xbias en iref_cp nb_cml vg_osc itank vcm v_lo v_mid v_hi vp_lo vp_hi vdd vss bias",
+        f"Xbias {tie['en']} iref_cp nb_cml vg_osc itank vcm v_lo v_mid v_hi vp_lo vp_hi vdd vss bias",
         "Xpfd ref fbi up upb dn dnb late early vdd vss pfd",
-        "Xcpp up upb dn dnb kp0 kp1 kp2 kp3 kp4 kp5 iref_cp vtune_p vdd vss cp_prop",
-        "Xcpi up upb dn dnb ki0 ki1 ki2 ki3 ki4 iref_cp vtune_i vdd vss cp_int",
-        "Xlpf vtune_p vtune_i vcm preset_p0 preset_p1 preset_i0 preset_i1 v_lo v_mid v_hi vp_lo vp_hi vdd vss lpf",
+        f"Xcpp up upb dn dnb {pins('kp', 6)} iref_cp vtune_p vdd vss cp_prop",
+        f"Xcpi up upb dn dnb {pins('ki', 5)} iref_cp vtune_i vdd vss cp_int",
+        f"Xlpf vtune_p vtune_i vcm {tie['preset_p0']} {tie['preset_p1']} {tie['preset_i0']} {tie['preset_i1']} "
+        "v_lo v_mid v_hi vp_lo vp_hi vdd vss lpf",
         f"Xosc fbi vtune_i vtune_p vcm itank vdd vss osc_div {behaviour}",
         *[f"Cw_{net} {net} vss {value}f" for net, value in LOOP_WIRES],
         *logic_loads(["fbi", "late", "early"]),
@@ -486,12 +578,17 @@ def settle_deck(corner, mode, point, codes, loads, delays, cycles):
         ".option method=trap",
         ".control",
         "set num_threads=1",
-        "save v(ref) v(ref_source) v(fbi) v(vtune_i) v(vtune_p) v(xlpf.rp_mid)",
+        "save v(ref) v(ref_source) v(fbi) v(vtune_i) v(vtune_p) v(xlpf.rp_mid) v(vcm)",
         f"tran {SETTLE_MAX_DT:.3e} {stop:.6e} 0 {SETTLE_MAX_DT:.3e}",
         f"meas tran ref_lag trig v(ref_source) val={vdd / 2:.4f} rise=1 targ v(ref) val={vdd / 2:.4f} rise=1",
         *phase.measures("e", "ref", "fbi", vdd / 2, f"{max(0.0, first_reference - PERIOD / 2):.6e}", PERIOD, cycles,
                         vectors=[("vi", "v(vtune_i)"), ("vp", "v(vtune_p)")]),
         "meas tran final_rp find v(xlpf.rp_mid) at=$&e_quiet",
+        f"let mean_from = e_t{cycles - WINDOW}",
+        f"let mean_to = e_t{cycles - 1}",
+        "meas tran mean_vp avg v(vtune_p) from=$&mean_from to=$&mean_to",
+        "meas tran mean_vi avg v(vtune_i) from=$&mean_from to=$&mean_to",
+        "meas tran mean_vcm avg v(vcm) from=$&mean_from to=$&mean_to",
         ".endc",
     ]
     return ngspice.deck(corner, f"PLL settling run, behavioural oscillator, {mode} band {point['band']}",
@@ -516,14 +613,43 @@ def cycle_rows(values, errors, prefix="e"):
 def settle(corner, mode, point, codes, loads, delays):
     name = f"settle_{mode}"
     text = settle_deck(corner, mode, point, codes, loads, delays, SETTLE_CYCLES)
-    _, values = ngspice.simulate(corner, name, text, minutes=RUN_MINUTES, expect=["ref_lag", "final_rp"])
+    expect = ["ref_lag", "final_rp", "mean_vp", "mean_vi", "mean_vcm"]
+    _, values = ngspice.simulate(corner, name, text, minutes=RUN_MINUTES, expect=expect)
     errors = phase.errors(values, "e", SETTLE_CYCLES, PERIOD)
     rows = cycle_rows(values, errors)
     write_table(corner.folder / f"settle_{mode}.csv", rows)
     figures = phase.lock_figures(errors, WINDOW)
     return {**figures, "settle_step_ps": errors[0] * 1e12, "settle_cpu_s": values["ngspice_cpu_s"],
             "ref_lag": values["ref_lag"], "offset": figures["phase_mean_ps"] * 1e-12,
-            "final": {"vtune_i": rows[-1]["vi"], "vtune_p": rows[-1]["vp"], "rp_mid": values["final_rp"]}}
+            "final": {"vtune_i": rows[-1]["vi"], "vtune_p": rows[-1]["vp"], "rp_mid": values["final_rp"]},
+            "mean": {"vtune_i": values["mean_vi"], "vtune_p": values["mean_vp"], "vcm": values["mean_vcm"]}}
+
+
+def table_current(voltages, bits, code, v):
+    """Current of a whole code at v, from the per-bit tables."""
+    if not 0 <= code < 1 << len(bits):
+        raise ValueError(f"code {code} does not fit {len(bits)} bits")
+    return sum(interpolate(voltages, bits[bit], v) for bit in range(len(bits)) if (code >> bit) & 1)
+
+
+def pump_leaks(pumps, codes, settled, r_p, reset, period=PERIOD):
+    """Net pump currents beyond the static tables, from the settled state of the settling run.
+
+    In the settled loop the integral pump delivers no net charge, and the
+    proportional pump sinks exactly what R_p carries from vcm. The pump tables
+    with the detector's pulse widths at the settled phase give part of that,
+    and the rest is the switches' charge at each edge, which the model takes
+    as a leak into each node.
+    """
+    offset, mean = settled["offset"], settled["mean"]
+    up_time, dn_time = reset + max(offset, 0.0), reset + max(-offset, 0.0)
+    net = {}
+    for kind, code, v in (("prop", codes["kp"], mean["vtune_p"]), ("int", codes["ki"], mean["vtune_i"])):
+        up = table_current(pumps["v"], pumps[f"{kind}_up"], code, v)
+        down = table_current(pumps["v"], pumps[f"{kind}_dn"], code, v)
+        net[kind] = (up * up_time - down * dn_time) / period
+    through_r_p = (mean["vcm"] - mean["vtune_p"]) / r_p
+    return {"prop": -through_r_p - net["prop"], "int": -net["int"]}
 
 
 # ----------------------------------------------------------------------------
@@ -559,7 +685,7 @@ def transistor_deck(corner, mode, band, codes, start, lead, cycles, name):
         ".option method=trap klu",
         ".control",
         "set num_threads=1",
-        "save v(ref) v(ref_source) v(fbi) v(xpll.vtune_i) v(xpll.vtune_p) i(vdd)",
+        "save v(ref) v(ref_source) v(fbi) v(xpll.vtune_i) v(xpll.vtune_p) v(xpll.vcm) i(vdd)",
         f"stop when v(fbi) > {vdd / 2:.4f}",
         f"tran {T_STEP:.3e} {stop:.6e} 0 {T_STEP:.3e}",
         *place_reference(corner, "fbi", lead),
@@ -568,6 +694,9 @@ def transistor_deck(corner, mode, band, codes, start, lead, cycles, name):
         f"let power_from = e_t{max(0, cycles - WINDOW)}",
         f"let power_to = e_t{cycles - 1}",
         "meas tran supply_current avg i(vdd) from=$&power_from to=$&power_to",
+        "meas tran mean_vp avg v(xpll.vtune_p) from=$&power_from to=$&power_to",
+        "meas tran mean_vi avg v(xpll.vtune_i) from=$&power_from to=$&power_to",
+        "meas tran mean_vcm avg v(xpll.vcm) from=$&power_from to=$&power_to",
         f"wrdata {name}_fbi.txt v(fbi)",
         ".endc",
     ]
@@ -577,7 +706,8 @@ def transistor_deck(corner, mode, band, codes, start, lead, cycles, name):
 
 def transistor_run(corner, mode, band, codes, start, lead, cycles, name, minutes):
     text = transistor_deck(corner, mode, band, codes, start, lead, cycles, name)
-    _, values = ngspice.simulate(corner, name, text, minutes=minutes, expect=["ref_margin", "supply_current"])
+    expect = ["ref_margin", "supply_current", "mean_vp", "mean_vi", "mean_vcm"]
+    _, values = ngspice.simulate(corner, name, text, minutes=minutes, expect=expect)
     if not values["ref_margin"] > 0:
         raise ngspice.Failure(f"{name}: the first reference edge was placed before the stop")
 
@@ -591,6 +721,7 @@ def transistor_run(corner, mode, band, codes, start, lead, cycles, name, minutes
     errors = phase.errors(values, "e", cycles, PERIOD)
     result["rows"] = cycle_rows(values, errors)
     result["errors"] = errors
+    result["mean"] = {"vtune_i": values["mean_vi"], "vtune_p": values["mean_vp"], "vcm": values["mean_vcm"]}
     return result
 
 
@@ -677,16 +808,9 @@ def measure_blocks(corner):
 # Loop stage
 # ----------------------------------------------------------------------------
 def loop_mode(corner, mode, blocks_figures, delays, whole):
-    point = lock_point(corner, mode)
-    band = point["band"]
+    band, estimate = nearest_band(corner, mode)
+    point, codes = settled_point(corner, mode, band, estimate, blocks_figures["presets"])
     loads = oscillator_loads(corner, mode, band, point["vtune_i"])
-    codes = trim(corner, mode, band, blocks_figures["presets"])
-    params = corner.folder / f"step_{mode}.params"
-    entries = block_entries(corner, blocks_figures, loads, delays)
-    entries += [f"band {band} of {mode} mode around vdd/2", ("tune_v", *point["points"]),
-                (f"tune_{mode}", band, *point["curve"]), ("tune_p_v", *codes["levels"]),
-                (f"tune_p_{mode}", band, *codes["curve"])]
-    params.write_text(param_lines(entries))
     result = {"band": band, "kp": codes["kp"], "ki": codes["ki"], "trim_dn": codes["dn"],
               "vtune_i_lock_v": point["vtune_i"], "kvi_mhz_v": point["kvi"] / 1e6, "kvp_mhz_v": codes["kvp"] / 1e6,
               "c_vtune_i_ff": loads["c_vtune_i"] * 1e15, "c_vtune_p_ff": loads["c_vtune_p"] * 1e15}
@@ -697,30 +821,44 @@ def loop_mode(corner, mode, blocks_figures, delays, whole):
         start = {"vtune_i": point["vtune_i"], "vtune_p": blocks_figures["presets"]["vcm"]}
         run = transistor_run(corner, mode, band, codes, start, WHOLE_STEP - REF_EDGE / 2 - delays["buffer_delay"],
                              cycles, f"whole_{mode}", WHOLE_MINUTES)
-        offset = 0.0
+        settled = None
     else:
         settled = settle(corner, mode, point, codes, loads, delays)
         result |= {key: settled[key] for key in ("phase_error_ps", "phase_drift_ps", "phase_offset_ps",
                                                  "phase_mean_ps", "settle_step_ps", "settle_cpu_s")}
-        offset = settled["offset"]
 
         # fb early by STEP_SHIFT beyond the offset; the source leads the detector by its buffer
-        lead = STEP_SHIFT - offset - REF_EDGE / 2 - settled["ref_lag"]
+        lead = STEP_SHIFT - settled["offset"] - REF_EDGE / 2 - settled["ref_lag"]
         run = transistor_run(corner, mode, band, codes, step_start(settled), lead, STEP_CYCLES, f"step_{mode}",
                              RUN_MINUTES)
     result |= {"step_count_error": run["count_error"], "power_mw": run["power_mw"], "transistor_cpu_s": run["cpu_s"]}
     if "errors" not in run:
         return result
 
-    # the transistor response against the model's from the same start
+    # the whole run settles in its own last cycles
     errors, rows = run["errors"], run["rows"]
-    if whole and len(errors) >= WINDOW:
+    if whole and len(errors) >= 2 * WINDOW:
         lock = phase.lock_figures(errors, WINDOW)
         result |= lock
-        offset = lock["phase_mean_ps"] * 1e-12
+        settled = {"offset": lock["phase_mean_ps"] * 1e-12, "mean": run["mean"]}
+
+    # the transistor response against the model's from the same start
+    entries = block_entries(corner, blocks_figures, loads, delays)
+    entries += [f"band {band} of {mode} mode about the lock point, settled", ("tune_v", *point["points"]),
+                (f"tune_{mode}", band, *point["curve"]), ("tune_p_v", *codes["levels"]),
+                (f"tune_p_{mode}", band, *codes["curve"])]
+    if settled:
+        leaks = pump_leaks(blocks_figures["pumps"], codes, settled, blocks_figures["filter"]["r_p"],
+                           blocks_figures["detector"]["reset_s"])
+        entries += ["pump charge beyond the tables, from the settled loop",
+                    ("cp_prop_leak", *[leaks["prop"]] * len(blocks_figures["pumps"]["v"])),
+                    ("cp_int_leak", *[leaks["int"]] * len(blocks_figures["pumps"]["v"]))]
+        result |= {"prop_leak_ua": leaks["prop"] * 1e6, "int_leak_ua": leaks["int"] * 1e6}
+    params = corner.folder / f"{'whole' if whole else 'step'}_{mode}.params"
+    params.write_text(param_lines(entries))
     model = model_step(corner, params, mode, band, codes, rows[0]["vi"], rows[0]["vp"], -errors[0], len(errors))
     write_table(corner.folder / f"{'whole' if whole else 'step'}_{mode}.csv", rows, model)
-    figures = phase.step_figures(errors, offset)
+    figures = phase.step_figures(errors, settled["offset"] if settled else 0.0)
     result |= figures
     result["model_error_pct"] = model_difference(errors, model, figures["step_ps"] * 1e-12)
     return result
@@ -739,11 +877,12 @@ def loop_stage(corner):
     blocks_figures = measure_blocks(corner)
     delays = divider_delay(corner)
 
-    results = {}
-    for mode in modes:
-        results[mode] = loop_mode(corner, mode, blocks_figures, delays, whole)
-        if not whole and time.monotonic() - began > STAGE_SECONDS:
-            raise ngspice.Failure(f"loop stage ran past {STAGE_SECONDS / 60:.0f} minutes")
+    # the modes are independent runs, side by side when the cores allow
+    with ThreadPoolExecutor(max(1, min(len(modes), vco.JOBS))) as pool:
+        runs = {mode: pool.submit(loop_mode, corner, mode, blocks_figures, delays, whole) for mode in modes}
+        results = {mode: run.result() for mode, run in runs.items()}
+    if not whole and time.monotonic() - began > STAGE_SECONDS:
+        raise ngspice.Failure(f"loop stage ran past {STAGE_SECONDS / 60:.0f} minutes")
 
     figures = {f"{mode}_{key}": value for mode, result in results.items() for key, value in result.items()}
     worst = {"phase_error_ps": max, "phase_drift_ps": max, "phase_offset_ps": max, "step_count_error": max,
@@ -813,7 +952,7 @@ def model_stage(corner):
     # tuning of every band in both modes, and the trim in the band nearest 4 GHz
     tables, points, trims = {}, {}, {}
     for mode in MODES:
-        table = vco.tuning(corner, mode, range(16), TUNE_POINTS, tag=f"model_{mode}")
+        table = vco.tuning(corner, mode, range(16), TUNE_POINTS, tag=f"model_{mode}", span=TUNE_RAMP)
         tables[mode] = {band: [table[(band, v)] for v in TUNE_POINTS] for band in range(16)}
         at_mid = {band: interpolate(TUNE_POINTS, curve, v_mid) for band, curve in tables[mode].items()}
         band = min(at_mid, key=lambda b: abs(at_mid[b] - F_TARGET))
@@ -822,7 +961,7 @@ def model_stage(corner):
         except ValueError as error:
             raise ngspice.Failure(f"{mode} band {band}: {error}")
         points[mode] = {"band": band, "vtune_i": vtune_i}
-        trims[mode] = trim(corner, mode, band, levels)
+        trims[mode] = settled_trim(corner, mode, band, levels)
     loads = oscillator_loads(corner, "dual", points["dual"]["band"], points["dual"]["vtune_i"])
 
     # noise of the blocks at the trimmed codes
@@ -836,7 +975,7 @@ def model_stage(corner):
     entries += ["tuning, vtune_p at vcm", ("tune_v", *TUNE_POINTS)]
     for mode in MODES:
         entries += [(f"tune_{mode}", band, *tables[mode][band]) for band in range(16)]
-    entries += ["proportional tuning, vtune_i at vdd/2", ("tune_p_v", *trims["dual"]["levels"])]
+    entries += ["proportional tuning of the lock band, settled, vtune_i at v_mid", ("tune_p_v", *trims["dual"]["levels"])]
     for mode in MODES:
         entries.append((f"tune_p_{mode}", points[mode]["band"], *trims[mode]["curve"]))
     entries += noise_entries(pump_noise, oscillators, dividers)

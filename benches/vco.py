@@ -13,6 +13,13 @@ direct current flows through the bias resistor. The curve is then
 interpolated onto the 0.1 V grid. The proportional curve is taken the same
 way on vtune_p.
 
+A ramp still reads low against held levels: in band 5 at tt_27C_1v80 it gave
+3.4, 8.6 and 5.4 MHz less than a settled run at 0.5, 0.84 and 1.2 V, and half
+that at half the ramp rate. The integral varactor's displacement current moves
+the ladder taps that bias the proportional varactors by about 20 mV, which the
+equivalent voltage does not see. A bench that needs the lock point to a few
+MHz holds each level instead (oscillator_deck).
+
 The waveform figures (swing, clipping, second harmonic, gate gain) come from
 one run a mode in the band nearest 4 GHz with both tuning inputs at vcm. The
 even-mode resonance comes from an AC run of the passive tank, with the bias
@@ -296,10 +303,10 @@ def peak_measures(pairs, prefix, start, stop):
     return lines
 
 
-def sweep_deck(corner, mode, band, which, extra_load=None, tag="vco", pairs=None):
+def sweep_deck(corner, mode, band, which, extra_load=None, tag="vco", pairs=None, span=None):
     """One ramp of vtune_i (which "i") or vtune_p (which "p") with timed windows along it."""
     vcm = corner.vdd / 2
-    span = RAMP_I if which == "i" else (vcm + RAMP_P[0], vcm + RAMP_P[1])
+    span = span or (RAMP_I if which == "i" else (vcm + RAMP_P[0], vcm + RAMP_P[1]))
     count = round((span[1] - span[0]) / 0.1)
     points = ramp(span, count)
     held = pwl([(0.0, vcm)])
@@ -449,14 +456,14 @@ def nearest_band(mid):
 # ----------------------------------------------------------------------------
 # Runs
 # ----------------------------------------------------------------------------
-def run_band(corner, mode, band, which="i", levels=GRID, extra_load=None, tag="vco", pairs=None):
+def run_band(corner, mode, band, which="i", levels=GRID, extra_load=None, tag="vco", pairs=None, span=None):
     """One ramp of vtune_i or vtune_p in one band: frequencies and gate gains at the levels.
 
     Returns {"f": [...], "gain": [...], "points": windows, "cpu_s": s} and,
     with pairs, the peak terminal voltage of each class as "thick" and "thin".
     """
     name = f"{tag}_{mode}_b{band}_{which}"
-    text, count = sweep_deck(corner, mode, band, which, extra_load, name, pairs)
+    text, count = sweep_deck(corner, mode, band, which, extra_load, name, pairs, span)
     expect = [f"{key}{k}" for k in range(count) for key in ("ta", "tb", "var", "bias")]
     _, values = simulate(corner, name, text, minutes=20, expect=expect)
     points = window_points(values, count)
@@ -468,10 +475,11 @@ def run_band(corner, mode, band, which="i", levels=GRID, extra_load=None, tag="v
     return result
 
 
-def tuning(corner, mode, bands, points, extra_load=None, tag="vco"):
-    """{(band, vtune_i): frequency in Hz} with vtune_p at vcm."""
+def tuning(corner, mode, bands, points, extra_load=None, tag="vco", span=None):
+    """{(band, vtune_i): frequency in Hz} with vtune_p at vcm; span narrows the ramp to the points."""
     with ThreadPoolExecutor(JOBS) as pool:
-        runs = {band: pool.submit(run_band, corner, mode, band, "i", list(points), extra_load, tag) for band in bands}
+        runs = {band: pool.submit(run_band, corner, mode, band, "i", list(points), extra_load, tag, None, span)
+                for band in bands}
         return {(band, v): f for band, run in runs.items() for v, f in zip(points, run.result()["f"])}
 
 

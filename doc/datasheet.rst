@@ -109,68 +109,105 @@ and capacitor corners of the kit.
 4. Performance
 --------------
 
-The measured figures at the three corners, each with the bench that made it,
-are tabulated in section 1 of README.md. All come from schematic simulation
-with junction areas and estimated wire loads.
+The figures at the three corners, each with the bench and the run that made
+it and whether it comes from the schematic, the loop model or an estimate,
+are tabulated in section 1 of README.md. None comes from an extracted
+layout, because no block is drawn yet. The headline figures of that table
+are, in dual-tank mode:
+
+* range: the 16 bands cover the range with overlap in both modes at every
+  corner (vco bench);
+* phase noise at 1 MHz: under −108 dBc/Hz at every corner (vco_noise bench,
+  estimate);
+* loop bandwidth 3.7 to 4.0 MHz after trim, peaking under 1.2 dB, lock in
+  under 12 µs from reset, random jitter well under 1.5 ps (model bench,
+  loop model with block figures; jitter an estimate);
+* lock held within a few ps in the settling run and a 250 ps phase step
+  corrected by 77 to 88% in ten reference cycles on the whole transistor
+  deck (loop bench);
+* quadrature error under 5° over 20 mismatch samples (divider bench).
 
 5. Blocks
 ---------
 
-The blocks below make up the top level. Power is at tt_27C_1v80 from the
-block decks named, schematic.
+The blocks below make up the top level.
 
 .. list-table::
    :header-rows: 1
 
    * - Block
      - Topology
-     - Power
-     - Deck
+     - Bench
    * - bias
-     - beta multiplier with start-up, V/R pump reference, tank source, preset ladder
-     - 0.68 mW and the 8 mA tank current
-     - benches/bias.sp
+     - beta multiplier with start-up, V/R pump reference, tank source with a
+       2 MΩ filter and settle switch, preset ladder
+     - model bench (start-up, presets)
    * - pfd
      - NAND tri-state with reset delay, late and early samplers
-     - 0.19 mW
-     - benches/pfd_cp.sp
+     - model bench (reset pulse, offset, window)
    * - cp_prop, cp_int
-     - current steering with a held dump node, 6-bit and 5-bit codes
-     - 0.46 and 0.08 mW
-     - benches/pfd_cp.sp
+     - current steering with aligned complementary drivers and a
+       folded-cascode dump buffer, 6-bit and 5-bit codes
+     - model bench (pump tables, mismatch, noise)
    * - lpf
      - R_p and C_p to vcm, C_i, preset transmission gates
-     - none
-     - benches/cp_lpf.sp
+     - model bench (filter, presets)
    * - vco
-     - dual-tank hard-clipping core, coils of Q 10, 4-bit bank with mode switch
-     - 14.3 mW (7.93 mA)
-     - vco bench
+     - dual-tank core: nfet_g5v0d10v5 pair (W 200 µm), drain coil 2 nH and
+       gate coil 1.33 nH of Q 10, floating Cp of 380 fF a side, 4-bit bank
+       and mode switch in nfet_g5v0d10v5, thin-oxide varactors on the gates
+       behind MIM dividers
+     - vco and vco_noise benches
    * - div_cml
      - CML master-slave divide-by-two, I and Q
-     - 3.3 mW
      - divider bench
    * - cml2cmos, ctree_stage
      - six buffers (four phases, feedback, dummy), four tree stages
-     - 5.4 mW
      - divider bench
    * - div_tspc, div4
      - two TSPC stages, Johnson divide-by-four
-     - 0.19 mW
      - divider bench
+   * - pll_ctrl
+     - synthesisable SystemVerilog: sequencer, binary band search, gain
+       trim, lock and loss-of-lock detection, registers
+     - logic bench (Icarus and Verilator, 20 cases and a reset test)
 
-The loop bench of the CI run measures 24.8 mW in all at tt in dual-tank
-mode, against the 36 mW limit.
+The loop bench reads the total supply power in lock on the whole
+transistor deck; the per-block split of earlier revisions was not measured
+again in this one.
 
-6. Deviations from the plan
+6. Control logic
+----------------
+
+.. include:: registers.rst
+
+7. Deviations from the plan
 ---------------------------
 
-The oscillator departs from the first-cut plan, and signoff/pending lists
-each point. The kit varactor has a Q of only 2 to 5 at 4 GHz in its
-transition, so the varactors sit on the gates behind small series MIM
-capacitors, and the gate gain G is 1.05 to 1.23 rather than 2.5. The gates
-need about 1.2 V of bias to start (threshold plus 0.35 V). The even-mode
-resonance sits at 1.12 to 1.30 times 2·f0 (vco bench, worst band), so the
-dual-tank shaping is weak and both modes tune alike. The vco bench reads a
-1.97 V peak across a thin-oxide device at ff_n40C_1v89 against its 1.89 V
-rating.
+The points below depart from the plan, and signoff/pending lists each one
+that misses a figure.
+
+* The oscillator does not reach hard clipping. With coils of Q 10, 8 mA of
+  tank current and tuning gains of about 200 MHz/V (proportional) and
+  125 MHz/V or more (integral), the drain tank is 106 Ω a side against the
+  plan's 185 Ω, the gate gain G is 0.81 to 0.99 against 2, the drain reaches
+  within 0.2 V of ground for 0 to 0.32 of the cycle against 0.25, and the
+  drain second harmonic is only 1.3 to 1.4 times larger in dual-tank mode
+  than in fallback against 2 (vco bench, schematic). Three attempts are
+  recorded in doc/failures.rst, section 8. The even-mode resonance does sit
+  at 0.94 to 1.07 times 2·f0 in dual-tank mode, and every device stays
+  within its voltage rating.
+* The gate coil is 1.33 nH and the drain coil 2 nH, chosen from the gate's
+  capacitance budget (DR-13) and the even-mode alignment, not the plan's
+  5 nH.
+* Because the drain does not clip, the dual-tank mode's phase-noise
+  advantage over fallback is −0.6 to +0.2 dB, against the 3 dB stretch
+  goal (vco_noise bench, estimate).
+* The trim's nominal count step n0 is 25, not 31, so that the trimmed
+  bandwidth sits near the middle of 3 to 5 MHz (section 6).
+* The pump reference settles in 0.267 µs at ss_105C_1v71 against the
+  0.25 µs of the BIAS state. The pumps are off until ACQUIRE, several
+  microseconds later, and the model's lock time takes the measured figure.
+* At the crossings of the ranges, outside the sign-off corners, the lowest
+  frequency misses 3.90 GHz by 4 MHz, one band started in a parasitic mode,
+  and the tank current runs from 5.3 to 12.1 mA (doc/corners.rst).

@@ -69,6 +69,73 @@ were schematic simulations of single blocks or of the closed loop.
    femtofarad moves the frequency several times more. This set a smaller
    gate coil and a gate gain near 1.2 instead of 2.5.
 
+2.7 No clipping with thin-oxide bank switches
+   In a 40 ns run of band 7 at tt the drain swung 0.25 to 1.65 V and the
+   gate 0.25 to 1.96 V in both modes, with a gate gain of 1.18 and the same
+   second harmonic in either mode. Thin-oxide bank switches held the tank
+   below 1.7 V peak to peak, and the floating Cp (about 0.1 pF a side) was
+   too small a part of the drain tank for its midpoint to move the even
+   mode. The bank and mode switches are now nfet_g5v0d10v5, and Cp (380 fF
+   a side) is about half of the drain tank.
+
+2.8 Drain tank resistance far below the plan
+   With the gate gain near 2 the drain tank measured 93 Ω a side at G 1.78,
+   75 Ω at 1.92 and about 60 Ω at 2.1, against the 185 Ω of the plan, so
+   8 mA gives a drain fundamental of only 0.3 to 0.45 V. The gate coil's
+   loss, the varactors on the gates and the thick bank switches all count
+   G² times. In the landed design (pair off, band 5, tt) the drain tank is
+   106 Ω a side, and its loss divides as gate coil 42%, drain coil 21%,
+   proportional varactor 16%, integral varactor 10%, bank 8% and the rest
+   3%. Not fixed; section 8 gives the attempts.
+
+2.9 Band 15 did not start at ss
+   A W = 100 µm pair at 40 µA/µm had too little gm for band 15 at
+   ss_105C_1v71. The pair is W = 200 µm, and the gate-bias replica runs at
+   the same current density.
+
+2.10 Operating point lost in the varactor model
+   A ±0.15 V gate kick drove 35 mA through the gate coil, and the
+   operating point failed inside cap_var_lvt ("out of range for cosh").
+   The same error stopped ss band 0 when a MIM divider ratio neared 0.8.
+   The kick is ±0.06 V with starting guesses for the varactor nodes, and
+   each divider is sized against the varactor's least capacitance.
+
+2.11 Even mode pulled down by the bank
+   The even mode sat at 0.77 to 0.89 of 2·f0, because the drain bank's
+   switch junctions load the common mode, and bank switches whose gates were
+   tied straight to the band bits pulled it lower. The switch gates are fed
+   through resistors, a 0.4 pF capacitor at the drain coil's centre tap sets
+   the common-mode resonance, and Lp is 2 nH.
+
+2.12 Fallback keeps a weak even mode
+   Grounding the Cp midpoint halves the even-mode impedance but leaves its
+   peak near 2·f0 (0.93 to 0.98 of 2·f0), because the gate tank's common
+   mode resonates there too. The drain second harmonic in fallback is
+   therefore only 1.3 to 1.4 times smaller than in dual-tank mode. Not
+   fixed.
+
+2.13 Phase noise set by the bias
+   The vco_noise bench read about -91 dBc/Hz at 1 MHz at tt and ss. The
+   low-frequency noise of the beta multiplier was copied about 336 times
+   into the 8 mA tank current and turned into frequency by current pushing
+   (-1.5 to -4 GHz/A), and the vg_osc replica's noise entered through the
+   gate-bias gain. The well feeds (about -114 dBc/Hz) and the varactor
+   ladder (about -117) add the tuning path's share. The mirror gates and
+   vg_osc are now filtered through 2 MΩ, each with a transmission gate that
+   shorts the filter while a settle timer in the bias cell runs after en,
+   and the vg_osc replica runs at 100 µA so that it charges the gate network
+   in time. The varactor ladder runs at 0.9 mA with taps under 0.5 kΩ, and
+   the well feeds and gate bias resistors were halved. The bench then reads
+   -114.1, -112.1 and -116.5 dBc/Hz at tt, ss and ff.
+
+2.14 Settle switch that could not conduct
+   An NMOS switch across the mirror's filter resistor never conducted,
+   because the filtered node starts at vdd. It is a transmission gate. The
+   off clamp on the filtered node leaked 1.5 nA at 105 °C, a 0.7% current
+   error through 2 MΩ, so the clamp now acts through the closed switch. A
+   4× replica boost during start-up made the tank current dip 7% when it
+   switched off, and it was dropped.
+
 3. Dividers and buffers
 -----------------------
 
@@ -136,10 +203,50 @@ were schematic simulations of single blocks or of the closed loop.
    1.3 kΩ at 1 V. It is an nfet_01v8_lvt W=16 with a small pfet, about
    0.4 kΩ, and the resistor was shortened to keep 10.7 kΩ in all.
 
-4.7 Slow integral presets (open)
-   The integral presets settle within 1 mV in 330 to 450 ns, not 64 ns,
-   because the bias ladder taps have about 5 kΩ of source impedance against
-   the 4 pF of C_i. Not fixed yet; it stands in signoff/pending.
+4.7 Slow integral presets
+   The integral presets settled within 1 mV in 330 to 450 ns, not 64 ns,
+   because charging C_i dragged vcm and its 20 pF through ladder taps of
+   about 5 kΩ. v_lo, v_mid and v_hi now have a ladder of their own, both
+   ladders run at about 300 µA, and the integral preset gates are three times
+   wider. The presets settle in 43 ns (tt), 61 ns (ss) and 34 ns (ff).
+
+4.8 Static phase error from the switch drivers
+   In lock the detector held 27 to 40 ps of static error. Each pump had one
+   break-before-make edge, so its sum node floated and its charge went to
+   the output. Each steering pair is now driven by an aligned complementary
+   pair through balanced inverters, with the down drivers 1.5 times the up
+   drivers and local drivers inside cp_prop. Note that in lock only the
+   integral pump's net charge must vanish, so at Ki 16 every 0.25 fC a cycle
+   is 12 ps of error.
+
+4.9 Dump follower off the output
+   The integral pump's dump follower sat +9, -5 and -18 mV from the output
+   at 0.6, 0.9 and 1.2 V, about -4 ps of offset per mV with 80 to 300 fF on
+   the sum nodes. A two-stage follower of opposite five-transistor stages
+   erred by tens of mV near the ends of the range (100 to 270 ps of offset)
+   and once settled at 1.43 V instead of 0.9 V. The follower is a
+   native-NMOS folded-cascode two-stage buffer, within 0.34 mV over 0.3 to
+   1.5 V at every corner. The static error at vdd/2 is now +0.8, -4.2 and
+   +4.1 ps at tt, ss and ff.
+
+4.10 Integral pump mismatch at a low code
+   At Ki 1 the integral pump mismatched by 7.4% at ss_105C_1v71, because the
+   off PMOS enable switches leaked 37 nA at 105 °C. The enables are
+   high-threshold devices, and the worst mismatch is 3.7%.
+
+4.11 Reset pulse spread over the corners
+   Plain gates spread the reset pulse 1.63 times from ff to ss, and RC
+   delays do not help, because res_high_po and MIM both run high at ss. A
+   delay starved from a local beta multiplier stayed flat in current but
+   charge sharing set the delay anyway. A high-threshold pull-up stage with
+   nand4_2 reset gates spreads 1.56 times, and the pulse is 184, 243 and
+   156 ps at tt, ss and ff.
+
+4.12 Window flags at zero phase at ss
+   With the shorter reset pulse late was set at zero phase at ss, because
+   the clkdlybuf4s18 cells slowed 1.65 times while the detector path slowed
+   1.3 times. Each flip-flop now samples the other input through five inv_2
+   stages, and the thresholds are +90/-105, +122/-133 and +75/-90 ps.
 
 5. Bias
 -------
@@ -167,6 +274,19 @@ were schematic simulations of single blocks or of the closed loop.
    A 1 pF filter on the 46 kΩ reference divider held vref at 87% of its
    value 100 ns into a cold start at ss. The filter was cut to 0.25 pF.
 
+5.5 Slow pump reference start-up
+   The pump reference rose in 0.4 µs, overshot by 30% and settled in about
+   0.8 µs, because 6.25 µA charged about 8 pF of mirror gates and the
+   precharge stopped at a twentieth of a unit. The reference now runs at
+   four units, a 100 µA precharge from the core is released at 90% of a unit
+   by a copy of the reference, and the pump pbias diodes carry 8 and 16
+   units. It settles within 1% in 0.201, 0.267 and 0.157 µs at tt, ss and
+   ff; the ss figure is 17 ns over the 0.25 µs budget and is carried into
+   the model's lock time.
+
+5.6 Bias noise in the tank current
+   See 2.13.
+
 6. Benches
 ----------
 
@@ -182,3 +302,136 @@ were schematic simulations of single blocks or of the closed loop.
    the drift between windows reads about 4e-11 ps, which signoff took for a
    figure without its unit prefix. The loop bench lists phase_drift_ps as
    printed.
+
+6.3 Tuning read from unsettled varactor bias
+   The stepped tuning run read band 7 at 0.9 V about 7 MHz low, because the
+   varactor gate nodes and vcm settle over 5 to 26 ns after each step. The
+   bench now ramps vtune_i once per band and mode and places each timed
+   window at the static voltage that it represents.
+
+6.4 Even mode read at the running bias point
+   An AC run at the running bias point picked up a common-mode resonance
+   driven by the active pair. The even mode is now read from the passive
+   tank with the bias disabled.
+
+6.5 Start kick that moved the gate bias
+   A gate kick not centred on the bias pulled vg_osc away for about 40 ns,
+   since its 2.3 pF is charged by 25 µA. The start lines now kick the gates
+   symmetrically about the expected bias.
+
+6.6 Kicks that read as nonlinear
+   The impulse-sensitivity runs failed their halving check at ss (0.1 and
+   -0.09 at the drains). Each kick left its net charge on the centre tap and
+   the gate bias node, which was still returning when the next kicks came,
+   and a 0.1% period offset stacked the d1 and d2 kicks on one phase. Each
+   kick now draws its charge back over two cycles, kicks are 8 cycles apart
+   in phase order, and the fit fails on a phase gap.
+
+6.7 Behavioural divider delay
+   A lossless line as the divider delay forced sub-picosecond steps and
+   moved the settled offset from 20.7 to 51 ps. The delay is a first-order
+   lag on the tuning, which has the same phase within the loop's band.
+
+6.8 Edges off the breakpoints
+   A PULSE source changed by alter mid-run gets no breakpoints, so at 50 to
+   200 ps steps its edge moved by ±9 ps, and a smooth B-source feedback
+   edge jittered by several picoseconds. The settling run places the
+   reference at fixed times and the behavioural feedback is an XSPICE square
+   whose edges fall on breakpoints; results then agree within 1 ps from
+   5 to 200 ps steps.
+
+6.9 Charge per cycle at a coarse step
+   The pump charge per cycle at zero phase was off by up to 40% at 20 to
+   50 ps maximum steps. The charge runs use 5 ps.
+
+6.10 Start-up ringing in the reference run
+   Trapezoidal ringing on the sensed reference current kept the start-up
+   run from reading a settled value at every corner. That deck uses gear
+   integration.
+
+6.11 Band ramp that stopped short at ff
+   The loop bench's band ramps ran 0.15 V beyond the three search points,
+   but the equivalent tuning voltage lags a ramp by up to 0.1 V, and at
+   ff_n40C_1v89 the last window read 1.142 V against the 1.145 V point, so
+   the bench stopped. The ramps run 0.25 V beyond the points.
+
+7. Control logic and model
+--------------------------
+
+7.1 A search window that counted nothing
+   Band 2 read 7 counts instead of about 499, because the condition that
+   stops the counter during the trim's division step also applied to the
+   search's third window. It applies to TRIM only.
+
+7.2 Calibration pulled by the pumps
+   In the model the loop calibrated to band 9 with Kp 55 and vtune_i near
+   its rail instead of band 7 and Kp 32. During SEARCH and TRIM the pumps
+   ran at Kp 32 and Ki 16 while the feedback was off frequency, so one pump
+   was on for half of every beat and moved vtune_p by up to 0.4 V through
+   the preset's source resistance. The logic drives kp and ki to 0 until
+   ACQUIRE.
+
+7.3 ACQUIRE timeout with the trimmed Ki
+   With 54 MHz band steps, the zero at 0.4 times nominal and a 27 MHz
+   residual after the search, the trimmed Ki alone timed out at one of eight
+   release phases. ACQUIRE runs with Ki doubled, and the worst case locks in
+   2.3 µs (DR-16).
+
+7.4 Register writes that cancelled
+   Two register writes on successive reference cycles cancelled each other
+   in the model's register port. Fixed in the model.
+
+7.5 Tool limits in the RTL
+   Icarus rejected a ternary between two enum values and warned on
+   part-selects inside always_comb, and Verilator reserves the name before.
+   The RTL uses if/else, assigns outside always_comb and another name.
+
+8. Hard clipping against tuning gain
+------------------------------------
+
+The plan asks for a gate gain G of at least 2, a drain held within 0.2 V of
+ground for a quarter of the cycle, tuning gains of about 200 MHz/V
+(proportional) and 125 MHz/V or more (integral), 8 mA of tank current and
+Q 10 coils. Three attempts met some of these and none met all of them. In
+each, the tank was re-sized at tt_27C_1v80 and run by the vco bench at all
+three corners.
+
+The conflict in numbers: with the varactors on the gates a varactor's
+frequency slope per unit of its capacitance is at most about 0.36/(G·A) per
+volt, A being the gate amplitude in volts, and the two tuning gains then
+take about half of the gate's capacitance budget at A = 0.5 V. The rest is
+the clamping pair, so the gate coil must be small, and a small gate coil
+gives G near 1. With the varactors on the drains, the gate holds about 85%
+of the tank's energy at G = 2, so a drain varactor tunes about five times
+less per unit than the same unit on a gate. A larger G also multiplies the
+gate coil's and the gate varactors' loss by G² in the drain tank (2.8),
+which 8 mA cannot then swing to ground.
+
+8.1 Integral varactor on the drains (DR-13)
+   Forty integral units behind 250 fF per drain, Ls 2.97 nH, pair W 100 µm.
+   G read 1.93 to 2.03, but the integral gain was 25 MHz/V against 125, band
+   15 swung only 0.25 V and the tail was starved to 6.9 mA. Five times the
+   drain varactor would have met the gain and lowered the tank Q further.
+   Not kept.
+
+8.2 Lower-loss bank switches
+   Bank switches at W/C 1.5 (on-Q about 30) and the gates biased at 1.33 V.
+   G read 1.35 to 1.57, the proportional gain 160 MHz/V and the integral
+   134 and 120 MHz/V, but the drain did not clip and band 15 did not start
+   at ss_105C_1v71 (8.9 mS of gm against about 16 needed). Not kept.
+
+8.3 Wider pair
+   The pair widened from 100 µm to 200 µm. The drain clipped for 0.22 of
+   the cycle in band 0 at tt and 0.28 in band 15 at ff, with G 1.29 to
+   1.51, but the proportional gain fell to 111 MHz/V and the integral to
+   110 and 97 MHz/V. The wider
+   pair was kept (2.9) and the tank re-sized for the tuning gain, which
+   brought G back near 1.
+
+The landed core keeps the pair at W 200 µm, Ls 1.33 nH and Lp 2 nH, and
+meets the range, tuning and noise rows with G 0.81 to 0.99 and a clipping
+fraction of 0 to 0.32 (vco bench, schematic, tt/ss/ff). The rows
+vco_clipping, vco_gate_gain and vco_second_harmonic stay open in
+signoff/pending with these figures. A way out needs a coil Q above 10, more
+tank current than 8 mA, or a tuning gain split that the loop can accept
+(a smaller proportional varactor and a larger R_p).

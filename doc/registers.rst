@@ -112,8 +112,13 @@ kept, the search result on a tie. When no trial is kept, band 0 has not been
 read, so the fifth window reads band 0 and compares it with band 1.
 
 The trim reads n_lo at vp_lo and n_hi at vp_hi, and dn = n_hi − n_lo keeps
-its sign. It sets Kp = round(32 · 31 / dn), computed as
-(64 · 31 + dn) div (2 · dn), and Ki = min(31, (Kp + 1) div 2).
+its sign. It sets Kp = round(32 · n0 / dn), computed as
+(64 · n0 + dn) div (2 · dn), and Ki = min(31, (Kp + 1) div 2). The
+parameter n0 = 25 is the count step at which Kp 32 gives the nominal
+bandwidth: in the model bench (schematic tuning curves) the trims read dn
+about 18 to 22 counts at the three corners, giving Kp 36 to 44, and the
+bandwidth is 3.7 to 4.0 MHz, inside 3 to 5 MHz. With n0 = 31 the model read
+4.8 MHz at tt, near the upper limit.
 
 ACQUIRE declares lock after 32 consecutive logic cycles with late and early
 both clear. In LOCKED, lock is lost when 4 of the last 32 logic cycles are
@@ -124,7 +129,7 @@ cal_fail is set, and the sequencer waits in HOLD, when any of the following
 holds:
 
 * the chosen band reads outside 512 ± 5;
-* dn is below 31/4, that is dn ≤ 7 or negative;
+* dn is below n0/4, that is dn ≤ 6 or negative;
 * Kp falls outside 8 to 63 (it is held at the nearer end);
 * ACQUIRE runs 250 logic cycles (4.000 µs) without lock.
 

@@ -4,7 +4,7 @@
 `timescale 1ns / 1ps
 
 module pll_ctrl #(
-    parameter int N0            = 31,   // trim count step at the nominal gain
+    parameter int N0            = 25,   // trim count step at the nominal gain
     parameter int BIAS_CYCLES   = 16,   // logic cycles, 0.256 us
     parameter int SETTLE_CYCLES = 6,    // logic cycles before each window
     parameter int ACQUIRE_LIMIT = 250   // logic cycles, 4.000 us

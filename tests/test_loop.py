@@ -104,28 +104,138 @@ class Trim(unittest.TestCase):
         self.assertEqual(loop.count_difference(3.9e9 + 242.2e6, 3.9e9), -31)
 
     def test_nominal_codes(self):
-        self.assertEqual(loop.trim_codes(31), (32, 16))
+        self.assertEqual(loop.trim_codes(31, n0=31), (32, 16))
+
+    def test_logic_n0(self):
+        # the logic's n0 of 25 at the measured 21 counts of the tt oscillator
+        self.assertEqual(loop.N0, 25)
+        self.assertEqual(loop.trim_codes(21), (38, 19))
 
     def test_double_gain_halves_kp(self):
-        self.assertEqual(loop.trim_codes(62), (16, 8))
+        self.assertEqual(loop.trim_codes(50), (16, 8))
+        self.assertEqual(loop.trim_codes(25), (32, 16))
 
     def test_ki_held_at_31(self):
-        self.assertEqual(loop.trim_codes(16), (62, 31))
+        self.assertEqual(loop.trim_codes(13), (62, 31))
 
     def test_low_count_is_cal_fail(self):
         with self.assertRaises(ValueError):
-            loop.trim_codes(7)
+            loop.trim_codes(6)
         with self.assertRaises(ValueError):
             loop.trim_codes(0)
         with self.assertRaises(ValueError):
-            loop.trim_codes(-31)
+            loop.trim_codes(-25)
 
     def test_kp_range(self):
-        self.assertEqual(loop.trim_codes(130)[0], 8)
+        self.assertEqual(loop.trim_codes(100)[0], 8)
         with self.assertRaises(ValueError):
-            loop.trim_codes(140)
+            loop.trim_codes(110)
         with self.assertRaises(ValueError):
             loop.trim_codes(12)
+
+
+# ----------------------------------------------------------------------------
+# Settled lock point
+# ----------------------------------------------------------------------------
+class Settled(unittest.TestCase):
+    levels = {"vcm": 0.9, "v_mid": 0.901, "vp_lo": 0.5, "vp_hi": 1.3}
+
+    def test_staircase_levels(self):
+        pairs = loop.settled_levels(0.8, self.levels)
+        self.assertEqual([round(vi, 6) for vi, _ in pairs], [0.7, 0.8, 0.9, 0.901, 0.901, 0.901])
+        self.assertEqual([vp for _, vp in pairs], [0.9, 0.9, 0.9, 0.5, 0.9, 1.3])
+
+    def test_frequencies_from_crossings(self):
+        # 40 cycles at 4.0 and at 3.9 GHz
+        values = {"ta0": 20e-9, "tb0": 30e-9, "ta1": 44e-9, "tb1": 44e-9 + 40 / 3.9e9}
+        frequencies = loop.settled_frequencies(values, 2)
+        self.assertAlmostEqual(frequencies[0], 4.0e9, delta=1)
+        self.assertAlmostEqual(frequencies[1], 3.9e9, delta=1)
+
+    def test_missing_or_reversed_crossing_fails(self):
+        with self.assertRaises(Exception):
+            loop.settled_frequencies({"ta0": 20e-9}, 1)
+        with self.assertRaises(Exception):
+            loop.settled_frequencies({"ta0": 30e-9, "tb0": 20e-9}, 1)
+
+    def test_lock_fit(self):
+        points = [0.7, 0.8, 0.9]
+        curve = [3.98e9 + 200e6 * (v - 0.7) for v in points]
+        lock = loop.lock_fit(points, curve)
+        self.assertAlmostEqual(lock["x"], 0.8, delta=1e-9)
+        self.assertAlmostEqual(lock["slope"], 200e6, delta=1)
+
+    def test_trim_from_held_steps(self):
+        # 206 MHz/V over vp_lo to vp_hi is 164.8 MHz, 21 counts, so Kp 38 and Ki 19
+        pairs = loop.trim_levels(self.levels)
+        frequencies = [4.0e9 + 206e6 * (vp - 0.9) for _, vp in pairs]
+        codes = loop.trim_from("dual", 6, pairs, frequencies)
+        self.assertEqual((codes["dn"], codes["kp"], codes["ki"]), (21, 38, 19))
+        self.assertAlmostEqual(codes["kvp"], 206e6, delta=1)
+        self.assertEqual(codes["levels"], [0.5, 0.9, 1.3])
+
+    def test_table_merges_steps_in_order(self):
+        # the trim's three steps and the four table steps give one rising table;
+        # the codes and the fitted gain stay the trim's
+        pairs = loop.trim_levels(self.levels)
+        codes = loop.trim_from("dual", 6, pairs, [4.0e9 + 206e6 * (vp - 0.9) for _, vp in pairs])
+        extra = loop.table_levels(self.levels)
+        bent = [4.0e9 + 300e6 * (vp - 0.9) for _, vp in extra]
+        table = loop.with_table(codes, extra, bent)
+        self.assertEqual([round(v, 3) for v in table["levels"]], [0.5, 0.7, 0.8, 0.9, 1.0, 1.1, 1.3])
+        self.assertAlmostEqual(table["curve"][2], 4.0e9 - 30e6, delta=1)
+        self.assertAlmostEqual(table["curve"][0], 4.0e9 - 82.4e6, delta=1)
+        self.assertEqual((table["kp"], table["kvp"]), (codes["kp"], codes["kvp"]))
+        self.assertEqual(codes["levels"], [0.5, 0.9, 1.3])
+
+    def test_trim_out_of_range_fails(self):
+        pairs = loop.trim_levels(self.levels)
+        with self.assertRaises(Exception):
+            loop.trim_from("dual", 6, pairs, [4.0e9 + 30e6 * (vp - 0.9) for _, vp in pairs])
+
+    def test_lock_beyond_the_levels_fails(self):
+        points = [0.7, 0.8, 0.9]
+        with self.assertRaises(ValueError):
+            loop.lock_fit(points, [3.90e9 + 200e6 * (v - 0.7) for v in points])
+
+
+# ----------------------------------------------------------------------------
+# Pump charge beyond the tables
+# ----------------------------------------------------------------------------
+class Leaks(unittest.TestCase):
+    # every bit at 6.25 uA (prop) or 1.25 uA (int) times its weight, flat in voltage
+    pumps = {"v": [0.3, 1.5],
+             "prop_up": [[6.25e-6 * 2 ** b] * 2 for b in range(6)],
+             "prop_dn": [[6.25e-6 * 2 ** b] * 2 for b in range(6)],
+             "int_up": [[1.25e-6 * 2 ** b] * 2 for b in range(5)],
+             "int_dn": [[1.3e-6 * 2 ** b] * 2 for b in range(5)]}
+    codes = {"kp": 32, "ki": 16}
+
+    def settled(self, offset):
+        return {"offset": offset, "mean": {"vtune_p": 0.879, "vtune_i": 0.8, "vcm": 0.9}}
+
+    def test_code_current(self):
+        self.assertAlmostEqual(loop.table_current(self.pumps["v"], self.pumps["prop_up"], 38, 0.9), 237.5e-6,
+                               delta=1e-12)
+        with self.assertRaises(ValueError):
+            loop.table_current(self.pumps["v"], self.pumps["prop_up"], 64, 0.9)
+
+    def test_feedback_early(self):
+        # 21 mV over 10.5 kohm is 2 uA from vcm; the longer dn pulse sinks 0.2 uA of it
+        leaks = loop.pump_leaks(self.pumps, self.codes, self.settled(-8e-12), 10.5e3, 200e-12)
+        self.assertAlmostEqual(leaks["prop"], -2e-6 + 200e-6 * 8e-12 / 8e-9, delta=1e-12)
+        net_int = (20e-6 * 200e-12 - 20.8e-6 * 208e-12) / 8e-9
+        self.assertAlmostEqual(leaks["int"], -net_int, delta=1e-13)
+
+    def test_feedback_late(self):
+        leaks = loop.pump_leaks(self.pumps, self.codes, self.settled(8e-12), 10.5e3, 200e-12)
+        self.assertAlmostEqual(leaks["prop"], -2e-6 - 200e-6 * 8e-12 / 8e-9, delta=1e-12)
+        net_int = (20e-6 * 208e-12 - 20.8e-6 * 200e-12) / 8e-9
+        self.assertAlmostEqual(leaks["int"], -net_int, delta=1e-13)
+
+    def test_missing_state_fails(self):
+        with self.assertRaises(KeyError):
+            loop.pump_leaks(self.pumps, self.codes, {"offset": 0.0}, 10.5e3, 200e-12)
 
 
 # ----------------------------------------------------------------------------

@@ -28,22 +28,40 @@ def read(path):
 
 
 def lock_transient(run, out):
-    figure, (phase_axis, tune_axis) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.8))
-    for mode in ("dual", "fallback"):
-        path = run / "spec" / "loop" / CORNER / f"loop_{mode}.csv"
+    folder = run / "spec" / "loop" / CORNER
+    figure, (settle_axis, tune_axis, step_axis) = plt.subplots(3, 1, figsize=(6.4, 7.2))
+    for mode, color in (("dual", "C0"), ("fallback", "C1")):
+        path = folder / f"settle_{mode}.csv"
         if not path.is_file():
             continue
         rows = read(path)
         time_us = [float(row["t_ref_s"]) * 1e6 for row in rows]
-        phase_axis.plot(time_us, [float(row["error_ps"]) for row in rows], label=mode)
-        tune_axis.plot(time_us, [float(row["vtune_i_v"]) for row in rows], label=mode)
-    phase_axis.set_ylabel("t_fb - t_ref (ps)")
-    phase_axis.set_ylim(-1200, 400)
-    phase_axis.axhspan(-50, 50, color="0.9")
-    phase_axis.legend()
+        settle_axis.plot(time_us, [float(row["error_ps"]) for row in rows], color=color, label=mode)
+        tune_axis.plot(time_us, [float(row["vtune_i_v"]) for row in rows], color=color, label=mode)
+
+        # ten transistor cycles, each response from its own first cycle
+        rows = read(folder / f"step_{mode}.csv")
+        start = float(rows[0]["t_ref_s"])
+        time_ns = [(float(row["t_ref_s"]) - start) * 1e9 for row in rows]
+        step_axis.plot(time_ns, [float(row["error_ps"]) for row in rows], color=color, marker="o", markersize=3,
+                       label=f"{mode}, transistors")
+        step_axis.plot(time_ns, [float(row["model_error_ps"]) for row in rows], color=color, linestyle="--",
+                       label=f"{mode}, loop model")
+    settle_axis.set_title("Settling run: behavioural oscillator and dividers, transistor bias, detector, "
+                          "pumps and filter", fontsize=8)
+    settle_axis.set_ylabel("t_fb - t_ref (ps)")
+    settle_axis.set_xlabel("time (us)")
+    settle_axis.set_ylim(-1100, 300)
+    settle_axis.axhspan(-50, 50, color="0.9")
+    settle_axis.legend(fontsize=8)
     tune_axis.set_ylabel("vtune_i (V)")
-    tune_axis.set_xlabel("time (us)")
-    figure.suptitle(f"Lock from a 1 ns reference step, transistors, schematic, loop bench at {CORNER}", fontsize=9)
+    tune_axis.set_xlabel("time (us), settling run")
+    step_axis.set_title("Transistor run: whole deck from the settled state with a 250 ps step, "
+                        "and the loop model from the same start", fontsize=8)
+    step_axis.set_ylabel("t_fb - t_ref (ps)")
+    step_axis.set_xlabel("time from the first reference edge (ns)")
+    step_axis.legend(fontsize=7)
+    figure.suptitle(f"Lock from a 1 ns reference step, schematic, loop bench at {CORNER}", fontsize=9)
     figure.tight_layout()
     figure.savefig(out / "lock_transient.png", dpi=90)
 
