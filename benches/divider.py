@@ -122,6 +122,7 @@ print period
 # ----------------------------------------------------------------------------
 def run(corner):
     figures = {}
+    cpu_s = 0.0
 
     # A mismatch sample needs only the locked frequency, because the row it
     # feeds is the quadrature of the delivered 2 GHz phases.
@@ -131,6 +132,7 @@ def run(corner):
         _, values = ngspice.simulate(corner, f"divider_{tag}", text, minutes=15,
                                      expect=("period", "rise_i", "rise_q", "rise_ib", "rise_qb",
                                              "fbi_first", "fbi_second", "fbq_first"))
+        cpu_s += values["ngspice_cpu_s"]
         period = values["period"]
         division = tank_ghz * 1e9 * period
         if abs(division - 2) > 0.02:
@@ -155,6 +157,7 @@ def run(corner):
             for supply in ("cml", "buffers", "tspc", "div4"):
                 figures[f"power_{supply}_mw"] = -values[f"current_{supply}"] * corner.vdd * 1e3
 
+    figures["cpu_s"] = cpu_s
     ngspice.report(figures)
 
 

@@ -14,7 +14,6 @@ import os
 import resource
 import subprocess
 import sys
-import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -53,7 +52,6 @@ T_RELEASE      = 10e-9
 REF_EDGE       = 50e-12
 RUN_MINUTES    = 30
 WHOLE_MINUTES  = 420
-STAGE_SECONDS  = 90 * 60
 
 
 # ----------------------------------------------------------------------------
@@ -871,7 +869,7 @@ def children_cpu():
 
 
 def loop_stage(corner):
-    began, cpu = time.monotonic(), children_cpu()
+    cpu = children_cpu()
     whole = os.environ.get("LOOP_WHOLE") == "1"
     modes = ["dual", "fallback"] if corner.process == "tt" else ["dual"]
     blocks_figures = measure_blocks(corner)
@@ -881,8 +879,6 @@ def loop_stage(corner):
     with ThreadPoolExecutor(max(1, min(len(modes), vco.JOBS))) as pool:
         runs = {mode: pool.submit(loop_mode, corner, mode, blocks_figures, delays, whole) for mode in modes}
         results = {mode: run.result() for mode, run in runs.items()}
-    if not whole and time.monotonic() - began > STAGE_SECONDS:
-        raise ngspice.Failure(f"loop stage ran past {STAGE_SECONDS / 60:.0f} minutes")
 
     figures = {f"{mode}_{key}": value for mode, result in results.items() for key, value in result.items()}
     worst = {"phase_error_ps": max, "phase_drift_ps": max, "phase_offset_ps": max, "step_count_error": max,

@@ -119,7 +119,7 @@ are, in dual-tank mode:
   corner (vco bench);
 * phase noise at 1 MHz: under −108 dBc/Hz at every corner (vco_noise bench,
   estimate);
-* loop bandwidth 3.7 to 4.0 MHz after trim, peaking under 1.2 dB, lock in
+* loop bandwidth 4.1 to 4.6 MHz after trim, peaking under 1.0 dB, lock in
   under 12 µs from reset, random jitter well under 1.5 ps (model bench,
   loop model with block figures; jitter an estimate);
 * lock held within a few ps in the settling run and a 250 ps phase step
@@ -190,8 +190,8 @@ that misses a figure.
 * The oscillator does not reach hard clipping. With coils of Q 10, 8 mA of
   tank current and tuning gains of about 200 MHz/V (proportional) and
   125 MHz/V or more (integral), the drain tank is 106 Ω a side against the
-  plan's 185 Ω, the gate gain G is 0.81 to 0.99 against 2, the drain reaches
-  within 0.2 V of ground for 0 to 0.32 of the cycle against 0.25, and the
+  plan's 185 Ω, the gate gain G is 0.80 to 0.98 against 2, the drain reaches
+  within 0.2 V of ground for 0 to 0.31 of the cycle against 0.25, and the
   drain second harmonic is only 1.3 to 1.4 times larger in dual-tank mode
   than in fallback against 2 (vco bench, schematic). Three attempts are
   recorded in doc/failures.rst, section 8. The even-mode resonance does sit
@@ -205,7 +205,7 @@ that misses a figure.
   goal (vco_noise bench, estimate).
 * The trim's nominal count step n0 is 25, not 31, so that the trimmed
   bandwidth sits near the middle of 3 to 5 MHz (section 6).
-* The pump reference settles in 0.267 µs at ss_105C_1v71 against the
+* The pump reference settles in 0.266 µs at ss_105C_1v71 against the
   0.25 µs of the BIAS state. The pumps are off until ACQUIRE, several
   microseconds later, and the model's lock time takes the measured figure.
 * At the crossings of the ranges, outside the sign-off corners, the lowest

@@ -280,9 +280,9 @@ were schematic simulations of single blocks or of the closed loop.
    precharge stopped at a twentieth of a unit. The reference now runs at
    four units, a 100 µA precharge from the core is released at 90% of a unit
    by a copy of the reference, and the pump pbias diodes carry 8 and 16
-   units. It settles within 1% in 0.201, 0.267 and 0.157 µs at tt, ss and
-   ff; the ss figure is 17 ns over the 0.25 µs budget and is carried into
-   the model's lock time.
+   units. It settles within 1% in 0.201, 0.266 and 0.157 µs at tt, ss and
+   ff (model bench, CI run of 2026-12-22); the ss figure is 16 ns over the
+   0.25 µs budget and is carried into the model's lock time.
 
 5.6 Bias noise in the tank current
    See 2.13.
@@ -386,6 +386,15 @@ were schematic simulations of single blocks or of the closed loop.
    part-selects inside always_comb, and Verilator reserves the name before.
    The RTL uses if/else, assigns outside always_comb and another name.
 
+7.6 Proportional gain read from three tuning points
+   The loop bench gave the model a proportional-path table from the three
+   trim steps alone, and at ff_n40C_1v89 the model differed from the
+   transistor run's phase-step response by 23.9% of the step: the
+   oscillator gives 133 MHz/V below vcm and 191 MHz/V above it, and a
+   straight line through three wide points missed the local slope. The
+   staircase decks now add four vtune_p levels at vcm ±0.1 and ±0.2 V, and
+   the model error at ff is 11.6% (loop bench, schematic).
+
 8. Hard clipping against tuning gain
 ------------------------------------
 
@@ -429,8 +438,9 @@ which 8 mA cannot then swing to ground.
    brought G back near 1.
 
 The landed core keeps the pair at W 200 µm, Ls 1.33 nH and Lp 2 nH, and
-meets the range, tuning and noise rows with G 0.81 to 0.99 and a clipping
-fraction of 0 to 0.32 (vco bench, schematic, tt/ss/ff). The rows
+meets the range, tuning and noise rows with G 0.80 to 0.98 and a clipping
+fraction of 0 to 0.31 (vco bench, schematic, tt/ss/ff, CI run of
+2026-12-22). The rows
 vco_clipping, vco_gate_gain and vco_second_harmonic stay open in
 signoff/pending with these figures. A way out needs a coil Q above 10, more
 tank current than 8 mA, or a tuning gain split that the loop can accept

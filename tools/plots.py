@@ -56,8 +56,8 @@ def lock_transient(run, out):
     settle_axis.legend(fontsize=8)
     tune_axis.set_ylabel("vtune_i (V)")
     tune_axis.set_xlabel("time (us), settling run")
-    step_axis.set_title("Transistor run: whole deck from the settled state with a 250 ps step, "
-                        "and the loop model from the same start", fontsize=8)
+    step_axis.set_title("Transistor run: whole deck from the settled state, 250 ps step;\n"
+                        "loop model from the same start", fontsize=8)
     step_axis.set_ylabel("t_fb - t_ref (ps)")
     step_axis.set_xlabel("time from the first reference edge (ns)")
     step_axis.legend(fontsize=7)
