@@ -573,6 +573,7 @@ def settle_deck(corner, mode, point, codes, loads, delays, cycles):
         *logic_loads(["fbi", "late", "early"]),
         "",
         f".ic v(vtune_i)={point['vtune_i']:.6f}",
+        detector_reset(corner, "xpfd"),
         ".option method=trap",
         ".control",
         "set num_threads=1",
@@ -653,6 +654,17 @@ def pump_leaks(pumps, codes, settled, r_p, reset, period=PERIOD):
 # ----------------------------------------------------------------------------
 # Transistor run, whole deck
 # ----------------------------------------------------------------------------
+def detector_reset(corner, pfd):
+    """.ic that starts the detector with both latches clear.
+
+    With ref and fb both low the detector's latches are bistable, so the
+    operating point may hold up or down on and pump a tuning node for the
+    whole time before the first reference edge.
+    """
+    nodes = {"ref_set": 0.0, "fb_set": 0.0, "up_n": corner.vdd, "dn_n": corner.vdd}
+    return " ".join([".ic", *[f"v({pfd}.{node})={value:.4f}" for node, value in nodes.items()]])
+
+
 def transistor_deck(corner, mode, band, codes, start, lead, cycles, name):
     """Whole deck from a given state; the reference starts lead after the first feedback edge."""
     vdd = corner.vdd
@@ -679,6 +691,7 @@ def transistor_deck(corner, mode, band, codes, start, lead, cycles, name):
         " ".join([".ic", *[f"v(xpll.{node})={value:.6f}" for node, value in start.items()]]),
         *vco.start_lines("xpll.xvco", corner),
         *vco.nodesets(corner, band, mode, bank="xpll.xvco.xbank"),
+        detector_reset(corner, "xpll.xpfd"),
         "",
         ".option method=trap klu",
         ".control",
