@@ -123,8 +123,9 @@ are, in dual-tank mode:
   under 12 µs from reset, random jitter well under 1.5 ps (model bench,
   loop model with block figures; jitter an estimate);
 * lock held within a few ps in the settling run and a 250 ps phase step
-  corrected by 77 to 88% in ten reference cycles on the whole transistor
-  deck (loop bench);
+  corrected by 81 to 98% in ten reference cycles on the whole transistor
+  deck (loop bench); the whole transistor loop from a 1 ns step settles
+  to a mean phase error of 0.6 to 7.8 ps in 2.3 µs (make loop-whole);
 * quadrature error under 5° over 20 mismatch samples (divider bench).
 
 5. Blocks

@@ -146,7 +146,9 @@ covers each finding.
        dump buffer, and a reset pulse within 150 to 250 ps at every corner.
      - Rows phase_offset (loop bench), pfd_reset_pulse_short/long and
        cp_prop_match/cp_int_match (model bench) at every corner; ref_spur at
-       ss.
+       ss; the mean phase error of the whole transistor loop (make
+       loop-whole, README.md section 1.6), which found the slow feedback
+       edge of doc/failures.rst 4.13.
    * - DR-13
      - G of 2 is out of reach with Ls = 5 nH, because the clamping pair and
        the varactors need 0.39 pF on a gate whose budget is 0.32 pF.

@@ -248,6 +248,17 @@ were schematic simulations of single blocks or of the closed loop.
    1.3 times. Each flip-flop now samples the other input through five inv_2
    stages, and the thresholds are +90/-105, +122/-133 and +75/-90 ps.
 
+4.13 Slow feedback edge at the detector
+   The whole transistor loop (make loop-whole, schematic) settled with a
+   mean phase error of 29.3 ps at tt_27C_1v80 in dual-tank mode, against
+   6.4 ps in the settling run of the two-run form and the 12 ps row. The
+   extra error acted on both pumps in proportion to their gains, so it was
+   a timing skew at the detector, not a pump mismatch: fbi came straight
+   from the div4 flip-flop and rose in 221 ps (10 to 90%), while ref and the
+   behavioural feedback of the settling run arrive through clkbuf_2 cells.
+   div4 now drives fbi and fbq through clkbuf_2, and fbi rises in 108 ps
+   with the detector and logic loads.
+
 5. Bias
 -------
 
@@ -354,6 +365,14 @@ were schematic simulations of single blocks or of the closed loop.
    but the equivalent tuning voltage lags a ramp by up to 0.1 V, and at
    ff_n40C_1v89 the last window read 1.142 V against the 1.145 V point, so
    the bench stopped. The ramps run 0.25 V beyond the points.
+
+6.12 Detector latched at the operating point
+   With ref and fbi both low the detector's latches are bistable. In the
+   transistor run of the loop bench at tt_27C_1v80 in fallback mode the
+   operating point came up with down on, which pulled vtune_p from 0.88 to
+   0.12 V before the first reference edge, and the 250 ps step read a
+   397% correction and a 229% model error. The settling and transistor
+   decks now start both latches clear with an .ic.
 
 7. Control logic and model
 --------------------------

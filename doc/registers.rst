@@ -117,7 +117,7 @@ its sign. It sets Kp = round(32 · n0 / dn), computed as
 parameter n0 = 25 is the count step at which Kp 32 gives the nominal
 bandwidth: in the model bench (schematic tuning curves) the trims read dn
 about 18 to 22 counts at the three corners, giving Kp 36 to 44, and the
-bandwidth is 4.07 to 4.55 MHz, inside 3 to 5 MHz (model bench, CI run of
+bandwidth is 4.07 to 4.56 MHz, inside 3 to 5 MHz (model bench, CI run of
 2026-12-22). With n0 = 31 an earlier model run, whose proportional table
 held only the three trim points, read 4.8 MHz at tt, near the upper limit.
 

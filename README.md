@@ -2,12 +2,15 @@
 
 iritankpll is the clock PLL of a 4 Gb/s-per-pin DRAM interface PHY on SKY130
 (1.8 V ±5%, −40 to 105 °C). A 125 MHz reference locks a 4.000 GHz dual-tank
-hard-clipping LC oscillator through a divide-by-32, and a CML quadrature
-divider delivers 2 GHz I, IB, Q and QB into the PHY clock tree. A dual-path
-charge pump drives separate proportional and integral varactors. A register
-selects the dual-tank mode or a conventional-tank fallback, in which an NMOS
-switch grounds the midpoint of the floating drain capacitor and removes the
-even-mode resonance.
+LC oscillator, designed for hard clipping, through a divide-by-32, and a CML
+quadrature divider delivers 2 GHz I, IB, Q and QB into the PHY clock tree. A
+dual-path charge pump drives separate proportional and integral varactors.
+A register selects the dual-tank mode or a conventional-tank fallback, in
+which a thick-oxide switch grounds the midpoint of the floating drain
+capacitor and removes the even-mode resonance. Synthesisable SystemVerilog
+(rtl/pll_ctrl.sv) sequences start-up, searches the band, trims the loop gain,
+detects lock and holds the registers, and a C++ event-driven loop model
+(model/) clocks that logic around the blocks' measured figures.
 
 ```
  ref 125M ─► pfd (late, early) ─┬─► cp_prop ─► R_p ‖ C_p to vcm ─► vtune_p ─┐
@@ -18,47 +21,204 @@ even-mode resonance.
   fbi, fbq ◄─ div4 ◄─ div_tspc ◄─ div_tspc ◄─ cml2cmos ◄─ div_cml ◄─────────┘
   125 MHz    500 MHz   1 GHz       2 GHz                  │ I, IB, Q, QB
                                                  4 × cml2cmos ─► ctree_stage
+  pll_ctrl (clk_ref/2): sequencer, band search, gain trim, lock detect, registers
 ```
 
 ## 1. Results
 
-Every figure below is from a schematic simulation with junction areas and
-estimated wire loads. None comes from an extracted layout, because no block is
-drawn yet. The table names the bench of `signoff/pll.toml` that made each
-figure and its corner.
+Unless a table says otherwise, every figure below comes from one run: the
+CI run of 2026-12-22, `.ci/run` on a fresh clone of commit 51a4817, which
+ran `signoff run signoff/pll.toml` with every bench at its corners. That run
+had 4 of the machine's 8 cores (taskset), while the whole-loop runs of
+section 1.6 held the other 4. Each table says whether its figures come from
+the schematic (transistor-level simulation of the hand-written cells with
+junction areas and estimated wire loads), from the loop model (model/ fed
+with figures measured on the schematic at that corner), or are estimates.
+No figure comes from an extracted layout, because no block is drawn yet.
+"Dual" and "fallback" are the two oscillator modes.
 
-The figures below come from the CI run of `signoff run signoff/pll.toml`
-on this commit's cells, one bench at each corner. "Dual" and "fallback" are
-the two oscillator modes.
+### 1.1 Oscillator (vco bench, schematic)
 
-| Figure | tt_27C_1v80 | ss_105C_1v71 | ff_n40C_1v89 | Limit | Bench |
-|---|---|---|---|---|---|
-| Lowest frequency, dual / fallback (GHz) | 3.479 / 3.480 | 3.478 / 3.479 | 3.525 / 3.524 | at most 3.90 | vco |
-| Highest frequency, dual / fallback (GHz) | 4.324 / 4.326 | 4.355 / 4.358 | 4.299 / 4.297 | at least 4.10 | vco |
-| Least band overlap, dual / fallback (MHz) | 135 / 137 | 89 / 90 | 138 / 141 | at least 10 | vco |
-| k_vi, dual (MHz/V) | 198 | 153 | 198 | | vco |
-| k_vp chord / local at vcm, dual (MHz/V) | 235 / 230 | 181 / 168 | 260 / 273 | | vco |
-| Quadrature error, worst of 20 mismatch samples (°) | 3.84 | | | at most 5 | divider |
-| Detector phase error, last 40 cycles, dual / fallback (ps) | 33 / 34 | 27 | 40 | at most 50 | loop |
-| Phase drift between the last two 20-cycle windows (ps) | below 0.001 | below 0.001 | below 0.001 | at most 5 | loop |
-| Supply power in lock, dual (mW) | 24.8 | 22.4 | 27.4 | at most 36 at tt | loop |
-| CPU time of the loop bench (s) | 860 dual + 860 fallback | 796 | 879 | 1800 a corner | loop |
+The bench sweeps each of the 16 bands in each mode over the integral tuning
+range in 0.1 V steps, and reads the waveform, gate gain and even-mode
+resonance in the band nearest 4 GHz.
 
-The transistor loop starts from the band and vtune_i lock voltage chosen by
-a tuning run of the oscillator in the same command, with Kp 32, Ki 16 and
-the reference edge 1 ns after the first feedback edge, and runs 2.3 µs with
-a 5 ps maximum step. It locks in both modes at tt and in dual-tank mode at
-ss and ff. The residual error of 27 to 40 ps is the static offset of the
-pumps, whose currents balance with the feedback edge late. Every corner runs
-the whole loop on transistors in under 30 minutes of CPU, so the two-run form
-of the specification is not needed. The figures of the loop model, the
-oscillator noise and the control logic are not built yet and stand in
-`signoff/pending`.
+| Figure | tt_27C_1v80 | ss_105C_1v71 | ff_n40C_1v89 | Limit |
+|---|---|---|---|---|
+| Lowest frequency, dual / fallback (GHz) | 3.641 / 3.644 | 3.560 / 3.561 | 3.760 / 3.758 | at most 3.90 |
+| Highest frequency, dual / fallback (GHz) | 4.274 / 4.289 | 4.245 / 4.251 | 4.316 / 4.333 | at least 4.10 |
+| Least band overlap, dual / fallback (MHz) | 101 / 103 | 97 / 97 | 87 / 95 | at least 10 |
+| Band nearest 4 GHz, dual / fallback | 5 / 6 | 5 / 5 | 7 / 8 | |
+| k_vi at lock, dual (MHz/V) | 148 | 143 | 121 | |
+| k_vp chord / local at vcm, dual (MHz/V) | 203 / 226 | 208 / 243 | 158 / 170 | |
+| Tank current, dual (mA) | 8.13 | 7.89 | 8.23 | |
+| Drain d1, min to max, dual (V) | 0.18 to 1.33 | 0.29 to 1.00 | 0.11 to 1.73 | |
+| Fraction of the cycle with the drain below 0.2 V, dual | 0.13 | 0 | 0.31 | at least 0.25 (unmet) |
+| Least gate gain G over the bands and tuning ends, dual | 0.89 | 0.98 | 0.80 | at least 2 (unmet) |
+| Even mode over 2·f0, band at 4 GHz, dual | 1.006 | 0.967 | 1.034 | 0.90 to 1.10 |
+| Even mode over 2·f0, every band, dual | 0.977 to 1.059 | 0.937 to 1.027 | 1.002 to 1.069 | 0.85 to 1.15 |
+| Drain 2nd harmonic, dual over fallback | 1.44 | 1.43 | 1.31 | at least 2 (unmet) |
+| Peak terminal voltage over rating, thick / thin oxide | 0.41 / 0.82 | 0.37 / 0.79 | 0.47 / 0.87 | at most 1 |
 
-The plots in doc/plots are drawn by `make plots` (tools/plots.py) from the
-folders of that CI run: the tuning curves of both modes at tt
-(tuning_curves.png) and the lock transient of the loop bench at tt in both
-modes (lock_transient.png).
+The even-mode resonance sits at 2·f0 in dual-tank mode and every device
+stays within its rating, but the drain does not clip: the gate gain is near
+1 against the plan's 2 or more. doc/failures.rst (2.8 and 8) records the
+cause and three attempts, and the three rows stand in signoff/pending.
+
+### 1.2 Phase noise (vco_noise bench, estimate)
+
+Phase noise at 1 MHz offset, from the impulse sensitivity function of the
+simulated waveforms (charge kicks in one transient) and .noise at the
+cycle's bias points, in the band nearest 4 GHz. These are estimates.
+
+| Figure | tt_27C_1v80 | ss_105C_1v71 | ff_n40C_1v89 | Limit |
+|---|---|---|---|---|
+| L(1 MHz), dual / fallback (dBc/Hz) | −114.1 / −114.5 | −112.1 / −112.7 | −116.5 / −116.3 | dual at most −108 |
+| Advantage of dual over fallback (dB) | −0.41 | −0.55 | +0.19 | stretch: at least 3 (unmet) |
+
+The largest sources at tt are the varactor well feeds, the cross-coupled
+pair, the Cp midpoint bias and the varactor gate bias, each near −121 to
+−122 dBc/Hz (doc/plots/phase_noise.png).
+
+### 1.3 Loop (model bench, loop model)
+
+The model bench measures every block at the corner on the schematic
+(pump tables, detector, filter, presets, start-up, divider delay, the tuning
+curve of every band in each mode, oscillator noise), then runs the loop
+model from reset, with the Verilated control logic doing the band search,
+the gain trim and acquisition. Bandwidth and peaking are read from the
+model's closed-loop phase transfer after trim. Jitter is integrated from
+10 kHz to 62.5 MHz and is an estimate.
+
+| Figure | tt_27C_1v80 | ss_105C_1v71 | ff_n40C_1v89 | Limit |
+|---|---|---|---|---|
+| Band, Kp, Ki after calibration, dual | 5, 36, 18 | 5, 40, 20 | 7, 44, 22 | |
+| Band, Kp, Ki after calibration, fallback | 6, 36, 18 | 5, 40, 20 | 8, 42, 21 | |
+| Bandwidth, dual / fallback (MHz) | 4.21 / 4.22 | 4.55 / 4.56 | 4.07 / 4.35 | 3 to 5 |
+| Peaking, dual / fallback (dB) | 0.74 / 0.69 | 0.50 / 0.50 | 0.87 / 0.95 | at most 1.5 |
+| Lock time from reset, dual / fallback (µs) | 9.90 / 9.78 | 8.74 / 9.37 | 9.26 / 10.26 | at most 12 |
+| Random jitter, dual / fallback (ps rms, estimate) | 0.49 / 0.49 | 0.64 / 0.64 | 0.40 / 0.42 | 1.5 / 2 |
+| Reference spur (dBc) | | −52.2 | | at most −40, at ss |
+
+Block figures measured by the same bench on the schematic:
+
+| Figure | tt_27C_1v80 | ss_105C_1v71 | ff_n40C_1v89 | Budget |
+|---|---|---|---|---|
+| Detector reset pulse (ps) | 184 | 244 | 152 | 150 to 250 |
+| Detector offset (ps) | 0.80 | −3.71 | 3.79 | |
+| Pump mismatch, proportional / integral (%) | 2.80 / 3.34 | 3.69 / 3.72 | 2.79 / 3.75 | at most 5 |
+| Preset settling, integral / proportional (ns) | 44 / 43 | 61 / 56 | 31 / 32 | 64 |
+| Bias start-up (µs) | 0.201 | 0.266 | 0.157 | 0.25 (missed at ss) |
+| Divider delay (ps) | 905 | 1213 | 702 | |
+
+### 1.4 Transistor loop, two-run form (loop bench, schematic)
+
+At each corner the loop bench runs the specification's two-run form. The
+settling run uses a behavioural oscillator and dividers fitted at the corner
+by the same command (from tuning staircases of the transistor oscillator in
+the band the search picks, with four extra proportional levels about vcm),
+with the transistor bias, detector, pumps and filter, from a 1 ns reference
+step. The transistor run then starts the whole transistor deck from the
+settled state with a 250 ps phase step and runs ten reference cycles; the
+loop model runs from the same start, and the model error is the largest
+difference of the two step responses as a share of the step. At tt both
+modes run; at ss and ff, dual-tank mode.
+
+| Figure | tt_27C_1v80 dual / fallback | ss_105C_1v71 | ff_n40C_1v89 | Limit |
+|---|---|---|---|---|
+| Band, Kp, Ki | 5, 38, 19 / 6, 38, 19 | 5, 40, 20 | 8, 47, 24 | |
+| Phase error, last 40 cycles of the settling run (ps) | 7.25 / 6.17 | 8.85 | 0.54 | at most 50 |
+| Drift between the last two 20-cycle windows (ps) | 1.10 / 1.19 | 1.65 | 0.33 | at most 5 |
+| Mean phase error in lock, settling run (ps) | 6.27 / 5.28 | 5.62 | 0.26 | at most 12 |
+| Feedback count error, transistor run | 0 / 0 | 0 | 0 | 0 |
+| Correction of the 250 ps step in ten cycles (%) | 83.9 / 88.6 | 97.8 | 80.8 | at least 10 |
+| Model error over the ten cycles (% of the step) | 16.1 / 16.9 | 14.9 | 13.6 | at most 20 |
+| Supply power in lock, transistor run (mW) | 28.16 / 28.17 | 25.11 | 31.76 | at most 36 at tt |
+
+### 1.5 Divider and logic
+
+The divider bench (schematic, tt_27C_1v80) runs 20 fixed-seed mismatch
+samples of the chain at 4 GHz; the worst quadrature error of the 2 GHz
+phases is 3.84° (limit 5°), at sample 6. The logic bench runs 20 cases of
+tests/cases/logic/ with the Verilated pll_ctrl inside the loop model and
+an Icarus reset test: 0 failures and 0 unknown output bits after reset.
+
+### 1.6 Whole transistor loop (make loop-whole, schematic)
+
+`make loop-whole` runs the whole transistor deck from a 1 ns reference step
+for 2.3 µs at each corner (tt in both modes), and compares it with the loop
+model over the whole step response. It is not part of CI. It ran twice on
+2026-12-22, each time with the three corners side by side on 4 of the
+machine's 8 cores while a CI run held the other 4. The second run, on
+commit 51a4817, gives the figures below. The phase figures are read over
+the last 40 reference cycles of the 2.3 µs run.
+
+| Figure | tt_27C_1v80 dual / fallback | ss_105C_1v71 | ff_n40C_1v89 | Limit |
+|---|---|---|---|---|
+| Phase error, last 40 cycles (ps) | 8.33 / 6.79 | 8.58 | 0.72 | at most 50 |
+| Drift between the last two 20-cycle windows (ps) | 0.69 / 0.69 | 1.70 | 0.13 | at most 5 |
+| Mean phase error (ps) | 7.77 / 6.17 | 7.05 | 0.61 | at most 12 |
+| Correction of the 1 ns step (%) | 99.94 / 99.94 | 99.85 | 99.99 | |
+| Model error over the whole step response (% of the step) | 10.9 / 10.6 | 11.7 | 9.6 | at most 20 |
+| Supply power in lock (mW) | 28.18 / 28.19 | 25.12 | 31.78 | at most 36 at tt |
+| CPU of the transistor run (s) | 3855 / 4038 | 3693 | 4290 | |
+| CPU of the whole command (s) | 8238 (both modes) | 3918 | 4589 | |
+
+At ss the loop is still settling at the end of the run: vtune_i still
+rises by about 1.2 mV a 20-cycle window, and the drift is 1.7 ps, within
+its limit.
+
+The first run, on commit bda5bc1, read a mean phase error of 29.3 ps (tt,
+dual), 27.7 ps (tt, fallback), 37.6 ps (ss, still settling) and 13.4 ps
+(ff), against 5 to 6 ps in the settling runs of CI. The feedback edge came
+straight from the div4 flip-flop, four times slower than the buffered ref,
+and moved the detector's balance (doc/failures.rst 4.13); div4 now drives
+fbi and fbq through clkbuf_2. In that run the model error was 10.0 to 11.7%
+and each transistor run took 3578 to 4008 CPU-seconds.
+
+### 1.7 CPU time
+
+CPU seconds (user and system) of each bench at each corner in the CI run
+above, on 4 cores of an 8-core AMD EPYC machine, as each bench prints it
+(cpu_s).
+
+| Bench | tt_27C_1v80 | ss_105C_1v71 | ff_n40C_1v89 |
+|---|---|---|---|
+| vco | 369 | 365 | 383 |
+| vco_noise | 237 | 234 | 236 |
+| model | 696 | 774 | 721 |
+| loop (tt: both modes side by side) | 1287 | 764 | 788 |
+| divider (20 mismatch samples) | 727 | | |
+| logic (no corner) | 1.4 | | |
+
+The whole CI run took 3329 s of wall time and 10,485 CPU seconds (175
+CPU-minutes, 2.9 CPU-hours): the spec check 1950 s of wall time and the
+three faults 1329 s, since each fault reruns its row's bench at every corner
+(the vco bench for the bank fault, the model bench for the pump fault). That
+is above the 2.5 CPU-hours that CI aims at. On 2 cores the same work needs
+about 90 minutes of wall time.
+
+### 1.8 Crossings of the ranges
+
+The shortest bench of each block ran once at the crossings that the
+specification's ranges allow (ss at −40 °C and 1.71 V, ff at 105 °C and
+1.71 V, ss devices with low passives, ff devices with high passives), with
+`make crossings`, outside CI. doc/corners.rst gives the figures and the
+misses, which stand in signoff/pending.
+
+### 1.9 Plots
+
+`make plots` (tools/plots.py) draws the PNG files in doc/plots from a run
+folder; the committed ones come from the CI run above, at tt_27C_1v80:
+
+- tuning_curves.png: every band in both modes (vco bench, schematic);
+- vco_waveforms.png: one cycle of drains and gates in both modes (vco bench,
+  schematic);
+- phase_noise.png: phase noise at 1 MHz by source in both modes (vco_noise
+  bench, estimate);
+- lock_transient.png: the settling run and the ten-cycle transistor run with
+  the loop model from the same start, in both modes (loop bench, schematic
+  and loop model).
 
 ## 2. Sign-off
 
@@ -68,7 +228,10 @@ limits in `signoff/pll.limits.toml`, a copy of the locked limits, through the
 configuration `signoff/pll.toml`. Only a run whose last line is
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is
 listed in `signoff/pending`, the one list of unmet figures and unbuilt parts,
-which CI prints.
+which CI prints. The CI run above ended SIGNOFF OPEN: 37 of 45 spec items
+passed, and the three faults (tests/faults/) were each caught. Open are the
+oscillator's clipping, gate gain and second harmonic rows, and the five rows
+of the logic's OpenROAD flow, which is not built yet.
 
 ## 3. Building and testing
 
@@ -76,22 +239,26 @@ The test command is
 
     make test
 
-which builds the kit cells with junction estimates (`build/kit/`) and runs the
-unit tests of the project's own measurements. `.ci/run` installs what it
-uses, runs `make test`, then `signoff run` on every configuration in
-`signoff/`, and prints the open items. `make sim BENCH=vco CORNER=ss_105C_1v71`
-runs one bench at one corner. `make plots` draws the PNG files in `doc/plots/`
-from the last run.
+which builds the kit cells with junction estimates (`build/kit/`), the loop
+model, and runs the unit tests of the project's own measurements and of the
+model. `.ci/run` installs what it uses, runs `make test`, then
+`signoff run` on every configuration in `signoff/`, prints the open items
+and the CPU time of the run. `make sim BENCH=vco CORNER=ss_105C_1v71` runs
+one bench at one corner. `make loop-whole` and `make crossings` run the
+longer sweeps of sections 1.6 and 1.8. `make plots` draws doc/plots from
+the last run.
 
 ## 4. Layout of the project
 
 | Folder | Contents |
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block; vco.sp and pll_top.sp are the levels above the leaves |
-| benches/ | command benches (vco.py, divider.py, loop.py), the deck runner and the phase measurement |
+| rtl/ | pll_ctrl.sv, the control logic |
+| model/ | the C++ loop model around the Verilated logic, and its tests |
+| benches/ | command benches (vco.py, vco_noise.py, divider.py, loop.py for model and loop, logic.py), the deck runner, the phase measurement, and the configurations of the longer sweeps |
 | benches/behavioural/ | behavioural oscillator and divider for the settling run of the two-run form |
 | benches/*.sp | block characterisation decks (bias, detector and pumps) |
-| tests/ | unit tests of the measurements (`make test`) |
+| tests/ | unit tests of the measurements (`make test`); cases/ holds the logic cases, faults/ the planted test bugs |
 | tools/ | kit-cell generator and the plot script |
-| doc/ | datasheet notes, design review, design failures, plots |
+| doc/ | datasheet, register map, design review, corner crossings, design failures, plots |
 | signoff/ | configuration, locked limits and open items |
