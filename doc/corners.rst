@@ -202,4 +202,7 @@ which the 150 to 250 ps window cannot hold, and the proportional pump loses
 its match with fast devices at 105 °C and 1.71 V. Both stand in
 signoff/pending.
 
-The runs took 2,445 CPU-seconds in all on an 8-core machine.
+The runs took 2,445 CPU-seconds in all on an 8-core machine. They used
+the cells as of commit bda5bc1, before div4 drove fbi and fbq through kit
+clock buffers (doc/failures.rst 4.13); that change is outside the
+quadrature path, and the crossings were not run again after it.

@@ -27,10 +27,10 @@ detects lock and holds the registers, and a C++ event-driven loop model
 ## 1. Results
 
 Unless a table says otherwise, every figure below comes from one run: the
-CI run of 2026-12-22, `.ci/run` on a fresh clone of commit 51a4817, which
-ran `signoff run signoff/pll.toml` with every bench at its corners. That run
-had 4 of the machine's 8 cores (taskset), while the whole-loop runs of
-section 1.6 held the other 4. Each table says whether its figures come from
+CI run of 2026-12-22, `.ci/run` on a fresh clone of commit 2ab73fd on an
+8-core machine, which ran `signoff run signoff/pll.toml` with every bench
+at its corners. An earlier CI run on commit 51a4817, on 4 of the 8 cores,
+gave the same figures to the last digit. Each table says whether its figures come from
 the schematic (transistor-level simulation of the hand-written cells with
 junction areas and estimated wire loads), from the loop model (model/ fed
 with figures measured on the schematic at that corner), or are estimates.
@@ -179,24 +179,25 @@ and each transistor run took 3578 to 4008 CPU-seconds.
 ### 1.7 CPU time
 
 CPU seconds (user and system) of each bench at each corner in the CI run
-above, on 4 cores of an 8-core AMD EPYC machine, as each bench prints it
-(cpu_s).
+above, on an 8-core AMD EPYC machine, as each bench prints it (cpu_s).
 
 | Bench | tt_27C_1v80 | ss_105C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
-| vco | 369 | 365 | 383 |
-| vco_noise | 237 | 234 | 236 |
-| model | 696 | 774 | 721 |
-| loop (tt: both modes side by side) | 1287 | 764 | 788 |
-| divider (20 mismatch samples) | 727 | | |
+| vco | 329 | 320 | 340 |
+| vco_noise | 223 | 223 | 232 |
+| model | 647 | 738 | 721 |
+| loop (tt: both modes side by side) | 1436 | 758 | 889 |
+| divider (20 mismatch samples) | 742 | | |
 | logic (no corner) | 1.4 | | |
 
-The whole CI run took 3329 s of wall time and 10,485 CPU seconds (175
-CPU-minutes, 2.9 CPU-hours): the spec check 1950 s of wall time and the
-three faults 1329 s, since each fault reruns its row's bench at every corner
-(the vco bench for the bank fault, the model bench for the pump fault). That
-is above the 2.5 CPU-hours that CI aims at. On 2 cores the same work needs
-about 90 minutes of wall time.
+The whole CI run took 2232 s (37 minutes) of wall time on 8 cores and
+10,757 CPU seconds (179 CPU-minutes, 3.0 CPU-hours): the spec check 1348 s
+of wall time and the three faults 842 s, since each fault reruns its row's
+bench at every corner (the vco bench for the bank fault, the model bench
+for the pump fault). That is above the 30 minutes and the 2.5 CPU-hours
+that CI aims at. The run on 4 cores took 3329 s of wall time and 10,485
+CPU seconds. On 2 cores the same work would need about 90 minutes of wall
+time; no run on 2 cores was made.
 
 ### 1.8 Crossings of the ranges
 
