@@ -6,9 +6,9 @@ KIT_SPICE = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.s
 PYTHON   ?= python3
 CORNER   ?= tt_27C_1v80
 
-.PHONY: all kit model model-test test signoff sim loop-whole crossings plots clean
+.PHONY: all kit layout bank-shift model model-test test signoff sim loop-whole crossings plots clean
 
-all: kit model
+all: kit layout model
 
 # Kit cells with junction estimates
 kit: build/kit/sky130_fd_sc_hd.sp
@@ -16,6 +16,24 @@ kit: build/kit/sky130_fd_sc_hd.sp
 build/kit/sky130_fd_sc_hd.sp: tools/kitcells.py $(KIT_SPICE)
 	mkdir -p $(dir $@)
 	$(PYTHON) tools/kitcells.py $(KIT_SPICE) $@
+
+# Drawn bank: Magic script on the kit's device generators, GDS into build/bank
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout: build/bank/bank.gds
+
+build/bank/bank.gds: layout/bank.tcl
+	rm -rf build/bank && mkdir -p build/bank
+	cd build/bank && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/bank.tcl > magic.log 2>&1 \
+	    || { tail -20 magic.log; exit 1; }
+	test -s $@ || { tail -20 build/bank/magic.log; exit 1; }
+
+# Change that the drawn bank makes to each band at tt: the vco bench on the
+# bank's schematic and on its extraction (about 12 CPU-minutes on 8 cores)
+bank-shift: kit layout
+	rm -rf build/bank_shift
+	signoff sim signoff/pll.toml vco --corner tt_27C_1v80 --schematic --out build/bank_shift/schematic > /dev/null
+	signoff sim signoff/pll.toml vco --corner tt_27C_1v80 --out build/bank_shift/extracted > /dev/null
+	$(PYTHON) tools/bank_shift.py build/bank_shift/schematic build/bank_shift/extracted > doc/bank_shift.rst
 
 # Loop model around the Verilated control logic
 model:
@@ -60,9 +78,10 @@ crossings: kit
 	exit $$status
 
 # Committed plots, from the last signoff run's folders
-plots:
+plots: layout
 	$(PYTHON) -m pip install --quiet matplotlib
 	$(PYTHON) tools/plots.py build/signoff/pll doc/plots
+	$${PYTHON_EXE:-/opt/eda/bin/python} tools/layout_png.py build/bank/bank.gds bank doc/plots/bank_layout.png
 
 clean:
 	rm -rf build

@@ -12,14 +12,18 @@
 * thick oxide. A kit inverter and res_high_po bias each switch node at 0 V
 * when on and at vdd when off, and every switch gate is fed through a resistor
 * so that it follows the common mode.
+*
+* The bank is drawn (layout/bank.tcl) and its benches simulate the extracted
+* netlist, which carries the wiring capacitance; this schematic holds no wire
+* estimates, so that LVS can match it to the drawing.
 
 .subckt bank d1 d2 g1 g2 band0 band1 band2 band3 mode vdd vss
 
 * ----------------------------------------------------------------------------
 * Floating Cp and mode switch
 * ----------------------------------------------------------------------------
-XCp1        d1      cpm     sky130_fd_pr__cap_mim_m3_1 w=11.97 l=11.97   $ Cp
-XCp2        d2      cpm     sky130_fd_pr__cap_mim_m3_1 w=11.97 l=11.97
+XCp1        d1      cpm     sky130_fd_pr__cap_mim_m3_1 w=9.50 l=9.50     $ Cp, less the drawn wiring of the bank (was 11.97 before extraction)
+XCp2        d2      cpm     sky130_fd_pr__cap_mim_m3_1 w=9.50 l=9.50
 XMmode      cpm     smode   vss     vss  sky130_fd_pr__nfet_g5v0d10v5 w=250 l=0.5 ad=72.5 as=72.5 pd=500.6 ps=500.6   $ about 15 ohm, a third of the reactance of Cp at 2 f0
 XRsmode     smode   mode    vss  sky130_fd_pr__res_high_po w=0.35 l=49   $ lets the gate follow cpm
 Xinvm      mode   vss vss vdd vdd nmode sky130_fd_sc_hd__inv_1
@@ -137,38 +141,4 @@ XRsg3       sg3     band3   vss  sky130_fd_pr__res_high_po w=0.35 l=49
 XRg3a       ga3     nb3     vss  sky130_fd_pr__res_high_po w=0.35 l=49
 XRg3b       gb3     nb3     vss  sky130_fd_pr__res_high_po w=0.35 l=49
 
-* ----------------------------------------------------------------------------
-* Wire estimates
-* ----------------------------------------------------------------------------
-Cw_cpm       cpm      vss  2f
-Cw_smode     smode    vss  2f
-Cw_nmode     nmode    vss  2f
-Cw_da0       da0      vss  2f
-Cw_db0       db0      vss  2f
-Cw_sd0       sd0      vss  2f
-Cw_ga0       ga0      vss  2f
-Cw_gb0       gb0      vss  2f
-Cw_sg0       sg0      vss  2f
-Cw_nb0       nb0      vss  2f
-Cw_da1       da1      vss  2f
-Cw_db1       db1      vss  2f
-Cw_sd1       sd1      vss  2f
-Cw_ga1       ga1      vss  2f
-Cw_gb1       gb1      vss  2f
-Cw_sg1       sg1      vss  2f
-Cw_nb1       nb1      vss  2f
-Cw_da2       da2      vss  2f
-Cw_db2       db2      vss  2f
-Cw_sd2       sd2      vss  2f
-Cw_ga2       ga2      vss  2f
-Cw_gb2       gb2      vss  2f
-Cw_sg2       sg2      vss  2f
-Cw_nb2       nb2      vss  2f
-Cw_da3       da3      vss  2f
-Cw_db3       db3      vss  2f
-Cw_sd3       sd3      vss  2f
-Cw_ga3       ga3      vss  2f
-Cw_gb3       gb3      vss  2f
-Cw_sg3       sg3      vss  2f
-Cw_nb3       nb3      vss  2f
 .ends bank

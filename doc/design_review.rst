@@ -96,7 +96,10 @@ signoff/pending.
      - major
      - The vco, model and loop benches take the extracted bank once it is
        drawn, and fail if its netlist is missing.
-     - Pending (the bank is not drawn yet).
+     - Done. signoff/pll.toml gives the bank its layout key, so every bench
+       that holds the bank simulates its capacitance extraction; run on a
+       copy without build/bank/bank.gds, the vco, vco_noise, model and loop
+       benches each failed with "there is no file build/bank/bank.gds".
    * - DR-10
      - Fallback mode could ship without ever locking on transistors, because
        one dual-tank run per corner serves every lock row.

@@ -5,8 +5,9 @@
 Design failures
 ===============
 
-Each note gives what failed in simulation, its cause, and the fix. All runs
-were schematic simulations of single blocks or of the closed loop.
+Each note gives what failed in simulation, its cause, and the fix. The runs
+of sections 1 to 8 were schematic simulations of single blocks or of the
+closed loop; section 9 covers the drawn bank, its DRC, LVS and extraction.
 
 1. Kit devices
 --------------
@@ -464,3 +465,67 @@ vco_clipping, vco_gate_gain and vco_second_harmonic stay open in
 signoff/pending with these figures. A way out needs a coil Q above 10, more
 tank current than 8 mA, or a tuning gain split that the loop can accept
 (a smaller proportional varactor and a larger R_p).
+
+9. Drawn bank
+-------------
+
+9.1 Generated devices that never appeared
+   The first run of layout/bank.tcl drew nine resistors and nine MIM
+   arrays instead of twenty-six and eighteen. Magic refuses to place a cell
+   on an exact copy of itself, and every device with the same parameters
+   was generated at the origin, where the first copy still stood. Each
+   device is now generated at a free spot of its own and then moved.
+
+9.2 Local interconnect under its minimum area
+   Magic's full rules flagged 36 pieces of li under 0.0561 µm² at the ties
+   of the switches' guard rings to the vss spine: the mcon's own li is
+   judged apart from the generated ring below it. A 0.17 by 0.7 µm strip of
+   li along the ring now carries each tie.
+
+9.3 Top-plate bar against the bottom-plate straps
+   A metal4 bar along the far edge of each MIM array, meant to join the
+   top plates, came within 0.06 µm of the generator's bottom-plate straps
+   (42 met4.2 and 18 met4.5b errors in Magic, 6 m4.2 and 6 m4.5ab in
+   KLayout), and in the single-unit arrays it missed the top plate, which
+   stops 0.4 µm short of the edge. A metal4 riser now runs over each column
+   of the array, on the line of the generator's top-plate straps, from the
+   array's centre out to the tank bus. DRC then read no error and LVS
+   matched on the first run.
+
+9.4 Every band lowered by the drawn wiring
+   The first extraction (Cp 11.97 µm) lowered the top of the range at
+   ss_105C_1v71 from 4.245 to 4.116 GHz in dual-tank mode (vco bench),
+   16 MHz above the 4.10 GHz row. The bank's off-state capacitance across
+   d1/d2 rose from 293 to 335 fF at tt (bank bench): each switch's
+   interleaved source and drain strips add about 0.1 fF per µm of width
+   across it (51 fF for band bit 3), and the top-plate risers and buses add
+   23 fF from each tank node to ground. The strips keep their metal1, since
+   local interconnect alone would add several hundred ohms to each finger,
+   which a capacitance-only extraction would not show. Cp went from 11.97
+   to 9.50 µm, which put the range at 3.527 to 4.178 GHz at ss_105C_1v71
+   and 3.723 to 4.237 GHz at ff_n40C_1v89 (vco bench, extracted bank).
+
+9.5 Binary weighting and on-state Q after extraction
+   Part of the extracted wiring (straps, ring ties, the metal3 around each
+   array) does not scale with the unit, so band bit 0 lost more of its step
+   than bit 3: bit 3 reads 9.09 to 9.10 times bit 0
+   (bank bench, extracted, tt/ss/ff) against 8.08 to 8.11 on the schematic;
+   the step of bit 0 fell from 11.4 to 10.2 fF at tt while that of bit 3
+   stayed at 92.6 to 92.9 fF.
+   Band code 8 then sits 2.1 steps of bit 0 above code 7, which the
+   integral varactor still covers (the overlap rows of the vco bench hold).
+   The on-state Q of the largest unit reads 15.5 at tt, 9.6 at
+   ss_105C_1v71 and 25.0 at ff_n40C_1v89 against 26.2, 14.1 and 50.4 on
+   the schematic (20.3 at tt with the extracted devices and no wiring
+   capacitance), so at the slow corner the bank's largest unit is as lossy
+   as the coil. Not mended here: a wider bit-3 switch adds off-state
+   capacitance and takes range.
+
+9.6 A circuit fault that the extracted bank hid
+   The fault bank_bit3_units patched cells/bank.sp alone. Once the benches
+   simulate the extracted bank, a change to the schematic no longer reaches
+   the vco bench, so the fault would have gone uncaught (and LVS would have
+   caught it in signoff/bank.toml instead). It now pastes the block of four
+   bit-3 units once more in both the schematic and the drawing, which LVS
+   accepts and the vco bench's overlap row does not.
+
