@@ -205,4 +205,8 @@ signoff/pending.
 The runs took 2,445 CPU-seconds in all on an 8-core machine. They used
 the cells as of commit bda5bc1, before div4 drove fbi and fbq through kit
 clock buffers (doc/failures.rst 4.13); that change is outside the
-quadrature path, and the crossings were not run again after it.
+quadrature path, and the crossings were not run again after it. They
+also predate the drawn bank: the vco figures above come from the bank's
+schematic with Cp of 11.97 µm, and extraction with Cp of 9.50 µm moves
+every band (doc/bank_shift.rst), so the range rows at the crossings are to
+be read again on the extracted bank.

@@ -111,9 +111,10 @@ and capacitor corners of the kit.
 
 The figures at the three corners, each with the bench and the run that made
 it and whether it comes from the schematic, the loop model or an estimate,
-are tabulated in section 1 of README.md. None comes from an extracted
-layout, because no block is drawn yet. The headline figures of that table
-are, in dual-tank mode:
+are tabulated in section 1 of README.md. The bank is drawn, and every
+bench that holds it simulates its capacitance extraction (section 5.1); the
+other blocks are schematic. The headline figures of that table are, in
+dual-tank mode:
 
 * range: the 16 bands cover the range with overlap in both modes at every
   corner (vco bench);
@@ -155,9 +156,9 @@ The blocks below make up the top level.
      - model bench (filter, presets)
    * - vco
      - dual-tank core: nfet_g5v0d10v5 pair (W 200 µm), drain coil 2 nH and
-       gate coil 1.33 nH of Q 10, floating Cp of 380 fF a side, 4-bit bank
-       and mode switch in nfet_g5v0d10v5, thin-oxide varactors on the gates
-       behind MIM dividers
+       gate coil 1.33 nH of Q 10, floating Cp (9.5 µm MIM a side), 4-bit
+       bank and mode switch in nfet_g5v0d10v5 (drawn, section 5.1),
+       thin-oxide varactors on the gates behind MIM dividers
      - vco and vco_noise benches
    * - div_cml
      - CML master-slave divide-by-two, I and Q
@@ -176,6 +177,63 @@ The blocks below make up the top level.
 The loop bench reads the total supply power in lock on the whole
 transistor deck; the per-block split of earlier revisions was not measured
 again in this one.
+
+5.1 Drawn bank
+~~~~~~~~~~~~~~
+
+The bank (floating Cp, mode switch, 4-bit drain and gate banks, and the
+inverters and resistors that bias each switch) is drawn in Magic by
+layout/bank.tcl from the kit's device generators. It measures
+172.7 × 124.8 µm, 21,558 µm² (extracted layout, signoff/bank.toml). The
+axis of symmetry runs through every switch: d1 and g1 lie above it and d2
+and g2 are their mirror images below, so each unit loads both sides alike.
+The units stand in binary order (mode, d0 to d3, g0 to g3), each with its
+switch on the axis and its MIM arrays beyond it. The pins d1, d2, g1 and g2
+are on metal5 at the tank buses, and band0 to band3, mode, vdd and vss on
+metal4 at the right edge.
+
+.. figure:: plots/bank_layout.png
+
+   The drawn bank: switches on the axis, MIM arrays above and below, the
+   bias resistors beside each unit, the inverters at the right end.
+
+The table below gives the figures of the bank bench, which drives d1/d2
+differentially at 4 GHz in dual-tank mode, on the extracted layout.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt_27C_1v80
+     - ss_105C_1v71
+     - ff_n40C_1v89
+   * - Capacitance across d1/d2, all bands off (fF)
+     - 278.5
+     - 304.5
+     - 253.2
+   * - Step of band bit 0 (fF)
+     - 10.22
+     - 12.39
+     - 8.26
+   * - Step of band bit 3 (fF)
+     - 92.9
+     - 112.6
+     - 75.2
+   * - Bit 3 over bit 0 (limit 7 to 9.7)
+     - 9.09
+     - 9.09
+     - 9.10
+   * - On-state Q of the largest unit
+     - 15.5
+     - 9.6
+     - 25.0
+
+Extraction lowers each band's frequency at tt as the table below gives
+(vco bench at vtune_i = 0.9 V, bank schematic against its extraction,
+`make bank-shift`); Cp was re-sized for the drawn wiring (doc/failures.rst
+9.4).
+
+.. include:: bank_shift.rst
 
 6. Control logic
 ----------------

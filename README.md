@@ -34,7 +34,10 @@ gave the same figures to the last digit. Each table says whether its figures com
 the schematic (transistor-level simulation of the hand-written cells with
 junction areas and estimated wire loads), from the loop model (model/ fed
 with figures measured on the schematic at that corner), or are estimates.
-No figure comes from an extracted layout, because no block is drawn yet.
+The bank (floating Cp, mode switch and band bank) is the one drawn block:
+every bench that holds it (vco, vco_noise, model, loop) simulates its
+capacitance extraction from layout/bank.tcl, and the rest of each deck is
+schematic. Section 1.9 gives the figures of the bank alone.
 "Dual" and "fallback" are the two oscillator modes.
 
 ### 1.1 Oscillator (vco bench, schematic)
@@ -207,10 +210,41 @@ specification's ranges allow (ss at −40 °C and 1.71 V, ff at 105 °C and
 `make crossings`, outside CI. doc/corners.rst gives the figures and the
 misses, which stand in signoff/pending.
 
-### 1.9 Plots
+### 1.9 Drawn bank (signoff/bank.toml, extracted layout)
+
+layout/bank.tcl draws the bank in Magic from the kit's device generators
+(`make layout`): thick-oxide switches on the axis of symmetry, d1 and g1
+above it and d2 and g2 mirrored below, the units in binary order left to
+right, each with its MIM arrays beyond its switch, and the kit inverters in
+a short row of cells at the right end (doc/plots/bank_layout.png). Magic's
+full rules and the kit's KLayout deck find no error, and Netgen matches the
+drawing to cells/bank.sp. The figures below come from `signoff run
+signoff/bank.toml` in the CI run above; the bank bench drives d1/d2
+differentially at 4 GHz in dual-tank mode.
+
+| Figure | tt_27C_1v80 | ss_105C_1v71 | ff_n40C_1v89 | Limit |
+|---|---|---|---|---|
+| Area, 172.7 × 124.8 µm (µm²) | 21,558 | | | |
+| Capacitance across d1/d2, all bands off (fF) | 278.5 | 304.5 | 253.2 | |
+| Step of band bit 0 (fF) | 10.22 | 12.39 | 8.26 | |
+| Step of band bit 3 (fF) | 92.9 | 112.6 | 75.2 | |
+| Bit 3 over bit 0 | 9.09 | 9.09 | 9.10 | 7 to 9.7 |
+| On-state Q of the largest unit | 15.5 | 9.6 | 25.0 | |
+
+On the bank's schematic the same bench reads 8.08 to 8.11 for bit 3 over
+bit 0 and a Q of 26.2, 14.1 and 50.4. Extraction lowers every band at tt by
+87 to 162 MHz (2.3 to 3.8%), most in band 0 where the fixed capacitance
+weighs most; doc/bank_shift.rst lists each band in both modes (`make
+bank-shift`, vco bench on the schematic and on the extracted bank, at
+commit 291af88). Cp was re-sized from 11.97 to 9.50 µm for this wiring
+(doc/failures.rst 9.4). The layout fault bank_missing_via, a via row left
+out of one unit, is caught by LVS.
+
+### 1.10 Plots
 
 `make plots` (tools/plots.py) draws the PNG files in doc/plots from a run
-folder; the committed ones come from the CI run above, at tt_27C_1v80:
+folder; the committed ones come from the CI run above, at tt_27C_1v80, and
+the bank's picture from its layout:
 
 - tuning_curves.png: every band in both modes (vco bench, schematic);
 - vco_waveforms.png: one cycle of drains and gates in both modes (vco bench,
@@ -219,7 +253,9 @@ folder; the committed ones come from the CI run above, at tt_27C_1v80:
   bench, estimate);
 - lock_transient.png: the settling run and the ten-cycle transistor run with
   the loop model from the same start, in both modes (loop bench, schematic
-  and loop model).
+  and loop model);
+- bank_layout.png: the drawn bank (layout/bank.tcl), rendered by
+  tools/layout_png.py with KLayout's Python module.
 
 ## 2. Sign-off
 
@@ -246,8 +282,9 @@ model. `.ci/run` installs what it uses, runs `make test`, then
 `signoff run` on every configuration in `signoff/`, prints the open items
 and the CPU time of the run. `make sim BENCH=vco CORNER=ss_105C_1v71` runs
 one bench at one corner. `make loop-whole` and `make crossings` run the
-longer sweeps of sections 1.6 and 1.8. `make plots` draws doc/plots from
-the last run.
+longer sweeps of sections 1.6 and 1.8. `make layout` draws the bank into
+build/bank, and `make bank-shift` writes doc/bank_shift.rst. `make plots`
+draws doc/plots from the last run.
 
 ## 4. Layout of the project
 
@@ -260,6 +297,7 @@ the last run.
 | benches/behavioural/ | behavioural oscillator and divider for the settling run of the two-run form |
 | benches/*.sp | block characterisation decks (bias, detector and pumps) |
 | tests/ | unit tests of the measurements (`make test`); cases/ holds the logic cases, faults/ the planted test bugs |
-| tools/ | kit-cell generator and the plot script |
+| layout/ | bank.tcl, the Magic script of the drawn bank (its .mag and GDS go to build/bank) |
+| tools/ | kit-cell generator, the plot scripts and the band-shift table |
 | doc/ | datasheet, register map, design review, corner crossings, design failures, plots |
 | signoff/ | configuration, locked limits and open items |
