@@ -120,13 +120,14 @@ dual-tank mode:
   corner (vco bench);
 * phase noise at 1 MHz: under −108 dBc/Hz at every corner (vco_noise bench,
   estimate);
-* loop bandwidth 4.1 to 4.6 MHz after trim, peaking under 1.0 dB, lock in
-  under 12 µs from reset, random jitter well under 1.5 ps (model bench,
+* loop bandwidth 4.2 to 4.4 MHz after trim, peaking under 1.0 dB, lock in
+  under 10 µs from reset, random jitter well under 1.5 ps (model bench,
   loop model with block figures; jitter an estimate);
-* lock held within a few ps in the settling run and a 250 ps phase step
-  corrected by 81 to 98% in ten reference cycles on the whole transistor
-  deck (loop bench); the whole transistor loop from a 1 ns step settles
-  to a mean phase error of 0.6 to 7.8 ps in 2.3 µs (make loop-whole);
+* lock held within 8 ps in the settling run and a 250 ps phase step
+  corrected by 77 to 97% in ten reference cycles on the whole transistor
+  deck (loop bench); the whole transistor loop from a 1 ns step settled
+  to a mean phase error of 0.6 to 7.8 ps in 2.3 µs (make loop-whole, run
+  before the bank was drawn, on its schematic);
 * quadrature error under 5° over 20 mismatch samples (divider bench).
 
 5. Blocks
@@ -249,19 +250,19 @@ that misses a figure.
 * The oscillator does not reach hard clipping. With coils of Q 10, 8 mA of
   tank current and tuning gains of about 200 MHz/V (proportional) and
   125 MHz/V or more (integral), the drain tank is 106 Ω a side against the
-  plan's 185 Ω, the gate gain G is 0.80 to 0.98 against 2, the drain reaches
-  within 0.2 V of ground for 0 to 0.31 of the cycle against 0.25, and the
-  drain second harmonic is only 1.3 to 1.4 times larger in dual-tank mode
-  than in fallback against 2 (vco bench, schematic). Three attempts are
-  recorded in doc/failures.rst, section 8. The even-mode resonance does sit
-  at 0.94 to 1.07 times 2·f0 in dual-tank mode, and every device stays
-  within its voltage rating.
+  plan's 185 Ω, the gate gain G is 0.73 to 0.90 against 2, the drain reaches
+  within 0.2 V of ground for 0 to 0.32 of the cycle against 0.25, and the
+  drain second harmonic is only 1.15 to 1.35 times larger in dual-tank mode
+  than in fallback against 2 (vco bench, schematic with the extracted
+  bank). Three attempts are recorded in doc/failures.rst, section 8. The
+  even-mode resonance does sit at 0.96 to 1.07 times 2·f0 in dual-tank
+  mode, and every device stays within its voltage rating.
 * The gate coil is 1.33 nH and the drain coil 2 nH, chosen from the gate's
   capacitance budget (DR-13) and the even-mode alignment, not the plan's
   5 nH.
 * Because the drain does not clip, the dual-tank mode's phase-noise
-  advantage over fallback is −0.6 to +0.2 dB, against the 3 dB stretch
-  goal (vco_noise bench, estimate).
+  advantage over fallback is −1.3 to +0.4 dB, against the 3 dB stretch
+  goal (vco_noise bench, estimate, with the extracted bank).
 * The trim's nominal count step n0 is 25, not 31, so that the trimmed
   bandwidth sits near the middle of 3 to 5 MHz (section 6).
 * The pump reference settles in 0.266 µs at ss_105C_1v71 against the

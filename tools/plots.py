@@ -27,6 +27,19 @@ def read(path):
         return list(csv.DictReader(table))
 
 
+def netlist(folder):
+    """What the bench simulated: the schematic, with the bank extracted or not."""
+    cells = read_text(folder / "cells.spice")
+    extracted = any(line.startswith("* bank, extracted") for line in cells.splitlines())
+    return "schematic, extracted bank" if extracted else "schematic"
+
+
+def read_text(path):
+    if not path.is_file():
+        raise SystemExit(f"plots: {path} is missing; run the bench first")
+    return path.read_text()
+
+
 def lock_transient(run, out):
     folder = run / "spec" / "loop" / CORNER
     figure, (settle_axis, tune_axis, step_axis) = plt.subplots(3, 1, figsize=(6.4, 7.2))
@@ -61,7 +74,8 @@ def lock_transient(run, out):
     step_axis.set_ylabel("t_fb - t_ref (ps)")
     step_axis.set_xlabel("time from the first reference edge (ns)")
     step_axis.legend(fontsize=7)
-    figure.suptitle(f"Lock from a 1 ns reference step, schematic, loop bench at {CORNER}", fontsize=9)
+    figure.suptitle(f"Lock from a 1 ns reference step, {netlist(run / 'spec' / 'loop' / CORNER)}, "
+                    f"loop bench at {CORNER}", fontsize=9)
     figure.tight_layout()
     figure.savefig(out / "lock_transient.png", dpi=90)
 
@@ -83,7 +97,8 @@ def tuning_curves(run, out):
         axis.set_title(mode, fontsize=9)
         axis.set_xlabel("vtune_i (V)")
     axes[0].set_ylabel("frequency (GHz)")
-    figure.suptitle(f"Tuning curves of the 16 bands, schematic, vco bench at {CORNER}", fontsize=9)
+    figure.suptitle(f"Tuning curves of the 16 bands, {netlist(run / 'spec' / 'vco' / CORNER)}, "
+                    f"vco bench at {CORNER}", fontsize=9)
     figure.tight_layout()
     figure.savefig(out / "tuning_curves.png", dpi=90)
 
@@ -99,7 +114,8 @@ def waveforms(run, out):
         axis.set_xlabel("time (ps)")
     axes[0].set_ylabel("voltage (V)")
     axes[0].legend(fontsize=8)
-    figure.suptitle(f"One cycle of drains and gates, band nearest 4 GHz, schematic, vco bench at {CORNER}",
+    figure.suptitle(f"One cycle of drains and gates, band nearest 4 GHz, "
+                    f"{netlist(run / 'spec' / 'vco' / CORNER)}, vco bench at {CORNER}",
                     fontsize=9)
     figure.tight_layout()
     figure.savefig(out / "vco_waveforms.png", dpi=90)
@@ -123,7 +139,8 @@ def phase_noise(run, out):
     axis.set_xlim(floor, -100)
     axis.set_xlabel("contribution to L(1 MHz) (dBc/Hz)")
     axis.legend(fontsize=8, loc="lower right")
-    figure.suptitle(f"Oscillator phase noise by source, estimate from the ISF and .noise, schematic, "
+    figure.suptitle(f"Oscillator phase noise by source, estimate from the ISF and .noise,\n"
+                    f"{netlist(run / 'spec' / 'vco_noise' / CORNER)}, "
                     f"vco_noise bench at {CORNER}", fontsize=9)
     figure.tight_layout()
     figure.savefig(out / "phase_noise.png", dpi=90)

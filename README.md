@@ -27,17 +27,19 @@ detects lock and holds the registers, and a C++ event-driven loop model
 ## 1. Results
 
 Unless a table says otherwise, every figure below comes from one run: the
-CI run of 2026-12-22, `.ci/run` on a fresh clone of commit 2ab73fd on an
-8-core machine, which ran `signoff run signoff/pll.toml` with every bench
-at its corners. An earlier CI run on commit 51a4817, on 4 of the 8 cores,
-gave the same figures to the last digit. Each table says whether its figures come from
-the schematic (transistor-level simulation of the hand-written cells with
-junction areas and estimated wire loads), from the loop model (model/ fed
+CI run of 2026-12-22, `.ci/run` on a fresh clone of commit ed18852 on an
+8-core machine, which ran `signoff run signoff/bank.toml` and `signoff run
+signoff/pll.toml` with every bench at its corners. Each table says whether
+its figures come from the schematic (transistor-level simulation of the
+hand-written cells with junction areas and, in the undrawn blocks,
+estimated wire loads), from the loop model (model/ fed
 with figures measured on the schematic at that corner), or are estimates.
 The bank (floating Cp, mode switch and band bank) is the one drawn block:
 every bench that holds it (vco, vco_noise, model, loop) simulates its
 capacitance extraction from layout/bank.tcl, and the rest of each deck is
-schematic. Section 1.9 gives the figures of the bank alone.
+schematic; "schematic" in a table below means that mix. Section 1.9 gives
+the figures of the bank alone. Figures of runs made before the bank was
+drawn (sections 1.6 and 1.8) say so.
 "Dual" and "fallback" are the two oscillator modes.
 
 ### 1.1 Oscillator (vco bench, schematic)
@@ -48,24 +50,24 @@ resonance in the band nearest 4 GHz.
 
 | Figure | tt_27C_1v80 | ss_105C_1v71 | ff_n40C_1v89 | Limit |
 |---|---|---|---|---|
-| Lowest frequency, dual / fallback (GHz) | 3.641 / 3.644 | 3.560 / 3.561 | 3.760 / 3.758 | at most 3.90 |
-| Highest frequency, dual / fallback (GHz) | 4.274 / 4.289 | 4.245 / 4.251 | 4.316 / 4.333 | at least 4.10 |
-| Least band overlap, dual / fallback (MHz) | 101 / 103 | 97 / 97 | 87 / 95 | at least 10 |
-| Band nearest 4 GHz, dual / fallback | 5 / 6 | 5 / 5 | 7 / 8 | |
-| k_vi at lock, dual (MHz/V) | 148 | 143 | 121 | |
-| k_vp chord / local at vcm, dual (MHz/V) | 203 / 226 | 208 / 243 | 158 / 170 | |
-| Tank current, dual (mA) | 8.13 | 7.89 | 8.23 | |
-| Drain d1, min to max, dual (V) | 0.18 to 1.33 | 0.29 to 1.00 | 0.11 to 1.73 | |
-| Fraction of the cycle with the drain below 0.2 V, dual | 0.13 | 0 | 0.31 | at least 0.25 (unmet) |
-| Least gate gain G over the bands and tuning ends, dual | 0.89 | 0.98 | 0.80 | at least 2 (unmet) |
-| Even mode over 2·f0, band at 4 GHz, dual | 1.006 | 0.967 | 1.034 | 0.90 to 1.10 |
-| Even mode over 2·f0, every band, dual | 0.977 to 1.059 | 0.937 to 1.027 | 1.002 to 1.069 | 0.85 to 1.15 |
-| Drain 2nd harmonic, dual over fallback | 1.44 | 1.43 | 1.31 | at least 2 (unmet) |
-| Peak terminal voltage over rating, thick / thin oxide | 0.41 / 0.82 | 0.37 / 0.79 | 0.47 / 0.87 | at most 1 |
+| Lowest frequency, dual / fallback (GHz) | 3.606 / 3.606 | 3.527 / 3.527 | 3.723 / 3.718 | at most 3.90 |
+| Highest frequency, dual / fallback (GHz) | 4.198 / 4.212 | 4.178 / 4.187 | 4.236 / 4.242 | at least 4.10 |
+| Least band overlap, dual / fallback (MHz) | 81 / 87 | 75 / 76 | 64 / 73 | at least 10 |
+| Band nearest 4 GHz, dual / fallback | 4 / 4 | 4 / 4 | 6 / 6 | |
+| k_vi at lock, dual (MHz/V) | 129 | 126 | 102 | |
+| k_vp chord / local at vcm, dual (MHz/V) | 178 / 203 | 185 / 217 | 136 / 146 | |
+| Tank current, dual (mA) | 8.07 | 7.86 | 8.12 | |
+| Drain d1, min to max, dual (V) | 0.16 to 1.56 | 0.25 to 1.16 | 0.10 to 2.04 | |
+| Fraction of the cycle with the drain below 0.2 V, dual | 0.19 | 0 | 0.32 | at least 0.25 (unmet) |
+| Least gate gain G over the bands and tuning ends, dual | 0.82 | 0.90 | 0.73 | at least 2 (unmet) |
+| Even mode over 2·f0, band at 4 GHz, dual | 1.017 | 0.985 | 1.035 | 0.90 to 1.10 |
+| Even mode over 2·f0, every band, dual | 0.996 to 1.067 | 0.962 to 1.040 | 1.010 to 1.068 | 0.85 to 1.15 |
+| Drain 2nd harmonic, dual over fallback | 1.29 | 1.35 | 1.15 | at least 2 (unmet) |
+| Peak terminal voltage over rating, thick / thin oxide | 0.44 / 0.86 | 0.40 / 0.82 | 0.51 / 0.91 | at most 1 |
 
 The even-mode resonance sits at 2·f0 in dual-tank mode and every device
-stays within its rating, but the drain does not clip: the gate gain is near
-1 against the plan's 2 or more. doc/failures.rst (2.8 and 8) records the
+stays within its rating, but the drain does not clip: the gate gain is 0.7
+to 0.9 against the plan's 2 or more. doc/failures.rst (2.8 and 8) records the
 cause and three attempts, and the three rows stand in signoff/pending.
 
 ### 1.2 Phase noise (vco_noise bench, estimate)
@@ -76,12 +78,13 @@ cycle's bias points, in the band nearest 4 GHz. These are estimates.
 
 | Figure | tt_27C_1v80 | ss_105C_1v71 | ff_n40C_1v89 | Limit |
 |---|---|---|---|---|
-| L(1 MHz), dual / fallback (dBc/Hz) | −114.1 / −114.5 | −112.1 / −112.7 | −116.5 / −116.3 | dual at most −108 |
-| Advantage of dual over fallback (dB) | −0.41 | −0.55 | +0.19 | stretch: at least 3 (unmet) |
+| L(1 MHz), dual / fallback (dBc/Hz) | −115.8 / −115.5 | −112.9 / −114.1 | −117.7 / −117.6 | dual at most −108 |
+| Advantage of dual over fallback (dB) | +0.37 | −1.28 | +0.08 | stretch: at least 3 (unmet) |
 
-The largest sources at tt are the varactor well feeds, the cross-coupled
-pair, the Cp midpoint bias and the varactor gate bias, each near −121 to
-−122 dBc/Hz (doc/plots/phase_noise.png).
+The largest sources at tt in dual-tank mode are the cross-coupled pair
+(−120.3 dBc/Hz), the varactor well feeds (−122.3), the varactor gate bias
+(−123.4) and the varactor bias ladder (−123.9) (doc/plots/phase_noise.png).
+At ss the bank's bias resistors come next (−117.9 dual, −125.5 fallback).
 
 ### 1.3 Loop (model bench, loop model)
 
@@ -95,13 +98,13 @@ model's closed-loop phase transfer after trim. Jitter is integrated from
 
 | Figure | tt_27C_1v80 | ss_105C_1v71 | ff_n40C_1v89 | Limit |
 |---|---|---|---|---|
-| Band, Kp, Ki after calibration, dual | 5, 36, 18 | 5, 40, 20 | 7, 44, 22 | |
-| Band, Kp, Ki after calibration, fallback | 6, 36, 18 | 5, 40, 20 | 8, 42, 21 | |
-| Bandwidth, dual / fallback (MHz) | 4.21 / 4.22 | 4.55 / 4.56 | 4.07 / 4.35 | 3 to 5 |
-| Peaking, dual / fallback (dB) | 0.74 / 0.69 | 0.50 / 0.50 | 0.87 / 0.95 | at most 1.5 |
-| Lock time from reset, dual / fallback (µs) | 9.90 / 9.78 | 8.74 / 9.37 | 9.26 / 10.26 | at most 12 |
-| Random jitter, dual / fallback (ps rms, estimate) | 0.49 / 0.49 | 0.64 / 0.64 | 0.40 / 0.42 | 1.5 / 2 |
-| Reference spur (dBc) | | −52.2 | | at most −40, at ss |
+| Band, Kp, Ki after calibration, dual | 4, 44, 22 | 3, 44, 22 | 6, 57, 29 | |
+| Band, Kp, Ki after calibration, fallback | 4, 40, 20 | 4, 44, 22 | 6, 50, 25 | |
+| Bandwidth, dual / fallback (MHz) | 4.39 / 4.33 | 4.18 / 4.43 | 4.37 / 4.24 | 3 to 5 |
+| Peaking, dual / fallback (dB) | 0.63 / 0.68 | 0.60 / 0.32 | 0.93 / 0.98 | at most 1.5 |
+| Lock time from reset, dual / fallback (µs) | 9.82 / 9.96 | 9.32 / 9.91 | 9.19 / 9.85 | at most 12 |
+| Random jitter, dual / fallback (ps rms, estimate) | 0.49 / 0.51 | 0.62 / 0.59 | 0.40 / 0.44 | 1.5 / 2 |
+| Reference spur (dBc) | | −52.9 | | at most −40, at ss |
 
 Block figures measured by the same bench on the schematic:
 
@@ -129,14 +132,14 @@ modes run; at ss and ff, dual-tank mode.
 
 | Figure | tt_27C_1v80 dual / fallback | ss_105C_1v71 | ff_n40C_1v89 | Limit |
 |---|---|---|---|---|
-| Band, Kp, Ki | 5, 38, 19 / 6, 38, 19 | 5, 40, 20 | 8, 47, 24 | |
-| Phase error, last 40 cycles of the settling run (ps) | 7.25 / 6.17 | 8.85 | 0.54 | at most 50 |
-| Drift between the last two 20-cycle windows (ps) | 1.10 / 1.19 | 1.65 | 0.33 | at most 5 |
-| Mean phase error in lock, settling run (ps) | 6.27 / 5.28 | 5.62 | 0.26 | at most 12 |
+| Band, Kp, Ki | 4, 42, 21 / 4, 42, 21 | 4, 44, 22 | 6, 53, 27 | |
+| Phase error, last 40 cycles of the settling run (ps) | 4.98 / 5.29 | 7.96 | 1.76 | at most 50 |
+| Drift between the last two 20-cycle windows (ps) | 1.32 / 1.08 | 3.21 | 0.64 | at most 5 |
+| Mean phase error in lock, settling run, magnitude (ps) | 3.70 / 4.00 | 4.58 | 1.24 | at most 12 |
 | Feedback count error, transistor run | 0 / 0 | 0 | 0 | 0 |
-| Correction of the 250 ps step in ten cycles (%) | 83.9 / 88.6 | 97.8 | 80.8 | at least 10 |
-| Model error over the ten cycles (% of the step) | 16.1 / 16.9 | 14.9 | 13.6 | at most 20 |
-| Supply power in lock, transistor run (mW) | 28.16 / 28.17 | 25.11 | 31.76 | at most 36 at tt |
+| Correction of the 250 ps step in ten cycles (%) | 85.0 / 86.4 | 97.3 | 76.6 | at least 10 |
+| Model error over the ten cycles (% of the step) | 15.0 / 15.7 | 17.0 | 13.2 | at most 20 |
+| Supply power in lock, transistor run (mW) | 28.14 / 28.13 | 25.12 | 31.64 | at most 36 at tt |
 
 ### 1.5 Divider and logic
 
@@ -146,7 +149,7 @@ phases is 3.84° (limit 5°), at sample 6. The logic bench runs 20 cases of
 tests/cases/logic/ with the Verilated pll_ctrl inside the loop model and
 an Icarus reset test: 0 failures and 0 unknown output bits after reset.
 
-### 1.6 Whole transistor loop (make loop-whole, schematic)
+### 1.6 Whole transistor loop (make loop-whole, schematic, before the drawn bank)
 
 `make loop-whole` runs the whole transistor deck from a 1 ns reference step
 for 2.3 µs at each corner (tt in both modes), and compares it with the loop
@@ -154,7 +157,9 @@ model over the whole step response. It is not part of CI. It ran twice on
 2026-12-22, each time with the three corners side by side on 4 of the
 machine's 8 cores while a CI run held the other 4. The second run, on
 commit 51a4817, gives the figures below. The phase figures are read over
-the last 40 reference cycles of the 2.3 µs run.
+the last 40 reference cycles of the 2.3 µs run. Both runs predate the drawn
+bank: they simulated the bank's schematic with estimated wire loads and Cp
+of 11.97 µm, and `make loop-whole` has not been run on the extracted bank.
 
 | Figure | tt_27C_1v80 dual / fallback | ss_105C_1v71 | ff_n40C_1v89 | Limit |
 |---|---|---|---|---|
@@ -186,21 +191,26 @@ above, on an 8-core AMD EPYC machine, as each bench prints it (cpu_s).
 
 | Bench | tt_27C_1v80 | ss_105C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
-| vco | 329 | 320 | 340 |
-| vco_noise | 223 | 223 | 232 |
-| model | 647 | 738 | 721 |
-| loop (tt: both modes side by side) | 1436 | 758 | 889 |
-| divider (20 mismatch samples) | 742 | | |
-| logic (no corner) | 1.4 | | |
+| vco | 556 | 546 | 563 |
+| vco_noise | 342 | 347 | 353 |
+| model | 918 | 978 | 898 |
+| loop (tt: both modes side by side) | 1219 | 629 | 763 |
+| divider (20 mismatch samples) | 711 | | |
+| logic (no corner) | 1.5 | | |
 
-The whole CI run took 2232 s (37 minutes) of wall time on 8 cores and
-10,757 CPU seconds (179 CPU-minutes, 3.0 CPU-hours): the spec check 1348 s
-of wall time and the three faults 842 s, since each fault reruns its row's
-bench at every corner (the vco bench for the bank fault, the model bench
-for the pump fault). That is above the 30 minutes and the 2.5 CPU-hours
-that CI aims at. The run on 4 cores took 3329 s of wall time and 10,485
-CPU seconds. On 2 cores the same work would need about 90 minutes of wall
-time; no run on 2 cores was made.
+The whole CI run took 2527 s (42 minutes) of wall time on 8 cores and
+12,740 CPU seconds (212 CPU-minutes, 3.5 CPU-hours): the bank's sign-off
+about 30 s, the spec check of signoff/pll.toml 1422 s of wall time and its
+three faults 1048 s, since each circuit fault reruns its row's bench at
+every corner (the vco bench for the bank fault, the model bench for the
+pump fault). That is above the 30 minutes and the 2.5 CPU-hours that CI
+aims at. The extracted bank holds one device for each switch finger and
+259 wiring capacitors, and it raised the vco bench from about 330 to 555
+CPU-seconds a corner, vco_noise from 225 to 345 and model from 700 to 930,
+against the CI run of commit 2ab73fd on the bank's schematic (10,757
+CPU-seconds, 37 minutes). On 2 cores the same work would need about 110
+minutes of wall time, near the 120-minute bound; no run on 2 cores was
+made.
 
 ### 1.8 Crossings of the ranges
 
@@ -246,14 +256,15 @@ out of one unit, is caught by LVS.
 folder; the committed ones come from the CI run above, at tt_27C_1v80, and
 the bank's picture from its layout:
 
-- tuning_curves.png: every band in both modes (vco bench, schematic);
+- tuning_curves.png: every band in both modes (vco bench, schematic with
+  the extracted bank);
 - vco_waveforms.png: one cycle of drains and gates in both modes (vco bench,
-  schematic);
+  schematic with the extracted bank);
 - phase_noise.png: phase noise at 1 MHz by source in both modes (vco_noise
-  bench, estimate);
+  bench, estimate, with the extracted bank);
 - lock_transient.png: the settling run and the ten-cycle transistor run with
   the loop model from the same start, in both modes (loop bench, schematic
-  and loop model);
+  with the extracted bank, and loop model);
 - bank_layout.png: the drawn bank (layout/bank.tcl), rendered by
   tools/layout_png.py with KLayout's Python module.
 
@@ -262,13 +273,17 @@ the bank's picture from its layout:
 The project needs `signoff`, the sign-off command installed on these
 machines (`signoff help`). It judges the project against the specification's
 limits in `signoff/pll.limits.toml`, a copy of the locked limits, through the
-configuration `signoff/pll.toml`. Only a run whose last line is
-`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is
-listed in `signoff/pending`, the one list of unmet figures and unbuilt parts,
-which CI prints. The CI run above ended SIGNOFF OPEN: 37 of 45 spec items
-passed, and the three faults (tests/faults/) were each caught. Open are the
+configuration `signoff/pll.toml`, and the drawn bank alone through
+`signoff/bank.toml` (kind analog: DRC, LVS, capacitance extraction and the
+bank bench). Only a run whose last line is `SIGNOFF PASS` is signed off.
+`SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`,
+the one list of unmet figures and unbuilt parts, which CI prints. In the CI
+run above, signoff/bank.toml ended SIGNOFF PASS, with its layout fault
+caught by LVS. signoff/pll.toml ended SIGNOFF OPEN: 37 of 45 spec items
+passed, and its three faults (tests/faults/) were each caught. Open are the
 oscillator's clipping, gate gain and second harmonic rows, and the five rows
-of the logic's OpenROAD flow, which is not built yet.
+of the logic's OpenROAD flow, which is not built yet. So the project as a
+whole is not signed off.
 
 ## 3. Building and testing
 
