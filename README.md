@@ -208,9 +208,11 @@ aims at. The extracted bank holds one device for each switch finger and
 259 wiring capacitors, and it raised the vco bench from about 330 to 555
 CPU-seconds a corner, vco_noise from 225 to 345 and model from 700 to 930,
 against the CI run of commit 2ab73fd on the bank's schematic (10,757
-CPU-seconds, 37 minutes). On 2 cores the same work would need about 110
-minutes of wall time, near the 120-minute bound; no run on 2 cores was
-made.
+CPU-seconds, 37 minutes). A second fresh-clone run, of commit a54e156
+held to 2 of the 8 cores (`taskset -c 0,1`, so that every pool was sized
+for 2), gave the same figures to the last digit in 6726 s (112 minutes) of
+wall time and 12,060 CPU-seconds: the spec check 4301 s and the faults
+2364 s. That is within the 120 minutes allowed on 2 cores, by 8 minutes.
 
 ### 1.8 Crossings of the ranges
 
