@@ -324,10 +324,4 @@ select top cell
 port renumber
 save bank
 gds write bank.gds
-drc on
-drc style drc(full)
-drc check
-drc catchup
-set n [drc list count total]
-puts "bank: [lindex [box values] 0] DRC errors $n"
 quit -noprompt

@@ -21,10 +21,7 @@ CORNER = "tt_27C_1v80"
 
 
 def read(path):
-    if not path.is_file():
-        raise SystemExit(f"plots: {path} is missing; run the bench first")
-    with open(path) as table:
-        return list(csv.DictReader(table))
+    return list(csv.DictReader(read_text(path).splitlines()))
 
 
 def netlist(folder):
