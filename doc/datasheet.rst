@@ -198,8 +198,10 @@ metal4 at the right edge.
    The drawn bank: switches on the axis, MIM arrays above and below, the
    bias resistors beside each unit, the inverters at the right end.
 
-The table below gives the figures of the bank bench, which drives d1/d2
-differentially at 4 GHz in dual-tank mode, on the extracted layout.
+The table below gives the figures of the bank bench on the extracted
+layout, from `signoff run signoff/bank.toml` in the CI run named in section
+1 of README.md. The bench drives d1/d2 differentially at 4 GHz in both
+modes, and in common mode at 8 GHz with all bands off.
 
 .. list-table::
    :header-rows: 1
@@ -228,10 +230,22 @@ differentially at 4 GHz in dual-tank mode, on the extracted layout.
      - 15.5
      - 9.6
      - 25.0
+   * - Capacitance across d1/d2, all bands off, fallback (fF)
+     - 278.5
+     - 304.5
+     - 253.2
+   * - Common-mode capacitance of each side at 8 GHz, dual / fallback (fF)
+     - 290.7 / 412.6
+     - 313.7 / 428.0
+     - 267.4 / 382.8
+
+The mode switch leaves the differential load unchanged and adds 114 to
+122 fF to each side in common mode, which moves the even-mode resonance
+by about 4% in fallback rather than removing it (section 7).
 
 Extraction lowers each band's frequency at tt as the table below gives
 (vco bench at vtune_i = 0.9 V, bank schematic against its extraction,
-`make bank-shift`); Cp was re-sized for the drawn wiring (doc/failures.rst
+`make bank-shift` at commit 291af88); Cp was re-sized for the drawn wiring (doc/failures.rst
 9.4).
 
 .. include:: bank_shift.rst
@@ -257,6 +271,12 @@ that misses a figure.
   bank). Three attempts are recorded in doc/failures.rst, section 8. The
   even-mode resonance does sit at 0.96 to 1.07 times 2·f0 in dual-tank
   mode, and every device stays within its voltage rating.
+* In fallback the grounded Cp midpoint moves the even-mode resonance only
+  to 0.95 to 1.00 of 2·f0, against 0.99 to 1.04 in dual-tank mode (vco
+  bench, band nearest 4 GHz, extracted bank), instead of removing it. Cp
+  adds 114 to 122 fF a side in common mode (bank bench), a small part of
+  the drain node's common-mode capacitance, and the gate tank's common
+  mode also resonates near 2·f0 (doc/failures.rst 2.12).
 * The gate coil is 1.33 nH and the drain coil 2 nH, chosen from the gate's
   capacitance budget (DR-13) and the even-mode alignment, not the plan's
   5 nH.

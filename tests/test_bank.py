@@ -28,7 +28,8 @@ def run_bench(netlist):
         corner = Folder(folder, netlist)
         text = ngspice.deck(corner, lines[0], "\n".join(line for line in lines[1:] if line.strip() != ".end"))
         _, values = ngspice.simulate(corner, "bank", text, minutes=2,
-                                     expect=("c_off_ff", "step_lsb_ff", "step_msb_ff", "msb_over_lsb", "q_msb"))
+                                     expect=("c_off_ff", "step_lsb_ff", "step_msb_ff", "msb_over_lsb", "q_msb",
+                                             "c_off_fallback_ff", "c_cm_dual_ff", "c_cm_fallback_ff"))
     return values
 
 
@@ -38,7 +39,7 @@ class BankBench(unittest.TestCase):
         cls.values = run_bench(CASES / "ideal_bank.sp")
 
     def test_fixed_capacitance(self):
-        self.assertAlmostEqual(self.values["c_off_ff"], 100.0, delta=1.0)
+        self.assertAlmostEqual(self.values["c_off_ff"], 200.0, delta=1.0)
 
     def test_steps(self):
         # a swapped sign of the current reads negative, a lost factor of 2 reads 5 or 20 fF
@@ -52,6 +53,14 @@ class BankBench(unittest.TestCase):
     def test_q(self):
         # Im over Re of the change of admittance, 1 / (w R C) for a series R C
         self.assertAlmostEqual(self.values["q_msb"], 4.974, delta=0.05)
+
+    def test_mode_switch(self):
+        # the differential load is the same in both modes; the common mode
+        # sees Cp through the floating midpoint in dual-tank mode, all of it in
+        # fallback (swapped modes would read 200 and 40)
+        self.assertAlmostEqual(self.values["c_off_fallback_ff"], 200.0, delta=1.0)
+        self.assertAlmostEqual(self.values["c_cm_dual_ff"], 40.0, delta=0.4)
+        self.assertAlmostEqual(self.values["c_cm_fallback_ff"], 199.92, delta=1.0)
 
     def test_missing_bank_fails(self):
         with self.assertRaises(ngspice.Failure):

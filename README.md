@@ -60,7 +60,7 @@ resonance in the band nearest 4 GHz.
 | Drain d1, min to max, dual (V) | 0.16 to 1.56 | 0.25 to 1.16 | 0.10 to 2.04 | |
 | Fraction of the cycle with the drain below 0.2 V, dual | 0.19 | 0 | 0.32 | at least 0.25 (unmet) |
 | Least gate gain G over the bands and tuning ends, dual | 0.82 | 0.90 | 0.73 | at least 2 (unmet) |
-| Even mode over 2·f0, band at 4 GHz, dual | 1.017 | 0.985 | 1.035 | 0.90 to 1.10 |
+| Even mode over 2·f0, band at 4 GHz, dual / fallback | 1.017 / 0.977 | 0.985 / 0.953 | 1.035 / 0.997 | dual 0.90 to 1.10 |
 | Even mode over 2·f0, every band, dual | 0.996 to 1.067 | 0.962 to 1.040 | 1.010 to 1.068 | 0.85 to 1.15 |
 | Drain 2nd harmonic, dual over fallback | 1.29 | 1.35 | 1.15 | at least 2 (unmet) |
 | Peak terminal voltage over rating, thick / thin oxide | 0.44 / 0.86 | 0.40 / 0.82 | 0.51 / 0.91 | at most 1 |
@@ -231,8 +231,9 @@ right, each with its MIM arrays beyond its switch, and the kit inverters in
 a short row of cells at the right end (doc/plots/bank_layout.png). Magic's
 full rules and the kit's KLayout deck find no error, and Netgen matches the
 drawing to cells/bank.sp. The figures below come from `signoff run
-signoff/bank.toml` in the CI run above; the bank bench drives d1/d2
-differentially at 4 GHz in dual-tank mode.
+signoff/bank.toml` in the CI run above. The bank bench drives d1/d2
+differentially at 4 GHz in both modes, and in common mode at 8 GHz, where
+the even-mode resonance sits, with all bands off.
 
 | Figure | tt_27C_1v80 | ss_105C_1v71 | ff_n40C_1v89 | Limit |
 |---|---|---|---|---|
@@ -242,9 +243,17 @@ differentially at 4 GHz in dual-tank mode.
 | Step of band bit 3 (fF) | 92.9 | 112.6 | 75.2 | |
 | Bit 3 over bit 0 | 9.09 | 9.09 | 9.10 | 7 to 9.7 |
 | On-state Q of the largest unit | 15.5 | 9.6 | 25.0 | |
+| Capacitance across d1/d2, all bands off, fallback (fF) | 278.5 | 304.5 | 253.2 | |
+| Common-mode capacitance of each side at 8 GHz, dual / fallback (fF) | 290.7 / 412.6 | 313.7 / 428.0 | 267.4 / 382.8 | |
 
-On the bank's schematic the same bench reads 8.08 to 8.11 for bit 3 over
-bit 0 and a Q of 26.2, 14.1 and 50.4. Extraction lowers every band at tt by
+The mode switch leaves the differential load as it is and adds 114 to
+122 fF to each side in common mode, the part of Cp that the floating
+midpoint hides in dual-tank mode. That is small against the common-mode
+capacitance of the whole drain node, so fallback moves the even mode only
+from 0.99–1.04 to 0.95–1.00 of 2·f0 (vco bench) and does not remove it
+(doc/failures.rst 2.12). On the bank's schematic the same bench reads 8.08
+to 8.11 for bit 3 over bit 0, a Q of 26.2, 14.1 and 50.4, and 122 fF
+added by the mode switch at tt. Extraction lowers every band at tt by
 87 to 162 MHz (2.3 to 3.8%), most in band 0 where the fixed capacitance
 weighs most; doc/bank_shift.rst lists each band in both modes (`make
 bank-shift`, vco bench on the schematic and on the extracted bank, at
