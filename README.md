@@ -27,7 +27,7 @@ detects lock and holds the registers, and a C++ event-driven loop model
 ## 1. Results
 
 Unless a table says otherwise, every figure below comes from one run: the
-CI run of 2026-12-22, `.ci/run` on a fresh clone of commit ed18852 on an
+CI run of 2026-12-23, `.ci/run` on a fresh clone of commit 83afda4 on an
 8-core machine, which ran `signoff run signoff/bank.toml` and `signoff run
 signoff/pll.toml` with every bench at its corners. Each table says whether
 its figures come from the schematic (transistor-level simulation of the
@@ -191,24 +191,26 @@ above, on an 8-core AMD EPYC machine, as each bench prints it (cpu_s).
 
 | Bench | tt_27C_1v80 | ss_105C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
-| vco | 556 | 546 | 563 |
-| vco_noise | 342 | 347 | 353 |
-| model | 918 | 978 | 898 |
-| loop (tt: both modes side by side) | 1219 | 629 | 763 |
-| divider (20 mismatch samples) | 711 | | |
-| logic (no corner) | 1.5 | | |
+| vco | 519 | 514 | 533 |
+| vco_noise | 339 | 343 | 351 |
+| model | 861 | 952 | 894 |
+| loop (tt: both modes side by side) | 1259 | 657 | 749 |
+| divider (20 mismatch samples) | 690 | | |
+| logic (no corner) | 1.6 | | |
 
-The whole CI run took 2527 s (42 minutes) of wall time on 8 cores and
-12,740 CPU seconds (212 CPU-minutes, 3.5 CPU-hours): the bank's sign-off
-about 30 s, the spec check of signoff/pll.toml 1422 s of wall time and its
-three faults 1048 s, since each circuit fault reruns its row's bench at
+The whole CI run took 2459 s (41 minutes) of wall time on 8 cores (nproc
+8) and 12,598 CPU seconds (210 CPU-minutes, 3.5 CPU-hours): the bank's
+sign-off about 30 s, the spec check of signoff/pll.toml 1372 s of wall time
+and its three faults 1028 s, since each circuit fault reruns its row's bench at
 every corner (the vco bench for the bank fault, the model bench for the
 pump fault). That is above the 30 minutes and the 2.5 CPU-hours that CI
 aims at. The extracted bank holds one device for each switch finger and
-259 wiring capacitors, and it raised the vco bench from about 330 to 555
-CPU-seconds a corner, vco_noise from 225 to 345 and model from 700 to 930,
+259 wiring capacitors, and it raised the vco bench from about 330 to 520
+CPU-seconds a corner, vco_noise from 225 to 345 and model from 700 to 900,
 against the CI run of commit 2ab73fd on the bank's schematic (10,757
-CPU-seconds, 37 minutes). A second fresh-clone run, of commit a54e156
+CPU-seconds, 37 minutes). An earlier run with the extracted bank, of
+commit ed18852 with the same circuits, took 2527 s and 12,740 CPU-seconds and gave the same figures
+to the last digit. A fresh-clone run of commit a54e156
 held to 2 of the 8 cores (`taskset -c 0,1`, so that every pool was sized
 for 2), gave the same figures to the last digit in 6726 s (112 minutes) of
 wall time and 12,060 CPU-seconds: the spec check 4301 s and the faults
