@@ -6,7 +6,7 @@ KIT_SPICE = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.s
 PYTHON   ?= python3
 CORNER   ?= tt_27C_1v80
 
-.PHONY: all kit layout bank-shift model model-test test signoff sim loop-whole crossings plots clean
+.PHONY: all kit layout bank-shift model model-test flow test signoff sim loop-whole crossings plots datasheet clean
 
 all: kit layout model
 
@@ -41,6 +41,10 @@ model:
 
 model-test:
 	$(MAKE) -C model test
+
+# Control logic through the stock OpenROAD flow, into build/flow
+flow:
+	flow/pll_ctrl.sh
 
 # Unit tests of the project's own measurements
 test: kit model-test
@@ -82,6 +86,12 @@ plots: layout
 	$(PYTHON) -m pip install --quiet matplotlib
 	$(PYTHON) tools/plots.py build/signoff/pll doc/plots
 	$${PYTHON_EXE:-/opt/eda/bin/python} tools/layout_png.py build/bank/bank.gds bank doc/plots/bank_layout.png
+
+# Performance and area tables of the datasheet, from the last signoff run's
+# folders (make datasheet RUN="fresh-clone CI run of commit abc1234")
+datasheet:
+	test -n "$(RUN)" || { echo "name the run: make datasheet RUN=..."; exit 1; }
+	$(PYTHON) tools/datasheet.py build/signoff/pll doc/performance.rst "$(RUN)"
 
 clean:
 	rm -rf build
