@@ -7,7 +7,7 @@
 * oscillator gate bias, and the reference leg of the PMOS tank current mirror.
 * A start-up leg pulls the PMOS rail down while the NMOS rail is still low.
 * The pump reference is a separate loop, in which a five-transistor OTA and an
-* NMOS follower hold a fixed fraction of vdd across a copy of the loop
+* NMOS follower hold a fixed fraction of vdd across two copies of the loop
 * filter's R_p, so the pump unit current is VDD/R and I_u*R_p tracks vdd. The
 * preset taps come from two ladders of res_high_po in the ratio 5:4:4:5. With en low
 * every bias rail is clamped to its off rail, while the ladder and the
@@ -32,7 +32,7 @@ Xcore_p2    pbias      pbias      vdd      vdd      sky130_fd_pr__pfet_01v8     
 Xcore_rs    core_src   vss        vss               sky130_fd_pr__res_high_po    w=1     l=10.7                                                   $ sets 25 uA
 
 * start-up
-Xstart_pu   start      en_b       vdd      vdd      sky130_fd_pr__pfet_01v8      w=0.42  l=10    ad=0.1218 as=0.1218 pd=1.42   ps=1.42            $ weak, about 0.3 uA
+Xstart_pu   start      en_b       vdd      vdd      sky130_fd_pr__pfet_01v8      w=0.42  l=3     ad=0.1218 as=0.1218 pd=1.42   ps=1.42            $ 3 to 5.5 uA, kicks the core within 10 ns of en
 Xstart_pd   start      nbias      vss      vss      sky130_fd_pr__nfet_01v8      w=2     l=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58            $ overrides the pull-up once nbias is up
 Xstart_off  start      en_b       vss      vss      sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 Xstart_kick pbias      start      vss      vss      sky130_fd_pr__nfet_01v8      w=1     l=0.5   ad=0.29   as=0.29   pd=2.58   ps=2.58
@@ -121,19 +121,23 @@ Xota_nb     ota_out    ota_mirror vss      vss      sky130_fd_pr__nfet_01v8     
 Xota_cc     ota_out    vss                          sky130_fd_pr__cap_mim_m3_1   w=11    l=11                                                     $ dominant pole
 Xoff_ota    ota_out    en_b       vss      vss      sky130_fd_pr__nfet_01v8      w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
 
-* follower and one R_p copy
-* The copy must match the filter's R_p exactly (res_high_po w=0.35 l=9.8),
+* follower and two R_p copies
+* Each copy must match the filter's R_p exactly (res_high_po w=0.35 l=9.8),
 * heads included, for I_u*R_p to track vdd across the resistor corners.
-Xforce_n    force_top  ota_out    force    vss      sky130_fd_pr__nfet_01v8_lvt  w=10    l=0.5   ad=2.9    as=2.9    pd=20.58  ps=20.58           $ low threshold keeps ota_out below the tail
+Xforce_n    force_top  ota_out    force    vss      sky130_fd_pr__nfet_01v8_lvt  w=10    l=0.5   ad=2.9    as=2.9    pd=20.58  ps=20.58  m=2      $ low threshold keeps ota_out below the tail; m=2 holds Vgs at eight units
 Xrref       force      vss        vss               sky130_fd_pr__res_high_po    w=0.35  l=9.8                                                    $ 25 uA, four pump units
+Xrref_b     force      vss        vss               sky130_fd_pr__res_high_po    w=0.35  l=9.8                                                    $ four more, for the diode's speed below
 
 * copy to the pump mirror diode
-* The diode carries four pump units, so its transconductance settles the pump
-* mirror gates with a 25 ns time constant instead of 100 ns.
-Xcopy_dio   force_top  force_top  vdd      vdd      sky130_fd_pr__pfet_01v8      w=8     l=2     ad=2.32   as=2.32   pd=16.58  ps=16.58  m=4      $ same Vsd as Xcopy_out
-Xcopy_out   iref_cp    force_top  vdd      vdd      sky130_fd_pr__pfet_01v8      w=8     l=2     ad=2.32   as=2.32   pd=16.58  ps=16.58  m=4
+* The diode carries eight pump units, so its transconductance settles the pump
+* mirror gates with a time constant of about 15 ns. At four units it was
+* 25 ns, and the kick that the pump cells' own bias gives iref_cp as it comes
+* up then decayed past the start-up budget at ss.
+Xcopy_dio   force_top  force_top  vdd      vdd      sky130_fd_pr__pfet_01v8      w=8     l=2     ad=2.32   as=2.32   pd=16.58  ps=16.58  m=8      $ same Vsd as Xcopy_out
+Xcopy_out   iref_cp    force_top  vdd      vdd      sky130_fd_pr__pfet_01v8      w=8     l=2     ad=2.32   as=2.32   pd=16.58  ps=16.58  m=8      $ eight units
 Xoff_copy   force_top  en         vdd      vdd      sky130_fd_pr__pfet_01v8      w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
 Xcp_n       iref_cp    iref_cp    vss      vss      sky130_fd_pr__nfet_01v8      w=5     l=2     ad=1.45   as=1.45   pd=10.58  ps=10.58  m=4      $ four units, each pump unit copies one
+Xcp_n_b     iref_cp    iref_cp    vss      vss      sky130_fd_pr__nfet_01v8      w=5     l=2     ad=1.45   as=1.45   pd=10.58  ps=10.58  m=4      $ four more, for the eight-unit copy
 Xoff_cp     iref_cp    en_b       vss      vss      sky130_fd_pr__nfet_01v8      w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
 
 * pump gate precharge

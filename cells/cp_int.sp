@@ -17,7 +17,11 @@
 * ----------------------------------------------------------------------------
 Xbias_na  bmid  iref_cp vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=2 m=16 ad=0.70 as=0.70 pd=5.38 ps=5.38  $ sixteen sink units settle pbias within the start-up
 Xbias_nb  pbias iref_cp bmid vss sky130_fd_pr__nfet_01v8 w=2.4 l=2 m=16 ad=0.70 as=0.70 pd=5.38 ps=5.38
-Xbias_p   pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=7.9 l=1 m=16 ad=2.29 as=2.29 pd=16.38 ps=16.38  $ 1% under sixteen units, centres up against dn
+* At ss and -40 C the hvt enables leave the sources 0.55 V of drain voltage
+* against 1.15 V on the diode, so up ran 2.5% low. An lvt enable under the
+* diode takes back about a third of that, and moves up by 0.1% at tt.
+Xbias_p   pmid  pbias vdd vdd sky130_fd_pr__pfet_01v8 w=7.9 l=1 m=16 ad=2.29 as=2.29 pd=16.38 ps=16.38  $ 1% under sixteen units, centres up against dn
+Xbias_en  pbias vss pmid vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58        $ one a unit as in the sources, lvt at its shortest L
 
 * ----------------------------------------------------------------------------
 * Code inversion
@@ -110,6 +114,7 @@ Xdump_cap dump vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7                     
 * ----------------------------------------------------------------------------
 Cw_pbias  pbias  vss 5f
 Cw_bmid   bmid   vss 0.5f
+Cw_pmid   pmid   vss 0.5f
 Cw_kib0   kib0   vss 0.5f
 Cw_kib1   kib1   vss 0.5f
 Cw_kib2   kib2   vss 0.5f

@@ -55,12 +55,12 @@ Xsrc3     src3 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 m=8  ad=2.32 as=2.3
 Xsrc4     src4 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 m=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Xsrc5     src5 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 m=32 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-Xpen0     psum kpb0 src0 vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 m=1  ad=0.87 as=0.87 pd=6.58 ps=6.58  $ 10 mV at full code
-Xpen1     psum kpb1 src1 vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 m=2  ad=0.87 as=0.87 pd=6.58 ps=6.58
-Xpen2     psum kpb2 src2 vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 m=4  ad=0.87 as=0.87 pd=6.58 ps=6.58
-Xpen3     psum kpb3 src3 vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 m=8  ad=0.87 as=0.87 pd=6.58 ps=6.58
-Xpen4     psum kpb4 src4 vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 m=16 ad=0.87 as=0.87 pd=6.58 ps=6.58
-Xpen5     psum kpb5 src5 vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 m=32 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xpen0     psum kpb0 src0 vdd sky130_fd_pr__pfet_01v8_hvt w=3 l=0.15 m=1  ad=0.87 as=0.87 pd=6.58 ps=6.58  $ hvt, an off standard enable leaks 70 nA at 105 C
+Xpen1     psum kpb1 src1 vdd sky130_fd_pr__pfet_01v8_hvt w=3 l=0.15 m=2  ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xpen2     psum kpb2 src2 vdd sky130_fd_pr__pfet_01v8_hvt w=3 l=0.15 m=4  ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xpen3     psum kpb3 src3 vdd sky130_fd_pr__pfet_01v8_hvt w=3 l=0.15 m=8  ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xpen4     psum kpb4 src4 vdd sky130_fd_pr__pfet_01v8_hvt w=3 l=0.15 m=16 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xpen5     psum kpb5 src5 vdd sky130_fd_pr__pfet_01v8_hvt w=3 l=0.15 m=32 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * ----------------------------------------------------------------------------
 * Local switch drivers
