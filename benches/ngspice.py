@@ -24,6 +24,9 @@ FAILED = re.compile(r"^\s*(?:error: measure\s+(\S+)|\.?meas(?:ure)?\s+\w+\s+(\S+
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+|nan|inf)\b", re.M)
 
 
+CPU_LOCK = threading.Lock()
+
+
 class Failure(RuntimeError):
     pass
 
@@ -61,6 +64,7 @@ def simulate(corner, name, text, minutes=30, expect=()):
 
     The values also hold ngspice_cpu_s, the CPU seconds of this ngspice run
     alone, because the kit's models stop ngspice's own rusage from printing.
+    The same figure is added to ngspice_cpu.txt in the run folder.
     """
     path = corner.folder / f"{name}.sp"
     path.write_text(text)
@@ -88,6 +92,8 @@ def simulate(corner, name, text, minutes=30, expect=()):
     if missing := [key for key in expect if key.lower() not in values]:
         raise Failure(f"{name}: no value printed for {', '.join(missing)}")
     values["ngspice_cpu_s"] = usage.ru_utime + usage.ru_stime
+    with CPU_LOCK, open(corner.folder / "ngspice_cpu.txt", "a") as ledger:
+        ledger.write(f"{name} {values['ngspice_cpu_s']:.2f}\n")
     return output, values
 
 

@@ -32,6 +32,7 @@ import math
 import os
 import re
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -72,13 +73,15 @@ DIVIDER_PINS = ["xdiv.clkp", "xdiv.clkn"]     # thin-oxide gates behind the divi
 THIN_MODELS  = ("cap_var_lvt", "nfet_01v8", "pfet_01v8")
 THICK_MODELS = ("nfet_g5v0d10v5", "pfet_g5v0d10v5")
 
-# Expected gate bias at 27 C and its slope, from the bias cell's operating
-# point, for the start-up kick of start_lines. A larger kick drives tens of
+# Differential drain swing below which a timed window has no oscillation to
+# time: a decayed residue still crosses zero, at the frequency of whatever
+# rings last, and must never read as a tuning point
+SWING_FLOOR_V = 0.05
+
+# Start kick of the gates about their bias. A larger kick drives tens of
 # milliamperes through the gate coil at t = 0, and the operating point with it
 # has failed on the varactor model ("out of range for cosh").
-GATE_BIAS    = {"tt": 1.153, "ss": 1.185, "ff": 1.136, "sf": 1.153, "fs": 1.153}
-GATE_BIAS_TC = 0.35e-3
-KICK_V       = 0.06
+KICK_V        = 0.06
 
 TIE = "X{name} vss vss vdd vdd {hi} {lo} sky130_fd_sc_hd__conb_1"
 
@@ -187,11 +190,34 @@ def nodesets(corner, band, mode, bank="xv.xbank"):
     return [".nodeset " + " ".join(guesses)]
 
 
+GATE_BIAS = {}
+GATE_BIAS_LOCK = threading.Lock()
+
+
 def gate_bias(corner):
-    """Expected operating point of vg_osc at the corner."""
-    if corner.process not in GATE_BIAS:
-        raise Failure(f"no gate bias known for process {corner.process}")
-    return GATE_BIAS[corner.process] + GATE_BIAS_TC * (corner.temp - 27.0)
+    """Operating point of vg_osc at the corner, from the bias cell with the oscillator on it.
+
+    The start kick is centred on it. vg_osc sits behind a 2 Mohm filter, so a
+    kick about any other level holds the gates there for microseconds, and
+    with high passives a table value starved the pair into triode.
+    """
+    with GATE_BIAS_LOCK:
+        if corner.name not in GATE_BIAS:
+            vcm = corner.vdd / 2
+            lines = circuit(corner, "dual", 0, f"DC {vcm:.4f}", f"DC {vcm:.4f}", kick=False)
+            lines += [".control", "set num_threads=1", "op", "let gate_bias = v(vg_osc)", "print gate_bias", ".endc"]
+            _, values = simulate(corner, "gate_bias", deck(corner, "* vco gate bias", "\n".join(lines),
+                                                             includes=["cells/vco.sp"]),
+                                 minutes=5, expect=["gate_bias"])
+            GATE_BIAS[corner.name] = operating_bias(values["gate_bias"], corner.vdd)
+        return GATE_BIAS[corner.name]
+
+
+def operating_bias(value, vdd):
+    """A gate bias read from the operating point, which must lie inside the supply."""
+    if not 0.3 * vdd < value < vdd:
+        raise Failure(f"gate bias {value:.4f} V at vdd {vdd:.2f} V: the bias cell did not start")
+    return value
 
 
 def start_lines(instance, corner):
@@ -316,7 +342,9 @@ def sweep_deck(corner, mode, band, which, extra_load=None, tag="vco", pairs=None
     lines += [".control", "set num_threads=1", f"tran {T_STEP:.3e} {stop:.4e} 0 {T_STEP:.3e}"]
     lines += window_measures(count, INTEGRAL if which == "i" else PROPORTIONAL)
     if pairs:
-        start, end = T_START, T_START + count * T_WINDOW
+        # stress is read while the ramp lies within the supply, since no pump drives a tuning node beyond it
+        reach = 1.0 if span[1] <= corner.vdd else (corner.vdd - span[0]) / (span[1] - span[0])
+        start, end = T_START, T_START + reach * count * T_WINDOW
         lines += peak_measures(pairs["thick"], "hv", start, end) + peak_measures(pairs["thin"], "lv", start, end)
     lines.append(".endc")
     return deck(corner, f"* vco {mode} band {band} {which} ramp", "\n".join(lines), includes=["cells/vco.sp"]), count
@@ -366,9 +394,18 @@ def window_points(values, count):
         span = values[f"tb{k}"] - values[f"ta{k}"]
         if not span > 0:
             raise Failure(f"window {k}: no whole cycles")
+        swing = window_swing(values[f"d_sin{k}"], values[f"d_cos{k}"], span)
+        if swing < SWING_FLOOR_V:
+            raise Failure(f"window {k}: drain swing {swing * 1e3:.3g} mV is below {SWING_FLOOR_V * 1e3:.0f} mV, "
+                          "so the oscillation has died")
         gain = gate_gain({key: values[f"{key}{k}"] for key in ("d_sin", "d_cos", "g_sin", "g_cos")}, f"window {k}")
         points.append((values[f"bias{k}"] - values[f"var{k}"], CYCLES / span, gain))
     return points
+
+
+def window_swing(sine, cosine, span):
+    """Amplitude of the differential drain fundamental, from its integrals over whole cycles."""
+    return 2 * math.hypot(sine, cosine) / span
 
 
 def interpolate(points, at, what="curve"):

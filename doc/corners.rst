@@ -11,9 +11,10 @@ cold. The specification's ranges also allow the crossings below, so the
 shortest bench of each block was run once at each of them, outside CI, by
 `make crossings` (benches/crossings.toml adds the corners and a `blocks`
 bench that runs the detector, pump, filter, preset and start-up
-measurements of benches/blocks.py alone). Every figure is schematic. The
-divider bench ran two fixed-seed mismatch samples at each crossing, the
-others the nominal devices.
+measurements of benches/blocks.py alone). The vco bench simulates the
+extracted bank, and every other figure is schematic. The divider bench ran
+two fixed-seed mismatch samples at each crossing, the others the nominal
+devices.
 
 1. Corners
 ----------
@@ -52,8 +53,9 @@ The crossings are named as the sign-off corners are.
 2. Oscillator (vco bench)
 -------------------------
 
-The range rows and the technique rows of the vco bench read as follows in
-dual-tank mode (fallback in brackets where it differs in kind).
+The vco bench simulates the capacitance extraction of the drawn bank with
+the other cells as schematic. Its range and technique rows read as follows,
+dual-tank / fallback.
 
 .. list-table::
    :header-rows: 1
@@ -64,84 +66,125 @@ dual-tank mode (fallback in brackets where it differs in kind).
      - ss_lowrc_105C_1v71
      - ff_highrc_n40C_1v89
    * - Lowest frequency (GHz, at most 3.90)
-     - 3.532
-     - 3.780
-     - **3.904** (3.909)
-     - 3.374
+     - 3.498 / 3.499
+     - 3.743 / 3.743
+     - 3.856 / 3.856
+     - 3.384 / 3.383
    * - Highest frequency (GHz, at least 4.10)
-     - 4.233
-     - 4.335
-     - 4.474
-     - **11.42**, a parasitic mode; the tuning sweep reads 4.107
+     - 4.158 / 4.170
+     - 4.257 / 4.267
+     - 4.379 / 4.391
+     - **4.020 / 4.035**
    * - Least overlap (MHz)
-     - 95
-     - 94
-     - 95
-     - 41
+     - 76 / 79
+     - 72 / 76
+     - 75 / 77
+     - 69 / 77
    * - Tank current (mA)
-     - **5.3**
-     - 11.4
-     - 12.1
-     - **5.4**
+     - **5.27**
+     - 11.12
+     - 12.07
+     - **5.49**
    * - Least G over bands and tuning ends
-     - 1.03
-     - 0.77
-     - 0.94
-     - 0.12 (the parasitic mode)
+     - 0.92 / 0.92
+     - 0.70 / 0.70
+     - 0.79 / 0.79
+     - 0.84 / 0.84
    * - Clipping fraction
-     - 0.21
-     - 0
-     - 0
-     - 0.39
+     - 0.32 / 0.29
+     - 0 / 0.06
+     - 0 / 0
+     - 0.27 / 0.25
    * - Even mode over 2·f0, band nearest 4 GHz
-     - 0.95
-     - 1.05
-     - 1.01
-     - 1.01
+     - 0.968 / 0.925
+     - 1.054 / 1.022
+     - 1.009 / 0.984
+     - 1.023 / 0.967
    * - Drain second harmonic, dual over fallback
-     - 1.46
-     - 1.33
-     - 1.31
-     - 1.40
+     - 1.35
+     - 1.21
+     - 1.22
+     - 1.30
    * - Thick and thin peak over rating
-     - 0.36 and 0.76
-     - 0.49 and 0.91
-     - 0.44 and 0.98
-     - 0.43 and 0.79
+     - 0.37 and 0.78
+     - 0.53 and 0.93
+     - 0.48 and 0.90
+     - 0.42 and 0.81
    * - Least k_vi span (MHz)
-     - 122
-     - 118
-     - 123
-     - 82
+     - 108 / 110
+     - 104 / 107
+     - 110 / 112
+     - 104 / 108
    * - CPU (s)
-     - 271
-     - 317
-     - 396
-     - 415
+     - 376
+     - 407
+     - 429
+     - 387
 
-Three findings need work and stand in signoff/pending:
+Extraction moves every band down by 2.3 to 3.8% (doc/bank_shift.rst), so
+the lowest frequency clears 3.90 GHz at every crossing, by 44 MHz at
+ss_lowrc_105C_1v71, and the top of the range falls short instead. Two
+findings stand in signoff/pending:
 
 - The tank current follows the bias core's resistor, so it runs from
   5.3 mA (high passives, cold) to 12.1 mA (low passives, hot) against 8 mA.
-- With high passives and fast devices at −40 °C one run of band 0 started
-  in a parasitic mode near 11.4 GHz with the gates almost still, at the
-  5.4 mA that the tank source then gives.
-- The 16 bands cover the sign-off corners, whose devices and passives move
-  the same way, but not the crossings, which move the bands by about 7%
-  against each other: the lowest frequency misses 3.90 GHz by 4 MHz with
-  slow devices and low passives, and the highest clears 4.10 GHz by only
-  7 MHz with fast devices and high passives. The bank needs a wider span.
+- With fast devices and high passives at −40 °C the highest band reaches
+  4.020 GHz (4.035 GHz in fallback), 80 MHz short of 4.10 GHz. The same
+  bank gives 3.856 GHz at the bottom with slow devices and low passives.
+  Between these two crossings the bands move by 9% against each other, so
+  the range must reach a ratio of about 1.15 at every corner, and it
+  reaches 1.136 at ss_lowrc_105C_1v71. The bank needs about 1% more
+  tuning ratio and a new centre. That moves every band at the sign-off
+  corners too and was not attempted in this revision.
 
-The clipping, gate gain and second-harmonic rows are missed at every
-corner for the reason given in doc/failures.rst (sections 2.8 and 8).
+An earlier run of these crossings read 11.2 GHz at the top of the range
+at ff_highrc_n40C_1v89, which was first taken for a parasitic mode. The
+oscillation had died in bands 5 to 15, and the bench counted zero
+crossings of a residue below 0.1 mV. The cause was the bench's start
+kick, which centred the gates on a gate bias estimated from process and
+temperature alone (1.113 V there, against the bias cell's own 1.039 V with
+high passives). The 2 MΩ filter of the bias cell held vg_osc at the
+estimate for microseconds, and the pair took the whole 5.5 mA in triode.
+The bench now centres the kick on the operating point of vg_osc in the
+same deck, fails a window whose drain swing is below 50 mV, and reads the
+terminal stress only while vtune_i lies within the supply, since no pump
+drives it beyond (doc/failures.rst 6.13). The table above comes from the
+bench so mended.
+
+The gate gain and second-harmonic rows are missed at every crossing, and
+the clipping row at the two hot ones, for the reason given in
+doc/failures.rst (sections 2.8 and 8).
 
 3. Divider chain (divider bench)
 --------------------------------
 
-The chain divides by 2 and by 32 at every crossing. The quadrature error of
-the two mismatch samples is 2.70 to 2.84° (ss_n40C_1v71), 0.84 to 1.26°
-(ff_105C_1v71), 2.27 to 2.43° (ss_lowrc_105C_1v71) and 0.58 to 1.02°
-(ff_highrc_n40C_1v89), against 5°, and the duty error at most 2.3%.
+The chain divides by 2 and by 32 at every crossing. The two mismatch
+samples at 4 GHz read as follows, the same figures as before div4 drove
+fbi and fbq through kit clock buffers.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_n40C_1v71
+     - ff_105C_1v71
+     - ss_lowrc_105C_1v71
+     - ff_highrc_n40C_1v89
+   * - Quadrature error (°, at most 5)
+     - 2.70 to 2.84
+     - 0.84 to 1.26
+     - 2.27 to 2.43
+     - 0.58 to 1.02
+   * - Duty error (%)
+     - 1.09 to 1.30
+     - 1.78 to 1.87
+     - 2.02 to 2.26
+     - 1.64
+   * - CPU (s, both samples)
+     - 57
+     - 58
+     - 67
+     - 59
 
 4. Detector, pumps, filter and bias (blocks bench)
 --------------------------------------------------
@@ -202,11 +245,19 @@ which the 150 to 250 ps window cannot hold, and the proportional pump loses
 its match with fast devices at 105 °C and 1.71 V. Both stand in
 signoff/pending.
 
-The runs took 2,445 CPU-seconds in all on an 8-core machine. They used
-the cells as of commit bda5bc1, before div4 drove fbi and fbq through kit
-clock buffers (doc/failures.rst 4.13); that change is outside the
-quadrature path, and the crossings were not run again after it. They
-also predate the drawn bank: the vco figures above come from the bank's
-schematic with Cp of 11.97 µm, and extraction with Cp of 9.50 µm moves
-every band (doc/bank_shift.rst), so the range rows at the crossings are to
-be read again on the extracted bank.
+The vco and divider figures come from runs on commit 6e9a534. The vco
+bench simulated the capacitance extraction of build/bank/bank.gds with the
+bias, coils, core and CML divider as schematic. The divider bench holds no
+bank, so its figures are schematic. The work tree was clean when the runs
+began. While they ran, cells/bias.sp gained a second R_p copy and an
+eight-unit pump reference mirror, which the vco runs at ss_lowrc_105C_1v71
+and ff_highrc_n40C_1v89 took up, and benches/ngspice.py a ledger of
+ngspice CPU time. The bias change is confined to the pump reference, and
+an operating point of the oscillator at ss_n40C_1v71 gives the same gate
+bias and tank current with either netlist. The eight runs took 1,883
+CPU-seconds (1,642 for the vco bench and 241 for the divider bench), each
+held to three cores of an 8-core machine. The blocks runs of section 4
+took 758 CPU-seconds at commit bda5bc1, before div4 drove fbi and fbq
+through kit clock buffers (doc/failures.rst 4.13). They also predate the
+drawn bank and the later changes to the detector, pump and bias cells, so
+the blocks figures are to be read again.

@@ -313,24 +313,44 @@ class NodeSets(unittest.TestCase):
 
 class StartLines(unittest.TestCase):
     class Corner:
-        def __init__(self, process, temp):
-            self.process, self.temp = process, temp
+        name = "tt_known"
 
-    def test_symmetric_about_the_bias(self):
-        line = vco.start_lines("xpll.xvco", self.Corner("tt", 27.0))[0]
+    def setUp(self):
+        vco.GATE_BIAS[self.Corner.name] = 1.0392
+
+    def tearDown(self):
+        vco.GATE_BIAS.pop(self.Corner.name, None)
+
+    def test_symmetric_about_the_operating_bias(self):
+        line = vco.start_lines("xpll.xvco", self.Corner())[0]
         values = [float(word.split("=")[1]) for word in line.split()[1:]]
         self.assertIn("v(xpll.xvco.g1)", line)
-        self.assertAlmostEqual(sum(values) / 2, vco.GATE_BIAS["tt"], places=4)
+        self.assertAlmostEqual(sum(values) / 2, 1.0392, places=4)
         self.assertAlmostEqual(values[0] - values[1], 2 * vco.KICK_V, places=4)
 
-    def test_temperature_slope_sign(self):
-        cold = vco.gate_bias(self.Corner("tt", -40.0))
-        hot = vco.gate_bias(self.Corner("tt", 105.0))
-        self.assertLess(cold, hot)
+    def test_bias_inside_the_supply(self):
+        self.assertEqual(vco.operating_bias(1.15, 1.8), 1.15)
 
-    def test_unknown_process_fails(self):
+    def test_unstarted_or_railed_bias_fails(self):
+        for value in (0.0, 0.2, 1.8, 1.95):
+            with self.assertRaises(Failure):
+                vco.operating_bias(value, 1.8)
+
+
+class WindowSwing(unittest.TestCase):
+    def test_known_amplitude(self):
+        # v = 1.5 sin(w t) over 5 cycles: its sine integral is 1.5 * span / 2
+        span = vco.CYCLES / F0
+        self.assertAlmostEqual(vco.window_swing(1.5 * span / 2, 0.0, span), 1.5, places=9)
+        self.assertAlmostEqual(vco.window_swing(0.0, -1.5 * span / 2, span), 1.5, places=9)
+
+    def test_dead_oscillation_fails(self):
+        levels = RampCurve.levels
+        values = windows(levels)
+        span = values["tb4"] - values["ta4"]
+        values["d_sin4"], values["d_cos4"] = 1e-4 * span / 2, 0.0
         with self.assertRaises(Failure):
-            vco.start_lines("xv", self.Corner("nokit", 27.0))
+            vco.window_points(values, len(levels))
 
 
 if __name__ == "__main__":
