@@ -10,19 +10,40 @@ iritankpll datasheet
 
 iritankpll is a 4.000 GHz integer-N charge-pump PLL for the clock and strobe
 timing of a 4 Gb/s-per-pin DRAM interface PHY on SKY130. A 125 MHz reference
-locks a dual-tank hard-clipping LC oscillator through a divide-by-32, and a
-CML master-slave divider delivers 2 GHz I, IB, Q and QB phases into the PHY
-clock tree. The oscillator's floating drain capacitor gives a second
-resonance at twice the oscillation frequency, which shapes the drain
-waveform as in the reference paper on the dual-tank hard-clipping LC VCO
-(section II). An NMOS switch at the capacitor midpoint removes that resonance
-and gives a conventional-tank fallback mode selected by register.
+locks a dual-tank LC oscillator through a divide-by-32, and a CML
+master-slave divider delivers 2 GHz I, IB, Q and QB phases into the PHY
+clock tree. The oscillator's floating drain capacitor Cp gives a second
+resonance at twice the oscillation frequency, which is meant to shape the
+drain waveform towards hard clipping, as in the reference paper on the
+dual-tank hard-clipping LC VCO (section II). An NMOS switch at the midpoint
+of Cp gives a conventional-tank fallback mode, selected by register.
+
+Separate proportional and integral charge pumps drive separate varactors,
+so the proportional path needs no large series capacitor. The control logic
+(rtl/pll_ctrl.sv, 62.5 MHz) powers the bias up, searches the 16 bands with a
+frequency counter, trims the proportional gain from the measured oscillator
+gain, watches lock and holds the registers.
+
+The block diagram below shows the signal path.
+
+.. code-block:: text
+
+    ref 125M -> pfd (late, early) -+-> cp_prop -> R_p || C_p to vcm -> vtune_p -+
+                                   +-> cp_int --> C_i ----------------> vtune_i -+
+                                                                                 v
+                      band[3:0], mode ------------> vco (coil_p, coil_s, vco_core, bank)
+                                                                                 | d1, d2
+    fbi, fbq <- div4 <- div_tspc <- div_tspc <- cml2cmos <- div_cml <-------------+
+    125 MHz     500 MHz  1 GHz       2 GHz                  | I, IB, Q, QB
+                                                   4 x cml2cmos -> ctree_stage
+    pll_ctrl (clk_ref / 2): sequencer, band search, gain trim, lock detect, registers
 
 2. Pins
 -------
 
-The top level (cells/pll_top.sp) has the pins below. Codes are static CMOS
-levels from the control logic's registers.
+The analog top level (cells/pll_top.sp) has the pins below. Codes are static
+CMOS levels driven by the control logic, whose own ports are listed in
+section 4.
 
 .. list-table::
    :header-rows: 1
@@ -76,11 +97,53 @@ levels from the control logic's registers.
      - 1.8 V ±5%
      -
 
-3. Conditions
--------------
+3. Operating conditions
+-----------------------
 
-Every figure is given at the corners below, with the transistor, resistor
-and capacitor corners of the kit.
+The IP is specified over the conditions below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Minimum
+     - Typical
+     - Maximum
+     - Unit
+   * - Supply vdd
+     - 1.71
+     - 1.80
+     - 1.89
+     - V
+   * - Junction temperature
+     - −40
+     - 27
+     - 105
+     - °C
+   * - Reference frequency
+     -
+     - 125.000
+     -
+     - MHz
+   * - Reference edge, 10 to 90%, at the reference buffer's input
+     -
+     - 50
+     -
+     - ps
+   * - Output frequency, oscillator / delivered phases
+     -
+     - 4.000 / 2.000
+     -
+     - GHz
+
+The reference is modelled as a pulse source behind 50 Ω and a kit
+clkbuf_2. The jitter figures assume a reference phase noise of
+−130 dBc/Hz at 10 kHz, falling at 20 dB per decade to a floor of
+−160 dBc/Hz.
+
+Every figure is given at the three sign-off corners below, with the kit's
+transistor, resistor and capacitor corners. Four further crossings of these
+ranges were run outside CI (doc/corners.rst).
 
 .. list-table::
    :header-rows: 1
@@ -106,31 +169,114 @@ and capacitor corners of the kit.
      - −40 °C
      - low
 
-4. Performance
+4. Control logic and registers
+------------------------------
+
+.. include:: registers.rst
+
+5. Application notes
+--------------------
+
+5.1 Start-up
+~~~~~~~~~~~~
+
+Apply vdd and a running reference, then release rst_n. The enable bit
+resets to 1, so the sequencer leaves IDLE at once: BIAS holds the pumps off
+and the divider in reset for 0.256 µs while the bias settles, SEARCH finds
+the band in 5.6 µs, TRIM sets Kp and Ki in 2.35 µs, and ACQUIRE releases the
+filter presets. The loop model locks 9.2 to 10.0 µs after reset at every
+corner in both modes (section 6.3). The phases run during calibration, but
+their frequency is off by up to one band (about 44 MHz at the oscillator),
+so the PHY must gate its clock tree until lock (register 0x4 bit 0, or the
+lock output) is set.
+
+5.2 Register writes
+~~~~~~~~~~~~~~~~~~~
+
+Registers are written on the rising edge of clk_ref while reg_we is high.
+The usual writes are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Action
+     - Write
+     - Effect
+   * - Select fallback mode
+     - 0x0 ← 0x07
+     - enable, fallback, auto_relock; calibration restarts from BIAS
+   * - Return to dual-tank mode
+     - 0x0 ← 0x05
+     - calibration restarts from BIAS
+   * - Power down
+     - 0x0 ← 0x00
+     - the sequencer returns to IDLE with the bias off
+   * - Recalibrate
+     - 0x0 ← 0x0D
+     - start bit with enable and auto_relock kept
+   * - Fix the band
+     - 0x1 ← 0x80 + band
+     - the band drives the bank at once and later calibrations skip the search
+   * - Fix the loop gain
+     - 0x2 ← 0x80 + Kp, 0x3 ← 0x80 + Ki
+     - later calibrations skip the trim
+
+A fixed band or gain is meant for characterisation. The trim follows the
+oscillator gain over corners, and a fixed Kp gives up that correction.
+
+5.3 Loss of lock and calibration failure
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In LOCKED, lock falls when 4 of the last 32 logic cycles carry a late or
+early flag, or when a 64-cycle frequency window reads outside 256 ± 4.
+loss_of_lock is then set and held. With auto_relock set, the sequencer
+recalibrates from BIAS, which takes the same 10 µs as a start, and the PHY
+must hold traffic until lock returns. Writing clear_loss (0x0 bit 4) clears
+the flag. count_error (register 0x5) and state (register 0x4) show where a
+calibration stopped.
+
+cal_fail is set, and the loop is held closed on its last codes in HOLD,
+when no band reads within 512 ± 5, the proportional trim reads a gain step
+below n0/4, Kp leaves 8 to 63, or ACQUIRE runs 4 µs without lock. HOLD never
+retries by itself. The PHY should then check the reference, recalibrate
+once with the start bit, and, if calibration fails again, try fallback
+mode.
+
+6. Performance
 --------------
 
-The figures at the three corners, each with the bench and the run that made
-it and whether it comes from the schematic, the loop model or an estimate,
-are tabulated in section 1 of README.md. The bank is drawn, and every
-bench that holds it simulates its capacitance extraction (section 5.1); the
-other blocks are schematic. The headline figures of that table are, in
-dual-tank mode:
+Each figure below names the bench that measured it. "Schematic" means the
+hand-written cells simulated with junction areas and, in the undrawn
+blocks, estimated wire loads, with the drawn bank simulated from its
+capacitance extraction. "Loop model" means model/ fed with figures that the
+same bench measured on that schematic at the corner. Phase noise and
+random jitter are estimates from device noise and simulated sensitivities.
 
-* range: the 16 bands cover the range with overlap in both modes at every
-  corner (vco bench);
-* phase noise at 1 MHz: under −108 dBc/Hz at every corner (vco_noise bench,
-  estimate);
-* loop bandwidth 4.2 to 4.4 MHz after trim, peaking under 1.0 dB, lock in
-  under 10 µs from reset, random jitter well under 1.5 ps (model bench,
-  loop model with block figures; jitter an estimate);
-* lock held within 8 ps in the settling run and a 250 ps phase step
-  corrected by 77 to 97% in ten reference cycles on the whole transistor
-  deck (loop bench); the whole transistor loop from a 1 ns step settled
-  to a mean phase error of 0.6 to 7.8 ps in 2.3 µs (make loop-whole, run
-  before the bank was drawn, on its schematic);
-* quadrature error under 5° over 20 mismatch samples (divider bench).
+.. include:: performance.rst
 
-5. Blocks
+The plots below come from the same run at tt_27C_1v80 (`make plots`).
+
+.. figure:: plots/tuning_curves.png
+
+   Tuning curves of the 16 bands in both modes (vco bench, schematic with
+   the extracted bank).
+
+.. figure:: plots/vco_waveforms.png
+
+   One cycle of the drains and gates in both modes, band nearest 4 GHz
+   (vco bench, schematic with the extracted bank).
+
+.. figure:: plots/phase_noise.png
+
+   Phase noise at 1 MHz offset by source in both modes (vco_noise bench,
+   estimate).
+
+.. figure:: plots/lock_transient.png
+
+   Settling run and the ten-cycle transistor run with the loop model from
+   the same start, in both modes (loop bench and loop model).
+
+7. Blocks
 ---------
 
 The blocks below make up the top level.
@@ -158,7 +304,7 @@ The blocks below make up the top level.
    * - vco
      - dual-tank core: nfet_g5v0d10v5 pair (W 200 µm), drain coil 2 nH and
        gate coil 1.33 nH of Q 10, floating Cp (9.5 µm MIM a side), 4-bit
-       bank and mode switch in nfet_g5v0d10v5 (drawn, section 5.1),
+       bank and mode switch in nfet_g5v0d10v5 (drawn, section 7.2),
        thin-oxide varactors on the gates behind MIM dividers
      - vco and vco_noise benches
    * - div_cml
@@ -173,13 +319,11 @@ The blocks below make up the top level.
    * - pll_ctrl
      - synthesisable SystemVerilog: sequencer, binary band search, gain
        trim, lock and loss-of-lock detection, registers
-     - logic bench (Icarus and Verilator, 20 cases and a reset test)
+     - logic bench (Icarus and Verilator) and flow bench (OpenROAD)
 
-The loop bench reads the total supply power in lock on the whole
-transistor deck; the per-block split of earlier revisions was not measured
-again in this one.
+.. include:: area.rst
 
-5.1 Drawn bank
+7.2 Drawn bank
 ~~~~~~~~~~~~~~
 
 The bank (floating Cp, mode switch, 4-bit drain and gate banks, and the
@@ -199,9 +343,9 @@ metal4 at the right edge.
    bias resistors beside each unit, the inverters at the right end.
 
 The table below gives the figures of the bank bench on the extracted
-layout, from `signoff run signoff/bank.toml` in the CI run named in section
-1 of README.md. The bench drives d1/d2 differentially at 4 GHz in both
-modes, and in common mode at 8 GHz with all bands off.
+layout, from `signoff run signoff/bank.toml` in the run named in section 6.
+The bench drives d1/d2 differentially at 4 GHz in both modes, and in common
+mode at 8 GHz with all bands off.
 
 .. list-table::
    :header-rows: 1
@@ -241,21 +385,63 @@ modes, and in common mode at 8 GHz with all bands off.
 
 The mode switch leaves the differential load unchanged and adds 114 to
 122 fF to each side in common mode, which moves the even-mode resonance
-by about 4% in fallback rather than removing it (section 7).
+by about 4% in fallback rather than removing it (section 9).
 
 Extraction lowers each band's frequency at tt as the table below gives
 (vco bench at vtune_i = 0.9 V, bank schematic against its extraction,
-`make bank-shift` at commit 291af88); Cp was re-sized for the drawn wiring (doc/failures.rst
-9.4).
+`make bank-shift` at commit 291af88). Cp was re-sized for the drawn wiring
+(doc/failures.rst 9.4).
 
 .. include:: bank_shift.rst
 
-6. Control logic
-----------------
+8. Second PLL instance
+----------------------
 
-.. include:: registers.rst
+A PHY with a second clock domain (for example a separate write-strobe
+clock) can place a second PLL beside the first. This is later work, and
+nothing of it is built or simulated here. The two instances would share
+the parts that carry no per-loop state and repeat the rest, as below.
 
-7. Deviations from the plan
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Shared or repeated
+     - Reason
+   * - Beta multiplier, CML tail and gate bias references
+     - shared, with a mirror leg per instance
+     - one reference current serves both, as the bias already fans out to
+       several mirrors
+   * - Pump reference (V/R loop with its R_p copy)
+     - repeated
+     - I·R_p must track each instance's own filter resistor within 3%
+   * - Preset ladders
+     - shared
+     - static taps, each driving only preset switches
+   * - Detector, pumps, filter, oscillator, dividers, buffers
+     - repeated
+     - the loop itself
+   * - Control logic
+     - repeated sequencer, shared register block
+     - the register map gains an instance select bit in each address, and
+       each sequencer keeps its own state, codes and status
+
+Sharing would change the figures below, which a second instance must
+measure again.
+
+* Bias noise becomes common to both loops, and the bias already sets part
+  of the phase noise (section 6.2); the shared mirror adds correlated
+  jitter between the two clocks.
+* Two oscillators near 4 GHz couple through the substrate and the supply.
+  If both lock to the same reference, their pulling is static; if not,
+  their difference frequency appears as spurs. The coils need spacing and
+  guard rings that this single-instance layout does not plan for.
+* The bias start-up and the power-up of the second instance must not move
+  the first: the shared reference sees a load step when the second
+  instance's mirrors turn on.
+* Supply power roughly doubles (section 6.6), less the shared bias core.
+
+9. Deviations from the plan
 ---------------------------
 
 The points below depart from the plan, and signoff/pending lists each one
@@ -264,13 +450,13 @@ that misses a figure.
 * The oscillator does not reach hard clipping. With coils of Q 10, 8 mA of
   tank current and tuning gains of about 200 MHz/V (proportional) and
   125 MHz/V or more (integral), the drain tank is 106 Ω a side against the
-  plan's 185 Ω, the gate gain G is 0.73 to 0.90 against 2, the drain reaches
-  within 0.2 V of ground for 0 to 0.32 of the cycle against 0.25, and the
-  drain second harmonic is only 1.15 to 1.35 times larger in dual-tank mode
-  than in fallback against 2 (vco bench, schematic with the extracted
-  bank). Three attempts are recorded in doc/failures.rst, section 8. The
-  even-mode resonance does sit at 0.96 to 1.07 times 2·f0 in dual-tank
-  mode, and every device stays within its voltage rating.
+  plan's 185 Ω, and the gate gain G stays below 1 against 2. The drain
+  reaches within 0.2 V of ground for less than 0.25 of the cycle at the
+  slow and typical corners, and the drain second harmonic is only 1.15 to
+  1.35 times larger in dual-tank mode than in fallback against 2 (section
+  6.1). Three attempts are recorded in doc/failures.rst, section 8. The
+  even-mode resonance does sit at 2·f0 in dual-tank mode, and every device
+  stays within its voltage rating.
 * In fallback the grounded Cp midpoint moves the even-mode resonance only
   to 0.95 to 1.00 of 2·f0, against 0.99 to 1.04 in dual-tank mode (vco
   bench, band nearest 4 GHz, extracted bank), instead of removing it. Cp
@@ -281,13 +467,10 @@ that misses a figure.
   capacitance budget (DR-13) and the even-mode alignment, not the plan's
   5 nH.
 * Because the drain does not clip, the dual-tank mode's phase-noise
-  advantage over fallback is −1.3 to +0.4 dB, against the 3 dB stretch
-  goal (vco_noise bench, estimate, with the extracted bank).
+  advantage over fallback is about 0 dB, against the 3 dB stretch goal
+  (section 6.2).
 * The trim's nominal count step n0 is 25, not 31, so that the trimmed
-  bandwidth sits near the middle of 3 to 5 MHz (section 6).
-* The pump reference settles in 0.266 µs at ss_105C_1v71 against the
-  0.25 µs of the BIAS state. The pumps are off until ACQUIRE, several
-  microseconds later, and the model's lock time takes the measured figure.
-* At the crossings of the ranges, outside the sign-off corners, the lowest
-  frequency misses 3.90 GHz by 4 MHz, one band started in a parasitic mode,
-  and the tank current runs from 5.3 to 12.1 mA (doc/corners.rst).
+  bandwidth sits near the middle of 3 to 5 MHz (section 4).
+* At the crossings of the ranges, outside the sign-off corners, the
+  highest band misses 4.10 GHz with fast devices, high passives and cold,
+  and the tank current follows the bias resistor (doc/corners.rst).

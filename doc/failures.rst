@@ -260,6 +260,39 @@ closed loop; section 9 covers the drawn bank, its DRC, LVS and extraction.
    div4 now drives fbi and fbq through clkbuf_2, and fbi rises in 108 ps
    with the detector and logic loads.
 
+4.14 Proportional pump leakage at ff and 105 °C
+   At ff_105C_1v71 the proportional pump missed the 5% match by reading
+   15.9%. No device left saturation within 0.5 to 1.3 V. The off enables,
+   standard PMOS with 1.2 to 1.3 V across them, leaked about 70 nA a unit,
+   so a one-unit up current read 11.1 µA against 6.2 µA down. The enables
+   are now high-threshold devices, as in the integral pump (4.10), and the
+   worst match over the sign-off corners and the crossings is 3.8%.
+
+4.15 Integral pump match at ss and −40 °C
+   At ss_n40C_1v71 the integral pump read 5.4% at 1.5 V. Its hvt enables
+   reach a 1.15 V threshold there and leave the sources 0.55 V, against
+   1.15 V on the bias diode, so up ran 2.5% low. Three copies of an enable
+   under the diode were tried (blocks bench and own decks at that
+   crossing): an hvt copy gave 3.3% but moved the detector offset from
+   −0.9 to −5.9 ps, which had rested on that mismatch, a standard copy
+   gave 3.7% and −5.0 ps, and an lvt copy gave 4.7% and −2.6 ps. The lvt
+   copy is kept. It moves up by 0.1% at tt, and every other corner reads
+   at most 4.1%.
+
+4.16 Reset pulse at the cold slow crossing
+   The reset pulse is 264 ps at ss_n40C_1v71 against 152 ps at
+   ff_n40C_1v89, a spread of 1.74 that the 150 to 250 ps window cannot
+   hold. At ss the PMOS pull-ups slow at −40 °C while the NMOS stages
+   speed up, and the output-gate pull-up (1.65 times) and the hvt pull-up
+   (1.48 times) spread most. Three changes were tried on own decks: a
+   standard pull-up spread 1.78 times, lvt output-gate pull-ups moved both
+   ends together (238 and 137 ps), and an hvt pull-up twice as wide spread
+   1.32 times but cut the pulse below the delay of the aligned pair and
+   drivers and moved the offset to −8.3 ps at ss_105C_1v71. The detector
+   is unchanged. A fix needs a delay element that spreads less than about
+   1.6 times without shortening the pulse; the kit's passives spread 1.25
+   (MIM) to 1.34 (res_high_po) times and are high at ss (4.11).
+
 5. Bias
 -------
 
@@ -298,6 +331,24 @@ closed loop; section 9 covers the drawn bank, its DRC, LVS and extraction.
 
 5.6 Bias noise in the tank current
    See 2.13.
+
+5.7 Pump reference kicked by the pump bias
+   The pump reference settled in 0.266 µs at ss_105C_1v71, against the
+   0.256 µs of the BIAS state. The reference loop itself had settled at
+   about 0.1 µs. The pump cells' own pbias came up about 60 ns later, and
+   their sink drains, pulled to ground meanwhile, rose 0.8 V and lifted
+   iref_cp by 25% through the gate-drain overlap, which the four-unit diode
+   returned with a 25 ns time constant. The reference now runs at eight
+   units (a second R_p copy, two follower fingers, an eight-unit copy and a
+   second diode), with a time constant of about 15 ns, and settles in
+   0.221 µs at ss (blocks bench, schematic).
+
+5.8 Slow start-up leg
+   The beta multiplier took 29 ns from en to its NMOS rail, because the
+   l = 10 µm start-up pull-up carried only 0.8 µA at ss. At l = 3 µm it
+   carries 3 to 5.5 µA and kicks the core within 10 ns. With 5.7 the pump
+   reference settles in 0.126 to 0.220 µs over the sign-off corners and the
+   crossings, and no DC level of the cell moved in its sixth digit.
 
 6. Benches
 ----------
@@ -375,6 +426,19 @@ closed loop; section 9 covers the drawn bank, its DRC, LVS and extraction.
    397% correction and a 229% model error. The settling and transistor
    decks now start both latches clear with an .ic.
 
+6.13 Start kick about an estimated gate bias
+   The oscillator decks kicked the gates about a gate bias taken from a
+   table of process and temperature. With fast devices and high passives
+   at −40 °C the bias cell gives 1.039 V against the table's 1.113 V, and
+   the 2 MΩ filter held vg_osc at the table value for microseconds. The
+   pair then ran in triode at 5.5 mA, the oscillation died in bands 5 to
+   15, and the bench timed zero crossings of the residue, which read
+   11.2 GHz. The kick is now centred on the operating point of vg_osc in
+   the same deck, a timed window whose drain swing is below 50 mV fails the
+   bench, and the terminal stress is read only while vtune_i lies within
+   the supply (the ramp ran to 1.85 V, past the 1.71 V supply, and read
+   1.01 times vdd across an integral varactor at ss_lowrc_105C_1v71).
+
 7. Control logic and model
 --------------------------
 
@@ -414,6 +478,38 @@ closed loop; section 9 covers the drawn bank, its DRC, LVS and extraction.
    straight line through three wide points missed the local slope. The
    staircase decks now add four vtune_p levels at vcm ±0.1 and ±0.2 V, and
    the model error at ff is 11.6% (loop bench, schematic).
+
+7.7 Ripple adders in the window arithmetic
+   The stock flow mapped the window arithmetic (edge_step, window_sum,
+   trim_step) onto the kit's full and half adders, a ripple carry of about
+   26 ns at ss_n40C_1v60 against the 16 ns logic period. With
+   ADDER_MAP_FILE left empty ABC maps the arithmetic, and the path routes
+   with 0.69 ns of slack.
+
+7.8 Corners mixed in one timing session
+   With CORNERS = slow fast, OpenSTA gave clk_logic, the Q of the divider
+   flop, the source latency of the other corner, about 1 ns of false skew
+   for slow setup and fast hold. The flow then padded hold paths that
+   needed none and broke the sequencer's setup. The SDC fixes that latency
+   only when several corners share the session, and the final step times
+   each corner in a session of its own (flow/corner_slack.tcl), which is
+   what the flow bench reads. -min and -max on a source latency act as
+   early and late in OpenSTA, so a single value was needed.
+
+7.9 Shared drivers into the logic clock
+   ctrl_mode and ctrl_enable drive a short path into a clk_logic register
+   and the deep next-state logic at once, and the hold repair gave up with
+   RSZ-0064 rather than pad the shared net. A hook before the clock tree
+   puts a buf_1 ahead of each clk_logic D pin that a clk_ref register
+   feeds beside other loads, so the repair pads that pin alone. insert_buffer
+   without -buffer_name crashes in this OpenROAD.
+
+7.10 Read data against a 30% budget
+   reg_rdata leaves from clk_logic registers through the read mux 2.6 ns
+   after clk_ref at the slow corner and missed a 30% output budget by
+   0.27 ns. The SDC now keeps 20% of the reference period (1.6 ns) for the
+   reader's own input delay and setup, which passes with 0.12 ns, and the
+   register map says so.
 
 8. Hard clipping against tuning gain
 ------------------------------------
@@ -529,3 +625,10 @@ tank current than 8 mA, or a tuning gain split that the loop can accept
    bit-3 units once more in both the schematic and the drawing, which LVS
    accepts and the vco bench's overlap row does not.
 
+9.7 Bank fault caught at the bank
+   The bank fault was caught by the overlap row of the vco bench, so the
+   fault run of signoff/pll.toml simulated the whole vco bench at every
+   corner, about 1,570 CPU-seconds of a CI run of 12,600. The same fault
+   reads bit 3 at 15.9 to 16.4 steps of bit 0 in the bank bench against 7
+   to 9.7, so it now belongs to signoff/bank.toml with the row
+   bank_binary, and its run takes about 25 CPU-seconds.

@@ -33,7 +33,8 @@ The logic connects to the top-level pins of cells/pll_top.sp as below.
      - register write, sampled on the rising edge of clk_ref
    * - reg_rdata[7:0]
      - output
-     - the addressed register, combinational from reg_addr
+     - the addressed register, combinational from reg_addr, valid 6.4 ns after the
+       rising edge of clk_ref (1.6 ns left of the period)
    * - fbi, fbq
      - input
      - 125 MHz feedback from div4, asynchronous, fbq 90° after fbi
