@@ -189,7 +189,8 @@ fbi and fbq through kit clock buffers.
 4. Detector, pumps, filter and bias (blocks bench)
 --------------------------------------------------
 
-The project's rows on the detector and pumps read as follows.
+The project's rows on the detector and pumps, and the bias start-up, read
+as follows.
 
 .. list-table::
    :header-rows: 1
@@ -205,10 +206,10 @@ The project's rows on the detector and pumps read as follows.
      - 244
      - 152
    * - Static offset at vdd/2 (ps)
-     - −0.9
-     - +4.0
-     - −3.5
-     - +3.7
+     - −2.6
+     - +3.9
+     - −3.7
+     - +3.6
    * - Late and early thresholds (ps)
      - +124 and −131
      - +105 and −105
@@ -216,48 +217,47 @@ The project's rows on the detector and pumps read as follows.
      - +75 and −90
    * - Proportional mismatch (%, at most 5)
      - 3.8
-     - **15.9**
      - 3.2
+     - 2.6
      - 2.9
    * - Integral mismatch (%, at most 5)
-     - **5.4**
-     - 4.2
-     - 4.2
-     - 3.8
+     - 4.7
+     - 4.1
+     - 4.1
+     - 3.7
    * - Preset settling (ns)
      - 61
      - 35
      - 38
      - 55
-   * - Start-up (ns)
-     - 238
+   * - Start-up (ns, at most 250)
      - 201
-     - 218
-     - 198
+     - 153
+     - 171
+     - 164
    * - CPU (s)
-     - 206
-     - 136
-     - 185
-     - 231
+     - 147
+     - 120
+     - 124
+     - 170
 
 The reset pulse spreads 1.74 times from ff_highrc_n40C_1v89 to ss_n40C_1v71,
-which the 150 to 250 ps window cannot hold, and the proportional pump loses
-its match with fast devices at 105 °C and 1.71 V. Both stand in
-signoff/pending.
+which the 150 to 250 ps window cannot hold (doc/failures.rst 4.16), and it
+stands in signoff/pending. The pumps hold their match at every crossing
+since their enables were changed (doc/failures.rst 4.14 and 4.15), and the
+bias settles within 0.25 µs (5.7 and 5.8).
 
-The vco and divider figures come from runs on commit 6e9a534. The vco
-bench simulated the capacitance extraction of build/bank/bank.gds with the
-bias, coils, core and CML divider as schematic. The divider bench holds no
-bank, so its figures are schematic. The work tree was clean when the runs
-began. While they ran, cells/bias.sp gained a second R_p copy and an
-eight-unit pump reference mirror, which the vco runs at ss_lowrc_105C_1v71
-and ff_highrc_n40C_1v89 took up, and benches/ngspice.py a ledger of
-ngspice CPU time. The bias change is confined to the pump reference, and
-an operating point of the oscillator at ss_n40C_1v71 gives the same gate
-bias and tank current with either netlist. The eight runs took 1,883
-CPU-seconds (1,642 for the vco bench and 241 for the divider bench), each
-held to three cores of an 8-core machine. The blocks runs of section 4
-took 758 CPU-seconds at commit bda5bc1, before div4 drove fbi and fbq
-through kit clock buffers (doc/failures.rst 4.13). They also predate the
-drawn bank and the later changes to the detector, pump and bias cells, so
-the blocks figures are to be read again.
+5. Runs
+-------
+
+The blocks figures come from `signoff sim benches/crossings.toml blocks` at
+each crossing on commit ae7ac56, 561 CPU-seconds on two cores. The vco and
+divider figures come from runs with the oscillator bench of commit 90b13fc,
+which starts the oscillator about its own gate bias, on the cells of
+ae7ac56 except the bias cell, whose pump reference and start-up leg were
+being changed at the time; every DC level of that cell, the oscillator's
+gate bias and tank current among them, is the same to six digits in each
+version. The vco bench simulated the capacitance extraction of
+build/bank/bank.gds with the other cells as schematic, and the divider
+bench holds no bank. The four vco runs took 1,599 CPU-seconds and the
+divider runs 241, on three to four cores of an 8-core machine.

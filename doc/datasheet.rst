@@ -184,7 +184,7 @@ Apply vdd and a running reference, then release rst_n. The enable bit
 resets to 1, so the sequencer leaves IDLE at once: BIAS holds the pumps off
 and the divider in reset for 0.256 µs while the bias settles, SEARCH finds
 the band in 5.6 µs, TRIM sets Kp and Ki in 2.35 µs, and ACQUIRE releases the
-filter presets. The loop model locks 9.2 to 10.0 µs after reset at every
+filter presets. The loop model locks 9.0 to 10.6 µs after reset at every
 corner in both modes (section 6.3). The phases run during calibration, but
 their frequency is off by up to one band (about 44 MHz at the oscillator),
 so the PHY must gate its clock tree until lock (register 0x4 bit 0, or the
@@ -453,7 +453,7 @@ that misses a figure.
   plan's 185 Ω, and the gate gain G stays below 1 against 2. The drain
   reaches within 0.2 V of ground for less than 0.25 of the cycle at the
   slow and typical corners, and the drain second harmonic is only 1.15 to
-  1.35 times larger in dual-tank mode than in fallback against 2 (section
+  1.41 times larger in dual-tank mode than in fallback against 2 (section
   6.1). Three attempts are recorded in doc/failures.rst, section 8. The
   even-mode resonance does sit at 2·f0 in dual-tank mode, and every device
   stays within its voltage rating.
@@ -467,8 +467,8 @@ that misses a figure.
   capacitance budget (DR-13) and the even-mode alignment, not the plan's
   5 nH.
 * Because the drain does not clip, the dual-tank mode's phase-noise
-  advantage over fallback is about 0 dB, against the 3 dB stretch goal
-  (section 6.2).
+  advantage over fallback is −1.2 to +0.4 dB, against the 3 dB stretch
+  goal (section 6.2).
 * The trim's nominal count step n0 is 25, not 31, so that the trimmed
   bandwidth sits near the middle of 3 to 5 MHz (section 4).
 * At the crossings of the ranges, outside the sign-off corners, the

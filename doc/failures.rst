@@ -632,3 +632,27 @@ tank current than 8 mA, or a tuning gain split that the loop can accept
    reads bit 3 at 15.9 to 16.4 steps of bit 0 in the bank bench against 7
    to 9.7, so it now belongs to signoff/bank.toml with the row
    bank_binary, and its run takes about 25 CPU-seconds.
+
+10. Run time of CI
+------------------
+
+A CI run takes about 3.2 CPU-hours against the 2.5 it aims at: 12,598
+CPU-seconds for the unloaded run of 83afda4, less the 1,566 of the bank
+fault's vco runs, plus the 462 of the flow bench. The model
+bench is the largest single cost, since the pump fault runs it a second
+time at every corner, and a third of its time goes to the tuning ramps of
+all 16 bands in both modes that the band search needs. Besides the move of
+the bank fault (9.7), two cuts were tried and not taken.
+
+10.1 The KLU solver
+   `.options klu` read the same measures to the last digit on a tuning
+   ramp and a trim staircase of the model bench at tt, and cut their CPU
+   time by 12% and 6%. A solver change for every deck of every bench was
+   not worth that gain in this revision.
+
+10.2 Tuning tables built from the single-bit bands
+   Building every band's curve from bands 0, 1, 2, 4 and 8 (adding their
+   1/f² steps) would save 20 of the 32 ramps a corner. On the vco bench's
+   curves of every corner it misses band 15 by up to 0.32%, and by up to
+   0.11% with a quadratic term fitted to band 15, 4 MHz at 4 GHz, which
+   moves the band search's counts. Not taken.

@@ -332,10 +332,10 @@ def area(run, bank_report, flow_corner="tt_27C_1v80"):
             note = "pi model with no drawn geometry; not estimated"
         else:
             note = "device area only"
-        rows.append([cell, str(count.get(cell, 0)), number(each, 0) if each else "—",
-                     number(each * count.get(cell, 0), 0) if each else "—", note])
+        rows.append([cell, str(count.get(cell, 0)), f"{each:,.0f}" if each else "—",
+                     f"{each * count.get(cell, 0):,.0f}" if each else "—", note])
     logic = run.figures("flow", flow_corner)
-    rows.append(["pll_ctrl", "1", number(logic["area_um2"], 0), number(logic["area_um2"], 0),
+    rows.append(["pll_ctrl", "1", f"{logic['area_um2']:,.0f}", f"{logic['area_um2']:,.0f}",
                  f"routed: {logic['cell_count']:.0f} cells, die {logic['die_area_um2']:,.0f} µm² (flow bench)"])
     return table("The area of each block is listed below. The bank and the logic come from their layouts. "
                  "For the other blocks the device area is the sum of the transistors' active area (gate and "
