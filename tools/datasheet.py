@@ -298,7 +298,7 @@ def power(run, corner="tt_27C_1v80"):
     supplies = {"CML divider": "power_cml_mw", "Phase buffers and clock-tree stages": "power_buffers_mw",
                 "TSPC dividers": "power_tspc_mw", "Divide-by-four": "power_div4_mw"}
     divider_mw = {label: statistics.mean(s[key] for s in samples) for label, key in supplies.items()}
-    vdd = 1.80
+    vdd = float(corner.rsplit("_", 1)[1].replace("v", "."))
     rows = power_breakdown(run.value("loop", corner, "dual_power_mw"), vdd,
                            run.value("vco", corner, "dual_itank_ma"), divider_mw)
     sources = {"Oscillator tank current": "vco bench, tank current times vdd",
