@@ -458,7 +458,7 @@ that misses a figure.
   even-mode resonance does sit at 2·f0 in dual-tank mode, and every device
   stays within its voltage rating.
 * In fallback the grounded Cp midpoint moves the even-mode resonance only
-  to 0.95 to 1.00 of 2·f0, against 0.99 to 1.04 in dual-tank mode (vco
+  to 0.95 to 1.00 of 2·f0, against 0.98 to 1.04 in dual-tank mode (vco
   bench, band nearest 4 GHz, extracted bank), instead of removing it. Cp
   adds 114 to 122 fF a side in common mode (bank bench), a small part of
   the drain node's common-mode capacitance, and the gate tank's common

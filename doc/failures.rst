@@ -636,9 +636,8 @@ tank current than 8 mA, or a tuning gain split that the loop can accept
 10. Run time of CI
 ------------------
 
-A CI run takes about 3.2 CPU-hours against the 2.5 it aims at: 12,598
-CPU-seconds for the unloaded run of 83afda4, less the 1,566 of the bank
-fault's vco runs, plus the 462 of the flow bench. The model
+A CI run takes 3.9 CPU-hours against the 2.5 it aims at (14,145
+CPU-seconds, fresh-clone run of d0266ef alone on 8 cores). The model
 bench is the largest single cost, since the pump fault runs it a second
 time at every corner, and a third of its time goes to the tuning ramps of
 all 16 bands in both modes that the band search needs. Besides the move of
@@ -656,3 +655,24 @@ the bank fault (9.7), two cuts were tried and not taken.
    curves of every corner it misses band 15 by up to 0.32%, and by up to
    0.11% with a quadratic term fitted to band 15, 4 MHz at 4 GHz, which
    moves the band search's counts. Not taken.
+
+11. Crossings of the ranges
+---------------------------
+
+11.1 Top of the range with fast devices and high passives
+   At ff_highrc_n40C_1v89 the highest band reaches 4.020 GHz (4.035 in
+   fallback) against 4.10, while ss_lowrc_105C_1v71 reaches down only to
+   3.856 GHz (vco bench, extracted bank, doc/corners.rst). The bands move
+   by 9% between these two crossings, more than between the sign-off
+   corners, whose devices and passives move together. The range needs a
+   ratio of about 1.15 at every corner and has 1.136 at ss_lowrc. A fix is
+   a bank with about 1% more tuning ratio and a centre about 2% higher. Not
+   attempted in this revision, since it moves every band at every corner.
+
+11.2 Tank current that follows the bias resistor
+   The tank current is a mirror of the beta multiplier, whose current
+   follows its res_high_po source resistor, so it runs from 5.3 mA (high
+   passives, −40 °C) to 12.1 mA (low passives, 105 °C) against 8 mA. The
+   oscillator starts and keeps its range at both ends, but its swing and
+   power follow. A reference that does not follow the resistor is needed.
+   Not attempted in this revision.

@@ -95,10 +95,17 @@ vco_noise 466 against 344, model 1137 against 902, loop 1372 at tt against
 1259, the divider's 20 samples 763 against 690; the flow bench took 477 s.
 The faults of signoff/pll.toml took 717 s of wall time against 1028 s,
 since the bank fault now runs in signoff/bank.toml on the bank bench alone
-(doc/failures.rst 9.7). An unloaded run would take about 11,500
-CPU-seconds (3.2 CPU-hours): the 12,598 of 83afda4, less the 1,566 of the
-bank fault's vco runs, plus the flow bench. That is above the 2.5
-CPU-hours and 30 minutes that CI aims at (signoff/pending).
+(doc/failures.rst 9.7).
+
+A last fresh-clone run of commit d0266ef, which changes only the datasheet
+tables' generator, ran alone on all 8 cores (nproc 8) with the same figures
+to the last digit: 2504 s (42 minutes) of wall time and 14,145
+CPU-seconds (236 CPU-minutes, 3.9 CPU-hours). Its benches read 640 s a
+corner for vco, 380 for vco_noise, 1070 for model, 1509 for loop at tt, 767
+for the divider and 540 for the flow. The divider bench, unchanged since
+83afda4, read 11% more than then, so part of the rise is the machine. That
+is above the 2.5 CPU-hours and 30 minutes that CI aims at
+(signoff/pending).
 
 The second run, a fresh clone of the same commit held to 2 cores
 (`taskset -c 0,1`, so that every pool was sized for 2), was green in
@@ -110,7 +117,8 @@ figures to the last digit.
 ### 1.2 Runs outside CI
 
 `make crossings` runs the shortest bench of each block at four crossings
-of the specification's ranges (doc/corners.rst). On the final cells every
+of the specification's ranges (doc/corners.rst; the vco bench on the
+extracted bank, the others on the schematic). On the final cells every
 range and overlap row holds at the crossings except the top of the range
 with fast devices, high passives and cold (4.020 GHz against 4.10), the
 tank current follows the bias resistor from 5.3 to 12.1 mA, and the
