@@ -6,10 +6,10 @@
 * the odd mode sees one half per side and so does the even mode.
 
 .subckt coil_s a b ct vss
-Ra   a    xa   2.62     $ Q 10 at 4 GHz with the substrate branch
+Ra   a    xa   3.178    $ differential Q 10.0 at 4 GHz with the substrate branch
 La   xa   ct   1.27234n
 Lb   ct   xb   1.27234n
-Rb   xb   b    2.62
+Rb   xb   b    3.178
 
 * substrate
 Coa  a    sa   5.1f
