@@ -20,12 +20,43 @@ the ladder taps that bias the proportional varactors by about 20 mV, which the
 equivalent voltage does not see. A bench that needs the lock point to a few
 MHz holds each level instead (oscillator_deck).
 
-The waveform figures (swing, clipping, second harmonic, gate gain) come from
-one run a mode in the band nearest 4 GHz with both tuning inputs at vcm. The
-even-mode resonance comes from an AC run of the passive tank, with the bias
-disabled so that the pair is off and only its capacitance loads the tank. The
-common-mode response can also peak near f0, below the window, so the even-mode
-figure is the highest local peak inside the window, never its edge.
+Both modes are probed in the dual-tank band nearest 4 GHz with both tuning
+inputs at vcm, and the figures that compare the modes refuse two probes of
+different bands or tunings. A probe deck first takes the DC operating point
+with the bias enabled, where the pair must carry the tank current, then an
+AC run at that point with 1 A into each drain, which gives |Z_cm| =
+|v(d1) + v(d2)| / 2 on a 5 MHz grid from below 0.8 f0 to above 3.2 f0. Its
+transient starts from the gate kick and runs PROBE_START_CYCLES cycles of the
+frequency that the ramp gave at vcm before a timed window of PROBE_CYCLES
+cycles between rising zero crossings of d1 - d2.
+
+The waveform figures come from that window alone. The amplitude of the
+differential drain fundamental over its first and last half must agree
+within SETTLE_LIMIT, and over the whole window it must reach DRAIN_FLOOR_V,
+or the bench fails. Fundamentals and the second harmonic are sine and cosine
+integrals over whole cycles. Gate gain is the differential gate over the
+differential drain fundamental. The gate phase is that of g2 against d1 and
+of g1 against d2, the drain that drives each gate through Cv, positive when
+the gate leads.
+
+The clipping share counts the time in which a drain lies within CLIP_V of
+ground while its own pair device conducts (vgs above vth) in triode (vds
+below vdsat). The pair devices are found by drain and gate in the netlist
+that signoff simulates, and vgs, vds, vth and vdsat are BSIM4's own at each
+time point of the transient, so a sine that bottoms near ground in
+saturation counts nothing. The figure is the lesser share of the two drains.
+The booleans are integrated over the 5 ps time points, which resolves the
+share to a few thousandths.
+
+The common-mode figures are read from the probes' AC runs, each with f0 from
+its own timed window. |Z_cm| at 2 f0 is interpolated between grid points,
+and the local maxima within 0.85 to 1.15 of f0 and of 2 f0 are counted. The
+even-mode figure of each dual-tank band is the highest local maximum between
+1.4 f0 and 3 f0, over 2 f0. It comes from a 10 MHz AC run that the band's
+ramp deck makes at its own operating point before the ramp, with the tuning
+sources at their DC value of vcm and f0 from the ramp at vcm. A peak is a
+local maximum of the whole sweep, so the falling tail of a resonance below a
+window never counts, while a maximum on a window's edge does.
 """
 import csv
 import math
@@ -56,10 +87,31 @@ RAMP_I       = (0.2, 1.85)    # beyond the grid, because the varactor nodes lag
 RAMP_P       = (-0.6, 0.9)    # about vcm
 HOLD_S       = 24e-9          # level time of the staircase deck kept for other benches
 SETTLE_S     = 12e-9
-PROBE_RUN    = 14e-9          # waveform run: start-up, then the last PROBE_SAVE saved
-PROBE_SAVE   = 2.6e-9
-PROBE_CYCLES = 8
 JOBS         = len(os.sched_getaffinity(0)) if hasattr(os, "sched_getaffinity") else os.cpu_count() or 2
+
+# ----------------------------------------------------------------------------
+# Waveform probe
+# ----------------------------------------------------------------------------
+# The kick starts the tank near its final swing, and at every corner the
+# envelope of band 4 moved under 0.1% in four cycles after 40 cycles.
+PROBE_START_CYCLES = 40
+PROBE_CYCLES       = 8        # timed window, halved for the settling check
+SETTLE_LIMIT       = 0.02     # first half against last half
+DRAIN_FLOOR_V      = 0.2      # differential drain fundamental
+PAIR_SHARE         = 0.95     # of the tank current, carried by the pair at the operating point
+TANK_FLOOR_A       = 1e-3     # an enabled bias gives 5 mA or more at every crossing
+
+# ----------------------------------------------------------------------------
+# Common-mode impedance
+# ----------------------------------------------------------------------------
+CM_DRIVE     = ["Icm1 0 d1 DC 0 AC 1", "Icm2 0 d2 DC 0 AC 1"]
+CM_STEP_HZ   = 5e6
+CM_SWEEP     = (0.75, 3.3)    # of the expected f0, so that 0.8 to 3.2 f0 of the probe is covered
+CM_SPAN      = (0.8, 3.2)
+EVEN_GRID    = (1051, 4.0e9, 14.5e9)   # every band of a ramp, before its f0 is known
+EVEN_STEP_HZ = 10e6
+EVEN_WINDOW  = (1.4, 3.0)     # of f0
+PEAK_WINDOW  = (0.85, 1.15)   # of f0 or 2 f0, where no common-mode peak may lie
 
 # ----------------------------------------------------------------------------
 # Netlist names
@@ -69,6 +121,7 @@ JOBS         = len(os.sched_getaffinity(0)) if hasattr(os, "sched_getaffinity") 
 INTEGRAL     = ("xv.xcore.vi1", "xv.xcore.wi", "xv.xcore.vbmid")
 PROPORTIONAL = ("xv.xcore.vp11", "xv.xcore.wp", "xv.xcore.vbmid")
 TANK_CELLS   = [("xv.xcore", "vco_core"), ("xv.xbank", "bank")]
+PROBE_NETS   = {"d1": "v(d1)", "d2": "v(d2)", "g1": "v(xv.g1)", "g2": "v(xv.g2)", "itank": "i(Vitank)"}
 DIVIDER_PINS = ["xdiv.clkp", "xdiv.clkn"]     # thin-oxide gates behind the divider's MIMs
 THIN_MODELS  = ("cap_var_lvt", "nfet_01v8", "pfet_01v8")
 THICK_MODELS = ("nfet_g5v0d10v5", "pfet_g5v0d10v5")
@@ -159,6 +212,62 @@ def stress_pairs():
         for group in pairs:
             pairs[group] += [p for p in found[group] if p not in pairs[group]]
     return pairs
+
+
+# ----------------------------------------------------------------------------
+# Pair devices
+# ----------------------------------------------------------------------------
+def subckt_body(text, name):
+    """Lines of one subcircuit, continuation lines joined."""
+    match = re.search(rf"^\.subckt\s+{name}\s+(.*?)$(.*?)^\.ends", text, re.M | re.S | re.I)
+    if not match:
+        return None
+    lines = []
+    for line in match.group(2).splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    return lines
+
+
+def pair_devices(netlist, cell="vco_core", prefix="xv.xcore"):
+    """ngspice names of the pair, the kit nfets with drain d1 and gate g1 and with drain d2 and gate g2.
+
+    The names come from the netlist that is simulated, so a renumbered
+    extraction serves as well as the schematic. Other nfets on a drain are
+    not the pair and are left out. Repeated instances of one pair device
+    share its terminals, and the first stands for them all.
+    """
+    lines = subckt_body(Path(netlist).read_text(), cell)
+    if lines is None:
+        raise Failure(f"{netlist}: no subcircuit {cell}")
+    gates = {"d1": "g1", "d2": "g2"}
+    found = {"d1": [], "d2": []}
+    for line in lines:
+        words = line.split("$")[0].split()
+        if not words or not words[0].upper().startswith("X"):
+            continue
+        model = next((w for w in words[1:] if w.startswith("sky130_fd_pr__")), None)
+        if model is None or not model.removeprefix("sky130_fd_pr__").startswith("nfet"):
+            continue
+        nodes = [n.lower() for n in words[1:words.index(model)]]
+        if len(nodes) == 4 and gates.get(nodes[0]) == nodes[1]:
+            found[nodes[0]].append((nodes[2:], f"m.{prefix}.{words[0].lower()}.m{model.lower()}"))
+    devices = {}
+    for drain, entries in found.items():
+        if not entries:
+            raise Failure(f"{netlist}: {cell} has no kit nfet with its drain on {drain} and its gate on {gates[drain]}")
+        if any(terminals != entries[0][0] for terminals, _ in entries):
+            raise Failure(f"{netlist}: the pair nfets on {drain} of {cell} differ in source or body")
+        devices[drain] = entries[0][1]
+    return devices
+
+
+def device_vectors(devices):
+    """BSIM4 vectors of each pair device, for the triode test of its drain."""
+    return {drain: {key: f"@{name}[{key}]" for key in ("vgs", "vds", "vth", "vdsat", "id")}
+            for drain, name in devices.items()}
 
 
 # ----------------------------------------------------------------------------
@@ -329,8 +438,13 @@ def peak_measures(pairs, prefix, start, stop):
     return lines
 
 
-def sweep_deck(corner, mode, band, which, extra_load=None, tag="vco", pairs=None, span=None):
-    """One ramp of vtune_i (which "i") or vtune_p (which "p") with timed windows along it."""
+def sweep_deck(corner, mode, band, which, extra_load=None, tag="vco", pairs=None, span=None, devices=None):
+    """One ramp of vtune_i (which "i") or vtune_p (which "p") with timed windows along it.
+
+    With devices, the deck first takes the operating point and the
+    common-mode AC run with both tuning inputs at vcm, the DC value of their
+    sources, and writes |Z_cm| to TAG_cm.txt.
+    """
     vcm = corner.vdd / 2
     span = span or (RAMP_I if which == "i" else (vcm + RAMP_P[0], vcm + RAMP_P[1]))
     count = round((span[1] - span[0]) / 0.1)
@@ -338,8 +452,16 @@ def sweep_deck(corner, mode, band, which, extra_load=None, tag="vco", pairs=None
     held = pwl([(0.0, vcm)])
     vtune_i, vtune_p = (pwl(points), held) if which == "i" else (held, pwl(points))
     stop = T_START + count * T_WINDOW + 1.5e-9
+    if devices:
+        vtune_i, vtune_p = f"DC {vcm:.4f} {vtune_i}", f"DC {vcm:.4f} {vtune_p}"
     lines = circuit(corner, mode, band, vtune_i, vtune_p, extra_load)
-    lines += [".control", "set num_threads=1", f"tran {T_STEP:.3e} {stop:.4e} 0 {T_STEP:.3e}"]
+    lines += CM_DRIVE if devices else []
+    lines += [".control", "set num_threads=1"]
+    if devices:
+        vectors = device_vectors(devices)
+        lines += [f"save all {vectors['d1']['id']} {vectors['d2']['id']}", *operating_lines(vectors),
+                  *cm_lines(tag, EVEN_GRID)]
+    lines += [f"tran {T_STEP:.3e} {stop:.4e} 0 {T_STEP:.3e}"]
     lines += window_measures(count, INTEGRAL if which == "i" else PROPORTIONAL)
     if pairs:
         # stress is read while the ramp lies within the supply, since no pump drives a tuning node beyond it
@@ -350,38 +472,95 @@ def sweep_deck(corner, mode, band, which, extra_load=None, tag="vco", pairs=None
     return deck(corner, f"* vco {mode} band {band} {which} ramp", "\n".join(lines), includes=["cells/vco.sp"]), count
 
 
-def probe_deck(corner, mode, band, name):
-    """Both tuning inputs at vcm; the last PROBE_SAVE of the run is kept and one stretch written out."""
-    vcm = corner.vdd / 2
-    lines = circuit(corner, mode, band, f"DC {vcm:.4f}", f"DC {vcm:.4f}")
-    begin = PROBE_RUN - PROBE_SAVE + 0.05e-9
-    a, b = "$&ta", "$&tb"
-    lines += [".control", "set num_threads=1",
-              f"tran {T_STEP:.3e} {PROBE_RUN:.4e} {PROBE_RUN - PROBE_SAVE:.4e} {T_STEP:.3e}",
-              "let vdif = v(d1) - v(d2)", "let gdif = v(xv.g2) - v(xv.g1)",
-              f"meas tran ta when vdif=0 rise=1 from={begin:.4e}",
-              f"meas tran tb when vdif=0 rise={PROBE_CYCLES + 1} from={begin:.4e}",
-              f"let w0 = 2*pi*{PROBE_CYCLES}/(tb-ta)"]
-    for name_, vector, harmonic in (("d", "vdif", 1), ("g", "gdif", 1), ("h1", "v(d1)", 1), ("h2", "v(d1)", 2)):
+def sweep_grid(f_expected, span, step):
+    """AC points, first and last frequency of a linear sweep with the given step over span times f_expected."""
+    first = math.floor(span[0] * f_expected / step) * step
+    last = math.ceil(span[1] * f_expected / step) * step
+    return round((last - first) / step) + 1, first, last
+
+
+def cm_lines(name, grid):
+    """AC run with 1 A into each drain; |Z_cm| written to NAME_cm.txt."""
+    points, first, last = grid
+    return [f"ac lin {points} {first:.6e} {last:.6e}", f"wrdata {name}_cm.txt mag(v(d1)+v(d2))/2"]
+
+
+def operating_lines(vectors):
+    """Pair and tank current at the DC operating point."""
+    return ["op",
+            f"let op_pair_a = {vectors['d1']['id']} + {vectors['d2']['id']}",
+            "let op_tank_a = i(Vitank)",
+            "print op_pair_a op_tank_a"]
+
+
+def probe_measures(begin, nets, vectors, cycles=PROBE_CYCLES):
+    """Measures of the timed window: crossings, whole-cycle integrals, clipping time and extremes.
+
+    nets maps d1, d2, g1, g2 and itank to vectors, and vectors maps each
+    drain to the vgs, vds, vth and vdsat of its own device.
+    """
+    half = cycles // 2
+    d1, d2, g1, g2 = (nets[key] for key in ("d1", "d2", "g1", "g2"))
+    a, m, b = "$&ta", "$&tm", "$&tb"
+    lines = [f"let vdif = {d1} - {d2}", f"let gdif = {g2} - {g1}",
+             f"meas tran ta when vdif=0 rise=1 from={begin:.4e}",
+             f"meas tran tm when vdif=0 rise={half + 1} from={begin:.4e}",
+             f"meas tran tb when vdif=0 rise={cycles + 1} from={begin:.4e}",
+             f"let w0 = 2*pi*{cycles}/(tb-ta)",
+             f"let w_first = 2*pi*{half}/(tm-ta)",
+             f"let w_last = 2*pi*{cycles - half}/(tb-tm)"]
+
+    # whole-cycle integrals
+    integrals = [("first", "vdif", "w_first", a, m), ("last", "vdif", "w_last", m, b),
+                 ("d", "vdif", "w0", a, b), ("g", "gdif", "w0", a, b), ("h2", d1, "2*w0", a, b),
+                 ("d1", d1, "w0", a, b), ("d2", d2, "w0", a, b), ("g1", g1, "w0", a, b), ("g2", g2, "w0", a, b)]
+    for key, vector, w, start, stop in integrals:
         for function in ("sin", "cos"):
-            lines += [f"let {name_}_{function}_v = {vector}*{function}({harmonic}*w0*time)",
-                      f"meas tran {name_}_{function} integ {name_}_{function}_v from={a} to={b}"]
-    lines += [f"let low = v(d1) lt {CLIP_V}",
-              f"meas tran low_time integ low from={a} to={b}",
-              f"meas tran d_min min v(d1) from={a} to={b}", f"meas tran d_max max v(d1) from={a} to={b}",
-              f"meas tran g_min min v(xv.g1) from={a} to={b}", f"meas tran g_max max v(xv.g1) from={a} to={b}",
-              f"meas tran itank_avg avg i(Vitank) from={a} to={b}",
-              f"wrdata vco_{mode}_wave.txt v(d1) v(d2) v(xv.g1) v(xv.g2)", ".endc"]
-    return deck(corner, f"* vco {mode} band {band} waveform", "\n".join(lines), includes=["cells/vco.sp"])
+            lines += [f"let {key}_{function}_v = {vector}*{function}({w}*time)",
+                      f"meas tran {key}_{function} integ {key}_{function}_v from={start} to={stop}"]
+
+    # clipping time
+    # ngspice gives BSIM4's own vth and vdsat of the pair's nfet_g5v0d10v5 at
+    # every time point, so the triode test takes them rather than a threshold
+    # from the operating point.
+    for drain in ("d1", "d2"):
+        device = vectors[drain]
+        low = f"({nets[drain]} lt {CLIP_V})"
+        lines += [f"let {drain}_low = {low}",
+                  f"let {drain}_clip = {low} * ({device['vgs']} gt {device['vth']}) * "
+                  f"({device['vds']} lt {device['vdsat']})",
+                  f"meas tran {drain}_low_time integ {drain}_low from={a} to={b}",
+                  f"meas tran {drain}_clip_time integ {drain}_clip from={a} to={b}"]
+        for key in ("vgs", "vdsat"):
+            lines += [f"meas tran {drain}_{key}_min min {device[key]} from={a} to={b}",
+                      f"meas tran {drain}_{key}_max max {device[key]} from={a} to={b}"]
+
+    lines += [f"meas tran d_min min {d1} from={a} to={b}", f"meas tran d_max max {d1} from={a} to={b}",
+              f"meas tran g_min min {g1} from={a} to={b}", f"meas tran g_max max {g1} from={a} to={b}",
+              f"meas tran itank_avg avg {nets['itank']} from={a} to={b}"]
+    return lines
 
 
-def even_deck(corner, mode, band, name):
-    """Passive tank with the bias disabled, driven in common mode at both drains."""
+def probe_deck(corner, mode, band, name, f_expected, devices):
+    """Operating point, common-mode AC and the waveform run, both tuning inputs at vcm.
+
+    The transient runs a fixed count of cycles at f_expected, and saves the
+    device vectors that the clipping test reads with every node.
+    """
     vcm = corner.vdd / 2
-    lines = circuit(corner, mode, band, f"DC {vcm:.4f}", f"DC {vcm:.4f}", enable=0, kick=False)
-    lines += ["Icm1 0 d1 DC 0 AC 1", "Icm2 0 d2 DC 0 AC 1",
-              ".control", "set num_threads=1", "ac lin 801 4g 14g", f"wrdata {name}_even.txt mag(v(d1)+v(d2))", ".endc"]
-    return deck(corner, f"* vco {mode} band {band} even mode", "\n".join(lines), includes=["cells/vco.sp"])
+    vectors = device_vectors(devices)
+    saved = " ".join(vector for drain in vectors.values() for vector in drain.values())
+    period = 1 / f_expected
+    begin = PROBE_START_CYCLES * period
+    stop = (PROBE_START_CYCLES + PROBE_CYCLES + 2) * period
+    lines = circuit(corner, mode, band, f"DC {vcm:.4f}", f"DC {vcm:.4f}")
+    lines += [*CM_DRIVE, ".control", "set num_threads=1", f"save all {saved}",
+              *operating_lines(vectors),
+              *cm_lines(name, sweep_grid(f_expected, CM_SWEEP, CM_STEP_HZ)),
+              f"tran {T_STEP:.3e} {stop:.4e} {begin - period:.4e} {T_STEP:.3e}",
+              *probe_measures(begin, PROBE_NETS, vectors),
+              f"wrdata vco_{mode}_wave.txt v(d1) v(d2) v(xv.g1) v(xv.g2)", ".endc"]
+    return deck(corner, f"* vco {mode} band {band} probe", "\n".join(lines), includes=["cells/vco.sp"])
 
 
 # ----------------------------------------------------------------------------
@@ -438,8 +617,8 @@ def gate_gain(values, name):
 
 
 def second_harmonic(values, name):
-    """Drain second harmonic over the fundamental, from integrals over whole cycles."""
-    first = math.hypot(values["h1_sin"], values["h1_cos"])
+    """Second harmonic of d1 over its fundamental, from integrals over whole cycles."""
+    first = math.hypot(values["d1_sin"], values["d1_cos"])
     second = math.hypot(values["h2_sin"], values["h2_cos"])
     if not first > 0:
         raise Failure(f"{name}: no drain fundamental")
@@ -447,7 +626,7 @@ def second_harmonic(values, name):
 
 
 def clip_fraction(low_time, start, stop, name):
-    """Share of the timed span with the drain within CLIP_V of ground."""
+    """Share of the timed span counted in low_time."""
     span = stop - start
     if not span > 0:
         raise Failure(f"{name}: empty timed span")
@@ -457,18 +636,185 @@ def clip_fraction(low_time, start, stop, name):
     return min(max(share, 0.0), 1.0)
 
 
-def even_peak(path, f0):
-    """Frequency of the highest local peak of the even-mode drain impedance between 1.4 f0 and 3 f0."""
+def settled_swing(values, name):
+    """(whole, first, last): differential drain fundamental over the timed window and its halves.
+
+    A window below DRAIN_FLOOR_V or whose halves differ by more than
+    SETTLE_LIMIT fails, so that no figure is read from a dying ring or a
+    growing envelope.
+    """
+    ta, tm, tb = values["ta"], values["tm"], values["tb"]
+    if not ta < tm < tb:
+        raise Failure(f"{name}: crossings of the timed window out of order")
+    whole = window_swing(values["d_sin"], values["d_cos"], tb - ta)
+    first = window_swing(values["first_sin"], values["first_cos"], tm - ta)
+    last = window_swing(values["last_sin"], values["last_cos"], tb - tm)
+    if not whole >= DRAIN_FLOOR_V:
+        raise Failure(f"{name}: drain fundamental {whole:.3f} V is under {DRAIN_FLOOR_V} V")
+    if not abs(last / first - 1) <= SETTLE_LIMIT:
+        raise Failure(f"{name}: drain fundamental {first:.4f} V over the first half of the timed window and "
+                      f"{last:.4f} V over the last, {100 * (last / first - 1):+.2f}%, so the run has not settled")
+    return whole, first, last
+
+
+def gate_lead(values, gate, drain, name):
+    """Phase of the gate's fundamental against the drain's in degrees, positive when the gate leads.
+
+    For v = A cos(w t + phi) the sine integral is -A sin(phi) T/2 and the
+    cosine integral A cos(phi) T/2.
+    """
+    phases = []
+    for key in (gate, drain):
+        sine, cosine = values[f"{key}_sin"], values[f"{key}_cos"]
+        if not math.hypot(sine, cosine) > 0:
+            raise Failure(f"{name}: no fundamental on {key}")
+        phases.append(math.degrees(math.atan2(-sine, cosine)))
+    lead = (phases[0] - phases[1]) % 360
+    return lead - 360 if lead > 180 else lead
+
+
+def device_waveforms(values, name):
+    """The device vectors must move over the window; a vector that was not saved reads its last value."""
+    for drain in ("d1", "d2"):
+        for key in ("vgs", "vdsat"):
+            if not values[f"{drain}_{key}_max"] > values[f"{drain}_{key}_min"]:
+                raise Failure(f"{name}: {key} of the device on {drain} is constant over the timed window")
+
+
+def pair_current(pair, tank, name):
+    """At the operating point the enabled bias must give the tank current and the pair must carry it."""
+    if not abs(tank) >= TANK_FLOOR_A:
+        raise Failure(f"{name}: tank current {tank * 1e3:.3g} mA at the operating point, so the bias is off")
+    if not PAIR_SHARE <= pair / tank <= 1 / PAIR_SHARE:
+        raise Failure(f"{name}: the pair carries {pair * 1e3:.3g} mA of {tank * 1e3:.3g} mA at the operating point")
+    return pair / tank
+
+
+def probe_figures(values, name):
+    """Waveform figures of one probe from its measured values."""
+    ta, tb = values["ta"], values["tb"]
+    whole, first, last = settled_swing(values, name)
+    device_waveforms(values, name)
+    clip = {drain: clip_fraction(values[f"{drain}_clip_time"], ta, tb, f"{name} {drain}") for drain in ("d1", "d2")}
+    low = {drain: clip_fraction(values[f"{drain}_low_time"], ta, tb, f"{name} {drain}") for drain in ("d1", "d2")}
+    return {
+        "f": PROBE_CYCLES / (tb - ta),
+        "swing": whole,
+        "settle": last / first - 1,
+        "gain": gate_gain(values, name),
+        "h2": second_harmonic(values, name),
+        "g2_lead": gate_lead(values, "g2", "d1", name),
+        "g1_lead": gate_lead(values, "g1", "d2", name),
+        "clip": min(clip.values()),
+        "low": min(low.values()),
+        "drain": (values["d_min"], values["d_max"]),
+        "gate": (values["g_min"], values["g_max"]),
+        "itank": abs(values["itank_avg"]),
+    }
+
+
+# ----------------------------------------------------------------------------
+# Common-mode curves
+# ----------------------------------------------------------------------------
+def read_curve(path):
+    """(frequency, |Z_cm|) points of a wrdata file, with frequency rising."""
+    path = Path(path)
+    if not path.is_file():
+        raise Failure(f"{path} is missing")
     points = []
-    for line in Path(path).read_text().split("\n"):
+    for line in path.read_text().splitlines():
         words = line.split()
-        if len(words) >= 2:
-            points.append((float(words[0]), float(words[1])))
-    peaks = [b for a, b, c in zip(points, points[1:], points[2:])
-             if 1.4 * f0 <= b[0] <= 3.0 * f0 and b[1] > a[1] and b[1] >= c[1]]
+        if not words:
+            continue
+        if len(words) < 2:
+            raise Failure(f"{path}: line '{line.strip()}' has no value")
+        f, z = float(words[0]), float(words[1])
+        if not (math.isfinite(f) and math.isfinite(z) and z >= 0):
+            raise Failure(f"{path}: {f:.6g} Hz reads {z}")
+        points.append((f, z))
+    if len(points) < 3:
+        raise Failure(f"{path}: {len(points)} points")
+    if any(b[0] <= a[0] for a, b in zip(points, points[1:])):
+        raise Failure(f"{path}: frequencies do not rise")
+    return points
+
+
+def check_grid(points, low, high, step, name):
+    """The sweep must reach low and high, with no step wider than step."""
+    if not (points[0][0] <= low and points[-1][0] >= high):
+        raise Failure(f"{name}: the sweep runs from {points[0][0] / 1e9:.3f} to {points[-1][0] / 1e9:.3f} GHz, "
+                      f"not across {low / 1e9:.3f} to {high / 1e9:.3f} GHz")
+    widest = max(b[0] - a[0] for a, b in zip(points, points[1:]))
+    if widest > step * (1 + 1e-6):
+        raise Failure(f"{name}: sweep step {widest / 1e6:.3g} MHz is wider than {step / 1e6:.3g} MHz")
+    return points
+
+
+def local_peaks(points, low, high):
+    """Local maxima of the whole sweep that lie within low to high, as (frequency, |Z|)."""
+    return [b for a, b, c in zip(points, points[1:], points[2:])
+            if low <= b[0] <= high and b[1] > a[1] and b[1] >= c[1]]
+
+
+def curve_at(points, f, name):
+    """|Z| at f, interpolated linearly between the two points around it."""
+    for (f0, z0), (f1, z1) in zip(points, points[1:]):
+        if f0 <= f <= f1:
+            return z0 + (z1 - z0) * (f - f0) / (f1 - f0)
+    raise Failure(f"{name}: {f / 1e9:.3f} GHz lies outside the sweep")
+
+
+def even_peak(curve, f0):
+    """Frequency of the highest local peak of |Z_cm| between 1.4 f0 and 3 f0; curve is a path or points."""
+    points = read_curve(curve) if isinstance(curve, (str, Path)) else curve
+    peaks = local_peaks(points, EVEN_WINDOW[0] * f0, EVEN_WINDOW[1] * f0)
     if not peaks:
-        raise Failure(f"{path}: no even-mode peak between {1.4 * f0 / 1e9:.2f} and {3 * f0 / 1e9:.2f} GHz")
+        raise Failure(f"{curve if isinstance(curve, (str, Path)) else 'curve'}: no even-mode peak between "
+                      f"{EVEN_WINDOW[0] * f0 / 1e9:.2f} and {EVEN_WINDOW[1] * f0 / 1e9:.2f} GHz")
     return max(peaks, key=lambda point: point[1])[0]
+
+
+def peak_count(points, centre):
+    """Local maxima of |Z_cm| within PEAK_WINDOW of centre."""
+    return len(local_peaks(points, PEAK_WINDOW[0] * centre, PEAK_WINDOW[1] * centre))
+
+
+def check_pair(dual, fallback):
+    """Both probes must hold the same band and tuning."""
+    for key in ("band", "vtune_i", "vtune_p"):
+        if key not in dual or key not in fallback:
+            raise Failure(f"probe without its {key}")
+        if abs(dual[key] - fallback[key]) > 1e-9:
+            raise Failure(f"dual-tank probe at {key} {dual[key]} and fallback at {fallback[key]}: "
+                          "the modes are compared only in the same band and at the same tuning")
+
+
+def pair_figures(dual, fallback):
+    """Figures that compare the modes, each probe with its f0 and |Z_cm| curve."""
+    check_pair(dual, fallback)
+    if not fallback["h2"] > 0:
+        raise Failure("no drain second harmonic in fallback")
+    z = {}
+    for mode, probe_result in (("dual", dual), ("fallback", fallback)):
+        f0 = probe_result["f"]
+        check_grid(probe_result["cm"], CM_SPAN[0] * f0, CM_SPAN[1] * f0, CM_STEP_HZ, f"{mode} common mode")
+        z[mode] = curve_at(probe_result["cm"], 2 * f0, f"{mode} common mode")
+    if not z["dual"] > 0:
+        raise Failure("no dual-tank common-mode impedance at 2 f0")
+    near = {mode: peak_count(p["cm"], p["f"]) for mode, p in (("dual", dual), ("fallback", fallback))}
+    return {
+        "probe_band": dual["band"],
+        "probe_vtune_i_v": dual["vtune_i"],
+        "probe_vtune_p_v": dual["vtune_p"],
+        "h2_dual_over_fallback": dual["h2"] / fallback["h2"],
+        "dual_cm_2f0_ohm": z["dual"],
+        "fallback_cm_2f0_ohm": z["fallback"],
+        "fallback_cm_ratio": z["fallback"] / z["dual"],
+        "fallback_cm_peaks_2f0": peak_count(fallback["cm"], 2 * fallback["f"]),
+        "dual_cm_peaks_f0": near["dual"],
+        "fallback_cm_peaks_f0": near["fallback"],
+        "cm_peaks_f0": near["dual"] + near["fallback"],
+    }
 
 
 def peak(values, prefix, count):
@@ -493,15 +839,18 @@ def nearest_band(mid):
 # ----------------------------------------------------------------------------
 # Runs
 # ----------------------------------------------------------------------------
-def run_band(corner, mode, band, which="i", levels=GRID, extra_load=None, tag="vco", pairs=None, span=None):
+def run_band(corner, mode, band, which="i", levels=GRID, extra_load=None, tag="vco", pairs=None, span=None,
+             devices=None):
     """One ramp of vtune_i or vtune_p in one band: frequencies and gate gains at the levels.
 
     Returns {"f": [...], "gain": [...], "points": windows, "cpu_s": s} and,
-    with pairs, the peak terminal voltage of each class as "thick" and "thin".
+    with pairs, the peak terminal voltage of each class as "thick" and "thin",
+    with devices, the |Z_cm| points at vcm as "cm".
     """
     name = f"{tag}_{mode}_b{band}_{which}"
-    text, count = sweep_deck(corner, mode, band, which, extra_load, name, pairs, span)
+    text, count = sweep_deck(corner, mode, band, which, extra_load, name, pairs, span, devices)
     expect = [f"{key}{k}" for k in range(count) for key in ("ta", "tb", "var", "bias")]
+    expect += ["op_pair_a", "op_tank_a"] if devices else []
     _, values = simulate(corner, name, text, minutes=20, expect=expect)
     points = window_points(values, count)
     frequency, gain = curve(points, levels, f"{name}")
@@ -509,6 +858,9 @@ def run_band(corner, mode, band, which="i", levels=GRID, extra_load=None, tag="v
     if pairs:
         result["thick"] = peak(values, "hv", len(pairs["thick"]))
         result["thin"] = peak(values, "lv", len(pairs["thin"]))
+    if devices:
+        pair_current(values["op_pair_a"], values["op_tank_a"], f"{mode} band {band} at {corner.name}")
+        result["cm"] = read_curve(corner.folder / f"{name}_cm.txt")
     return result
 
 
@@ -525,27 +877,23 @@ def proportional_curve(corner, mode, band, levels, tag="vco_kvp"):
     return run_band(corner, mode, band, "p", list(levels), tag=tag)["f"]
 
 
-def probe(corner, mode, band):
-    """Waveform figures with both tuning inputs at vcm."""
+def probe(corner, mode, band, f_expected=F_TARGET, devices=None):
+    """Operating point, common-mode curve and waveform figures with both tuning inputs at vcm."""
+    devices = devices or pair_devices(corner.netlist)
+    vcm = corner.vdd / 2
     name = f"vco_{mode}_probe"
-    expect = ["ta", "tb", "low_time", "d_min", "d_max", "g_min", "g_max", "itank_avg"]
-    _, values = simulate(corner, name, probe_deck(corner, mode, band, name), minutes=10, expect=expect)
-    return {
-        "f": PROBE_CYCLES / (values["tb"] - values["ta"]),
-        "gain": gate_gain(values, name),
-        "h2": second_harmonic(values, name),
-        "clip": clip_fraction(values["low_time"], values["ta"], values["tb"], name),
-        "drain": (values["d_min"], values["d_max"]),
-        "gate": (values["g_min"], values["g_max"]),
-        "itank": abs(values["itank_avg"]),
-        "cpu_s": values["ngspice_cpu_s"],
-    }
-
-
-def even_ratio(corner, mode, band, f0):
-    name = f"vco_{mode}_b{band}"
-    _, values = simulate(corner, f"{name}_ac", even_deck(corner, mode, band, name), minutes=10)
-    return even_peak(corner.folder / f"{name}_even.txt", f0) / (2 * f0), values["ngspice_cpu_s"]
+    where = f"{mode} band {band} at {corner.name}"
+    # a dead ring has no crossings to time, so its failed measure must name the probe too
+    try:
+        _, values = simulate(corner, name, probe_deck(corner, mode, band, name, f_expected, devices), minutes=10,
+                             expect=["op_pair_a", "op_tank_a", "ta", "tm", "tb", "itank_avg"])
+    except Failure as error:
+        raise Failure(f"{where}: {error}") from error
+    pair_current(values["op_pair_a"], values["op_tank_a"], where)
+    result = probe_figures(values, where)
+    result |= {"band": band, "vtune_i": vcm, "vtune_p": vcm, "cm": read_curve(corner.folder / f"{name}_cm.txt"),
+               "cpu_s": values["ngspice_cpu_s"]}
+    return result
 
 
 def write_curves(corner, mode, sweeps):
@@ -591,19 +939,26 @@ def mode_figures(mode, sweeps, probe_result, near, chord, local, evens):
         f"{mode}_kvp_chord_mhz_v": chord / 1e6,
         f"{mode}_kvp_local_mhz_v": local / 1e6,
         f"{mode}_kvp_chord_error_pct": 100 * (chord / local - 1),
+        f"{mode}_probe_f_ghz": probe_result["f"] / 1e9,
+        f"{mode}_drain_fundamental_v": probe_result["swing"],
+        f"{mode}_settle_pct": 100 * probe_result["settle"],
         f"{mode}_gate_gain": probe_result["gain"],
         f"{mode}_gate_gain_min": min(min(sweeps[band]["gain"][lo], sweeps[band]["gain"][hi]) for band in range(16)),
+        f"{mode}_g2_lead_deg": probe_result["g2_lead"],
+        f"{mode}_g1_lead_deg": probe_result["g1_lead"],
         f"{mode}_drain_min_v": probe_result["drain"][0],
         f"{mode}_drain_max_v": probe_result["drain"][1],
         f"{mode}_gate_min_v": probe_result["gate"][0],
         f"{mode}_gate_max_v": probe_result["gate"][1],
         f"{mode}_clip_fraction": probe_result["clip"],
+        f"{mode}_below_0v2_fraction": probe_result["low"],
         f"{mode}_h2_over_h1": probe_result["h2"],
-        f"{mode}_even_over_2f0": evens[near],
         f"{mode}_itank_ma": probe_result["itank"] * 1e3,
         f"{mode}_peak_thick_v": max(sweeps[band]["thick"] for band in range(16)),
         f"{mode}_peak_thin_v": max(sweeps[band]["thin"] for band in range(16)),
     }
+    if probe_result["band"] in evens:
+        figures[f"{mode}_even_over_2f0"] = evens[probe_result["band"]]
     if len(evens) == 16:
         figures[f"{mode}_even_over_2f0_min"] = min(evens.values())
         figures[f"{mode}_even_over_2f0_max"] = max(evens.values())
@@ -611,11 +966,8 @@ def mode_figures(mode, sweeps, probe_result, near, chord, local, evens):
 
 
 def combined_figures(figures, vdd):
-    """Figures across the modes: second harmonic ratio and the peak terminal voltages over their ratings."""
-    if not figures["fallback_h2_over_h1"] > 0:
-        raise Failure("no drain second harmonic in fallback")
+    """Peak terminal voltages over their ratings, across the modes."""
     return {
-        "h2_dual_over_fallback": figures["dual_h2_over_h1"] / figures["fallback_h2_over_h1"],
         "peak_thick_over_rating": rating_ratio([figures[f"{m}_peak_thick_v"] for m in MODES], RATING_THICK_V),
         "peak_thin_over_rating": rating_ratio([figures[f"{m}_peak_thin_v"] for m in MODES], vdd),
         "rating_thick_v": RATING_THICK_V,
@@ -623,12 +975,30 @@ def combined_figures(figures, vdd):
     }
 
 
+def probe_evens(mode, probe_result):
+    """{band: even mode over 2 f0} from a probe's own curve, empty when no peak is left in the window."""
+    try:
+        return {probe_result["band"]: even_peak(probe_result["cm"], probe_result["f"]) / (2 * probe_result["f"])}
+    except Failure:
+        print(f"{mode}: no common-mode peak between {EVEN_WINDOW[0]} and {EVEN_WINDOW[1]} f0, "
+              f"so {mode}_even_over_2f0 is not printed", file=sys.stderr)
+        return {}
+
+
+def band_even(sweep, f0, name):
+    """Even mode over 2 f0 from the |Z_cm| curve of a ramp deck."""
+    low, high = EVEN_WINDOW[0] * f0 - EVEN_STEP_HZ, EVEN_WINDOW[1] * f0 + EVEN_STEP_HZ
+    return even_peak(check_grid(sweep["cm"], low, high, EVEN_STEP_HZ, name), f0) / (2 * f0)
+
+
 def bench(corner):
     pairs = stress_pairs()
+    devices = pair_devices(corner.netlist)
     vcm = corner.vdd / 2
     cpu = 0.0
     with ThreadPoolExecutor(JOBS) as pool:
-        runs = {(mode, band): pool.submit(run_band, corner, mode, band, "i", GRID, None, "vco", pairs)
+        runs = {(mode, band): pool.submit(run_band, corner, mode, band, "i", GRID, None, "vco", pairs, None,
+                                          devices if mode == "dual" else None)
                 for mode in MODES for band in range(16)}
         sweeps = {mode: {band: runs[(mode, band)].result() for band in range(16)} for mode in MODES}
         cpu += sum(run.result()["cpu_s"] for run in runs.values())
@@ -637,24 +1007,26 @@ def bench(corner):
                 sweep = sweeps[mode][band]
                 sweep["f_vcm"] = interpolate([(v, f) for v, f, _ in sweep["points"]], vcm, f"{mode} band {band}")
         near = {mode: nearest_band({b: sweeps[mode][b]["f_vcm"] for b in range(16)}) for mode in MODES}
+        evens = {"dual": {band: band_even(sweeps["dual"][band], sweeps["dual"][band]["f_vcm"],
+                                          f"dual band {band} at {corner.name}") for band in range(16)},
+                 "fallback": {}}
 
+        # both modes probed in the dual-tank band nearest 4 GHz
+        band = near["dual"]
         levels = [vcm - 0.4, vcm - 0.05, vcm + 0.05, vcm + 0.4]
         kvp = {mode: pool.submit(run_band, corner, mode, near[mode], "p", levels, None, "vco_kvp") for mode in MODES}
-        probes = {mode: pool.submit(probe, corner, mode, near[mode]) for mode in MODES}
-        evens = {("dual", band): pool.submit(even_ratio, corner, "dual", band, sweeps["dual"][band]["f_vcm"])
-                 for band in range(16)}
-        evens[("fallback", near["fallback"])] = pool.submit(even_ratio, corner, "fallback", near["fallback"],
-                                                            sweeps["fallback"][near["fallback"]]["f_vcm"])
+        probes = {mode: pool.submit(probe, corner, mode, band, sweeps[mode][band]["f_vcm"], devices) for mode in MODES}
+        probes = {mode: run.result() for mode, run in probes.items()}
+        evens["fallback"] = probe_evens("fallback", probes["fallback"])
         figures = {}
         for mode in MODES:
             low, minus, plus, high = kvp[mode].result()["f"]
-            cpu += kvp[mode].result()["cpu_s"] + probes[mode].result()["cpu_s"]
-            ratios = {band: run.result()[0] for (m, band), run in evens.items() if m == mode}
-            cpu += sum(run.result()[1] for (m, _), run in evens.items() if m == mode)
-            figures.update(mode_figures(mode, sweeps[mode], probes[mode].result(), near[mode],
-                                        (high - low) / 0.8, (plus - minus) / 0.1, ratios))
+            cpu += kvp[mode].result()["cpu_s"] + probes[mode]["cpu_s"]
+            figures.update(mode_figures(mode, sweeps[mode], probes[mode], near[mode],
+                                        (high - low) / 0.8, (plus - minus) / 0.1, evens[mode]))
             write_curves(corner, mode, sweeps[mode])
-            write_cycle(corner, mode, probes[mode].result()["f"])
+            write_cycle(corner, mode, probes[mode]["f"])
+    figures.update(pair_figures(probes["dual"], probes["fallback"]))
     figures.update(combined_figures(figures, corner.vdd))
     figures["cpu_s"] = cpu
     report(figures)
