@@ -17,6 +17,11 @@ read 5 to 8 cycles after each kick. The bias nodes settle further over the
 next 40 cycles or so, which adds about 10% to the ISF's rms in a run at
 ss_105C_1v71 with kicks 48 cycles apart, read against an undisturbed run. The
 estimate leaves that part out.
+
+Each mode runs in the band that the model bench locks in: the band whose
+frequency at vtune_i = vdd/2 is nearest 4 GHz on the model bench's own band
+ramps. The bank is simulated from its extraction, whose instances are
+renumbered, so its devices are booked by model and nets, never by name.
 """
 import csv
 import math
@@ -27,6 +32,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import loop  # noqa: E402
 import vco  # noqa: E402
 from ngspice import ROOT, Failure, main, report, simulate  # noqa: E402
 
@@ -34,6 +40,8 @@ BOLTZMANN = 1.380649e-23
 KELVIN    = 273.15
 F_TARGET  = 4.0e9
 F_OFFSET  = 1e6
+BANDS     = 16
+MODES     = ("dual", "fallback")
 NOTE      = "phase noise is an estimate from the ISF and .noise"
 
 # ----------------------------------------------------------------------------
@@ -73,16 +81,14 @@ PROBES = [
 ]
 CURRENT_PROBE = "tank_current"        # its gain is taken on the probe current, in Hz/A
 
-# Source groups of the network deck, first match on the device path
+# Source groups of the network deck outside the bank, first match on the
+# device path. The bank's devices are booked by bank_group.
+BANK_CELL = "bank"
+BANK_PATH = "xv.xbank."
+KIT_CELLS = ROOT / "build" / "kit" / "sky130_fd_sc_hd.sp"
 GROUPS = [
     ("xv.xlp.",        "drain coil and substrate"),
     ("xv.xls.",        "gate coil and substrate"),
-    ("xv.xbank.xmmode", "mode switch"),
-    ("xv.xbank.xmd",   "bank switches"),
-    ("xv.xbank.xmg",   "bank switches"),
-    ("xv.xbank.xrcpm", "cp midpoint bias"),
-    ("xv.xbank.xrm",   "cp midpoint bias"),
-    ("xv.xbank.",      "bank bias"),
     ("xv.xcore.xrb",   "varactor gate bias"),
     ("xv.xcore.xrw",   "varactor well feeds"),
     ("xv.xcore.xrl",   "varactor bias ladder"),
@@ -96,6 +102,14 @@ GROUPS = [
     ("xtie",           "code ties"),
 ]
 PAIR_GROUP = "cross-coupled pair"
+
+# Sums of the groups at 1 MHz; the tuning path is aimed 3 dB under the core
+FAMILIES = {
+    "core":        (PAIR_GROUP, "drain coil and substrate", "gate coil and substrate", "bank switches",
+                    "mode switch", "core passives"),
+    "tuning_path": ("varactors", "varactor gate bias", "varactor well feeds", "varactor bias ladder",
+                    "cp midpoint bias"),
+}
 
 # ----------------------------------------------------------------------------
 # Run plans
@@ -119,11 +133,14 @@ PROBE_SETTLE = 3e-9
 PROBE_GAP    = 11.5e-9
 PROBE_WINDOW = (-2.5e-9, 9e-9)
 PROBE_SWING  = 2e-3                # least probe swing that shows a gain
-SEARCH_STOP  = 9e-9
 START_STOP   = 6e-9
 START_KICK   = 0.15
 SENSE_OHMS   = 1e-3
 PROBE_OHMS   = 1e9
+
+# First band ramped in the band choice. The walk ends in the same band from
+# any start, and a start near the usual lock band saves ramps.
+START_BAND   = 4
 
 
 # ----------------------------------------------------------------------------
@@ -287,6 +304,54 @@ def nearest_band(frequencies, target=F_TARGET):
     return min(sorted(frequencies), key=lambda band: abs(frequencies[band] - target))
 
 
+def falling(frequencies):
+    """Fail unless the frequency falls as the band code rises, as the bank adds capacitance."""
+    nearest_band(frequencies)
+    ordered = sorted(frequencies)
+    for low, high in zip(ordered, ordered[1:]):
+        if not frequencies[high] < frequencies[low]:
+            raise ValueError(f"band {high} at {frequencies[high] / 1e9:.4f} GHz is not below "
+                             f"band {low} at {frequencies[low] / 1e9:.4f} GHz")
+
+
+def band_steps(frequencies, target=F_TARGET, bands=BANDS):
+    """Band still to ramp before the band nearest the target is certain, as a list.
+
+    The frequency falls as the code rises, so every band beyond the nearest
+    band measured, on the side away from the target, lies farther from it.
+    Only its neighbour towards the target can be nearer.
+    """
+    falling(frequencies)
+    band = nearest_band(frequencies, target)
+    toward = band + 1 if frequencies[band] > target else band - 1
+    return [toward] if 0 <= toward < bands and toward not in frequencies else []
+
+
+def lock_band(frequencies, target=F_TARGET, bands=BANDS):
+    """The band nearest the target, which must be certain from the bands measured."""
+    if missing := band_steps(frequencies, target, bands):
+        raise ValueError(f"band {nearest_band(frequencies, target)} is not certainly the nearest to "
+                         f"{target / 1e9:.3f} GHz without band {missing[0]}")
+    return nearest_band(frequencies, target)
+
+
+def sum_dbc(levels):
+    """Phase noise of sources that add in power, from their levels in dBc/Hz."""
+    levels = finite(list(levels), "source levels")
+    return float(10 * np.log10(np.sum(10 ** (levels / 10))))
+
+
+def family_sums(sources, families=FAMILIES):
+    """Sum of each family of source groups, from the groups present; a family with none fails."""
+    sums = {}
+    for family, groups in families.items():
+        present = [sources[group] for group in groups if group in sources]
+        if not present:
+            raise ValueError(f"no source of the {family.replace('_', ' ')} is present")
+        sums[family] = sum_dbc(present)
+    return sums
+
+
 def frequency_gains(time, frequency, regressors, windows, settle):
     """Gains of the cycle frequency on every regressor, fitted over all probe windows at once.
 
@@ -380,15 +445,61 @@ def subckt(lines, name):
     raise Failure(f"subcircuit {name} not found in the netlist")
 
 
-def mosfets(body, prefix):
-    """(path, drain, source, model) of each kit transistor in a subcircuit body."""
-    out = []
-    for line in body:
-        words = line.split()
-        model = next((w for w in words[1:] if re.match(r"sky130_fd_pr__[np]fet", w)), None)
-        if words[0][0].lower() == "x" and model:
-            out.append((f"{prefix}.{words[0].lower()}", f"{prefix}.{words[1]}", f"{prefix}.{words[3]}", model))
-    return out
+# ----------------------------------------------------------------------------
+# Bank devices
+# ----------------------------------------------------------------------------
+def bank_group(model, nets):
+    """Source group of one bank device from its model and the nets it joins, None if no rule fits."""
+    kind = model.lower().removeprefix("sky130_fd_pr__")
+    nets = [net.lower() for net in nets]
+    if kind.startswith("nfet_g5v0d10v5"):
+        ends = (nets[0], nets[2])
+        if "cpm" in ends:
+            return "mode switch"
+        units = [re.fullmatch(r"([dg])([ab])(\d+)", net) for net in ends]
+        if all(units) and units[0][1] == units[1][1] and units[0][3] == units[1][3] and units[0][2] != units[1][2]:
+            return "bank switches"
+        return None
+    if kind.startswith("res_high_po"):
+        return "cp midpoint bias" if "cpm" in nets[:2] else "bank bias"
+    if kind.startswith(("nfet_01v8", "pfet_01v8")):
+        return "bank bias"
+    return None
+
+
+def bank_groups(lines, cell=BANK_CELL):
+    """{device path inside the bank: source group} of every noisy device, schematic or extracted.
+
+    Kit cells are expanded. MIM capacitors and the extraction's wiring
+    capacitors are noiseless and left out. Every device that fits no rule is
+    named in the failure.
+    """
+    cells = {line.split()[1].lower() for line in lines if line.split()[0].lower() == ".subckt"}
+    groups, unknown = {}, []
+
+    def visit(name, prefix, ports):
+        for line in subckt(lines, name)[1]:
+            words = [word.lower() for word in line.split() if "=" not in word]
+            kind, path, model = words[0][0], prefix + words[0], words[-1]
+            nets = [ports.get(net, prefix + net) for net in words[1:-1]]
+            if kind in ("c", ".") or model.startswith("sky130_fd_pr__cap_mim"):
+                continue
+            if kind == "x" and model.startswith("sky130_fd_pr__"):
+                group = bank_group(model, nets)
+                if group is None:
+                    unknown.append(f"{path} ({model.removeprefix('sky130_fd_pr__')} on {' '.join(nets)})")
+                else:
+                    groups[path] = group
+            elif kind == "x" and model in cells:
+                inner = [port.lower() for port in subckt(lines, model)[0]]
+                visit(model, f"{path}.", dict(zip(inner, nets)))
+            else:
+                unknown.append(f"{path} ({' '.join(words[1:])})")
+
+    visit(cell, "", {})
+    if unknown:
+        raise Failure(f"no source group fits {len(unknown)} device(s) of {cell}: " + "; ".join(unknown))
+    return groups
 
 
 # ----------------------------------------------------------------------------
@@ -443,8 +554,16 @@ def split_terms(terms, scale=1.0):
     return white, flicker, channel
 
 
-def group_of(device):
+def group_of(device, bank):
+    """Source group of a noise device name; bank is what bank_groups returned."""
     path = device.split(".", 1)[1] if re.match(r"[mrd]\.", device) else device
+    if path.startswith(BANK_PATH):
+        parts = path[len(BANK_PATH):].split(".")
+        owners = [".".join(parts[:k]) for k in range(len(parts), 0, -1)]
+        owner = next((name for name in owners if name in bank), None)
+        if owner is None:
+            raise Failure(f"no bank device holds the noise of {device}")
+        return bank[owner]
     if path.startswith("xv.xcore.xm"):
         return PAIR_GROUP
     return next((label for prefix, label in GROUPS if path.startswith(prefix)), "other")
@@ -496,43 +615,28 @@ def waveform(corner, name, text, columns, minutes=20):
     return data[:, 0], data[:, 1:], values["ngspice_cpu_s"]
 
 
-def search_run(corner, band, tag):
-    """Dual-tank frequency of one band from a short run, and the CPU seconds."""
-    name = f"{tag}_search_b{band}"
-    text = oscillator_text(corner, "dual", band, SEARCH_STOP, SLOW_STEP, [".save v(d1) v(d2)"],
-                           write_lines(name, DRAINS), name)
-    time, data, cpu = waveform(corner, name, text, 2)
-    edges = rising_crossings(time, data[:, 0] - data[:, 1])
-    edges = edges[edges > SEARCH_STOP / 2]
-    if edges.size < 8:
-        raise Failure(f"{name}: the oscillator did not start")
-    return (edges.size - 1) / (edges[-1] - edges[0]), cpu
+def lock_bands(corner, tag):
+    """Band of each mode by the model bench's rule, with the frequency at vdd/2 of every band ramped.
 
-
-def choose_band(corner, tag):
-    """Band nearest 4 GHz in dual-tank mode, with the band frequencies run and the CPU seconds.
-
-    The bank adds capacitance in equal steps, so 1/f^2 is taken as linear in
-    the band code to predict the band from both ends of the bank. The
-    prediction and its neighbour towards the target are then run.
+    The ramps are the model bench's own (vco.tuning over loop.TUNE_RAMP, read
+    on loop.TUNE_POINTS), so each band reads the same frequency there. The
+    walk ramps one band at a time towards the target until the nearest band
+    is certain.
     """
-    measured, cpu = {}, 0.0
-
-    def run(band):
-        nonlocal cpu
-        if 0 <= band <= 15 and band not in measured:
-            measured[band], used = search_run(corner, band, tag)
-            cpu += used
-
-    run(0)
-    run(15)
-    low, high = measured[0] ** -2, measured[15] ** -2
-    if not high > low:
-        raise Failure(f"band 15 ({measured[15]:.4e} Hz) is not below band 0 ({measured[0]:.4e} Hz)")
-    guess = min(15, max(0, round(15 * (F_TARGET ** -2 - low) / (high - low))))
-    run(guess)
-    run(guess + 1 if measured[guess] > F_TARGET else guess - 1)
-    return nearest_band(measured), measured, cpu
+    vmid = corner.vdd / 2
+    bands, measured = {}, {}
+    for mode in MODES:
+        at_mid = {}
+        steps = [START_BAND]
+        while steps:
+            table = vco.tuning(corner, mode, steps, loop.TUNE_POINTS, tag=f"{tag}_lock", span=loop.TUNE_RAMP)
+            for band in steps:
+                curve = [table[(band, level)] for level in loop.TUNE_POINTS]
+                at_mid[band] = loop.interpolate(loop.TUNE_POINTS, curve, vmid)
+            steps = band_steps(at_mid)
+        bands[mode] = lock_band(at_mid)
+        measured[mode] = at_mid
+    return bands, measured
 
 
 def initial_conditions(initial):
@@ -925,6 +1029,7 @@ def replacement(device, terms, output, switches):
 def analyse(corner, mode, band, plan, tag, vtune_i=None):
     """Phase noise at 1 MHz of one mode and band, with every source's share."""
     lines = netlist_lines(corner.netlist)
+    bank = bank_groups(lines + netlist_lines(KIT_CELLS))
     initial, cpu = start_levels(corner, mode, band, tag, vtune_i)
     slow = slow_run(corner, mode, band, initial, tag, vtune_i)
     cpu += slow["cpu"]
@@ -950,7 +1055,7 @@ def analyse(corner, mode, band, plan, tag, vtune_i=None):
     cpu += used
     drain_amp, gate_amp = harmonic_amplitudes(drain), harmonic_amplitudes(gate)
     for device in set(table) | set(fm):
-        group = group_of(device)
+        group = group_of(device, bank)
         ports = table.get(device, {})
         fast = 0.0
         for side, amplitudes in (("drain", drain_amp), ("gate", gate_amp)):
@@ -968,6 +1073,7 @@ def analyse(corner, mode, band, plan, tag, vtune_i=None):
         "pn_1mhz_dbc": phase_noise_dbc(white_total + flicker_total),
         "flicker_corner_hz": flicker_corner(white_total, flicker_total),
         "sources": {group: phase_noise_dbc(sum(p)) for group, p in powers.items() if sum(p) > 0},
+        "bank_devices": {group: list(bank.values()).count(group) for group in sorted(set(bank.values()))},
         "frequency": slow["frequency"],
         "gains": slow["gains"],
         "swings": slow["swings"],
@@ -987,6 +1093,10 @@ def analyse(corner, mode, band, plan, tag, vtune_i=None):
 # ----------------------------------------------------------------------------
 # Bench and the loop model's entries
 # ----------------------------------------------------------------------------
+def slug(group):
+    return re.sub(r"[^a-z0-9]+", "_", group)
+
+
 def oscillator_noise(corner, mode, band, vtune_i):
     """Phase noise at 1 MHz, 1/f^3 corner and source shares at one operating point, light plan.
 
@@ -999,19 +1109,21 @@ def oscillator_noise(corner, mode, band, vtune_i):
 
 
 def bench(corner):
-    band, measured, cpu = choose_band(corner, "vco_noise")
-    results = {}
-    for mode in ("dual", "fallback"):
-        results[mode] = analyse(corner, mode, band, PLANS["full"], "vco_noise")
-        cpu += results[mode]["cpu"]
+    cpu = loop.children_cpu()
+    bands, measured = lock_bands(corner, "vco_noise")
+    results = {mode: analyse(corner, mode, bands[mode], PLANS["full"], "vco_noise") for mode in MODES}
 
     print(f"note = {NOTE}")
     for mode, result in results.items():
         for entry in result["replaced"]:
             print(f"replaced {mode}: {entry} takes 4kT*gds in place of the kit's negative channel noise")
-    figures = {"band": band}
-    for band_searched, f in sorted(measured.items()):
-        figures[f"search_b{band_searched}_ghz"] = f / 1e9
+    figures = {}
+    for mode in MODES:
+        figures[f"{mode}_band"] = bands[mode]
+        for band, f in sorted(measured[mode].items()):
+            figures[f"{mode}_b{band}_vmid_ghz"] = f / 1e9
+    for group, count in results["dual"]["bank_devices"].items():
+        figures[f"bank_{slug(group)}_devices"] = count
     for mode, result in results.items():
         figures[f"{mode}_f_ghz"] = result["frequency"] / 1e9
         figures[f"{mode}_pn_1mhz_dbc"] = result["pn_1mhz_dbc"]
@@ -1026,9 +1138,13 @@ def bench(corner):
         for label, swing in result["swings"].items():
             figures[f"{mode}_probe_swing_{label}_mv"] = swing * 1e3
         for group, level in sorted(result["sources"].items()):
-            figures[f"{mode}_src_{re.sub(r'[^a-z0-9]+', '_', group)}_dbc"] = level
+            figures[f"{mode}_src_{slug(group)}_dbc"] = level
+        sums = family_sums(result["sources"])
+        figures[f"{mode}_core_dbc"] = sums["core"]
+        figures[f"{mode}_tuning_path_dbc"] = sums["tuning_path"]
+        figures[f"{mode}_tuning_under_core_db"] = sums["core"] - sums["tuning_path"]
     figures["advantage_db"] = results["fallback"]["pn_1mhz_dbc"] - results["dual"]["pn_1mhz_dbc"]
-    figures["cpu_s"] = cpu
+    figures["cpu_s"] = loop.children_cpu() - cpu
     report(figures)
 
     groups = sorted(set(results["dual"]["sources"]) | set(results["fallback"]["sources"]))
@@ -1037,7 +1153,7 @@ def bench(corner):
         writer.writerow(["source", "dual_dbc", "fallback_dbc"])
         for group in groups:
             writer.writerow([group] + [f"{results[m]['sources'].get(group, float('nan')):.2f}"
-                                       for m in ("dual", "fallback")])
+                                       for m in MODES])
 
 
 if __name__ == "__main__":
@@ -1132,7 +1248,7 @@ def divider_noise(corner):
     name = "divider_noise"
     body = divider.body(corner, 4.0).split(".control")[0]
     nets = sorted({n for edge in FEEDBACK_EDGES + OUTPUT_EDGES for n in edge})
-    lines = netlist_lines(corner.netlist) + netlist_lines(ROOT / "build" / "kit" / "sky130_fd_sc_hd.sp")
+    lines = netlist_lines(corner.netlist) + netlist_lines(KIT_CELLS)
     top = [line.strip() for line in body.splitlines() if line.strip() and line.strip()[0].lower() == "x"]
     devices = flat_devices(lines, top)
     on_edge = {net: [d for d in devices if (d[1] == "mos" and net in (d[4][0], d[4][2])) or
@@ -1245,7 +1361,6 @@ def device_noise(corner, points):
             total += max(white, 0.0) + (channel or 0.0)
         densities.append(total)
         # the sense source takes the current that leaves the device at its first terminal
-        # the sense source takes what leaves the device at its first terminal
         leaving = printed(output, f"i(ved{k})")
         currents.append(leaving if net == nodes[0] else -leaving)
     return densities, currents, replaced, values["ngspice_cpu_s"]

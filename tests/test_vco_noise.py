@@ -10,7 +10,8 @@ import numpy as np
 import vco_noise as vn
 from ngspice import Failure
 
-CASES = Path(__file__).resolve().parent / "cases" / "vco_noise"
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "vco_noise"
 PERIOD = 250e-12
 KT_300 = 4 * 1.380649e-23 * 300.0
 
@@ -261,6 +262,152 @@ class Bands(unittest.TestCase):
         with self.assertRaises(ValueError):
             vn.nearest_band({3: math.nan, 4: 4e9})
 
+    def test_target_between_two_bands(self):
+        # 4.012 and 3.971 GHz about 4 GHz: band 3 is 12 MHz off, band 4 29 MHz
+        table = {3: 4.012e9, 4: 3.971e9}
+        self.assertEqual(vn.band_steps(table), [])
+        self.assertEqual(vn.lock_band(table), 3)
+        self.assertEqual(vn.lock_band({3: 4.029e9, 4: 3.988e9}), 4)
+        # equally far: the lower band, as the model bench takes it
+        self.assertEqual(vn.lock_band({3: 4.02e9, 4: 3.98e9}), 3)
+
+    def test_only_the_neighbour_towards_the_target_is_needed(self):
+        self.assertEqual(vn.band_steps({4: 4.009e9}), [5])
+        self.assertEqual(vn.band_steps({4: 3.991e9}), [3])
+        self.assertEqual(vn.band_steps({4: 4.009e9, 5: 3.969e9}), [])
+        self.assertEqual(vn.band_steps({4: 4.031e9, 5: 3.991e9}), [])
+        self.assertEqual(vn.band_steps({4: 4.071e9, 5: 4.031e9}), [6])
+        with self.assertRaises(ValueError):
+            vn.lock_band({4: 4.009e9})
+
+    def test_either_neighbour_nearer_in_both_orders(self):
+        # the nearer band above the target, then below it
+        above = {4: 4.009e9, 5: 3.969e9}
+        below = {4: 4.031e9, 5: 3.991e9}
+        for table, band in ((above, 4), (below, 5)):
+            self.assertEqual(vn.lock_band(table), band)
+            self.assertEqual(vn.lock_band(dict(reversed(table.items()))), band)
+
+    def test_walk_reaches_the_band_of_a_full_table(self):
+        # 1/f^2 linear in the code from 4.30 to 3.60 GHz; all sixteen bands pick band 5
+        full = {band: (4.3e9 ** -2 + band * (3.6e9 ** -2 - 4.3e9 ** -2) / 15) ** -0.5 for band in range(16)}
+        self.assertEqual(vn.nearest_band(full), 5)
+        for start, ramps in ((4, 3), (5, 2), (6, 2), (0, 7), (15, 11)):
+            measured = {start: full[start]}
+            while steps := vn.band_steps(measured):
+                measured |= {band: full[band] for band in steps}
+            self.assertEqual(vn.lock_band(measured), 5)
+            self.assertEqual(len(measured), ramps)
+
+    def test_end_band_needs_no_band_beyond(self):
+        self.assertEqual(vn.lock_band({0: 3.99e9}), 0)
+        self.assertEqual(vn.lock_band({15: 4.02e9}), 15)
+        self.assertEqual(vn.band_steps({15: 3.98e9}), [14])
+
+    def test_missing_band_fails(self):
+        table = {2: 4.055e9, 3: 4.021e9, 5: 3.930e9}
+        self.assertEqual(vn.band_steps(table), [4])
+        with self.assertRaises(ValueError):
+            vn.lock_band(table)
+
+    def test_rising_frequency_fails(self):
+        with self.assertRaises(ValueError):
+            vn.lock_band({3: 4.012e9, 4: 4.015e9, 5: 3.95e9})
+        with self.assertRaises(ValueError):
+            vn.band_steps({3: 4.012e9, 4: 4.012e9})
+
+
+class BankBooking(unittest.TestCase):
+    """Bank devices booked by model and nets, from the extraction and from the schematic."""
+
+    EXTRACTED = {
+        "x0": "bank bias", "x3": "bank bias", "x13": "bank bias", "x26": "bank bias", "x94": "bank bias",
+        "x4": "bank switches", "x5": "bank switches", "x14": "bank switches", "x19": "bank switches",
+        "x20": "mode switch", "x29": "mode switch", "x109": "cp midpoint bias",
+    }
+
+    def extracted(self, *extra):
+        lines = vn.netlist_lines(CASES / "bank_extracted.spice")
+        return lines[:-1] + list(extra) + lines[-1:]
+
+    def test_each_extracted_device_in_its_group(self):
+        self.assertEqual(vn.bank_groups(self.extracted()), self.EXTRACTED)
+
+    def test_schematic_names_give_the_same_groups(self):
+        lines = vn.netlist_lines(ROOT / "cells" / "bank.sp") + vn.netlist_lines(vn.KIT_CELLS)
+        groups = vn.bank_groups(lines)
+        self.assertEqual(groups["xmmode"], "mode switch")
+        self.assertEqual(groups["xrcpm"], "cp midpoint bias")
+        for bit in range(4):
+            self.assertEqual(groups[f"xmd{bit}"], "bank switches")
+            self.assertEqual(groups[f"xmg{bit}"], "bank switches")
+            self.assertEqual(groups[f"xrsd{bit}"], "bank bias")
+            self.assertEqual(groups[f"xrg{bit}b"], "bank bias")
+            self.assertEqual(groups[f"xinv{bit}.x0"], "bank bias")
+            self.assertEqual(groups[f"xinv{bit}.x1"], "bank bias")
+        self.assertEqual(groups["xrsmode"], "bank bias")
+        self.assertEqual(set(groups.values()), set(self.EXTRACTED.values()))
+        self.assertEqual(list(groups.values()).count("mode switch"), 1)
+        self.assertEqual(list(groups.values()).count("bank switches"), 8)
+
+    def test_noise_names_land_in_their_groups(self):
+        extracted = vn.bank_groups(self.extracted())
+        for device, group in (("m.xv.xbank.x20.msky130_fd_pr__nfet_g5v0d10v5", "mode switch"),
+                              ("m.xv.xbank.x29.msky130_fd_pr__nfet_g5v0d10v5", "mode switch"),
+                              ("m.xv.xbank.x4.msky130_fd_pr__nfet_g5v0d10v5", "bank switches"),
+                              ("m.xv.xbank.x19.msky130_fd_pr__nfet_g5v0d10v5", "bank switches"),
+                              ("r.xv.xbank.x109.x0.rbody", "cp midpoint bias"),
+                              ("r.xv.xbank.x0.x0.rhead", "bank bias"),
+                              ("m.xv.xbank.x26.msky130_fd_pr__nfet_01v8", "bank bias")):
+            self.assertEqual(vn.group_of(device, extracted), group, device)
+        schematic = vn.bank_groups(vn.netlist_lines(ROOT / "cells" / "bank.sp") + vn.netlist_lines(vn.KIT_CELLS))
+        for device, group in (("m.xv.xbank.xmmode.msky130_fd_pr__nfet_g5v0d10v5", "mode switch"),
+                              ("m.xv.xbank.xmg3.msky130_fd_pr__nfet_g5v0d10v5", "bank switches"),
+                              ("r.xv.xbank.xrcpm.rbody", "cp midpoint bias"),
+                              ("m.xv.xbank.xinv2.x1.msky130_fd_pr__pfet_01v8_hvt", "bank bias")):
+            self.assertEqual(vn.group_of(device, schematic), group, device)
+        # x1 is a capacitor and x2 is not in the cut netlist; x10 must not be read as x1
+        for device in ("m.xv.xbank.x2.msky130_fd_pr__nfet_g5v0d10v5", "r.xv.xbank.x1.x0.rbody",
+                       "r.xv.xbank.x1090.x0.rbody"):
+            with self.assertRaises(Failure):
+                vn.group_of(device, extracted)
+
+    def test_unknown_device_fails_with_its_name(self):
+        for line, name in (("X300 sd1 band1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5", "x300"),
+                           ("X301 da1 sd1 db2 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5", "x301"),
+                           ("X302 ga0 da0 vss sky130_fd_pr__pnp_05v5_w0p68l0p68", "x302"),
+                           ("R303 da1 nb1 5", "r303"),
+                           ("X304 band0 vss vss vdd vdd nb0 sky130_fd_sc_hd__inv_1", "x304")):
+            with self.assertRaises(Failure) as caught:
+                vn.bank_groups(self.extracted(line))
+            self.assertIn(name, str(caught.exception))
+
+    def test_missing_bank_fails(self):
+        with self.assertRaises(Failure):
+            vn.bank_groups(vn.netlist_lines(CASES / "bank_extracted.spice"), "vco_core")
+
+
+class Sums(unittest.TestCase):
+    def test_families_add_in_power(self):
+        sources = {"cross-coupled pair": -120.0, "drain coil and substrate": -120.0, "varactor well feeds": -126.0,
+                   "varactor gate bias": -130.0, "cp midpoint bias": -130.0, "bank bias": -100.0}
+        sums = vn.family_sums(sources)
+        self.assertAlmostEqual(sums["core"], -120.0 + 10 * math.log10(2), places=9)
+        self.assertAlmostEqual(sums["tuning_path"], 10 * math.log10(10 ** -12.6 + 2 * 10 ** -13), places=9)
+        self.assertAlmostEqual(sums["tuning_path"], -123.456, places=3)
+
+    def test_empty_family_or_garbled_level_fails(self):
+        with self.assertRaises(ValueError):
+            vn.family_sums({"cross-coupled pair": -120.0})
+        with self.assertRaises(ValueError):
+            vn.family_sums({"cross-coupled pair": math.nan, "varactors": -130.0})
+
+    def test_every_group_in_one_family_at_most(self):
+        named = [group for groups in vn.FAMILIES.values() for group in groups]
+        self.assertEqual(len(named), len(set(named)))
+        self.assertIn("cp midpoint bias", vn.FAMILIES["tuning_path"])
+        self.assertIn(vn.PAIR_GROUP, vn.FAMILIES["core"])
+
 
 class Gains(unittest.TestCase):
     def test_two_probes_with_drift_and_coupling(self):
@@ -309,8 +456,10 @@ class NoiseFiles(unittest.TestCase):
         self.assertAlmostEqual(flicker, 1.0e-21, delta=1e-30)
         self.assertAlmostEqual(white, 1.0e-21, delta=1e-30)
         self.assertTrue(vn.needs_replacing(channel))
-        self.assertEqual(vn.group_of("m.xbias.xtank_out.msky130_fd_pr__pfet_01v8"), "tank current source")
-        self.assertEqual(vn.group_of("r.xv.xlp.rsa"), "drain coil and substrate")
+        self.assertEqual(vn.group_of("m.xbias.xtank_out.msky130_fd_pr__pfet_01v8", {}), "tank current source")
+        self.assertEqual(vn.group_of("r.xv.xlp.rsa", {}), "drain coil and substrate")
+        self.assertEqual(vn.group_of("r.xv.xcore.xrwi.rbody", {}), "varactor well feeds")
+        self.assertEqual(vn.group_of("m.xv.xcore.xm1.msky130_fd_pr__nfet_g5v0d10v5", {}), vn.PAIR_GROUP)
 
     def test_garbled_or_missing_file_fails(self):
         with self.assertRaises(Failure):
