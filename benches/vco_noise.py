@@ -103,7 +103,7 @@ GROUPS = [
 ]
 PAIR_GROUP = "cross-coupled pair"
 
-# Sums of the groups at 1 MHz; the tuning path is aimed 3 dB under the core
+# Group sums at 1 MHz, the tuning path read against the core
 FAMILIES = {
     "core":        (PAIR_GROUP, "drain coil and substrate", "gate coil and substrate", "bank switches",
                     "mode switch", "core passives"),
