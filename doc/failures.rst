@@ -137,6 +137,19 @@ closed loop; section 9 covers the drawn bank, its DRC, LVS and extraction.
    4× replica boost during start-up made the tank current dip 7% when it
    switched off, and it was dropped.
 
+2.15 Even mode above its window at the operating point
+   Read at the oscillator's own operating point, with the pair carrying the
+   tank current, the common-mode resonance sits higher and is damped more
+   than in the passive tank. In band 4 at tt_27C_1v80 it moves from 8.125 to
+   8.505 GHz and its peak falls from 148 to 47 Ω. The vco bench (extracted
+   bank) then reads the even mode at 1.061 of 2·f0 in the band nearest 4 GHz
+   and 1.042 to 1.108 over the bands at tt, but 1.123 (band 6) and 1.098 to
+   1.157 at ff_n40C_1v89, so vco_even_mode and vco_even_mode_high miss
+   there. The centre-tap capacitor sets this resonance mostly and must be
+   sized against the operating point, which this revision does not do.
+   Fallback keeps a peak near 2·f0 and 0.85 (tt) and 0.93 (ff) of the dual-
+   tank impedance at 2·f0.
+
 3. Dividers and buffers
 -----------------------
 
@@ -438,6 +451,18 @@ closed loop; section 9 covers the drawn bank, its DRC, LVS and extraction.
    bench, and the terminal stress is read only while vtune_i lies within
    the supply (the ramp ran to 1.85 V, past the 1.71 V supply, and read
    1.01 times vdd across an integral varactor at ss_lowrc_105C_1v71).
+
+6.14 Waveform figures from unsettled or mismatched runs
+   The probe had no swing floor or settling check, probed each mode in its
+   own band, counted every instant below 0.2 V as clipping and read the
+   even mode with the pair off (6.4). A probe window now fails under 0.2 V
+   of differential drain fundamental or when its two halves differ by more
+   than 2%, both modes are probed in the dual-tank band nearest 4 GHz, the
+   clipping time counts only while the pair device conducts in triode, and
+   every common-mode run is made at the operating point with the pair
+   carrying the tank current. Booleans integrated over the 5 ps time points
+   read the share about 0.004 high in band 4 at tt (0.1175 against 0.1138
+   from crossings interpolated between the points).
 
 7. Control logic and model
 --------------------------
