@@ -188,3 +188,145 @@ covers each finding.
      - Ki doubled (at most 31) during ACQUIRE, the trimmed Ki restored at
        lock, and a failed calibration parks in HOLD instead of retrying.
      - Logic bench cases zero_low and zero_low_phase.
+
+3. Review of the finished specification
+---------------------------------------
+
+The landed design was read again once every row and part was built: the
+cells, the waveforms that the vco bench saved at tt_27C_1v80 in both modes,
+the noise of vco_noise by source, and a fresh-clone CI run. A separate sweep
+of about fifteen oscillator cores tested whether the clipping rows can be met,
+and one reviewer who had only the specification, the limits and the revised
+plan read the revision. DR-19, DR-22, DR-24 to DR-28, DR-31 and DR-32 belong
+to the revision that follows this one (tank current, range at the crossings,
+tuning path, loop repairs), and each stands in signoff/pending until it is
+done.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR-17
+     - Hard clipping with G of 2 is out of reach with coils of Q 10 inside
+       the power limit: every swept core above G 1.3 read no clipping, even
+       at 22 mA.
+     - critical
+     - The rows stay, printed as unmet with three attempt records each; the
+       design aims at the even mode, the mode switch and a quiet tank.
+     - Rows vco_clipping and vco_gate_gain at every corner, out_of_reach
+       doc/attempts/hard_clipping_1.rst to _3.rst.
+   * - DR-18
+     - Fallback does not remove the even mode: grounding the Cp midpoint
+       leaves 0.62 of the dual-tank common-mode impedance at 2·f0 at tt.
+     - critical
+     - A second thick-oxide switch at the drain coil's centre tap takes the
+       centre-tap capacitor away in fallback and moves the common-mode
+       resonance well above 2·f0.
+     - Rows vco_fallback_cm_ratio, vco_fallback_cm_peaks_2f0,
+       vco_cm_peaks_f0 and vco_second_harmonic at every corner (vco bench,
+       AC at the oscillator's own operating point).
+   * - DR-19
+     - The tuning path, not the core, sets the phase noise at tt.
+     - major
+     - Following revision: lower resistances, filtering or a lower k_vp with
+       a finer trim count.
+     - vco_noise prints the core and tuning-path sums in both modes at every
+       corner; signoff/pending tuning_path_noise.
+   * - DR-20
+     - The gate leads its driving drain by about 40°, so the oscillation sits
+       off the drain tank's peak.
+     - major
+     - The vco bench prints the phase in both modes; the design aims under
+       20°.
+     - vco bench figures dual_g2_lead_deg, dual_g1_lead_deg and their
+       fallback pair;
+       tests/test_vco.py phase tests (a shifted sine read back with its
+       sign).
+   * - DR-21
+     - Waveform figures can come from a dying, unsettled or mismatched run,
+       and a 0.3 V sine bottoming at 0.09 V read a clipping share of 0.25.
+     - major
+     - Settled probe window (halves within 2%), a 0.2 V floor on the drain
+       fundamental, both modes in one band at one tuning, common mode at the
+       operating point, clipping counted only with the device in triode.
+     - tests/test_vco.py known answers: a decaying ring and a growing
+       envelope refused, probes in two bands refused, a small sine bottoming
+       near ground reads no clipping, a clipped wave with its device in
+       triode reads its share.
+   * - DR-22
+     - The tank current spreads from 5.3 to 12.1 mA over the crossings while
+       the gate bias follows another reference.
+     - major
+     - Following revision: tank current and replica from one reference,
+       within ±20%.
+     - signoff/pending crossing_tank_current.
+   * - DR-23
+     - The out_of_reach records were sentences, so signoff reported "there
+       is no file" for each in every run.
+     - major
+     - Three record files in doc/attempts/ for each row kept out of reach.
+     - signoff run notes the rows as recorded out of reach, with no error.
+   * - DR-24
+     - A lower k_vp breaks the gain trim unless the count gets finer.
+     - critical
+     - Following revision: k_vp stays near 200 MHz/V unless the trim count
+       gets finer.
+     - signoff/pending tuning_path_noise.
+   * - DR-25
+     - The range misses the crossings at the top with fast devices and high
+       passives.
+     - major
+     - Following revision: tt range from 3.63 GHz or less to 4.30 GHz or
+       more.
+     - signoff/pending crossing_range_high.
+   * - DR-26
+     - More gate swing shrinks k_vi below its floor at ff.
+     - major
+     - Following revision: freed capacitance goes to the integral varactor;
+       least k_vi at least 110 MHz/V as a row.
+     - signoff/pending kvi_floor.
+   * - DR-27
+     - 11 mA of tank current does not fit 33 mW.
+     - minor
+     - Tank current at most 10.5 mA.
+     - Row power of the loop bench at tt.
+   * - DR-28
+     - A 1 ns settling step drives vtune_p out of range once R_p grows.
+     - minor
+     - Following revision: a 250 ps step if k_vp is lowered.
+     - signoff/pending tuning_path_noise.
+   * - DR-29
+     - The coils were Q 12, not the specified Q 10.
+     - critical
+     - Series R of each coil re-sized for a differential Q of 10.0 at 4 GHz
+       with the substrate branch.
+     - tests/test_coil.py: AC of each coil cell alone, Q 10 ± 0.2, and a
+       coil of Q 12 refused.
+   * - DR-30
+     - The Cp midpoint's 50 kΩ bias modulates the frequency, and vco_noise
+       booked the extracted bank's devices as bank bias.
+     - major
+     - Midpoint bias of about 5 kΩ; bank noise booked by model and nets.
+     - tests/test_vco_noise.py on a trimmed extraction; vco_noise group
+       "cp midpoint bias" at every corner; bank bench g_cm_dual_us.
+   * - DR-31
+     - C_p omits the varactor load, so the third pole sits near 3.8·fc.
+     - minor
+     - Following revision: C_p sized with the measured load.
+     - signoff/pending loop_pole.
+   * - DR-32
+     - The chord gain of the proportional varactor misses its 5% bound.
+     - minor
+     - Following revision: linearise, or trim on the gain the loop sees.
+     - signoff/pending kvp_chord.
+   * - DR-33
+     - vco_noise could judge a band that the loop does not use.
+     - minor
+     - vco_noise picks its band by the model bench's rule and prints it.
+     - tests/test_vco_noise.py band choice on known tables; vco_noise
+       figures dual_band and fallback_band.
