@@ -24,6 +24,10 @@ FAILED = re.compile(r"^\s*(?:error: measure\s+(\S+)|\.?meas(?:ure)?\s+\w+\s+(\S+
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+|nan|inf)\b", re.M)
 
 
+ANALYSES     = {"tran", "ac", "dc", "op", "noise", "pz", "tf", "sens", "disto", "sp", "pss"}
+KLU_ANALYSES = {"tran", "ac", "dc", "op"}
+KLU_OPTION   = re.compile(r"^\s*\.options?\b.*\bklu\b", re.I | re.M)
+
 CPU_LOCK = threading.Lock()
 
 
@@ -59,6 +63,38 @@ def deck(corner, title, body, includes=()):
     return "\n".join(lines) + "\n" + body.strip() + "\n.end\n"
 
 
+def analyses(text):
+    """Analyses that a deck runs: dot cards, and commands of its control block, title line left out."""
+    found, control = set(), False
+    for line in text.splitlines()[1:]:
+        words = line.split()
+        if not words:
+            continue
+        word = words[0].lower()
+        if word == ".control":
+            control = True
+        elif word == ".endc":
+            control = False
+        elif control and word in ANALYSES:
+            found.add(word)
+        elif word.startswith(".") and word[1:] in ANALYSES:
+            found.add(word[1:])
+    return found
+
+
+def with_solver(text):
+    """The deck with KLU after its title line, unless it runs an analysis that KLU breaks.
+
+    KLU cannot run .noise, so a deck with a noise run keeps Sparse, and so
+    does a deck that names no analysis at all.
+    """
+    found = analyses(text)
+    if not found or not found <= KLU_ANALYSES or KLU_OPTION.search(text):
+        return text
+    title, _, rest = text.partition("\n")
+    return f"{title}\n.option klu\n{rest}"
+
+
 def simulate(corner, name, text, minutes=30, expect=()):
     """Run one deck in the corner's folder and return its output and measured values.
 
@@ -67,7 +103,7 @@ def simulate(corner, name, text, minutes=30, expect=()):
     The same figure is added to ngspice_cpu.txt in the run folder.
     """
     path = corner.folder / f"{name}.sp"
-    path.write_text(text)
+    path.write_text(with_solver(text))
     log = corner.folder / f"{name}.log"
     with open(log, "w") as stream:
         process = subprocess.Popen(["ngspice", "-b", path.name], cwd=corner.folder, stdout=stream,
