@@ -75,14 +75,29 @@ def zero_crossing(phases, charges):
     return mean_x - mean_y / slope, slope
 
 
+def phases_beside(offset, phases):
+    """Phases about an offset that lies beyond the measured ones, or None when it lies between them.
+
+    The charge per cycle bends at zero phase, where the later input's pump
+    changes sides, so a line through phases either side of zero puts a large
+    offset too near zero (about 2/3 of it for a pump at twice the other's
+    current). A second run about the first estimate sees one side only.
+    """
+    if not math.isfinite(offset):
+        raise Failure(f"offset {offset} is not a number")
+    if min(phases) <= offset <= max(phases):
+        return None
+    return tuple(offset + phase for phase in phases)
+
+
 def spur_dbc(kvp_hz_per_v, ripple_v, f_ref=F_REF):
     """Reference spur at the 2 GHz output from the vtune_p ripple's fundamental.
 
     Narrowband FM gives sidebands of beta/2 at the 4 GHz oscillator, and the
     divide-by-two to 2 GHz halves beta, so the spur is 6 dB lower there.
     """
-    if kvp_hz_per_v <= 0 or f_ref <= 0:
-        raise Failure("oscillator gain and reference frequency must be positive")
+    if not (math.isfinite(kvp_hz_per_v) and kvp_hz_per_v > 0 and f_ref > 0):
+        raise Failure(f"oscillator gain {kvp_hz_per_v} Hz/V and reference frequency {f_ref} Hz must be positive")
     if ripple_v <= 0 or not math.isfinite(ripple_v):
         raise Failure(f"ripple {ripple_v} V cannot give a spur")
     beta = kvp_hz_per_v * ripple_v / f_ref
@@ -283,10 +298,10 @@ def parallel(jobs):
 # ----------------------------------------------------------------------------
 # Pump tables
 # ----------------------------------------------------------------------------
-def _pump_table_deck(corner, kind):
+def _pump_table_deck(corner, kind, code_checks=True):
     vdd = corner.vdd
     bits, prefix, cell = (PROP_BITS, "kp", "cp_prop") if kind == "prop" else (INT_BITS, "ki", "cp_int")
-    checks = PROP_CHECK_CODES if kind == "prop" else INT_CHECK_CODES
+    checks = (PROP_CHECK_CODES if kind == "prop" else INT_CHECK_CODES) if code_checks else ()
     codes = [("b%d" % bit, 1 << bit) for bit in range(bits)] + [("c%d" % code, code) for code in checks]
     ports = " ".join(f"{prefix}{bit}" for bit in range(bits))
     control = ["set num_threads=1", "set wr_singlescale"]
@@ -313,8 +328,8 @@ echo "done = 1"
     return body, codes
 
 
-def _pump_tables_run(corner, kind):
-    body, codes = _pump_table_deck(corner, kind)
+def _pump_tables_run(corner, kind, code_checks=True):
+    body, codes = _pump_table_deck(corner, kind, code_checks)
     values = run(corner, f"pump_table_{kind}", body, expect=["done"])
     table = {}
     for label, _ in codes:
@@ -326,10 +341,15 @@ def _pump_tables_run(corner, kind):
     return table, values["ngspice_cpu_s"]
 
 
-def pump_tables(corner):
-    """Per-bit up and down currents of both pumps over 0.3 to 1.5 V, with mismatch figures."""
-    (prop, cpu_prop), (integral, cpu_int) = parallel([(_pump_tables_run, (corner, "prop")),
-                                                      (_pump_tables_run, (corner, "int"))])
+def pump_tables(corner, code_checks=True):
+    """Per-bit up and down currents of both pumps over 0.3 to 1.5 V, with mismatch figures.
+
+    The check codes, whole codes whose currents are compared with the sum of
+    their bits, can be left out where the same corner's tables are checked
+    by another bench.
+    """
+    (prop, cpu_prop), (integral, cpu_int) = parallel([(_pump_tables_run, (corner, "prop", code_checks)),
+                                                      (_pump_tables_run, (corner, "int", code_checks))])
     result = {"v": list(PUMP_V)}
     for kind, table, bits in (("prop", prop, PROP_BITS), ("int", integral, INT_BITS)):
         for direction in ("up", "dn"):
@@ -340,6 +360,9 @@ def pump_tables(corner):
     result["int_mismatch_ki16_pct"] = worst_mismatch(PUMP_V, result["int_up"], result["int_dn"], *INT_RANGE, [KI])
 
     # whole codes against the sum of their bits, over each pump's own range
+    result["cpu_s"] = cpu_prop + cpu_int
+    if not code_checks:
+        return result
     worst = {}
     for kind, table, checks, bits, (low, high) in (("prop", prop, PROP_CHECK_CODES, PROP_BITS, PROP_RANGE),
                                                    ("int", integral, INT_CHECK_CODES, INT_BITS, INT_RANGE)):
@@ -354,7 +377,6 @@ def pump_tables(corner):
         worst[kind] = error
     result["prop_code_sum_error_pct"] = worst["prop"]
     result["int_code_sum_error_pct"] = worst["int"]
-    result["cpu_s"] = cpu_prop + cpu_int
     return result
 
 
@@ -814,7 +836,13 @@ def ref_spur(corner, kvp_hz_per_v, kp=KP, ki=KI, vtune_i=None, vtune_p=None):
     # static offset at these codes and tuning voltages, moved back to the sources
     charges = _charges(corner, "spur_offset", kp, ki, DETECTOR_PHASES, vtune_p, vtune_i)
     offset, _ = zero_crossing(charges["phases"], charges["qi"])
-    skew = sum(m - p for m, p in zip(charges["phases"], DETECTOR_PHASES)) / len(DETECTOR_PHASES)
+    phases, cpu = DETECTOR_PHASES, charges["cpu_s"]
+    if beside := phases_beside(offset, phases):
+        phases = beside
+        charges = _charges(corner, "spur_offset_beside", kp, ki, phases, vtune_p, vtune_i)
+        offset, _ = zero_crossing(charges["phases"], charges["qi"])
+        cpu += charges["cpu_s"]
+    skew = sum(m - p for m, p in zip(charges["phases"], phases)) / len(phases)
 
     # filter run at that offset
     edges = [PERIOD * (n + 1) + offset - skew for n in range(SPUR_CYCLES + 1)]
@@ -850,7 +878,7 @@ echo "done = 1"
         "ripple_i_v": ripple_i,
         "offset_s": offset,
         "vtune_i_drift_v_per_s": drift,
-        "cpu_s": charges["cpu_s"] + run_values["ngspice_cpu_s"],
+        "cpu_s": cpu + run_values["ngspice_cpu_s"],
     }
 
 
@@ -871,6 +899,8 @@ def bench(corner):
         "window_early_ps": detect["early_threshold_s"] * 1e12,
         "cp_prop_mismatch_pct": pumps_run["prop_mismatch_pct"],
         "cp_int_mismatch_pct": pumps_run["int_mismatch_pct"],
+        "cp_prop_code_sum_error_pct": pumps_run["prop_code_sum_error_pct"],
+        "cp_int_code_sum_error_pct": pumps_run["int_code_sum_error_pct"],
         "r_p_kohm": filters["r_p"] / 1e3,
         "c_p_pf": filters["c_p"] * 1e12,
         "c_i_pf": filters["c_i"] * 1e12,

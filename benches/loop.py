@@ -33,6 +33,7 @@ N0        = 25                        # trim count step at the nominal gain, as 
 COUNTS_HZ = 4 * 128 / (N_DIV * F_REF)  # counts a window per Hz of oscillator
 WINDOW    = 40
 
+START_BANDS    = (4, 11)              # first two ramps of the band search
 TUNE_SPAN      = 0.2                  # V either side of vdd/2 for the band ramps
 SETTLED_SPAN   = 0.1                  # V either side of the lock estimate, held levels
 PROP_TABLE     = (-0.2, -0.1, 0.1, 0.2)  # V about vcm, proportional table steps beside the trim's
@@ -57,12 +58,13 @@ WHOLE_MINUTES  = 420
 # ----------------------------------------------------------------------------
 # Pure steps
 # ----------------------------------------------------------------------------
-def band_guess(f_first, f_last, target=F_TARGET, bands=16):
-    """Band nearest target from the two end bands, taking 1/f^2 as linear in the code."""
-    if not (f_first > 0 and f_last > 0) or f_first == f_last:
-        raise ValueError("end bands give no usable tuning range")
+def band_guess(f_first, f_last, target=F_TARGET, bands=16, first=0, last=None):
+    """Band nearest target from two measured bands, taking 1/f^2 as linear in the code."""
+    last = bands - 1 if last is None else last
+    if not (f_first > 0 and f_last > 0) or f_first == f_last or first == last:
+        raise ValueError("the two bands give no usable tuning range")
     share = (target ** -2 - f_first ** -2) / (f_last ** -2 - f_first ** -2)
-    return min(bands - 1, max(0, round(share * (bands - 1))))
+    return min(bands - 1, max(0, round(first + share * (last - first))))
 
 
 def next_bands(measured, target=F_TARGET, bands=16):
@@ -203,8 +205,8 @@ def codes_for(band, mode, kp=0, ki=0):
     return codes
 
 
-def nearest_band(corner, mode):
-    """Band nearest F_TARGET at vdd/2 from ramps of the end bands, the guess and its neighbours.
+def nearest_band(corner, mode, start=START_BANDS, tag="lock"):
+    """Band nearest F_TARGET at vdd/2 from ramps of two start bands, the guess and its neighbours.
 
     The ramp reads a few MHz low, because the varactor current moves the
     bias ladder taps of the proportional varactors while vtune_i ramps, so
@@ -214,13 +216,13 @@ def nearest_band(corner, mode):
     points = [v_mid - TUNE_SPAN, v_mid, v_mid + TUNE_SPAN]
     ramp = (points[0] - RAMP_MARGIN, points[-1] + RAMP_MARGIN)
     curves = {}
-    bands = [0, 15]
+    bands = list(start)
     while bands:
-        table = vco.tuning(corner, mode, bands, points, tag=f"lock_{mode}", span=ramp)
+        table = vco.tuning(corner, mode, bands, points, tag=f"{tag}_{mode}", span=ramp)
         curves |= {band: [table[(band, v)] for v in points] for band in bands}
         at_mid = {band: curve[1] for band, curve in curves.items()}
         if len(curves) == 2:
-            guess = band_guess(at_mid[0], at_mid[15])
+            guess = band_guess(at_mid[start[0]], at_mid[start[1]], first=start[0], last=start[1])
             bands = [b for b in (guess - 1, guess, guess + 1) if 0 <= b < 16 and b not in curves]
         else:
             bands = next_bands(at_mid)
@@ -301,11 +303,13 @@ def trim_from(mode, band, pairs, frequencies):
             "qvp": fit["c"]}
 
 
-def settled_trim(corner, mode, band, levels):
-    """The trim of one band from held levels, as the logic takes it."""
+def settled_trim(corner, mode, band, levels, more=()):
+    """The trim of one band from held levels, as the logic takes it, and the frequency at any further levels."""
     pairs, extra = trim_levels(levels), table_levels(levels)
-    frequencies = staircase(corner, mode, band, pairs + extra, f"trim_{mode}_b{band}")
-    return with_table(trim_from(mode, band, pairs, frequencies[:3]), extra, frequencies[3:])
+    frequencies = staircase(corner, mode, band, pairs + extra + list(more), f"trim_{mode}_b{band}")
+    table = len(pairs) + len(extra)
+    codes = with_table(trim_from(mode, band, pairs, frequencies[:3]), extra, frequencies[3:table])
+    return codes | {"more": frequencies[table:]}
 
 
 def settled_point(corner, mode, band, estimate, levels):
@@ -693,7 +697,7 @@ def transistor_deck(corner, mode, band, codes, start, lead, cycles, name):
         *vco.nodesets(corner, band, mode, bank="xpll.xvco.xbank"),
         detector_reset(corner, "xpll.xpfd"),
         "",
-        ".option method=trap klu",
+        ".option method=trap",
         ".control",
         "set num_threads=1",
         "save v(ref) v(ref_source) v(fbi) v(xpll.vtune_i) v(xpll.vtune_p) v(xpll.vcm) i(vdd)",
@@ -807,10 +811,10 @@ def block_entries(corner, blocks_figures, loads, delays):
     return entries
 
 
-def measure_blocks(corner):
+def measure_blocks(corner, code_checks=True):
     """Detector, pumps, filter, presets and start-up at the corner."""
     import blocks
-    return {"pumps": blocks.pump_tables(corner), "detector": blocks.detector(corner),
+    return {"pumps": blocks.pump_tables(corner, code_checks), "detector": blocks.detector(corner),
             "filter": blocks.filter_values(corner), "presets": blocks.presets(corner),
             "startup": blocks.startup(corner)["startup_s"]}
 
@@ -885,7 +889,7 @@ def loop_stage(corner):
     cpu = children_cpu()
     whole = os.environ.get("LOOP_WHOLE") == "1"
     modes = ["dual", "fallback"] if corner.process == "tt" else ["dual"]
-    blocks_figures = measure_blocks(corner)
+    blocks_figures = measure_blocks(corner, code_checks=False)
     delays = divider_delay(corner)
 
     # the modes are independent runs, side by side when the cores allow
@@ -950,6 +954,7 @@ def noise_entries(pump_noise, oscillators, dividers):
 
 def model_stage(corner):
     import blocks
+    import spur
     import vco_noise
 
     cpu = children_cpu()
@@ -957,6 +962,7 @@ def model_stage(corner):
     blocks_figures = measure_blocks(corner)
     levels = blocks_figures["presets"]
     delays = divider_delay(corner)
+    spur_corner = corner.name.startswith("ss")
 
     # tuning of every band in both modes, and the trim in the band nearest 4 GHz
     tables, points, trims = {}, {}, {}
@@ -970,7 +976,8 @@ def model_stage(corner):
         except ValueError as error:
             raise ngspice.Failure(f"{mode} band {band}: {error}")
         points[mode] = {"band": band, "vtune_i": vtune_i}
-        trims[mode] = settled_trim(corner, mode, band, levels)
+        gain = spur.gain_levels(vtune_i, levels) if spur_corner and mode == "dual" else ()
+        trims[mode] = settled_trim(corner, mode, band, levels, gain)
     loads = oscillator_loads(corner, "dual", points["dual"]["band"], points["dual"]["vtune_i"])
 
     # noise of the blocks at the trimmed codes
@@ -1010,10 +1017,13 @@ def model_stage(corner):
         figures |= {f"{mode}_model_{key}": reset[key] for key in ("band", "kp", "ki") if key in reset}
 
     # detector and pump rows, and what the model was given
-    if corner.name.startswith("ss"):
-        spur = blocks.ref_spur(corner, trims["dual"]["kvp"], trims["dual"]["kp"], trims["dual"]["ki"],
-                               points["dual"]["vtune_i"], levels["vcm"])
-        figures["ref_spur_dbc"] = spur["spur_dbc"]
+    if spur_corner:
+        lock = points["dual"]["vtune_i"]
+        kvp = spur.lock_gain(spur.gain_levels(lock, levels), trims["dual"]["more"])
+        ripple = spur.reference_spur(corner, kvp, trims["dual"]["kp"], trims["dual"]["ki"], lock, levels)
+        figures["ref_spur_dbc"] = ripple["spur_dbc"]
+        figures["spur_kvp_mhz_v"] = kvp / 1e6
+        figures["spur_ripple_p_mv"] = ripple["ripple_p_v"] * 1e3
     detector = blocks_figures["detector"]
     pumps = blocks_figures["pumps"]
     figures |= {
@@ -1021,6 +1031,8 @@ def model_stage(corner):
         "pfd_offset_ps": detector["offset_s"] * 1e12,
         "cp_prop_mismatch_pct": pumps["prop_mismatch_pct"],
         "cp_int_mismatch_pct": pumps["int_mismatch_pct"],
+        "cp_prop_code_sum_error_pct": pumps["prop_code_sum_error_pct"],
+        "cp_int_code_sum_error_pct": pumps["int_code_sum_error_pct"],
         "preset_settle_i_ns": levels["settle_i_s"] * 1e9,
         "preset_settle_p_ns": levels["settle_p_s"] * 1e9,
         "startup_us": blocks_figures["startup"] * 1e6,

@@ -96,6 +96,32 @@ class Offset(unittest.TestCase):
             blocks.zero_crossing([0.0, 1e-11], [1e-15, float("nan")])
 
 
+class OffsetBeside(unittest.TestCase):
+    def charge(self, phase, up=2.0, down=1.0, reset=240e-12):
+        # up pump at twice the down pump's current, reset pulse 240 ps
+        return up * (reset + max(phase, 0.0)) - down * (reset + max(-phase, 0.0))
+
+    def test_line_across_zero_reads_two_thirds(self):
+        phases = (-20e-12, 20e-12)
+        offset, _ = blocks.zero_crossing(list(phases), [self.charge(p) for p in phases])
+        # charges 220 and 280 (in A ps) about a mean of 250 at zero, slope 1.5 A
+        self.assertAlmostEqual(offset * 1e12, -500 / 3, places=6)
+
+    def test_second_look_finds_the_offset(self):
+        phases = (-20e-12, 20e-12)
+        first, _ = blocks.zero_crossing(list(phases), [self.charge(p) for p in phases])
+        beside = blocks.phases_beside(first, phases)
+        self.assertEqual([round(p * 1e12, 6) for p in beside], [-186.666667, -146.666667])
+        offset, _ = blocks.zero_crossing(list(beside), [self.charge(p) for p in beside])
+        self.assertAlmostEqual(offset * 1e12, -240.0, places=6)
+
+    def test_late_side_and_inside(self):
+        self.assertEqual([round(p * 1e12, 6) for p in blocks.phases_beside(90e-12, (-20e-12, 20e-12))], [70.0, 110.0])
+        self.assertIsNone(blocks.phases_beside(-4e-12, (-20e-12, 20e-12)))
+        with self.assertRaises(Failure):
+            blocks.phases_beside(float("nan"), (-20e-12, 20e-12))
+
+
 class Reset(unittest.TestCase):
     def test_later_side_sets_the_pulse(self):
         # feedback 20 ps late in the first cycle, 20 ps early in the second

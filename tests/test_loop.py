@@ -23,6 +23,22 @@ class BandSearch(unittest.TestCase):
         nearest = min(bands, key=lambda b: abs(bands[b] - 4e9))
         self.assertEqual(loop.band_guess(bands[0], bands[15]), nearest)
 
+    def test_guess_from_middle_bands(self):
+        for top, bottom in ((4.35e9, 3.70e9), (4.15e9, 3.55e9), (4.60e9, 3.85e9)):
+            bands = band_frequencies(top, bottom)
+            nearest = min(bands, key=lambda b: abs(bands[b] - 4e9))
+            first, last = loop.START_BANDS
+            self.assertEqual(loop.band_guess(bands[first], bands[last], first=first, last=last), nearest)
+
+    def test_guess_from_middle_bands_in_either_order(self):
+        bands = band_frequencies()
+        self.assertEqual(loop.band_guess(bands[11], bands[4], first=11, last=4),
+                         loop.band_guess(bands[4], bands[11], first=4, last=11))
+
+    def test_guess_from_one_band_fails(self):
+        with self.assertRaises(ValueError):
+            loop.band_guess(4.1e9, 3.9e9, first=5, last=5)
+
     def test_guess_is_clamped(self):
         self.assertEqual(loop.band_guess(3.9e9, 3.5e9), 0)
         self.assertEqual(loop.band_guess(4.6e9, 4.2e9), 15)
