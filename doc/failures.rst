@@ -137,6 +137,17 @@ closed loop; section 9 covers the drawn bank, its DRC, LVS and extraction.
    4× replica boost during start-up made the tank current dip 7% when it
    switched off, and it was dropped.
 
+2.15 Band 15 dies at ss with the Q 10 coils
+   With the coils at differential Q 10.0 (237fc32) the model bench at
+   ss_105C_1v71 stopped in the tuning ramp of band 15, dual-tank mode: the
+   drain swing falls from 183 mV at the start of the ramp to 48.1 mV at an
+   equivalent tuning voltage of 0.75 V and 21 mV at 1.51 V, against the
+   50 mV floor of the ramp measurement. Band 14 ends at 60 mV and band 13
+   at 173 mV (model bench, schematic with the extracted bank, run of
+   2026-12-23). The model bench ramps every band, so it fails at ss. The
+   loop bench's band search ramped band 15 over 0.41 to 1.31 V while it
+   started from bands 0 and 15 (10.5). Not mended in this revision.
+
 3. Dividers and buffers
 -----------------------
 
@@ -292,6 +303,20 @@ closed loop; section 9 covers the drawn bank, its DRC, LVS and extraction.
    is unchanged. A fix needs a delay element that spreads less than about
    1.6 times without shortening the pulse; the kit's passives spread 1.25
    (MIM) to 1.34 (res_high_po) times and are high at ss (4.11).
+
+4.17 A pump mismatch that the spur row passes
+   With the proportional pump's source diode at four units instead of
+   eight, every source carries about twice the current of its sink, yet the
+   spur bench at ss_105C_1v71 read -44.7 dBc against -51.1 (vtune_p ripple
+   12.8 mV against 6.2 mV, schematic). The loop locks where the integral
+   pump balances, so the proportional pump's excess charge flows only
+   while both pumps are on, about 244 ps a cycle at ss. Halving every pump
+   unit moves the spur by about 6 dB in the same way. The pump fault of
+   signoff/pll.toml therefore swaps the inputs of the proportional pump's
+   dump buffer, which leaves the dump node near 1.5 V with vtune_p near
+   1.0 V, so the sum nodes jump at every steering edge: the spur bench reads
+   a ripple of 39.7 mV and -34.9 dBc at ss_105C_1v71, against the -40 dBc
+   of the row spur_bench.
 
 5. Bias
 -------
@@ -641,7 +666,11 @@ CPU-seconds, fresh-clone run of d0266ef alone on 8 cores). The model
 bench is the largest single cost, since the pump fault runs it a second
 time at every corner, and a third of its time goes to the tuning ramps of
 all 16 bands in both modes that the band search needs. Besides the move of
-the bank fault (9.7), two cuts were tried and not taken.
+the bank fault (9.7), two cuts were tried and not taken at first (10.1,
+10.2). The later ones (10.3 onward) were measured with single benches at
+single corners on two cores of a machine shared with other work, where the
+same deck read up to 20% more CPU time from one run to the next, so each
+is given deck by deck.
 
 10.1 The KLU solver
    `.options klu` read the same measures to the last digit on a tuning
@@ -655,6 +684,103 @@ the bank fault (9.7), two cuts were tried and not taken.
    curves of every corner it misses band 15 by up to 0.32%, and by up to
    0.11% with a quadratic term fitted to band 15, 4 MHz at 4 GHz, which
    moves the band search's counts. Not taken.
+
+10.3 The KLU solver in every deck without noise
+   benches/ngspice.py puts `.option klu` after the title of every deck
+   whose analyses are only tran, op, ac and dc. A deck with a noise run
+   keeps Sparse, because KLU refuses it. Each deck below ran twice side by
+   side, with Sparse and with KLU, under the start-up file that signoff
+   writes (ngbehavior=hsa among others). Without that file the kit's
+   devices run differently and the proportional pump-table deck took 6
+   CPU-seconds instead of 30, so the figures of 10.1 do not carry over.
+
+   The table below gives the CPU seconds of each deck at tt_27C_1v80 (the
+   spur deck at ss_105C_1v71) and what moved.
+
+   ======================== ========== ====== ====== ======= ==================================
+   Deck                     Bench      Sparse KLU    Change  Measures
+   ======================== ========== ====== ====== ======= ==================================
+   pump_table_prop          model      31.53  28.16  -10.7%  same to the last digit
+   pump_table_int           model      25.17  25.10  -0.3%   same
+   detector                 model      20.80  18.15  -12.8%  same
+   band 4 tuning ramp       model      9.22   8.27   -10.3%  same
+   trim staircase           model      52.55  46.43  -11.6%  same
+   divider delay            model      9.54   8.14   -14.6%  same
+   filter (op and ac)       model      1.75   1.91   +9.2%   same
+   waveform probe           vco        4.48   4.13   -7.6%   same
+   even mode (ac)           vco        0.69   0.66   -4.3%   magnitudes within 6e-7
+   ISF kick run             vco_noise  30.11  25.88  -14.1%  waveform within 0.23 uV
+   divider chain, 4 GHz     divider    29.33  26.80  -8.7%   same
+   spur ripple              spur       59.18  49.98  -15.5%  same
+   settling run, dual       loop       246.33 197.99 -19.6%  see below
+   ======================== ========== ====== ====== ======= ==================================
+
+   The settling run is the one deck whose figures moved. Its behavioural
+   oscillator puts every feedback edge on a breakpoint, and the two solvers
+   leave it on slightly different steps: the cycle errors differ by up to
+   0.93 ps, near cycle 50 where the error is 55 ps, and the figures of the
+   last 40 cycles read 6.007, 0.949 and 5.208 ps (error, drift, offset)
+   with Sparse against 6.074, 1.103 and 5.203 ps with KLU. That is within
+   what a 2 ns maximum step moves (10.7), against rows of 50, 5 and 12 ps.
+   The transistor step run had KLU already. The whole model bench at tt
+   printed the same 33 figures with both solvers and read 676.7 and 655.6
+   CPU-seconds in runs two and a half hours apart. Taken.
+
+10.4 The pump fault on the spur bench
+   A fault reruns the bench of its row at every corner. Aimed at
+   bandwidth_dual, the pump fault reran the model bench, about 3,000
+   CPU-seconds of a CI run. Aimed at spur_bench it reruns the spur bench,
+   which read 158.3, 146.5 and 167.3 CPU-seconds at tt, ss and ff (about
+   470 in all), and the row itself costs the same again. The old fault,
+   twice the current in every pump unit, moves the spur by about 6 dB and
+   would pass the row, so the fault changed too (4.17). The row stands at
+   every corner, although the specification names the slow one, because ff
+   reads worst: -50.59 dBc at tt, -51.07 at ss and -49.09 at ff (spur
+   bench, schematic with the extracted bank, runs of 2026-12-23). Taken.
+
+10.5 Band search from bands 4 and 11
+   The loop stage's search began with ramps of bands 0 and 15 and then the
+   guess and its neighbours. Starting from bands 4 and 11, the guess is an
+   interpolation, and at tt_27C_1v80 the stage ran 8 band ramps instead of
+   11 (4 instead of 5 in dual-tank mode, 4 instead of 6 in fallback), each
+   about 7 to 8 CPU-seconds, with the same bands, codes and figures to the
+   last digit. It also keeps the search away from band 15, which dies at ss
+   on this revision's coils (2.15). The spur bench uses the same search.
+   Taken.
+
+10.6 Pump check codes in the model bench alone
+   Both stages swept three whole codes of each pump beside its single bits
+   to compare their currents with the sum of the bits, and neither printed
+   the result. The model bench now prints it (cp_prop_code_sum_error_pct,
+   cp_int_code_sum_error_pct), and the loop stage, which uses the same
+   corner's tables, leaves the codes out. At tt_27C_1v80 the loop stage's
+   two pump-table decks read 35.4 CPU-seconds against 47.5, under a heavier
+   machine load in the second run, with the same figures. Taken.
+
+10.7 Settling run at a 2 ns maximum step
+   The dual-tank settling run at tt_27C_1v80 read 189.8 CPU-seconds at a
+   2 ns maximum step against 197.5 at 1 ns, side by side, because the edges
+   of the detector and pumps, not the maximum step, set the step count.
+   The drift moved from 1.103 to 0.921 ps and the offset from 5.203 to
+   5.243 ps. Not taken.
+
+10.8 Runs no longer than their figures need
+   The settling run's phase error still moves by about 1.1 ps over its last
+   40 cycles at tt, so a shorter run would change the drift and offset rows.
+   In the model bench's tuning ramps the last window reads an equivalent
+   tuning voltage of 1.48 to 1.51 V and the one before it 1.39 to 1.40 V
+   against the table's top point of 1.4 V (tt, three bands), so the ramp's
+   top window is needed. Its first window (0.32 V) lies below the first
+   point, and a ramp 0.05 V shorter at the bottom would save about 5% of
+   each ramp, 15 CPU-seconds a corner, with 25 mV to spare at tt. Not tried,
+   since a margin of that size failed at ff before (6.11).
+
+10.9 Where the CI run now stands
+   The cuts above have not been through a CI run. Taken against the run of
+   d0266ef (14,145 CPU-seconds), they remove about 3,000 CPU-seconds of
+   pump-fault runs, add about 960 for the spur row and its fault, and take
+   10 to 20% off every transient deck, which is an estimate of 10,500 to
+   11,500 CPU-seconds (2.9 to 3.2 CPU-hours), still above the 2.5 aimed at.
 
 11. Crossings of the ranges
 ---------------------------
