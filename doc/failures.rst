@@ -412,8 +412,11 @@ closed loop; section 9 covers the drawn bank, its DRC, LVS and extraction.
 
 6.4 Even mode read at the running bias point
    An AC run at the running bias point picked up a common-mode resonance
-   driven by the active pair. The even mode is now read from the passive
-   tank with the bias disabled.
+   driven by the active pair. The even mode was then read from the passive
+   tank with the bias disabled, which placed it about 4% low against the
+   tank that the pair actually loads (2.15). It is read again at the
+   operating point, with the bias on and the pair carrying the tank
+   current (6.14).
 
 6.5 Start kick that moved the gate bias
    A gate kick not centred on the bias pulled vg_osc away for about 40 ns,
