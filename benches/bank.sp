@@ -13,7 +13,9 @@ bank switched capacitance, on-state Q and mode switch
 * Common mode: d1 and d2 both at 1 V, Y = i1 at 2 f0, the frequency of the
 * even-mode resonance. In dual-tank mode the floating midpoint leaves Cp in
 * series with the mode switch's own capacitance; in fallback the switch
-* grounds the midpoint and each side sees the whole Cp.
+* grounds the midpoint and each side sees the whole Cp. The real part of Y in
+* dual-tank mode is the load that the midpoint bias and the switch node bias
+* put on the even mode.
 
 Vdd   vdd  0 {vdd}
 Vlo   lo   0 0
@@ -69,7 +71,9 @@ ac lin 1 8e9 8e9
 let w = 2 * pi * 8e9
 let c_cm_dual_ff = imag(-i(Vd1m)) / w * 1e15
 let c_cm_fallback_ff = imag(-i(Vd1n)) / w * 1e15
+let g_cm_dual_us = real(-i(Vd1m)) * 1e6
 echo "c_cm_dual_ff = $&c_cm_dual_ff"
 echo "c_cm_fallback_ff = $&c_cm_fallback_ff"
+echo "g_cm_dual_us = $&g_cm_dual_us"
 .endc
 .end

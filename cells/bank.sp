@@ -2,10 +2,10 @@
 * bank.sp              Floating Cp, mode switch and 4-bit band bank
 * ----------------------------------------------------------------------------
 
-* Cp is a MIM pair from d1 to cpm to d2, about half of the drain tank. With
-* mode low cpm floats, held at vdd through a resistor, so Cp carries the odd
-* mode only. With mode high the nfet_g5v0d10v5 mode switch grounds cpm, which
-* adds Cp to the drains' common mode. Each band unit is a floating MIM pair
+* Cp is a MIM pair from d1 to cpm to d2. With mode low cpm floats, held at vdd
+* through a resistor, so Cp carries the odd mode only. With mode high the
+* nfet_g5v0d10v5 mode switch grounds cpm, which adds Cp to the drains' common
+* mode; the centre-tap switch in the core does the rest of the fallback. Each band unit is a floating MIM pair
 * with an nfet_g5v0d10v5 switch at its midpoint, on the drains and on the
 * gates, split so that the gate gain holds across the bands. An off switch
 * follows the tank and sees the whole differential swing, so every switch is
@@ -22,12 +22,12 @@
 * ----------------------------------------------------------------------------
 * Floating Cp and mode switch
 * ----------------------------------------------------------------------------
-XCp1        d1      cpm     sky130_fd_pr__cap_mim_m3_1 w=9.50 l=9.50     $ Cp, less the drawn wiring of the bank (was 11.97 before extraction)
-XCp2        d2      cpm     sky130_fd_pr__cap_mim_m3_1 w=9.50 l=9.50
-XMmode      cpm     smode   vss     vss  sky130_fd_pr__nfet_g5v0d10v5 w=250 l=0.5 ad=72.5 as=72.5 pd=500.6 ps=500.6   $ about 15 ohm, a third of the reactance of Cp at 2 f0
+XCp1        d1      cpm     sky130_fd_pr__cap_mim_m3_1 w=4.50 l=4.50     $ Cp, cut to hold the range against the larger varactors and Cv (was 9.50)
+XCp2        d2      cpm     sky130_fd_pr__cap_mim_m3_1 w=4.50 l=4.50
+XMmode      cpm     smode   vss     vss  sky130_fd_pr__nfet_g5v0d10v5 w=250 l=0.5 ad=72.5 as=72.5 pd=500.6 ps=500.6   $ about 15 ohm, a small part of the reactance of Cp at 2 f0
 XRsmode     smode   mode    vss  sky130_fd_pr__res_high_po w=0.35 l=49   $ lets the gate follow cpm
 Xinvm      mode   vss vss vdd vdd nmode sky130_fd_sc_hd__inv_1
-XRcpm       cpm     nmode   vss  sky130_fd_pr__res_high_po w=0.35 l=49   $ holds cpm at vdd while it floats
+XRcpm       cpm     nmode   vss  sky130_fd_pr__res_high_po w=0.35 l=4.0   $ about 5 kohm, under the 7 kohm rule and far above cpm's reactance at 2 f0
 
 * ----------------------------------------------------------------------------
 * Band bit 0, 1 unit

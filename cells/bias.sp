@@ -51,16 +51,15 @@ Xoff_cml    nb_cml     en_b       vss      vss      sky130_fd_pr__nfet_01v8     
 * ----------------------------------------------------------------------------
 * Oscillator gate bias
 * ----------------------------------------------------------------------------
-* The replica runs at the current density of the core pair at 8 mA (20 uA per
-* um of width), so the pair takes the whole tank current in saturation before
-* it starts. vg_osc is about 1.15 V at tt, 1.20 V at ss_105C_1v71 and 1.10 V
-* at ff_n40C_1v89. The gate bias moves the frequency, so the replica's noise is
+* The replica runs at the current density of the core pair at 10.3 mA (25.7 uA
+* per um of width), so the pair takes the whole tank current in saturation
+* before it starts. The gate bias moves the frequency, so the replica's noise is
 * filtered below about 15 kHz. A transmission gate shorts the filter while
 * settle is high. The replica runs at 100 uA, because the gate coil, the gate
 * tank and Xosc_c hang about 7 pF on vg_osc, which 25 uA took 0.3 us to
 * charge.
 Xosc_p      vg_rep     pbias      vdd      vdd      sky130_fd_pr__pfet_01v8      w=16    l=1     ad=4.64   as=4.64   pd=32.58  ps=32.58  m=4      $ 4 x core, 100 uA
-Xosc_n      vg_rep     vg_rep     vss      vss      sky130_fd_pr__nfet_g5v0d10v5 w=1.25  l=0.5   ad=0.3625 as=0.3625 pd=3.08   ps=3.08   m=4      $ 20 uA/um, as the core pair
+Xosc_n      vg_rep     vg_rep     vss      vss      sky130_fd_pr__nfet_g5v0d10v5 w=0.97  l=0.5   ad=0.2813 as=0.2813 pd=2.52   ps=2.52   m=4      $ 25.7 uA/um, as the core pair
 Xosc_rf     vg_rep     vg_osc     vss               sky130_fd_pr__res_high_po    w=0.35  l=2000                                                   $ 2 Mohm, vg_osc draws no current
 Xosc_swn    vg_osc     settle     vg_rep   vss      sky130_fd_pr__nfet_01v8      w=4     l=0.15  ad=1.16   as=1.16   pd=8.58   ps=8.58
 Xosc_swp    vg_osc     settle_b   vg_rep   vdd      sky130_fd_pr__pfet_01v8      w=8     l=0.15  ad=2.32   as=2.32   pd=16.58  ps=16.58
@@ -75,15 +74,18 @@ Cw_vg_rep      vg_rep      vss  5f
 * Tank current source
 * ----------------------------------------------------------------------------
 * The oscillator turns tank current into frequency, and the mirror copies the
-* beta multiplier's noise 336 times, so the output gates are filtered below
-* about 10 kHz. A transmission gate shorts the filter while settle is high,
+* beta multiplier's noise 452 times, so the output gates are filtered below
+* about 10 kHz. The output sits on the drain coil's centre tap, where its
+* capacitance is part of the common-mode resonance, so it is made of narrow,
+* short fingers (0.21 pF at tt against 0.39 pF for the same current in w=10
+* l=0.5 fingers). A transmission gate shorts the filter while settle is high,
 * from en for 0.25 to 0.5 us, to keep the tank current's start-up.
 Xtank_ref   tank_gate  nbias      vss      vss      sky130_fd_pr__nfet_01v8      w=4     l=1     ad=1.16   as=1.16   pd=8.58   ps=8.58   m=4      $ 4 x core, 100 uA
-Xtank_dio   tank_gate  tank_gate  vdd      vdd      sky130_fd_pr__pfet_01v8      w=10    l=0.5   ad=2.9    as=2.9    pd=20.58  ps=20.58
+Xtank_dio   tank_gate  tank_gate  vdd      vdd      sky130_fd_pr__pfet_01v8      w=4     l=0.35  ad=1.16   as=1.16   pd=8.58   ps=8.58
 Xtank_rf    tank_gate  tank_filt  vss               sky130_fd_pr__res_high_po    w=0.35  l=2000                                                   $ 2 Mohm
 Xtank_swn   tank_gate  settle     tank_filt vss     sky130_fd_pr__nfet_01v8      w=8     l=0.15  ad=2.32   as=2.32   pd=16.58  ps=16.58           $ the filter starts at vdd
 Xtank_swp   tank_gate  settle_b   tank_filt vdd     sky130_fd_pr__pfet_01v8      w=16    l=0.15  ad=4.64   as=4.64   pd=32.58  ps=32.58
-Xtank_out   itank      tank_filt  vdd      vdd      sky130_fd_pr__pfet_01v8      w=10    l=0.5   ad=2.9    as=2.9    pd=20.58  ps=20.58  m=84     $ 84 x reference, 8 mA
+Xtank_out   itank      tank_filt  vdd      vdd      sky130_fd_pr__pfet_01v8      w=4     l=0.35  ad=1.16   as=1.16   pd=8.58   ps=8.58   m=113    $ 10.3 mA at tt; narrow for 0.21 pF on the centre tap
 Xtank_c     tank_filt  vdd                          sky130_fd_pr__cap_mim_m3_1   w=50    l=50                                                     $ also holds Vsg against tank ripple
 Xoff_tank   tank_gate  en         vdd      vdd      sky130_fd_pr__pfet_01v8      w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
 

@@ -12,41 +12,52 @@
 * tap of a res_high_po ladder (0.6 vdd), which centres the C-V transition on
 * the vtune_i range. The proportional varactor is three pairs whose gates sit
 * on taps about 0.32 V apart, so the chord gain over vcm +- 0.4 V stays close
-* to the gain at vcm. The centre-tap capacitor is the series branch of the
-* drains' common-mode resonance with the coil_p halves, and its size places
-* that resonance at twice the oscillation frequency.
+* to the gain at vcm.
+*
+* The drains' common mode resonates with the coil_p halves through the
+* capacitance of the drain centre tap, which in dual-tank mode is the tank
+* current source's output and Ccts, grounded by Mct, so that the even mode
+* sits at twice the oscillation frequency. In fallback Mct is off, Ccts floats
+* and the resonance moves to about 1.25 times 2 f0, which leaves the drains a
+* capacitive common-mode load at 2 f0. The gate coil's centre tap reaches
+* vg_osc through Rgct, so the filter capacitor on vg_osc never closes a
+* second common-mode resonance with the coil_s halves near 2 f0.
 
-.subckt vco_core d1 d2 g1 g2 vtune_i vtune_p vcm itank vdd vss
+.subckt vco_core d1 d2 g1 g2 gct vg_osc vtune_i vtune_p vcm itank mode vdd vss
 
 * ----------------------------------------------------------------------------
 * Pair and coupling
 * ----------------------------------------------------------------------------
-XM1         d1      g1      vss     vss  sky130_fd_pr__nfet_g5v0d10v5 w=200 l=0.5 ad=58 as=58 pd=400.6 ps=400.6   $ 20 uA/um at 8 mA, gm for start-up at ss_105C_1v71
+XM1         d1      g1      vss     vss  sky130_fd_pr__nfet_g5v0d10v5 w=200 l=0.5 ad=58 as=58 pd=400.6 ps=400.6   $ 25.7 uA/um at 10.3 mA, gm for band 15 at ss_105C_1v71
 XM2         d2      g2      vss     vss  sky130_fd_pr__nfet_g5v0d10v5 w=200 l=0.5 ad=58 as=58 pd=400.6 ps=400.6
-XCv1        d1      g2      sky130_fd_pr__cap_mim_m3_1 w=12.50 l=12.50   $ sets G with the gate capacitance
-XCv2        d2      g1      sky130_fd_pr__cap_mim_m3_1 w=12.50 l=12.50
+XCv1        d1      g2      sky130_fd_pr__cap_mim_m3_1 w=17 l=17   $ G near 0.8, the start-up margin of band 15 at ss_105C_1v71
+XCv2        d2      g1      sky130_fd_pr__cap_mim_m3_1 w=17 l=17
 
 * ----------------------------------------------------------------------------
-* Centre tap
+* Centre taps
 * ----------------------------------------------------------------------------
-XCct_0      itank   vss     sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85   $ series branch of the common-mode resonance
-XCct_1      itank   vss     sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+XCcts       itank   cts     sky130_fd_pr__cap_mim_m3_1 w=16 l=16   $ even mode at 2 f0 with the current source's 0.21 pF
+XMct        cts     sct     vss     vss  sky130_fd_pr__nfet_g5v0d10v5 w=300 l=0.5 ad=87 as=87 pd=600.6 ps=600.6   $ about 7 ohm against the 36 ohm of Ccts at 2 f0
+XRsct       sct     nmode_c vss  sky130_fd_pr__res_high_po w=0.35 l=49   $ lets the gate follow cts
+XRcts       cts     mode    vss  sky130_fd_pr__res_high_po w=0.35 l=49   $ 0 V on, vdd off
+Xinvc       mode    vss     vss  vdd vdd nmode_c sky130_fd_sc_hd__inv_1
+XRgct       gct     vg_osc  vss  sky130_fd_pr__res_high_po w=0.7 l=2.19   $ 1.5 kohm, far above the coil_s common mode and under the 7 kohm rule
 
 * ----------------------------------------------------------------------------
 * Integral varactor
 * ----------------------------------------------------------------------------
-XCci1       g1      vi1     sky130_fd_pr__cap_mim_m3_1 w=15.34 l=15.34   $ keeps the varactor within vdd
-XCci2       g2      vi2     sky130_fd_pr__cap_mim_m3_1 w=15.34 l=15.34
-XVi1        vi1     wi      vss  sky130_fd_pr__cap_var_lvt w=3 l=0.3 vm=55   $ short units for Q, vm sets the count
-XVi2        vi2     wi      vss  sky130_fd_pr__cap_var_lvt w=3 l=0.3 vm=55
+XCci1       g1      vi1     sky130_fd_pr__cap_mim_m3_1 w=20.5 l=20.5   $ k_vi of 110 MHz/V at ff_n40C_1v89 within vdd
+XCci2       g2      vi2     sky130_fd_pr__cap_mim_m3_1 w=20.5 l=20.5
+XVi1        vi1     wi      vss  sky130_fd_pr__cap_var_lvt w=3 l=0.3 vm=95   $ short units for Q, vm sets the count
+XVi2        vi2     wi      vss  sky130_fd_pr__cap_var_lvt w=3 l=0.3 vm=95
 XRbi1       vi1     vbmid   vss  sky130_fd_pr__res_high_po w=0.7 l=2.95   $ gate bias, about 2 kohm for its noise
 XRbi2       vi2     vbmid   vss  sky130_fd_pr__res_high_po w=0.7 l=2.95
 
 * ----------------------------------------------------------------------------
 * Proportional varactor p0
 * ----------------------------------------------------------------------------
-XCcp01      g1      vp01    sky130_fd_pr__cap_mim_m3_1 w=10.57 l=10.57   $ keeps the varactor within vdd
-XCcp02      g2      vp02    sky130_fd_pr__cap_mim_m3_1 w=10.57 l=10.57
+XCcp01      g1      vp01    sky130_fd_pr__cap_mim_m3_1 w=14.5 l=14.5   $ k_vp near 200 MHz/V at tt within vdd
+XCcp02      g2      vp02    sky130_fd_pr__cap_mim_m3_1 w=14.5 l=14.5
 XVp01       vp01    wp      vss  sky130_fd_pr__cap_var_lvt w=3 l=0.3 vm=31
 XVp02       vp02    wp      vss  sky130_fd_pr__cap_var_lvt w=3 l=0.3 vm=31
 XRbp01      vp01    vblo    vss  sky130_fd_pr__res_high_po w=0.35 l=2.95
@@ -55,8 +66,8 @@ XRbp02      vp02    vblo    vss  sky130_fd_pr__res_high_po w=0.35 l=2.95
 * ----------------------------------------------------------------------------
 * Proportional varactor p1
 * ----------------------------------------------------------------------------
-XCcp11      g1      vp11    sky130_fd_pr__cap_mim_m3_1 w=10.57 l=10.57
-XCcp12      g2      vp12    sky130_fd_pr__cap_mim_m3_1 w=10.57 l=10.57
+XCcp11      g1      vp11    sky130_fd_pr__cap_mim_m3_1 w=14.5 l=14.5
+XCcp12      g2      vp12    sky130_fd_pr__cap_mim_m3_1 w=14.5 l=14.5
 XVp11       vp11    wp      vss  sky130_fd_pr__cap_var_lvt w=3 l=0.3 vm=31
 XVp12       vp12    wp      vss  sky130_fd_pr__cap_var_lvt w=3 l=0.3 vm=31
 XRbp11      vp11    vbmid   vss  sky130_fd_pr__res_high_po w=0.35 l=2.95
@@ -65,8 +76,8 @@ XRbp12      vp12    vbmid   vss  sky130_fd_pr__res_high_po w=0.35 l=2.95
 * ----------------------------------------------------------------------------
 * Proportional varactor p2
 * ----------------------------------------------------------------------------
-XCcp21      g1      vp21    sky130_fd_pr__cap_mim_m3_1 w=10.57 l=10.57
-XCcp22      g2      vp22    sky130_fd_pr__cap_mim_m3_1 w=10.57 l=10.57
+XCcp21      g1      vp21    sky130_fd_pr__cap_mim_m3_1 w=14.5 l=14.5
+XCcp22      g2      vp22    sky130_fd_pr__cap_mim_m3_1 w=14.5 l=14.5
 XVp21       vp21    wp      vss  sky130_fd_pr__cap_var_lvt w=3 l=0.3 vm=31
 XVp22       vp22    wp      vss  sky130_fd_pr__cap_var_lvt w=3 l=0.3 vm=31
 XRbp21      vp21    vbhi    vss  sky130_fd_pr__res_high_po w=0.35 l=2.95
@@ -108,4 +119,6 @@ Cw_wp        wp       vss  2f
 Cw_vbhi      vbhi     vss  2f
 Cw_vbmid     vbmid    vss  2f
 Cw_vblo      vblo     vss  2f
+Cw_cts       cts      vss  2f
+Cw_gct       gct      vss  2f
 .ends vco_core

@@ -80,7 +80,7 @@ proc pin {layer name x1 y1 x2 y2} {
 # 30 um keep the widest switch (16 fingers) near the width of its two-column
 # array, and the arrays stay within the height of the resistors beside them.
 set units {
-    {mode  -1  31.25  8  9.50  1 1}
+    {mode  -1  31.25  8  4.50  1 1}
     {d     0   31.84  2  4.46  1 1}
     {d     1   31.84  4  4.46  1 2}
     {d     2   31.84  8  4.46  1 4}
@@ -90,13 +90,14 @@ set units {
     {g     2   27.08  8  4.10  1 4}
     {g     3   27.08  16 4.10  2 4}
 }
-# mode: 250 um switch grounds cpm (about 15 ohm); 9.50 um Cp, the drain tank
-#       less the drawn wiring's capacitance
+# mode: 250 um switch grounds cpm (about 15 ohm); 4.50 um Cp; Ra is the short
+#       midpoint bias (rcpm_len)
 # d:    63.68 um of switch per unit (Q near 30 at 4 GHz), 4.46 um MIM units
 # g:    54.16 um of switch per unit, 4.10 um MIM units, so that the gate
 #       gain holds across the bands
 set pitch   0.79        ;# finger pitch of the generated switch (l 0.5)
-set r_len   49          ;# res_high_po_0p35 body, 15.7 kohm
+set r_len   49          ;# res_high_po_0p35 body, about 50 kohm
+set rcpm_len 4.0        ;# midpoint bias of the mode column, about 5 kohm
 set r_y     27.6        ;# centre of Ra above the axis (Rb mirrored)
 set line_w  0.3         ;# metal1 control lines
 set line_p  0.7
@@ -140,9 +141,11 @@ foreach u $units {
     gen sky130_fd_pr__cap_mim_m3_1 xC${tag}b \
         [list w $cw l $cw nx $nx ny $ny bconnect 0 tconnect 1]
     lassign [gen sky130_fd_pr__res_high_po_0p35 xRs$tag [list l $r_len]] Wr Hr
-    gen sky130_fd_pr__res_high_po_0p35 xRa$tag [list l $r_len]
+    set ra_len [expr {$kind eq "mode" ? $rcpm_len : $r_len}]
+    lassign [gen sky130_fd_pr__res_high_po_0p35 xRa$tag [list l $ra_len]] Wa Ha
     if {$kind ne "mode"} { gen sky130_fd_pr__res_high_po_0p35 xRb$tag [list l $r_len] }
     set rpad [expr {$Hr - 1.8575}]          ;# centre of a resistor's end pad
+    set rpad_a [expr {$Ha - 1.8575}]
 
     # Columns: Rs, gate line, switch and arrays, Ra/Rb
     set Wh  [expr {max($Ws, $Wc)}]
@@ -219,8 +222,9 @@ foreach u $units {
         if {$kind eq "mode" && $side < 0} { continue }
         set r [expr {$side > 0 ? "xRa$tag" : "xRb$tag"}]
         put $r $xR [expr {$side * $r_y}]
-        set yn [expr {$side * ($r_y - $rpad)}]
-        set yf [expr {$side * ($r_y + $rpad)}]
+        set pad [expr {$side > 0 ? $rpad_a : $rpad}]
+        set yn [expr {$side * ($r_y - $pad)}]
+        set yf [expr {$side * ($r_y + $pad)}]
         via via1 [expr {$xR - 0.13}] [expr {$yn - 0.6}] [expr {$xR + 0.13}] [expr {$yn + 0.6}]
         via via1 [expr {$xR - 0.13}] [expr {$yf - 0.6}] [expr {$xR + 0.13}] [expr {$yf + 0.6}]
         rect m2 [expr {$xR - 0.18}] [expr {min($yn, $p2)}] [expr {$xR + 0.18}] [expr {max($yn, $p2)}]

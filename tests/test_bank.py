@@ -29,7 +29,7 @@ def run_bench(netlist):
         text = ngspice.deck(corner, lines[0], "\n".join(line for line in lines[1:] if line.strip() != ".end"))
         _, values = ngspice.simulate(corner, "bank", text, minutes=2,
                                      expect=("c_off_ff", "step_lsb_ff", "step_msb_ff", "msb_over_lsb", "q_msb",
-                                             "c_off_fallback_ff", "c_cm_dual_ff", "c_cm_fallback_ff"))
+                                             "c_off_fallback_ff", "c_cm_dual_ff", "c_cm_fallback_ff", "g_cm_dual_us"))
     return values
 
 
@@ -61,6 +61,11 @@ class BankBench(unittest.TestCase):
         self.assertAlmostEqual(self.values["c_off_fallback_ff"], 200.0, delta=1.0)
         self.assertAlmostEqual(self.values["c_cm_dual_ff"], 40.0, delta=0.4)
         self.assertAlmostEqual(self.values["c_cm_fallback_ff"], 199.92, delta=1.0)
+
+    def test_midpoint_bias(self):
+        # 5 kohm at cpm reads 64.0 uS a side at 2 f0 in dual-tank mode; half or
+        # twice the resistance reads 128 or 32, a swapped sign reads negative
+        self.assertAlmostEqual(self.values["g_cm_dual_us"], 64.0, delta=0.7)
 
     def test_missing_bank_fails(self):
         with self.assertRaises(ngspice.Failure):
