@@ -93,6 +93,7 @@ GROUPS = [
     ("xv.xcore.xrw",   "varactor well feeds"),
     ("xv.xcore.xrl",   "varactor bias ladder"),
     ("xv.xcore.xv",    "varactors"),
+    ("xv.xcore.xmct",  "centre-tap switch"),
     ("xv.",            "core passives"),
     ("xbias.xtank",    "tank current source"),
     ("xbias.xset",     "tank current source"),
@@ -106,7 +107,7 @@ PAIR_GROUP = "cross-coupled pair"
 # Group sums at 1 MHz, the tuning path read against the core
 FAMILIES = {
     "core":        (PAIR_GROUP, "drain coil and substrate", "gate coil and substrate", "bank switches",
-                    "mode switch", "core passives"),
+                    "mode switch", "centre-tap switch", "core passives"),
     "tuning_path": ("varactors", "varactor gate bias", "varactor well feeds", "varactor bias ladder",
                     "cp midpoint bias"),
 }
@@ -564,7 +565,7 @@ def group_of(device, bank):
         if owner is None:
             raise Failure(f"no bank device holds the noise of {device}")
         return bank[owner]
-    if path.startswith("xv.xcore.xm"):
+    if path.startswith(tuple(f"xv.xcore.{name.lower()}." for name in PAIR)):
         return PAIR_GROUP
     return next((label for prefix, label in GROUPS if path.startswith(prefix)), "other")
 
@@ -937,10 +938,13 @@ def network_text(corner, mode, band, lines, levels, gains, tag, vtune_i=None):
              f"Rsg1 {GATES[0]} ng {SENSE_OHMS} noisy=0", f"Rsg2 {GATES[1]} ng {SENSE_OHMS} noisy=0",
              f"Rsgc ng ngc {SENSE_OHMS} noisy=0", f"Vgc ngc 0 {levels[GATES[0]]:.5f}"]
 
-    # a 1 Gohm probe across each bank transistor gives its transfer for the 4kT*gds replacement
+    # a 1 Gohm probe across each bank transistor and each switch of the core gives its transfer for the
+    # 4kT*gds replacement
     _, bank_body = subckt(lines, "bank")
     switches = [(path, top_node(lines, "bank", drain), top_node(lines, "bank", source), model)
                 for path, drain, source, model in mosfets(bank_body, "xv.xbank")]
+    switches += [(path, top_node(lines, CORE_CELL, drain), top_node(lines, CORE_CELL, source), model)
+                 for path, drain, source, model in mosfets(passive, "xv.xcore")]
     deck += [f"Rprobe{k} {drain} {source} {PROBE_OHMS:.0e}" for k, (_, drain, source, _) in enumerate(switches)]
 
     # frequency read-out in MHz: gain times node voltage, one VCVS a term, summed in series
@@ -1014,7 +1018,7 @@ def network_noise(corner, mode, band, lines, levels, gains, f0, harmonics, tag, 
 
 
 def replacement(device, terms, output, switches):
-    """4kT*gds for a bank transistor whose channel noise reads negative, through its probe's transfer."""
+    """4kT*gds for a bank or core switch whose channel noise reads negative, through its probe's transfer."""
     path = device.split(".", 1)[1].rsplit(".", 1)[0]
     k = next((k for k, (p, _, _, _) in enumerate(switches) if p == path), None)
     if k is None or f"rprobe{k}" not in terms:

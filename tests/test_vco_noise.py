@@ -387,6 +387,46 @@ class BankBooking(unittest.TestCase):
             vn.bank_groups(vn.netlist_lines(CASES / "bank_extracted.spice"), "vco_core")
 
 
+class CoreBooking(unittest.TestCase):
+    """Core devices booked by instance name, the pair by its own two names only."""
+
+    def test_pair_switch_and_passives_in_their_groups(self):
+        for device, group in (("m.xv.xcore.xm1.msky130_fd_pr__nfet_g5v0d10v5", "cross-coupled pair"),
+                              ("m.xv.xcore.xm2.msky130_fd_pr__nfet_g5v0d10v5", "cross-coupled pair"),
+                              ("m.xv.xcore.xmct.msky130_fd_pr__nfet_g5v0d10v5", "centre-tap switch"),
+                              ("m.xv.xcore.xm12.msky130_fd_pr__nfet_g5v0d10v5", "core passives"),
+                              ("r.xv.xcore.xrgct.rbody", "core passives"),
+                              ("r.xv.xcore.xrcts.rbody", "core passives"),
+                              ("m.xv.xcore.xinvc.x0.msky130_fd_pr__nfet_01v8", "core passives"),
+                              ("r.xv.xcore.xrbi1.rbody", "varactor gate bias")):
+            self.assertEqual(vn.group_of(device, {}), group, device)
+
+    def test_switch_counts_in_the_core(self):
+        self.assertIn("centre-tap switch", vn.FAMILIES["core"])
+
+    def test_switches_of_the_core_are_found(self):
+        body = ["XM1 d1 g1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=200 l=0.5",
+                "XMct cts sct vss vss sky130_fd_pr__nfet_g5v0d10v5 w=300 l=0.5",
+                "XCcts itank cts sky130_fd_pr__cap_mim_m3_1 w=16 l=16",
+                "Xinvc mode vss vss vdd vdd nmode_c sky130_fd_sc_hd__inv_1"]
+        self.assertEqual(vn.mosfets(body[1:], "xv.xcore"),
+                         [("xv.xcore.xmct", "cts", "vss", "sky130_fd_pr__nfet_g5v0d10v5")])
+        self.assertEqual(len(vn.mosfets(body, "xv.xcore")), 2)
+
+    def test_core_switch_takes_4kt_gds_through_its_probe(self):
+        # the probe's output density times gds times the probe resistance: 2e-30 * 0.08 * 1e9
+        switches = [("xv.xbank.xmmode", "xv.xbank.cpm", "vss", vn.PAIR_MODEL),
+                    ("xv.xcore.xmct", "xv.xcore.cts", "vss", vn.PAIR_MODEL)]
+        device = f"m.xv.xcore.xmct.m{vn.PAIR_MODEL}"
+        output = f"@{device}[gds] = 8.0e-02\n@m.xv.xbank.xmmode.m{vn.PAIR_MODEL}[gds] = 4.0e-02\n"
+        terms = {"rprobe0": {"thermal": [5e-30]}, "rprobe1": {"thermal": [2e-30]}}
+        self.assertAlmostEqual(vn.replacement(device, terms, output, switches) / 1.6e-22, 1.0, places=9)
+        with self.assertRaises(Failure):
+            vn.replacement(device, {"rprobe0": terms["rprobe0"]}, output, switches)
+        with self.assertRaises(Failure):
+            vn.replacement(device, terms, output, switches[:1])
+
+
 class Sums(unittest.TestCase):
     def test_families_add_in_power(self):
         sources = {"cross-coupled pair": -120.0, "drain coil and substrate": -120.0, "varactor well feeds": -126.0,
