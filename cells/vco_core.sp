@@ -22,13 +22,19 @@
 * capacitive common-mode load at 2 f0. The gate coil's centre tap reaches
 * vg_osc through Rgct, so the filter capacitor on vg_osc never closes a
 * second common-mode resonance with the coil_s halves near 2 f0.
+*
+* Mct switches a node of the drain coil's centre tap, which is no port of the
+* drawn bank, so it sits in the core beside Ccts and the tank current source
+* that form the common-mode branch. Moving it into the bank would add an
+* itank port to the bank and carry the centre tap's wiring through the bank's
+* layout. Its wiring is estimated here until the core is drawn.
 
 .subckt vco_core d1 d2 g1 g2 gct vg_osc vtune_i vtune_p vcm itank mode vdd vss
 
 * ----------------------------------------------------------------------------
 * Pair and coupling
 * ----------------------------------------------------------------------------
-XM1         d1      g1      vss     vss  sky130_fd_pr__nfet_g5v0d10v5 w=200 l=0.5 ad=58 as=58 pd=400.6 ps=400.6   $ 25.7 uA/um at 10.3 mA, gm for band 15 at ss_105C_1v71
+XM1         d1      g1      vss     vss  sky130_fd_pr__nfet_g5v0d10v5 w=200 l=0.5 ad=58 as=58 pd=400.6 ps=400.6   $ 25.7 uA/um at 10.3 mA at rest, gm for band 15 at ss_105C_1v71
 XM2         d2      g2      vss     vss  sky130_fd_pr__nfet_g5v0d10v5 w=200 l=0.5 ad=58 as=58 pd=400.6 ps=400.6
 XCv1        d1      g2      sky130_fd_pr__cap_mim_m3_1 w=17 l=17   $ G near 0.8, the start-up margin of band 15 at ss_105C_1v71
 XCv2        d2      g1      sky130_fd_pr__cap_mim_m3_1 w=17 l=17
@@ -37,7 +43,7 @@ XCv2        d2      g1      sky130_fd_pr__cap_mim_m3_1 w=17 l=17
 * Centre taps
 * ----------------------------------------------------------------------------
 XCcts       itank   cts     sky130_fd_pr__cap_mim_m3_1 w=16 l=16   $ even mode at 2 f0 with the current source's 0.21 pF
-XMct        cts     sct     vss     vss  sky130_fd_pr__nfet_g5v0d10v5 w=300 l=0.5 ad=87 as=87 pd=600.6 ps=600.6   $ about 7 ohm against the 36 ohm of Ccts at 2 f0
+XMct        cts     sct     vss     vss  sky130_fd_pr__nfet_g5v0d10v5 w=300 l=0.5 ad=87 as=87 pd=600.6 ps=600.6   $ 12 ohm at tt and 18 ohm at ss_105C_1v71, against the 36 ohm of Ccts at 2 f0
 XRsct       sct     nmode_c vss  sky130_fd_pr__res_high_po w=0.35 l=49   $ lets the gate follow cts
 XRcts       cts     mode    vss  sky130_fd_pr__res_high_po w=0.35 l=49   $ 0 V on, vdd off
 Xinvc       mode    vss     vss  vdd vdd nmode_c sky130_fd_sc_hd__inv_1

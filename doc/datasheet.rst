@@ -15,8 +15,10 @@ master-slave divider delivers 2 GHz I, IB, Q and QB phases into the PHY
 clock tree. The oscillator's floating drain capacitor Cp gives a second
 resonance at twice the oscillation frequency, which is meant to shape the
 drain waveform towards hard clipping, as in the reference paper on the
-dual-tank hard-clipping LC VCO (section II). An NMOS switch at the midpoint
-of Cp gives a conventional-tank fallback mode, selected by register.
+dual-tank hard-clipping LC VCO (section II). A conventional-tank fallback
+mode, selected by register, grounds the midpoint of Cp and leaves the drain
+coil's centre-tap capacitor floating, which moves the even-mode resonance
+well above twice the oscillation frequency.
 
 Separate proportional and integral charge pumps drive separate varactors,
 so the proportional path needs no large series capacitor. The control logic

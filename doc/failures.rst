@@ -112,8 +112,8 @@ closed loop; section 9 covers the drawn bank, its DRC, LVS and extraction.
    Grounding the Cp midpoint halves the even-mode impedance but leaves its
    peak near 2·f0 (0.93 to 0.98 of 2·f0), because the gate tank's common
    mode resonates there too. The drain second harmonic in fallback is
-   therefore only 1.3 to 1.4 times smaller than in dual-tank mode. Not
-   fixed.
+   therefore only 1.3 to 1.4 times smaller than in dual-tank mode. Fixed
+   by the centre-tap switch (2.17).
 
 2.13 Phase noise set by the bias
    The vco_noise bench read about -91 dBc/Hz at 1 MHz at tt and ss. The
@@ -148,7 +148,72 @@ closed loop; section 9 covers the drawn bank, its DRC, LVS and extraction.
    there. The centre-tap capacitor sets this resonance mostly and must be
    sized against the operating point, which this revision does not do.
    Fallback keeps a peak near 2·f0 and 0.85 (tt) and 0.93 (ff) of the dual-
-   tank impedance at 2·f0.
+   tank impedance at 2·f0. Fixed with the centre-tap capacitor sized at the
+   operating point (2.17).
+
+2.16 Bands 13 to 15 stopped at ss on coils of Q 10
+   Once the coils were re-sized to a differential Q of 10.0, the vco bench
+   at ss_105C_1v71 lost the oscillation in bands 13 to 15 in both modes.
+   Along the vtune_i ramp the drain fundamental of band 15 fell from 0.21 to
+   0.02 V, band 14 to 0.06 V and band 13 to 0.14 V, and the bench stopped on
+   a window under 50 mV. The lower coil Q left the 8 mA pair at 20 µA/µm
+   with no loop gain to spare in the bands with the most bank capacitance,
+   where the tank resistance is lowest. The tank current is now 10.3 mA at
+   rest at tt (10.0 mA while oscillating), within the 10.5 mA that the power
+   budget allows, from narrower mirror fingers, and the gate-bias replica
+   runs at the pair's new density of 25.7 µA/µm. Cv grew from 12.5 to 17 µm
+   for the start-up margin of band 15 at ss (least gate gain 0.786 there).
+   The integral varactor grew from vm=55 behind 15.34 µm to vm=95 behind
+   20.5 µm and the proportional MIMs from 10.57 to 14.5 µm, for k_vi at
+   ff_n40C_1v89, and Cp was cut from 9.50 to 4.50 µm to hold the range
+   against the added capacitance. The vco bench (schematic core, extracted
+   bank, cells of commit 94f832e) reads a least drain fundamental over the
+   0.4 to 1.4 V ramp of 0.739 V (dual) and 0.717 V (fallback) in band 15 at
+   ss_105C_1v71, and every band of every corner starts in both modes.
+
+2.17 Fallback that kept the even mode
+   Grounding the Cp midpoint left the drain common-mode impedance at 2·f0 at
+   0.62 of its dual-tank value in the passive tank and 0.85 to 0.93 at the
+   operating point, with its peak still within 0.93 to 0.98 of 2·f0. The
+   common-mode resonance is set by the capacitance of the drain coil's
+   centre tap in series with the coil_p halves, and Cp is a small part of
+   the drains' common-mode capacitance. The two fixed centre-tap MIMs are
+   replaced by Ccts (16 µm) from itank to a node that the nfet_g5v0d10v5
+   switch Mct grounds in dual-tank mode and leaves floating in fallback. The
+   tank current source's output is made of narrow fingers, so that its own
+   0.21 pF alone leaves the resonance well above 2·f0 in fallback. Mct is in
+   vco_core rather than the drawn bank, because the node that it switches
+   belongs to the drain coil's centre tap, which is no port of the bank. The
+   core has a mode port for it. The vco bench (cells of commit 94f832e)
+   reads the fallback peak at 1.274, 1.233 and 1.331 of 2·f0 and the
+   fallback impedance at 2·f0 at 0.339, 0.325 and 0.395 of the dual-tank
+   value at tt, ss and ff, with no common-mode peak within 0.85 to 1.15 of
+   2·f0 or of f0, and the drain second harmonic 3.10, 2.97 and 2.86 times
+   larger in dual-tank mode.
+
+2.18 Second common-mode resonance on the gate coil's centre tap
+   With the gate coil's centre tap straight on vg_osc, the filter capacitor
+   of vg_osc closes a common-mode resonance with the coil_s halves near
+   2·f0, which stays in place when the drain side is detuned. An AC run of
+   the final tt core in band 2 at its operating point (the vco bench's probe
+   deck with its AC run alone), with Rgct shorted, reads a fallback peak of
+   18.9 Ω at 6.92 GHz (0.86 of 2·f0) and moves the dual-tank even mode to
+   1.123 of 2·f0. The centre tap now reaches vg_osc through Rgct (1.5 kΩ,
+   under the 7 kΩ rule), which leaves one fallback peak at 10.3 GHz and the
+   dual-tank even mode at 1.004 of 2·f0.
+
+2.19 Cp midpoint bias as a noise source
+   The 50 kΩ that held the floating Cp midpoint at vdd was the largest
+   single source of the vco_noise bench at ss in dual-tank mode (−118.7
+   dBc/Hz), because the midpoint moved the frequency by 43 MHz/V. XRcpm is
+   now about 5 kΩ (res_high_po, l = 4.0 µm), still far above the midpoint's
+   reactance at 2·f0, and Cp is smaller. The vco_noise bench reads the
+   midpoint's frequency gain as 0.30 MHz/V at tt and −0.87 MHz/V at
+   ss_105C_1v71, and the Cp midpoint bias at −159.1 dBc/Hz at tt and −157.8
+   dBc/Hz at ss_105C_1v71 in dual-tank mode. The bank bench reads the load
+   that it puts on the even mode as 152 µS a side at 8 GHz at tt (137 to 171
+   µS over the corners, extracted bank), and the dual-tank even mode holds
+   at 0.985 to 1.045 of 2·f0 in the band nearest 4 GHz.
 
 3. Dividers and buffers
 -----------------------
@@ -463,6 +528,18 @@ closed loop; section 9 covers the drawn bank, its DRC, LVS and extraction.
    carrying the tank current. Booleans integrated over the 5 ps time points
    read the share about 0.004 high in band 4 at tt (0.1175 against 0.1138
    from crossings interpolated between the points).
+
+6.15 Centre-tap switch booked as the pair
+   The vco_noise bench booked every device whose path began with xv.xcore.xm
+   as the cross-coupled pair, so the new centre-tap switch Mct landed in the
+   pair's group (−123.98 dBc/Hz at tt against −124.05 for the pair alone),
+   and a negative channel noise of Mct would have stopped the bench, since
+   only the bank's transistors had a probe for the 4kT·gds replacement. The
+   pair is now matched by its two instance names, Mct has a group of its own
+   in the core family, and every transistor of the core outside the pair
+   gets a probe. Mct reads −142.1 dBc/Hz at tt and −140.8 dBc/Hz at
+   ss_105C_1v71 in dual-tank mode, and its channel noise is positive at
+   both, so nothing is replaced.
 
 7. Control logic and model
 --------------------------

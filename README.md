@@ -6,9 +6,10 @@ LC oscillator, designed for hard clipping, through a divide-by-32, and a CML
 quadrature divider delivers 2 GHz I, IB, Q and QB into the PHY clock tree. A
 dual-path charge pump drives separate proportional and integral varactors.
 A register selects the dual-tank mode or a conventional-tank fallback, in
-which a thick-oxide switch grounds the midpoint of the floating drain
-capacitor to take away the even-mode resonance (it moves it by about 4%,
-datasheet section 9). Synthesisable SystemVerilog
+which thick-oxide switches ground the midpoint of the floating drain
+capacitor and leave the drain coil's centre-tap capacitor floating, which
+moves the even-mode resonance well above twice the oscillation frequency
+(doc/failures.rst 2.17). Synthesisable SystemVerilog
 (rtl/pll_ctrl.sv) sequences start-up, searches the band, trims the loop gain,
 detects lock and holds the registers, and a C++ event-driven loop model
 (model/) clocks that logic around the blocks' measured figures.
