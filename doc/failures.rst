@@ -158,7 +158,9 @@ closed loop; section 9 covers the drawn bank, its DRC, LVS and extraction.
    0.02 V, band 14 to 0.06 V and band 13 to 0.14 V, and the bench stopped on
    a window under 50 mV. The lower coil Q left the 8 mA pair at 20 µA/µm
    with no loop gain to spare in the bands with the most bank capacitance,
-   where the tank resistance is lowest. The tank current is now 10.3 mA at
+   where the tank resistance is lowest, and the model bench stopped in the
+   same way in its band 15 ramp (48.1 mV at an equivalent tuning voltage of
+   0.75 V). The tank current is now 10.3 mA at
    rest at tt (10.0 mA while oscillating), within the 10.5 mA that the power
    budget allows, from narrower mirror fingers, and the gate-bias replica
    runs at the pair's new density of 25.7 µA/µm. Cv grew from 12.5 to 17 µm
@@ -214,17 +216,6 @@ closed loop; section 9 covers the drawn bank, its DRC, LVS and extraction.
    that it puts on the even mode as 152 µS a side at 8 GHz at tt (137 to 171
    µS over the corners, extracted bank), and the dual-tank even mode holds
    at 0.985 to 1.045 of 2·f0 in the band nearest 4 GHz.
-
-2.16 Band 15 dies at ss with the Q 10 coils
-   With the coils at differential Q 10.0 (237fc32) the model bench at
-   ss_105C_1v71 stopped in the tuning ramp of band 15, dual-tank mode: the
-   drain swing falls from 183 mV at the start of the ramp to 48.1 mV at an
-   equivalent tuning voltage of 0.75 V and 21 mV at 1.51 V, against the
-   50 mV floor of the ramp measurement. Band 14 ends at 60 mV and band 13
-   at 173 mV (model bench, schematic with the extracted bank, run of
-   2026-12-23). The model bench ramps every band, so it fails at ss. The
-   loop bench's band search ramped band 15 over 0.41 to 1.31 V while it
-   started from bands 0 and 15 (10.5). Not mended in this revision.
 
 3. Dividers and buffers
 -----------------------
