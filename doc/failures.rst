@@ -840,8 +840,9 @@ is given deck by deck.
    interpolation, and at tt_27C_1v80 the stage ran 8 band ramps instead of
    11 (4 instead of 5 in dual-tank mode, 4 instead of 6 in fallback), each
    about 7 to 8 CPU-seconds, with the same bands, codes and figures to the
-   last digit. It also keeps the search away from band 15, which dies at ss
-   on this revision's coils (2.15). The spur bench uses the same search.
+   last digit. It also keeps the search away from band 15, which stopped at ss
+   on the coils of Q 10 before the core was re-sized (2.16). The spur bench
+   uses the same search.
    Taken.
 
 10.6 Pump check codes in the model bench alone

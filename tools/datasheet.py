@@ -165,10 +165,15 @@ def oscillator(run):
         per_corner(run, "vco", "Tank current (mA)", both + "itank_ma", 2),
         per_corner(run, "vco", "Lowest drain voltage (V)", both + "drain_min_v", 2),
         per_corner(run, "vco", "Highest drain voltage (V)", both + "drain_max_v", 2),
-        per_corner(run, "vco", "Share of the cycle with the drain below 0.2 V", both + "clip_fraction", 2),
-        per_corner(run, "vco", "Gate gain G, band nearest 4 GHz", both + "gate_gain", 2),
+        per_corner(run, "vco", "Probe band, both modes (dual-tank band nearest 4 GHz)", "probe_band", 0, [None]),
+        per_corner(run, "vco", "Drain fundamental at the probe (V)", both + "drain_fundamental_v", 2),
+        per_corner(run, "vco", "Share of the cycle with the drain below 0.2 V in triode", both + "clip_fraction", 2),
+        per_corner(run, "vco", "Gate gain G at the probe", both + "gate_gain", 2),
+        per_corner(run, "vco", "Gate lead over its driving drain, g2 (°)", both + "g2_lead_deg", 1),
         per_corner(run, "vco", "Least gate gain G, every band and tuning end", both + "gate_gain_min", 2),
-        per_corner(run, "vco", "Even mode over 2·f0, band nearest 4 GHz", both + "even_over_2f0", 3),
+        per_corner(run, "vco", "Highest common-mode peak over 2·f0, probe band", both + "even_over_2f0", 3),
+        per_corner(run, "vco", "Drain common-mode impedance at 2·f0 (Ω)", both + "cm_2f0_ohm", 1),
+        per_corner(run, "vco", "Common-mode impedance at 2·f0, fallback over dual", "fallback_cm_ratio", 3, [None]),
         per_corner(run, "vco", "Drain second harmonic over fundamental", both + "h2_over_h1", 3),
         per_corner(run, "vco", "Drain second harmonic, dual over fallback", "h2_dual_over_fallback", 2, [None]),
         per_corner(run, "vco", "Peak thick-oxide terminal voltage over 5.5 V", "peak_thick_over_rating", 2, [None]),
@@ -184,12 +189,15 @@ def phase_noise(run):
         per_corner(run, "vco_noise", "L(1 MHz), dual / fallback (dBc/Hz)", "{mode}_pn_1mhz_dbc", 1),
         per_corner(run, "vco_noise", "Flicker corner, dual / fallback (kHz)", "{mode}_flicker_corner_hz", 0),
         per_corner(run, "vco_noise", "Advantage of dual-tank over fallback (dB)", "advantage_db", 2, [None]),
+        per_corner(run, "vco_noise", "Band, dual / fallback", "{mode}_band", 0),
+        per_corner(run, "vco_noise", "Core and tank sum (dBc/Hz)", "{mode}_core_dbc", 1),
+        per_corner(run, "vco_noise", "Tuning path sum (dBc/Hz)", "{mode}_tuning_path_dbc", 1),
     ]
     rows[1] = [rows[1][0]] + [" / ".join(number(float(part.replace("−", "-")) / 1e3, 0) for part in cell.split(" / "))
                               for cell in rows[1][1:]]
     return table("Phase noise comes from the vco_noise bench and is an estimate: the impulse sensitivity "
                  "function of the simulated waveforms from charge kicks in one transient, with .noise at "
-                 "the bias points of the cycle, in the band nearest 4 GHz.",
+                 "the bias points of the cycle, in the band that the model bench locks in.",
                  ["Figure"] + CORNERS, rows)
 
 
@@ -222,7 +230,8 @@ def loop_model(run):
         per_corner(run, "model", "Closed-loop peaking (dB)", "{mode}_peaking_db", 2),
         per_corner(run, "model", "Lock time from reset (µs)", "{mode}_lock_time_us", 2),
         per_corner(run, "model", "Random jitter, 10 kHz to 62.5 MHz (ps rms, estimate)", "{mode}_jitter_ps", 2),
-        ["Reference spur (dBc)"] + spur,
+        ["Reference spur, model bench (dBc)"] + spur,
+        per_corner(run, "spur", "Reference spur, spur bench (dBc)", "ref_spur_dbc", 1, [None]),
         per_corner(run, "model", "Detector reset pulse (ps)", "pfd_reset_ps", 0, [None]),
         per_corner(run, "model", "Detector offset (ps)", "pfd_offset_ps", 2, [None]),
         per_corner(run, "model", "Proportional pump mismatch (%)", "cp_prop_mismatch_pct", 2, [None]),
