@@ -38,9 +38,9 @@ TUNE_SPAN      = 0.2                  # V either side of vdd/2 for the band ramp
 SETTLED_SPAN   = 0.1                  # V either side of the lock estimate, held levels
 PROP_TABLE     = (-0.2, -0.1, 0.1, 0.2)  # V about vcm, proportional table steps beside the trim's
 TUNE_POINTS    = [round(0.4 + 0.1 * k, 1) for k in range(11)]
-TUNE_RAMP      = (0.3, 1.6)           # V, vtune_i ramp that covers TUNE_POINTS
-RAMP_MARGIN    = 0.25                 # V of ramp beyond the band search points (the
-                                      # equivalent voltage lags the ramp by up to 0.1 V)
+TUNE_RAMP      = (0.3, 1.7)           # V, vtune_i ramp that covers TUNE_POINTS; the
+                                      # equivalent voltage lags it by up to 0.21 V at ff
+RAMP_MARGIN    = 0.25                 # V of ramp beyond the band search points
 SETTLE_STEP    = 1e-9                 # reference after the first feedback edge
 SETTLE_CYCLES  = 240
 SETTLE_MAX_DT  = 1e-9
