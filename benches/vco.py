@@ -126,6 +126,17 @@ DIVIDER_PINS = ["xdiv.clkp", "xdiv.clkn"]     # thin-oxide gates behind the divi
 THIN_MODELS  = ("cap_var_lvt", "nfet_01v8", "pfet_01v8")
 THICK_MODELS = ("nfet_g5v0d10v5", "pfet_g5v0d10v5")
 
+# The divider's own loads as cells/pll_top.sp places them: the six CML-to-CMOS
+# buffers on its outputs and the wire estimates on the divider's and the
+# buffers' nets. The oscillator without them ran 3.3 MHz fast in fallback
+# band 3 at tt (4004.15 against 4000.86 MHz), and the model's tables with that
+# offset disagreed with the loop by 20.8%. The clock trees, the TSPC stages
+# and the divide-by-four behind the buffers moved it under 1 kHz, so they stay
+# out of the oscillator decks.
+TOP_CELL     = ROOT / "cells" / "pll_top.sp"
+BUFFER_CELL  = "cml2cmos"
+DIVIDER_NETS = {"d1", "d2", "ip", "in", "qp", "qn", "nb_cml"}
+
 # Differential drain swing below which a timed window has no oscillation to
 # time: a decayed residue still crosses zero, at the frequency of whatever
 # rings last, and must never read as a tuning point
@@ -273,6 +284,25 @@ def device_vectors(devices):
 # ----------------------------------------------------------------------------
 # Deck
 # ----------------------------------------------------------------------------
+def divider_load(path=TOP_CELL):
+    """The buffer instances and wire capacitors of the top level on the divider's and buffers' nets.
+
+    Read from the top cell, so that the oscillator decks follow it: every
+    instance of the buffer cell, and every capacitor to vss on a net of
+    theirs or of the divider. A top level without six buffers is an error.
+    """
+    if not path.is_file():
+        raise Failure(f"{path} is missing")
+    lines = [line.split("*", 1)[0].strip() for line in path.read_text().splitlines()]
+    buffers = [line for line in lines if line[:1].upper() == "X" and line.split()[-1] == BUFFER_CELL]
+    if len(buffers) != 6:
+        raise Failure(f"{path.name} holds {len(buffers)} {BUFFER_CELL} buffers, not 6")
+    nets = DIVIDER_NETS | {line.split()[3] for line in buffers}
+    wires = [line for line in lines if line[:1].upper() == "C" and len(line.split()) == 4
+             and line.split()[1] in nets and line.split()[2] == "vss"]
+    return buffers + wires
+
+
 def ties(codes):
     lines = []
     for net, bit in codes.items():
@@ -385,6 +415,8 @@ def circuit(corner, mode, band, vtune_i, vtune_p, extra_load=None, enable=1, kic
         "",
         "Xv d1 d2 vtune_i vtune_p vcm band0 band1 band2 band3 mode itank vg_osc vdd vss vco",
         "Xdiv d1 d2 ip in qp qn nb_cml vdd vss div_cml",
+        "* the divider's loads as placed in cells/pll_top.sp",
+        *divider_load(),
         *(extra_load or []),
         *nodesets(corner, band, mode),
         *(start_lines("xv", corner) if kick else []),

@@ -907,7 +907,7 @@ def pair_noise(corner, lines, samples, phases, tag):
 
 
 def network_text(corner, mode, band, lines, levels, gains, tag, vtune_i=None):
-    """Every stationary source: the oscillator deck without the pair and the divider, ports shorted."""
+    """Every stationary source: the oscillator deck without the pair, the divider and its loads, ports shorted."""
     core_ports, core_body = subckt(lines, CORE_CELL)
     passive = [line for line in core_body if line.split()[0].upper() not in PAIR]
     if len(passive) != len(core_body) - len(PAIR):
@@ -927,6 +927,9 @@ def network_text(corner, mode, band, lines, levels, gains, tag, vtune_i=None):
     for k in tuning:
         body[k] += " noisy=0"
     del body[divider[0]]
+    # the divider's buffers and wires go with it, since their inputs would float
+    load = set(vco.divider_load())
+    body = [line for line in body if line not in load]
 
     deck = [f"* {tag}: tank network without the pair", f'.include "{corner.header}"', f'.include "{corner.netlist}"',
             f".subckt {CORE_CELL}_network {' '.join(core_ports)}", *passive, f".ends {CORE_CELL}_network",

@@ -632,6 +632,21 @@ closed loop; section 9 covers the drawn bank, its DRC, LVS and extraction.
    reader's own input delay and setup, which passes with 0.12 ns, and the
    register map says so.
 
+7.11 Tuning tables of a lighter oscillator
+   The model's tuning tables came from decks of the oscillator with the
+   CML divider alone, while in the top level the divider also drives six
+   CML-to-CMOS buffers and carries wire estimates. That oscillator ran
+   3.3 MHz fast in fallback band 3 at tt_27C_1v80 (4004.15 against
+   4000.86 MHz with the buffers, held tuning), so in the transistor run the
+   loop sat about 0.1% off the model's curve, and the model's step
+   response differed from the transistor run's by 20.8% of the step in
+   fallback and 17.0% in dual-tank mode. Every oscillator deck now carries
+   the buffers and wire estimates read from cells/pll_top.sp; the clock
+   trees, TSPC stages and divide-by-four behind them moved the frequency
+   under 1 kHz and stay out. The loop bench at tt_27C_1v80 (schematic,
+   extracted bank) then reads 10.8% in fallback and 13.0% in dual-tank
+   mode, for 20% more CPU time in that bench (1,725 against 1,432 s).
+
 8. Hard clipping against tuning gain
 ------------------------------------
 

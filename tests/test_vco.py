@@ -787,3 +787,34 @@ class ReadCurve(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+# ----------------------------------------------------------------------------
+# Divider load as placed in the top level
+# ----------------------------------------------------------------------------
+class DividerLoad(unittest.TestCase):
+    def test_top_level(self):
+        load = vco.divider_load()
+        buffers = [line for line in load if line.startswith("X")]
+        wires = {line.split()[0]: line.split()[1] for line in load if line.startswith("C")}
+        self.assertEqual(len(buffers), 6)
+        self.assertTrue(all(line.split()[-1] == "cml2cmos" for line in buffers))
+        self.assertEqual(set(wires), {"Cw_nb_cml", "Cw_d1", "Cw_d2", "Cw_ip", "Cw_in", "Cw_qp", "Cw_qn",
+                                      "Cw_fb_2g", "Cw_dummy_2g"})
+        # the loop filter's and the feedback chain's wires are no load of the divider
+        self.assertNotIn("Cw_vtune_p", wires)
+        self.assertNotIn("Cw_fb_1g", wires)
+
+    def test_in_every_oscillator_deck(self):
+        lines = vco.circuit(RampDeck.Corner(), "dual", 4, "DC 0.9", "DC 0.9", kick=False)
+        self.assertLess(lines.index("Xdiv d1 d2 ip in qp qn nb_cml vdd vss div_cml"),
+                        lines.index(vco.divider_load()[0]))
+        self.assertTrue(set(vco.divider_load()) <= set(lines))
+
+    def test_five_buffers_fail(self):
+        with self.assertRaisesRegex(Failure, "5 cml2cmos buffers, not 6"):
+            vco.divider_load(CASES / "top_five_buffers.sp")
+
+    def test_missing_top_fails(self):
+        with self.assertRaisesRegex(Failure, "missing"):
+            vco.divider_load(CASES / "no_such_top.sp")
