@@ -304,9 +304,10 @@ The blocks below make up the top level.
      - R_p and C_p to vcm, C_i, preset transmission gates
      - model bench (filter, presets)
    * - vco
-     - dual-tank core: nfet_g5v0d10v5 pair (W 200 µm), drain coil 2 nH and
-       gate coil 1.33 nH of Q 10, floating Cp (9.5 µm MIM a side), 4-bit
-       bank and mode switch in nfet_g5v0d10v5 (drawn, section 7.2),
+     - dual-tank core: nfet_g5v0d10v5 pair (W 200 µm) at 10 mA, drain coil
+       2 nH and gate coil 1.27 nH a side of differential Q 10, floating Cp,
+       4-bit bank and Cp mode switch in nfet_g5v0d10v5 (drawn, section 7.2),
+       a drain centre-tap switch that removes the even mode in fallback,
        thin-oxide varactors on the gates behind MIM dividers
      - vco and vco_noise benches
    * - div_cml
@@ -331,7 +332,7 @@ The blocks below make up the top level.
 The bank (floating Cp, mode switch, 4-bit drain and gate banks, and the
 inverters and resistors that bias each switch) is drawn in Magic by
 layout/bank.tcl from the kit's device generators. It measures
-172.7 × 124.8 µm, 21,558 µm² (extracted layout, signoff/bank.toml). The
+169.7 × 124.8 µm, 21,177 µm² (extracted layout, signoff/bank.toml). The
 axis of symmetry runs through every switch: d1 and g1 lie above it and d2
 and g2 are their mirror images below, so each unit loads both sides alike.
 The units stand in binary order (mode, d0 to d3, g0 to g3), each with its
@@ -357,9 +358,9 @@ mode at 8 GHz with all bands off.
      - ss_105C_1v71
      - ff_n40C_1v89
    * - Capacitance across d1/d2, all bands off (fF)
-     - 278.5
-     - 304.5
-     - 253.2
+     - 203.5
+     - 220.3
+     - 186.9
    * - Step of band bit 0 (fF)
      - 10.22
      - 12.39
@@ -377,17 +378,23 @@ mode at 8 GHz with all bands off.
      - 9.6
      - 25.0
    * - Capacitance across d1/d2, all bands off, fallback (fF)
-     - 278.5
-     - 304.5
-     - 253.2
+     - 203.5
+     - 220.3
+     - 186.9
    * - Common-mode capacitance of each side at 8 GHz, dual / fallback (fF)
-     - 290.7 / 412.6
-     - 313.7 / 428.0
-     - 267.4 / 382.8
+     - 266.4 / 284.3
+     - 289.3 / 310.2
+     - 243.4 / 258.2
+   * - Common-mode conductance of each side at 8 GHz, dual (µS)
+     - 152.2
+     - 170.8
+     - 137.0
 
-The mode switch leaves the differential load unchanged and adds 114 to
-122 fF to each side in common mode, which moves the even-mode resonance
-by about 4% in fallback rather than removing it (section 9).
+The Cp mode switch leaves the differential load unchanged and adds 15 to
+21 fF to each side in common mode. The even mode is removed in fallback by
+the core's centre-tap switch, not by the bank: the drain common-mode
+impedance at 2·f0 falls to 0.33 to 0.40 of its dual-tank value with no
+common-mode peak within 0.85 to 1.15 of 2·f0 (vco bench, section 6).
 
 Extraction lowers each band's frequency at tt as the table below gives
 (vco bench at vtune_i = 0.9 V, bank schematic against its extraction,
@@ -443,36 +450,48 @@ measure again.
   instance's mirrors turn on.
 * Supply power roughly doubles (section 6.6), less the shared bias core.
 
-9. Deviations from the plan
----------------------------
+9. Known limitations
+--------------------
 
-The points below depart from the plan, and signoff/pending lists each one
-that misses a figure.
+signoff/pending lists each figure below that misses its limit, with the
+run that measured it. Figures come from the run named in section 6 unless
+stated.
 
-* The oscillator does not reach hard clipping. With coils of Q 10, 8 mA of
-  tank current and tuning gains of about 200 MHz/V (proportional) and
-  125 MHz/V or more (integral), the drain tank is 106 Ω a side against the
-  plan's 185 Ω, and the gate gain G stays below 1 against 2. The drain
-  reaches within 0.2 V of ground for less than 0.25 of the cycle at the
-  slow and typical corners, and the drain second harmonic is only 1.15 to
-  1.41 times larger in dual-tank mode than in fallback against 2 (section
-  6.1). Three attempts are recorded in doc/failures.rst, section 8. The
-  even-mode resonance does sit at 2·f0 in dual-tank mode, and every device
-  stays within its voltage rating.
-* In fallback the grounded Cp midpoint moves the even-mode resonance only
-  to 0.95 to 1.00 of 2·f0, against 0.98 to 1.04 in dual-tank mode (vco
-  bench, band nearest 4 GHz, extracted bank), instead of removing it. Cp
-  adds 114 to 122 fF a side in common mode (bank bench), a small part of
-  the drain node's common-mode capacitance, and the gate tank's common
-  mode also resonates near 2·f0 (doc/failures.rst 2.12).
-* The gate coil is 1.33 nH and the drain coil 2 nH, chosen from the gate's
-  capacitance budget (DR-13) and the even-mode alignment, not the plan's
-  5 nH.
-* Because the drain does not clip, the dual-tank mode's phase-noise
-  advantage over fallback is −1.2 to +0.4 dB, against the 3 dB stretch
-  goal (section 6.2).
-* The trim's nominal count step n0 is 25, not 31, so that the trimmed
-  bandwidth sits near the middle of 3 to 5 MHz (section 4).
-* At the crossings of the ranges, outside the sign-off corners, the
-  highest band misses 4.10 GHz with fast devices, high passives and cold,
-  and the tank current follows the bias resistor (doc/corners.rst).
+* The oscillator does not clip hard. With coils of differential Q 10 and
+  10 mA of tank current, the drain is within 0.2 V of ground with its
+  device in triode for 0.075 (ss_105C_1v71) to 0.238 (ff_n40C_1v89) of the
+  cycle against 0.25, and the least gate gain G is 0.62 to 0.79 against 2
+  (vco bench). Three recorded attempts (doc/attempts/) show the rows out
+  of reach inside the power limit. The even mode sits at 0.98 to 1.05 of
+  2·f0 in dual-tank mode, the drain second harmonic is 2.85 to 3.10 times
+  that of fallback, and every device stays within its voltage rating.
+* Since the drain does not clip, the dual-tank mode's phase-noise advantage
+  over fallback is −0.2 to +2.0 dB, against the 3 dB stretch goal
+  (vco_noise bench, estimate).
+* The tuning path sets the phase noise: the varactor ladder, gate-bias
+  resistors and well feeds sum to 4.9 to 6.8 dB above the core's sources
+  at 1 MHz at every corner and mode (−117.2 against −123.5 dBc/Hz at tt in
+  dual-tank mode), against an aim of 3 dB under it. Phase noise still meets
+  −108 dBc/Hz with 7 dB to spare.
+* The integral gain is 127 MHz/V at ff_n40C_1v89 in dual-tank mode and
+  about 155 MHz/V at tt and ss (vco bench, band nearest 4 GHz); no row
+  holds its floor of 110 MHz/V yet.
+* C_p of the loop filter is sized for about 0.1 pF of varactor load, while
+  the proportional varactor loads vtune_p with 0.66 to 1.15 pF (model
+  bench), so the filter's third pole sits near 3.8 times the bandwidth and
+  the phase margin is below the planned 80°. Bandwidth and peaking meet
+  their limits (section 6).
+* The proportional varactor's chord gain over vcm ± 0.4 V reads 8.1 to
+  14.2% under its gain at vcm (vco bench), against the planned 5%, so the
+  gain trim sets Kp above its nominal by about that share.
+* The gate coil is 1.27 nH and the drain coil 2 nH a side, chosen from the
+  gate's capacitance budget and the even-mode alignment.
+* The trim's nominal count step n0 is 25, so that the trimmed bandwidth
+  sits near the middle of 3 to 5 MHz (section 4).
+* At the crossings of the ranges, outside the sign-off corners, the cells
+  before the coils of Q 10 missed 4.10 GHz at the top with fast devices,
+  high passives and cold, and their tank current followed the bias
+  resistor from 5.3 to 12.1 mA; the crossings have not been run on these
+  cells (doc/corners.rst).
+* A CI run takes 38 minutes and 4.2 CPU-hours on 8 cores against an aim
+  of 30 minutes and 2.5 CPU-hours (README section 1.1).

@@ -772,8 +772,9 @@ tank current than 8 mA, or a tuning gain split that the loop can accept
 10. Run time of CI
 ------------------
 
-A CI run takes 3.9 CPU-hours against the 2.5 it aims at (14,145
-CPU-seconds, fresh-clone run of d0266ef alone on 8 cores). The model
+A CI run takes 4.2 CPU-hours against the 2.5 it aims at (15,066
+CPU-seconds, fresh-clone run of dbdc1b5 alone on 8 cores; 14,145 in the
+run of d0266ef, before the cuts below and the buffer load of 10.10). The model
 bench is the largest single cost, since the pump fault runs it a second
 time at every corner, and a third of its time goes to the tuning ramps of
 all 16 bands in both modes that the band search needs. Besides the move of
@@ -893,6 +894,19 @@ is given deck by deck.
    pump-fault runs, add about 960 for the spur row and its fault, and take
    10 to 20% off every transient deck, which is an estimate of 10,500 to
    11,500 CPU-seconds (2.9 to 3.2 CPU-hours), still above the 2.5 aimed at.
+
+10.10 The divider's buffers in every oscillator deck
+   The fresh-clone CI run of dbdc1b5 alone on 8 cores took 38 minutes and
+   15,066 CPU-seconds, against the estimate of 10.9, because every
+   oscillator deck now carries the six CML-to-CMOS buffers of the top level
+   (7.11): a held-tuning deck of fallback band 3 at tt_27C_1v80 read 18
+   CPU-seconds with them against 12 without, and the vco, vco_noise, model
+   and spur benches grew by about that share. A lighter load, each buffer
+   cut to its differential pair, loads and self-biased first inverter,
+   read 15 CPU-seconds but left the oscillator 0.54 MHz fast of the whole
+   buffers (4001.40 against 4000.86 MHz), a sixth of the offset that moved
+   the model by 8% of the step. Not taken: the oscillator decks keep the
+   buffers as the product has them, and the CPU time stays pending.
 
 11. Crossings of the ranges
 ---------------------------

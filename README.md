@@ -29,16 +29,17 @@ detects lock and holds the registers, and a C++ event-driven loop model
 ## 1. Results
 
 Every figure in this section comes from one run unless it says otherwise:
-the CI run of 2026-12-23, `.ci/run` on a fresh clone of commit ae7ac56,
-which ran `signoff run signoff/bank.toml` and `signoff run
-signoff/pll.toml` with every bench at its corners. "Schematic" means the
-hand-written cells simulated with junction areas and, in the undrawn
+the CI run of 2026-12-23, `.ci/run` on a fresh clone of commit dbdc1b5
+alone on 8 cores, which ran `signoff run signoff/bank.toml` and `signoff
+run signoff/pll.toml` with every bench at its corners. "Schematic" means
+the hand-written cells simulated with junction areas and, in the undrawn
 blocks, estimated wire loads; the drawn bank is simulated from its
-capacitance extraction in every bench that holds it. "Model" means the loop
-model fed with figures measured on that schematic at the corner. Phase
-noise and jitter are estimates. doc/datasheet.rst (section 6) gives every
-figure at each corner and mode, in tables that tools/datasheet.py wrote
-from the same run.
+capacitance extraction in every bench that holds it, and every oscillator
+deck carries the divider with its six buffers as the top level places
+them. "Model" means the loop model fed with figures measured on that
+schematic at the corner. Phase noise and jitter are estimates.
+doc/datasheet.rst (section 6) gives every figure at each corner and mode,
+in tables that tools/datasheet.py wrote from the same run.
 
 The table below is the specification as signoff judged it
 (build/signoff/pll/spec/table.md of that run): the worst value over the
@@ -46,85 +47,83 @@ corners, where it fell, and the other extreme.
 
 | Row | Limit | Worst | Where | Other extreme | Source | Status |
 |---|---|---|---|---|---|---|
-| Lowest frequency, dual / fallback (GHz) | at most 3.90 | 3.720 / 3.715 | ff_n40C_1v89 | 3.530 / 3.530 | vco, schematic | met |
-| Highest frequency, dual / fallback (GHz) | at least 4.10 | 4.180 / 4.188 | ss_105C_1v71 | 4.237 / 4.244 | vco, schematic | met |
-| Least band overlap, dual / fallback (MHz) | at least 10 | 64 / 73 | ff_n40C_1v89 | 81 / 87 | vco, schematic | met |
-| Phase noise at 1 MHz, dual (dBc/Hz) | at most −108 | −113.2 | ss_105C_1v71 | −117.8 | vco_noise, estimate | met |
-| Phase-noise advantage of dual-tank (dB) | stretch: at least 3 | −1.22 | ss_105C_1v71 | +0.37 | vco_noise, estimate | missed (stretch) |
-| Random jitter, dual / fallback (ps rms) | at most 1.5 / 2 | 0.62 / 0.60 | ss_105C_1v71 | 0.40 / 0.44 | model, estimate | met |
-| Bandwidth after trim, dual / fallback (MHz) | 3 to 5 | 4.39 / 4.32 | ff / tt | 4.21 / 4.18 | model | met |
-| Peaking, dual / fallback (dB) | at most 1.5 | 0.93 / 0.98 | ff_n40C_1v89 | 0.58 / 0.33 | model | met |
-| Lock time from reset, dual / fallback (µs) | at most 12 | 10.62 / 9.96 | ff / tt | 8.95 / 9.65 | model | met |
-| Reference spur (dBc) | at most −40 | −52.9 | ss_105C_1v71 | | model | met |
+| Lowest frequency, dual / fallback (GHz) | at most 3.90 | 3.614 / 3.609 | ff_n40C_1v89 | 3.428 / 3.428 | vco, schematic | met |
+| Highest frequency, dual / fallback (GHz) | at least 4.10 | 4.156 / 4.176 | ss_105C_1v71 | 4.173 / 4.202 | vco, schematic | met |
+| Least band overlap, dual / fallback (MHz) | at least 10 | 82 / 97 | ff_n40C_1v89 | 101 / 108 | vco, schematic | met |
+| Phase noise at 1 MHz, dual (dBc/Hz) | at most −108 | −115.0 | ss_105C_1v71 | −117.8 | vco_noise, estimate | met |
+| Phase-noise advantage of dual-tank (dB) | stretch: at least 3 | −0.20 | ss_105C_1v71 | +2.01 | vco_noise, estimate | missed (stretch) |
+| Random jitter, dual / fallback (ps rms) | at most 1.5 / 2 | 0.59 / 0.60 | ss_105C_1v71 | 0.40 / 0.44 | model, estimate | met |
+| Bandwidth after trim, dual / fallback (MHz) | 3 to 5 | 4.23 / 4.27 | ff / tt | 3.88 / 4.07 | model | met |
+| Peaking, dual / fallback (dB) | at most 1.5 | 0.87 / 0.89 | ff_n40C_1v89 | 0.69 / 0.55 | model | met |
+| Lock time from reset, dual / fallback (µs) | at most 12 | 10.01 / 9.67 | ss_105C_1v71 | 8.87 / 9.34 | model | met |
+| Reference spur (dBc) | at most −40 | −52.8 | ss_105C_1v71 | | model | met |
 | Quadrature error, 20 mismatch samples (°) | at most 5 | 3.84 | tt, sample 6 | 0.55 | divider, schematic | met |
-| Phase error in lock, transistors (ps) | at most 50 | 6.82 | ss_105C_1v71 | 1.86 | loop, schematic | met |
-| Drift in lock, transistors (ps) | at most 5 | 1.48 | tt_27C_1v80 | 0.76 | loop, schematic | met |
-| Model against transistors, phase step (%) | at most 20 | 15.98 | tt_27C_1v80 | 13.11 | loop, schematic and model | met |
-| Power in lock, dual, tt (mW) | at most 36 | 28.24 | tt_27C_1v80 | | loop, schematic | met |
+| Phase error in lock, transistors (ps) | at most 50 | 8.17 | ss_105C_1v71 | 1.40 | loop, schematic | met |
+| Drift in lock, transistors (ps) | at most 5 | 1.42 | ss_105C_1v71 | 1.03 | loop, schematic | met |
+| Model against transistors, phase step (%) | at most 20 | 12.96 | tt_27C_1v80 | 10.40 | loop, schematic and model | met |
+| Power in lock, dual, tt (mW) | at most 36 | 31.73 | tt_27C_1v80 | | loop, schematic | met |
 | Logic bench failures, cases, unknown bits after reset | 0, at least 6, 0 | 0, 20, 0 | | | logic | met |
 | Route violations of the logic | 0 | 0 | | | flow | met |
 | Setup / hold slack, slow corner, 5% derate (ns) | at least 0 | 0.118 / 0.623 | | | flow | met |
 | Setup / hold slack, fast corner, 5% derate (ns) | at least 0 | 2.880 / 0.201 | | | flow | met |
-| Drain within 0.2 V of ground, share of the cycle | at least 0.25 | 0 | ss_105C_1v71 | 0.31 | vco, schematic | missed |
-| Least gate gain G | at least 2 | 0.74 | ff_n40C_1v89 | 0.90 | vco, schematic | missed |
-| Even mode over 2·f0, band nearest 4 GHz | 0.90 to 1.10 | 1.035 | ff_n40C_1v89 | 0.979 | vco, schematic | met |
-| Even mode over 2·f0, every band | 0.85 to 1.15 | 0.962 to 1.069 | ss / ff | | vco, schematic | met |
-| Drain second harmonic, dual over fallback | at least 2 | 1.15 | ff_n40C_1v89 | 1.41 | vco, schematic | missed |
-| Peak voltage over rating, thick / thin oxide | at most 1 | 0.50 / 0.91 | ff_n40C_1v89 | 0.39 / 0.82 | vco, schematic | met |
+| Drain within 0.2 V of ground in triode, share of the cycle | at least 0.25 | 0.075 | ss_105C_1v71 | 0.238 | vco, schematic | missed, out of reach |
+| Least gate gain G | at least 2 | 0.62 | ff_n40C_1v89 | 0.79 | vco, schematic | missed, out of reach |
+| Even mode over 2·f0, band nearest 4 GHz | 0.90 to 1.10 | 1.045 | ff_n40C_1v89 | 0.985 | vco, schematic | met |
+| Even mode over 2·f0, every band | 0.85 to 1.15 | 0.968 to 1.117 | ss / ff | | vco, schematic | met |
+| Drain second harmonic, dual over fallback | at least 2 | 2.85 | ff_n40C_1v89 | 3.10 | vco, schematic | met |
+| Drain common-mode impedance at 2·f0, fallback over dual | at most 0.5 | 0.40 | ff_n40C_1v89 | 0.33 | vco, schematic | met |
+| Common-mode peaks near 2·f0 in fallback, near f0 in either mode | 0, 0 | 0, 0 | | | vco, schematic | met |
+| Peak voltage over rating, thick / thin oxide | at most 1 | 0.54 / 0.93 | ff_n40C_1v89 | 0.44 / 0.86 | vco, schematic | met |
 | Detector reset pulse (ps) | 150 to 250 | 152 / 244 | ff / ss | | model bench, schematic | met |
 | Pump mismatch, proportional / integral (%) | at most 5 | 2.89 / 3.64 | ss / ff | 2.43 / 3.25 | model bench, schematic | met |
-| Mean phase error in lock (ps) | at most 12 | 5.18 | ss_105C_1v71 | 1.07 | loop, schematic | met |
-| Transistor run: count error, correction of a 250 ps step (%) | 0, at least 10 | 0, 76.1 | ff_n40C_1v89 | 87.8 | loop, schematic | met |
+| Reference spur at every corner (dBc) | at most −40 | −48.9 | ff_n40C_1v89 | −51.8 | spur, schematic | met |
+| Mean phase error in lock (ps) | at most 12 | 6.17 | ss_105C_1v71 | 0.34 | loop, schematic | met |
+| Transistor run: count error, correction of a 250 ps step (%) | 0, at least 10 | 0, 50.7 | ff_n40C_1v89 | 65.6 | loop, schematic | met |
 
-signoff/pll.toml met 42 of its 45 spec items. The three missed are the
-oscillator's clipping, gate gain and second-harmonic rows, which three
-recorded attempts show out of reach with Q 10 coils, 8 mA and the tuning
-gains the loop needs (doc/failures.rst section 8); they stand in
-signoff/pending with their out_of_reach records. The drawn bank
-(signoff/bank.toml) passed DRC, LVS and its row, bit 3 over bit 0 at 9.09
-to 9.10 against 7 to 9.7, in 21,558 µm². The control logic routes in 2,286
-cells and 18,388 µm² of standard cells on a 38,134 µm² die (flow bench).
+signoff/pll.toml met 47 of its 49 spec items (SIGNOFF OPEN). The two
+missed are the oscillator's clipping and gate-gain rows, which signoff
+notes as recorded out of reach: three attempts (doc/attempts/) show that
+coils of Q 10 inside the power limit leave the drain short of a hard clip
+and the gate gain below 1 (doc/failures.rst section 8). They stand in
+signoff/pending with the other open items. In fallback the centre-tap
+switch takes the drain common-mode impedance at 2·f0 to 0.33 to 0.40 of
+its dual-tank value, and the drain second harmonic is 2.85 to 3.10 times
+larger in dual-tank mode. The gate leads its driving drain by 16.6 to
+18.3° in both modes (vco bench), under the 20° the design aims at. The
+drawn bank (signoff/bank.toml, SIGNOFF PASS) passed DRC, LVS and its row,
+bit 3 over bit 0 at 9.09 to 9.10 against 7 to 9.7, in 21,177 µm². The
+control logic routes in 18,388 µm² of standard cells on a 38,134 µm² die
+(flow bench).
 
 ### 1.1 CPU time
 
-The run above held 6 of the machine's 8 cores (`taskset`) while a second
-fresh-clone run held the other 2, so the machine was fully loaded
-throughout. It took 2871 s (48 minutes) of wall time and 14,231
-CPU-seconds. Under that load every bench read more CPU than in the
-unloaded run of commit 83afda4: the vco bench 767 s a corner against 519,
-vco_noise 466 against 344, model 1137 against 902, loop 1372 at tt against
-1259, the divider's 20 samples 763 against 690; the flow bench took 477 s.
-The faults of signoff/pll.toml took 717 s of wall time against 1028 s,
-since the bank fault now runs in signoff/bank.toml on the bank bench alone
-(doc/failures.rst 9.7).
+The run above took 2286 s (38 minutes) of wall time and 15,066
+CPU-seconds (4.2 CPU-hours, `time` of `.ci/run`, user and system), nproc 8.
+Its benches read, in CPU-seconds a corner at tt / ss / ff: vco 905 / 897 /
+980, vco_noise 577 / 579 / 558, model 1316 / 1478 / 1357, spur 301 / 281 /
+262, loop 1555 / 838 / 886; the divider's 20 samples about 820 in all and
+the flow 575. That is above the 2.5 CPU-hours and 30 minutes that CI aims
+at (signoff/pending ci_cpu_time). The oscillator decks now carry the
+divider's buffers, which made each about 50% heavier (doc/failures.rst
+7.11 and 10.10).
 
-A last fresh-clone run of commit d0266ef, which changes only the datasheet
-tables' generator, ran alone on all 8 cores (nproc 8) with the same figures
-to the last digit: 2504 s (42 minutes) of wall time and 14,145
-CPU-seconds (236 CPU-minutes, 3.9 CPU-hours). Its benches read 640 s a
-corner for vco, 380 for vco_noise, 1070 for model, 1509 for loop at tt, 767
-for the divider and 540 for the flow. The divider bench, unchanged since
-83afda4, read 11% more than then, so part of the rise is the machine. That
-is above the 2.5 CPU-hours and 30 minutes that CI aims at
-(signoff/pending).
-
-The second run, a fresh clone of the same commit held to 2 cores
-(`taskset -c 0,1`, so that every pool was sized for 2), was green in
-7019 s (117 minutes) of wall time and 12,522 CPU-seconds, within the 120
-minutes allowed on 2 cores. For its first 48 minutes the other 6 cores ran
-the run above, which slowed it as it did that run. Both runs gave the same
-figures to the last digit.
+A second fresh clone of the same commit held to 2 cores (`taskset -c
+0,1`, so that every pool was sized for 2) gives the time on the smallest
+machine CI must serve; its figures are in signoff/pending ci_cpu_time.
 
 ### 1.2 Runs outside CI
 
 `make crossings` runs the shortest bench of each block at four crossings
 of the specification's ranges (doc/corners.rst; the vco bench on the
-extracted bank, the others on the schematic). On the final cells every
-range and overlap row holds at the crossings except the top of the range
-with fast devices, high passives and cold (4.020 GHz against 4.10), the
-tank current follows the bias resistor from 5.3 to 12.1 mA, and the
-detector's reset pulse reaches 264 ps at ss and −40 °C. The pump match and
-the bias start-up hold at every crossing. These stand in signoff/pending.
+extracted bank, the others on the schematic). Its last run (doc/corners.rst,
+commit ae7ac56 and the oscillator bench of 90b13fc) was on the cells
+before the coils of Q 10 and the centre-tap switch, and it has not been run
+on this revision's cells. On those cells every range and overlap row held
+at the crossings except the top of the range with fast devices, high
+passives and cold (4.020 GHz against 4.10), the tank current followed the
+bias resistor from 5.3 to 12.1 mA, and the detector's reset pulse reached
+264 ps at ss and −40 °C. The pump match and the bias start-up held at
+every crossing. These stand in signoff/pending.
 
 `make loop-whole` runs the whole transistor loop from a 1 ns reference
 step for 2.3 µs at each corner. Its last run, on commit 51a4817 before the
