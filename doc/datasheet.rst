@@ -494,4 +494,5 @@ stated.
   resistor from 5.3 to 12.1 mA; the crossings have not been run on these
   cells (doc/corners.rst).
 * A CI run takes 38 minutes and 4.2 CPU-hours on 8 cores against an aim
-  of 30 minutes and 2.5 CPU-hours (README section 1.1).
+  of 30 minutes and 2.5 CPU-hours, and 147 minutes on 2 cores against the
+  120 allowed (README section 1.1).

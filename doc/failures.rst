@@ -906,7 +906,9 @@ is given deck by deck.
    read 15 CPU-seconds but left the oscillator 0.54 MHz fast of the whole
    buffers (4001.40 against 4000.86 MHz), a sixth of the offset that moved
    the model by 8% of the step. Not taken: the oscillator decks keep the
-   buffers as the product has them, and the CPU time stays pending.
+   buffers as the product has them, and the CPU time stays pending. The
+   fresh clone of dbdc1b5 held to 2 cores took 147 minutes and 16,679
+   CPU-seconds against the 120 minutes allowed, so further cuts are needed.
 
 11. Crossings of the ranges
 ---------------------------

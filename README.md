@@ -107,9 +107,11 @@ at (signoff/pending ci_cpu_time). The oscillator decks now carry the
 divider's buffers, which made each about 50% heavier (doc/failures.rst
 7.11 and 10.10).
 
-A second fresh clone of the same commit held to 2 cores (`taskset -c
-0,1`, so that every pool was sized for 2) gives the time on the smallest
-machine CI must serve; its figures are in signoff/pending ci_cpu_time.
+A second fresh clone of the same commit, held to 2 cores (`taskset -c
+0,1`, so that every pool was sized for 2) and run alone after the first,
+was green with the same verdicts in 8837 s (147 minutes) of wall time and
+16,679 CPU-seconds. That is over the 120 minutes that CI must keep to on 2
+cores; it stands in signoff/pending (ci_cpu_time) until the run is cut.
 
 ### 1.2 Runs outside CI
 
