@@ -483,34 +483,37 @@ def _window(corner):
     return thresholds, values["ngspice_cpu_s"]
 
 
-def detector(corner):
+def detector(corner, window=True):
     """Reset pulse, switching delay, lock window and static phase offset at Kp 32 and Ki 16.
 
     Phases are taken at the detector inputs, as the loop bench takes its phase
-    error, so the bench's source and buffer skew drops out.
+    error, so the bench's source and buffer skew drops out. Without window,
+    the lock window's run is left out and so are its figures: the loop
+    stage's fixed-code runs never sample the late and early flags.
     """
     half = corner.vdd / 2
-    charges, (thresholds, cpu_window) = parallel([
-        (_charges, (corner, "detector", KP, KI, DETECTOR_PHASES, half, half)),
-        (_window, (corner,))])
+    jobs = [(_charges, (corner, "detector", KP, KI, DETECTOR_PHASES, half, half))]
+    charges, *rest = parallel(jobs + ([(_window, (corner,))] if window else []))
     offset, slope_i = zero_crossing(charges["phases"], charges["qi"])
     offset_p, slope_p = zero_crossing(charges["phases"], charges["qp"])
     reset = reset_width(charges["up"], charges["dn"])
-    late, early = thresholds["late"], thresholds["early"]
-    return {
+    result = {
         "reset_s": reset,
         "window_up_s": sum(charges["up"]) / len(charges["up"]),
         "window_dn_s": sum(charges["dn"]) / len(charges["dn"]),
         "delay_s": charges["delay"],
-        "window_s": (late - early) / 2,
-        "late_threshold_s": late,
-        "early_threshold_s": early,
         "offset_s": offset,
         "offset_prop_s": offset_p,
         "gain_int_a": slope_i,
         "gain_prop_a": slope_p,
-        "cpu_s": charges["cpu_s"] + cpu_window,
+        "cpu_s": charges["cpu_s"],
     }
+    if window:
+        thresholds, cpu_window = rest[0]
+        late, early = thresholds["late"], thresholds["early"]
+        result |= {"window_s": (late - early) / 2, "late_threshold_s": late, "early_threshold_s": early,
+                   "cpu_s": charges["cpu_s"] + cpu_window}
+    return result
 
 
 # ----------------------------------------------------------------------------

@@ -21,6 +21,8 @@ NB_CML_AMPS   = 100e-6               # current of the bias cell's nb_cml diode
 RESET_NS      = 3                    # rst held high from power-up
 PHASE_CYCLE   = 40                   # 2 GHz cycle whose rising edges are compared
 STEP_PS       = 2
+SAMPLE_STOP   = 28e-9                # a mismatch sample's run: its last measure, the eighth 2 GHz
+                                     # cycle after the compared one, falls at 24.5 ns at tt_27C_1v80
 
 
 def quadrature_error(rising, period):
@@ -44,9 +46,9 @@ def quadrature_error(rising, period):
 # ----------------------------------------------------------------------------
 # Deck
 # ----------------------------------------------------------------------------
-def body(corner, tank_ghz):
+def body(corner, tank_ghz, stop=None):
     half = corner.vdd / 2
-    stop = max(36e-9, (RESET_NS * 1e-9) + 3.2 * 32 / (tank_ghz * 1e9))
+    stop = stop or max(36e-9, (RESET_NS * 1e-9) + 3.2 * 32 / (tank_ghz * 1e9))
     measures = []
     for name, node in (("i", "tree_i"), ("q", "tree_q"), ("ib", "tree_ib"), ("qb", "tree_qb")):
         measures.append(f"meas tran rise_{name} when v({node})={half} rise={PHASE_CYCLE}")
@@ -128,7 +130,8 @@ def run(corner):
     # feeds is the quadrature of the delivered 2 GHz phases.
     for tank_ghz in (LOCKED_GHZ,) if corner.seed else TANK_GHZ:
         tag = f"{round(tank_ghz * 1000)}mhz"
-        text = ngspice.deck(corner, f"divider chain at {tank_ghz} GHz", body(corner, tank_ghz))
+        stop = SAMPLE_STOP if corner.seed else None
+        text = ngspice.deck(corner, f"divider chain at {tank_ghz} GHz", body(corner, tank_ghz, stop))
         _, values = ngspice.simulate(corner, f"divider_{tag}", text, minutes=15,
                                      expect=("period", "rise_i", "rise_q", "rise_ib", "rise_qb",
                                              "fbi_first", "fbi_second", "fbq_first"))

@@ -33,7 +33,6 @@ N0        = 25                        # trim count step at the nominal gain, as 
 COUNTS_HZ = 4 * 128 / (N_DIV * F_REF)  # counts a window per Hz of oscillator
 WINDOW    = 40
 
-START_BANDS    = (4, 11)              # first two ramps of the band search
 TUNE_SPAN      = 0.2                  # V either side of vdd/2 for the band ramps
 SETTLED_SPAN   = 0.1                  # V either side of the lock estimate, held levels
 PROP_TABLE     = (-0.2, -0.1, 0.1, 0.2)  # V about vcm, proportional table steps beside the trim's
@@ -58,27 +57,6 @@ WHOLE_MINUTES  = 420
 # ----------------------------------------------------------------------------
 # Pure steps
 # ----------------------------------------------------------------------------
-def band_guess(f_first, f_last, target=F_TARGET, bands=16, first=0, last=None):
-    """Band nearest target from two measured bands, taking 1/f^2 as linear in the code."""
-    last = bands - 1 if last is None else last
-    if not (f_first > 0 and f_last > 0) or f_first == f_last or first == last:
-        raise ValueError("the two bands give no usable tuning range")
-    share = (target ** -2 - f_first ** -2) / (f_last ** -2 - f_first ** -2)
-    return min(bands - 1, max(0, round(first + share * (last - first))))
-
-
-def next_bands(measured, target=F_TARGET, bands=16):
-    """Bands still to measure before the nearest band at vdd/2 is certain.
-
-    measured maps band to frequency. The frequency falls as the code rises, so
-    the nearest band is certain once both its neighbours are measured.
-    """
-    if not measured:
-        raise ValueError("no band measured")
-    nearest = min(measured, key=lambda band: abs(measured[band] - target))
-    return [band for band in (nearest - 1, nearest + 1) if 0 <= band < bands and band not in measured]
-
-
 def quadratic(points, values):
     """f(x) = a + b*(x - x1) + c*(x - x1)^2 through three points, x1 the middle one."""
     if len(points) != 3 or len(values) != 3:
@@ -205,32 +183,30 @@ def codes_for(band, mode, kp=0, ki=0):
     return codes
 
 
-def nearest_band(corner, mode, start=START_BANDS, tag="lock"):
-    """Band nearest F_TARGET at vdd/2 from ramps of two start bands, the guess and its neighbours.
+def nearest_band(corner, mode, tag="lock"):
+    """Band nearest F_TARGET at vdd/2, by the walk of the other benches, and a first lock estimate.
 
-    The ramp reads a few MHz low, because the varactor current moves the
-    bias ladder taps of the proportional varactors while vtune_i ramps, so
-    it only chooses the band and a first lock estimate.
+    The ramps are short, about vdd/2 only. A ramp reads a few MHz low,
+    because the varactor current moves the bias ladder taps of the
+    proportional varactors while vtune_i ramps, so it only chooses the band
+    and a first lock estimate.
     """
+    import vco_noise
     v_mid = corner.vdd / 2
     points = [v_mid - TUNE_SPAN, v_mid, v_mid + TUNE_SPAN]
     ramp = (points[0] - RAMP_MARGIN, points[-1] + RAMP_MARGIN)
     curves = {}
-    bands = list(start)
-    while bands:
-        table = vco.tuning(corner, mode, bands, points, tag=f"{tag}_{mode}", span=ramp)
-        curves |= {band: [table[(band, v)] for v in points] for band in bands}
-        at_mid = {band: curve[1] for band, curve in curves.items()}
-        if len(curves) == 2:
-            guess = band_guess(at_mid[start[0]], at_mid[start[1]], first=start[0], last=start[1])
-            bands = [b for b in (guess - 1, guess, guess + 1) if 0 <= b < 16 and b not in curves]
-        else:
-            bands = next_bands(at_mid)
-    band = min(at_mid, key=lambda b: abs(at_mid[b] - F_TARGET))
+
+    def measure(band):
+        table = vco.tuning(corner, mode, [band], points, tag=f"{tag}_{mode}", span=ramp)
+        curves[band] = [table[(band, v)] for v in points]
+        return curves[band][1]
+
     try:
+        band, _ = vco_noise.walk(measure)
         estimate = solve(quadratic(points, curves[band]), F_TARGET)["x"]
     except ValueError as error:
-        raise ngspice.Failure(f"{mode} band {band}: {error}")
+        raise ngspice.Failure(f"{mode}: {error}")
     return band, estimate
 
 
@@ -749,16 +725,47 @@ def step_start(settled):
 # ----------------------------------------------------------------------------
 # Loop model
 # ----------------------------------------------------------------------------
-def run_model(corner, params, scenario, mode, *arguments):
+MISSING_BAND = 3                      # exit status of a reset run that entered a band without a table
+
+
+def run_model(corner, params, scenario, mode, *arguments, missing=False):
+    """The model's printed values. With missing, a reset run that stops at a
+    band without a tuning table returns {"missing_band": B} instead of failing."""
     if not MODEL.is_file():
         raise ngspice.Failure(f"{MODEL.relative_to(ROOT)} is missing; build it with make model")
     command = [str(MODEL), str(params), scenario, "--mode", mode, *[str(word) for word in arguments]]
     result = subprocess.run(command, capture_output=True, text=True, timeout=600)
     log = corner.folder / f"pll_model_{scenario}_{mode}.log"
     log.write_text(" ".join(command) + "\n" + result.stdout + result.stderr)
+    if missing and result.returncode == MISSING_BAND:
+        values = model_values(result.stdout)
+        if "missing_band" in values:
+            return {"missing_band": values["missing_band"]}
     if result.returncode != 0:
         raise ngspice.Failure(f"pll_model {scenario} exited {result.returncode}: {result.stderr.strip()[:300]}")
     return model_values(result.stdout)
+
+
+def reset_with_tables(tables, write, reset, ramp, bands=16):
+    """The model from reset, with a tuning table for every band that its calibration enters.
+
+    tables maps band to curve and grows in place; write(tables) writes the
+    parameter file, reset(params) runs the model and returns its values, and
+    ramp(band) measures one band's curve. The calibration's search is the
+    logic's, so the model names each band it needs; a band asked for twice,
+    or outside the bank, fails.
+    """
+    for _ in range(bands + 1):
+        values = reset(write(tables))
+        if "missing_band" not in values:
+            return values
+        band = values["missing_band"]
+        if band != int(band) or not 0 <= band < bands:
+            raise ngspice.Failure(f"pll_model asked for band {band:g}, outside the bank")
+        if int(band) in tables:
+            raise ngspice.Failure(f"pll_model asked again for band {int(band)}, whose table it was given")
+        tables[int(band)] = ramp(int(band))
+    raise ngspice.Failure("pll_model asked for more bands than the bank has")
 
 
 def model_step(corner, params, mode, band, codes, vtune_i, vtune_p, step, cycles):
@@ -796,7 +803,7 @@ def block_entries(corner, blocks_figures, loads, delays):
         "",
         "detector and dividers",
         ("pfd_reset", detector["reset_s"]),
-        ("pfd_window", detector["window_s"]),
+        *([("pfd_window", detector["window_s"])] if "window_s" in detector else []),
         ("pfd_delay", detector["delay_s"]),
         ("div_delay", delays["div_delay"]),
         "",
@@ -811,10 +818,14 @@ def block_entries(corner, blocks_figures, loads, delays):
     return entries
 
 
-def measure_blocks(corner, code_checks=True):
-    """Detector, pumps, filter, presets and start-up at the corner."""
+def measure_blocks(corner, code_checks=True, window=True):
+    """Detector, pumps, filter, presets and start-up at the corner.
+
+    The loop stage leaves out the pump codes' check and the detector's lock
+    window, which only the model bench's runs with the control logic use.
+    """
     import blocks
-    return {"pumps": blocks.pump_tables(corner, code_checks), "detector": blocks.detector(corner),
+    return {"pumps": blocks.pump_tables(corner, code_checks), "detector": blocks.detector(corner, window),
             "filter": blocks.filter_values(corner), "presets": blocks.presets(corner),
             "startup": blocks.startup(corner)["startup_s"]}
 
@@ -889,7 +900,7 @@ def loop_stage(corner):
     cpu = children_cpu()
     whole = os.environ.get("LOOP_WHOLE") == "1"
     modes = ["dual", "fallback"] if corner.process == "tt" else ["dual"]
-    blocks_figures = measure_blocks(corner, code_checks=False)
+    blocks_figures = measure_blocks(corner, code_checks=False, window=False)
     delays = divider_delay(corner)
 
     # the modes are independent runs, side by side when the cores allow
@@ -958,19 +969,18 @@ def model_stage(corner):
     import vco_noise
 
     cpu = children_cpu()
-    v_mid = corner.vdd / 2
     blocks_figures = measure_blocks(corner)
     levels = blocks_figures["presets"]
     delays = divider_delay(corner)
     spur_corner = corner.name.startswith("ss")
 
-    # tuning of every band in both modes, and the trim in the band nearest 4 GHz
-    tables, points, trims = {}, {}, {}
+    # the band nearest 4 GHz at vdd/2 in each mode, by the walk that the
+    # vco_noise bench shares, and the trim in that band; the reset runs below
+    # add the tables of the bands that the calibration enters
+    bands, _, tables = vco_noise.lock_bands(corner, "model")
+    points, trims = {}, {}
     for mode in MODES:
-        table = vco.tuning(corner, mode, range(16), TUNE_POINTS, tag=f"model_{mode}", span=TUNE_RAMP)
-        tables[mode] = {band: [table[(band, v)] for v in TUNE_POINTS] for band in range(16)}
-        at_mid = {band: interpolate(TUNE_POINTS, curve, v_mid) for band, curve in tables[mode].items()}
-        band = min(at_mid, key=lambda b: abs(at_mid[b] - F_TARGET))
+        band = bands[mode]
         try:
             vtune_i = table_lock(TUNE_POINTS, tables[mode][band])
         except ValueError as error:
@@ -986,22 +996,40 @@ def model_stage(corner):
                    for mode in MODES}
     dividers = vco_noise.divider_noise(corner)
 
-    # parameter file
-    entries = block_entries(corner, blocks_figures, loads, delays)
-    entries += ["tuning, vtune_p at vcm", ("tune_v", *TUNE_POINTS)]
-    for mode in MODES:
-        entries += [(f"tune_{mode}", band, *tables[mode][band]) for band in range(16)]
-    entries += ["proportional tuning of the lock band, settled, vtune_i at v_mid", ("tune_p_v", *trims["dual"]["levels"])]
-    for mode in MODES:
-        entries.append((f"tune_p_{mode}", points[mode]["band"], *trims[mode]["curve"]))
-    entries += noise_entries(pump_noise, oscillators, dividers)
+    # parameter file, with the tables measured so far
     params = corner.folder / f"model_{corner.name}.params"
-    params.write_text(param_lines(entries))
 
-    # the model from reset and about the trimmed point
+    def write(_=None):
+        entries = block_entries(corner, blocks_figures, loads, delays)
+        entries += ["tuning, vtune_p at vcm; the bands of the walk and of the calibration's search",
+                    ("tune_v", *TUNE_POINTS)]
+        for mode in MODES:
+            entries += [(f"tune_{mode}", band, *tables[mode][band]) for band in sorted(tables[mode])]
+        entries += ["proportional tuning of the lock band, settled, vtune_i at v_mid",
+                    ("tune_p_v", *trims["dual"]["levels"])]
+        for mode in MODES:
+            entries.append((f"tune_p_{mode}", points[mode]["band"], *trims[mode]["curve"]))
+        entries += noise_entries(pump_noise, oscillators, dividers)
+        params.write_text(param_lines(entries))
+        return params
+
+    def ramp(mode):
+        def one(band):
+            table = vco.tuning(corner, mode, [band], TUNE_POINTS, tag=f"model_{mode}", span=TUNE_RAMP)
+            return [table[(band, v)] for v in TUNE_POINTS]
+        return one
+
+    # the model from reset, with a table for each band that its search enters
+    resets = {mode: reset_with_tables(tables[mode], write,
+                                      lambda path, mode=mode: run_model(corner, path, "reset", mode, missing=True),
+                                      ramp(mode))
+              for mode in MODES}
+    write()
+
+    # and about the trimmed point
     figures = {}
     for mode in MODES:
-        reset = run_model(corner, params, "reset", mode)
+        reset = resets[mode]
         linear = run_model(corner, params, "linear", mode, "--band", points[mode]["band"],
                            "--kp", trims[mode]["kp"], "--ki", trims[mode]["ki"],
                            "--vtune-i", f"{points[mode]['vtune_i']:.6f}")
@@ -1011,6 +1039,7 @@ def model_stage(corner):
                 raise ngspice.Failure(f"pll_model printed no {key} in {mode} mode")
             figures[f"{mode}_{key}"] = source[key]
         figures[f"{mode}_band"] = points[mode]["band"]
+        figures[f"{mode}_tabled_bands"] = len(tables[mode])
         figures[f"{mode}_kp"] = trims[mode]["kp"]
         figures[f"{mode}_ki"] = trims[mode]["ki"]
         figures[f"{mode}_pn_1mhz_dbc"] = oscillators[mode]["pn_1mhz_dbc"]

@@ -28,6 +28,11 @@ ANALYSES     = {"tran", "ac", "dc", "op", "noise", "pz", "tf", "sens", "disto", 
 KLU_ANALYSES = {"tran", "ac", "dc", "op"}
 KLU_OPTION   = re.compile(r"^\s*\.options?\b.*\bklu\b", re.I | re.M)
 
+SAVE_COMMAND = re.compile(r"^\s*\.?save\b", re.I | re.M)
+WRITE        = re.compile(r"^\s*write\b", re.I)
+ALL          = re.compile(r"\ball\b", re.I)
+VECTOR       = re.compile(r"\b([vi])\(\s*([^()\s,]+)\s*(?:,\s*([^()\s,]+)\s*)?\)|(@[^\s\[\]()]+\[\w+\])", re.I)
+
 CPU_LOCK = threading.Lock()
 
 
@@ -95,6 +100,61 @@ def with_solver(text):
     return f"{title}\n.option klu\n{rest}"
 
 
+def control_lines(text):
+    """Lines of a deck's control block, without the .control and .endc lines."""
+    lines, control = [], False
+    for line in text.splitlines()[1:]:
+        word = line.split()[0].lower() if line.split() else ""
+        if word == ".control":
+            control = True
+        elif word == ".endc":
+            control = False
+        elif control:
+            lines.append(line)
+    return lines
+
+
+def vectors(lines):
+    """Node voltages, source currents and device vectors that the lines read, in order, each once."""
+    found, seen = [], set()
+    for line in lines:
+        for kind, node, other, device in VECTOR.findall(line):
+            names = [device] if device else [f"{kind.lower()}({node})"] + ([f"v({other})"] if other else [])
+            for name in names:
+                if name.lower() not in seen:
+                    seen.add(name.lower())
+                    found.append(name)
+    return found
+
+
+def with_saves(text):
+    """The deck with a save line of the vectors that its control block reads.
+
+    ngspice keeps every node voltage and source current of a run unless a
+    save line names what to keep; naming only the vectors that the measures
+    read cut a tuning ramp of the oscillator by 10% with the same measures to
+    the last digit. A deck is left as it is when it saves already, runs an
+    analysis other than tran, op, ac and dc, writes a raw file or prints
+    "all", or has no control block or nothing to save. A measure of a vector
+    left out fails the run ("no such vector"), so a missed vector cannot pass.
+    """
+    lines = control_lines(text)
+    found = analyses(text)
+    if (not lines or not found or not found <= KLU_ANALYSES or SAVE_COMMAND.search(text)
+            or any(WRITE.match(line) or ALL.search(line) for line in lines)):
+        return text
+    names = vectors(lines)
+    if not names:
+        return text
+    out, done = [], False
+    for line in text.splitlines():
+        out.append(line)
+        if not done and line.split() and line.split()[0].lower() == ".control":
+            out.append("save " + " ".join(names))
+            done = True
+    return "\n".join(out) + ("\n" if text.endswith("\n") else "")
+
+
 def simulate(corner, name, text, minutes=30, expect=()):
     """Run one deck in the corner's folder and return its output and measured values.
 
@@ -103,7 +163,7 @@ def simulate(corner, name, text, minutes=30, expect=()):
     The same figure is added to ngspice_cpu.txt in the run folder.
     """
     path = corner.folder / f"{name}.sp"
-    path.write_text(with_solver(text))
+    path.write_text(with_saves(with_solver(text)))
     log = corner.folder / f"{name}.log"
     with open(log, "w") as stream:
         process = subprocess.Popen(["ngspice", "-b", path.name], cwd=corner.folder, stdout=stream,

@@ -491,8 +491,8 @@ def sweep_deck(corner, mode, band, which, extra_load=None, tag="vco", pairs=None
     lines += [".control", "set num_threads=1"]
     if devices:
         vectors = device_vectors(devices)
-        lines += [f"save all {vectors['d1']['id']} {vectors['d2']['id']}", *operating_lines(vectors),
-                  *cm_lines(tag, EVEN_GRID)]
+        # no save line: ngspice.with_saves names every vector that these lines read
+        lines += [*operating_lines(vectors), *cm_lines(tag, EVEN_GRID)]
     lines += [f"tran {T_STEP:.3e} {stop:.4e} 0 {T_STEP:.3e}"]
     lines += window_measures(count, INTEGRAL if which == "i" else PROPORTIONAL)
     if pairs:

@@ -27,6 +27,7 @@ import csv
 import math
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -139,9 +140,11 @@ START_KICK   = 0.15
 SENSE_OHMS   = 1e-3
 PROBE_OHMS   = 1e9
 
-# First band ramped in the band choice. The walk ends in the same band from
-# any start, and a start near the usual lock band saves ramps.
-START_BAND   = 4
+# First band ramped in the band choice of every bench. The walk ends in the
+# same band from any start, and a start at the usual lock band saves ramps:
+# the band nearest 4 GHz at vdd/2 was 2 or 3 in both modes at every corner
+# (vco bench, CI run of dbdc1b5).
+START_BAND   = 3
 
 
 # ----------------------------------------------------------------------------
@@ -326,6 +329,20 @@ def band_steps(frequencies, target=F_TARGET, bands=BANDS):
     band = nearest_band(frequencies, target)
     toward = band + 1 if frequencies[band] > target else band - 1
     return [toward] if 0 <= toward < bands and toward not in frequencies else []
+
+
+def walk(ramp, start=START_BAND, target=F_TARGET, bands=BANDS):
+    """The band nearest the target, and the frequency of each band ramped on the way.
+
+    ramp(band) ramps one band and returns its frequency at vdd/2. The walk
+    ramps one band at a time towards the target until the nearest band is
+    certain.
+    """
+    measured, steps = {}, [start]
+    while steps:
+        measured |= {band: ramp(band) for band in steps}
+        steps = band_steps(measured, target, bands)
+    return lock_band(measured, target, bands), measured
 
 
 def lock_band(frequencies, target=F_TARGET, bands=BANDS):
@@ -617,27 +634,32 @@ def waveform(corner, name, text, columns, minutes=20):
 
 
 def lock_bands(corner, tag):
-    """Band of each mode by the model bench's rule, with the frequency at vdd/2 of every band ramped.
+    """Band of each mode by the model bench's rule, the frequency at vdd/2 and the curve of every band ramped.
 
-    The ramps are the model bench's own (vco.tuning over loop.TUNE_RAMP, read
-    on loop.TUNE_POINTS), so each band reads the same frequency there. The
-    walk ramps one band at a time towards the target until the nearest band
-    is certain.
+    Both benches walk (walk) and ramp with vco.tuning over
+    loop.TUNE_RAMP, read on loop.TUNE_POINTS, so each band reads the same
+    frequency in both. The walk ramps one band at a time towards the target
+    until the nearest band is certain. Returns ({mode: band},
+    {mode: {band: Hz at vdd/2}}, {mode: {band: [Hz at each point]}}).
     """
     vmid = corner.vdd / 2
-    bands, measured = {}, {}
-    for mode in MODES:
-        at_mid = {}
-        steps = [START_BAND]
-        while steps:
-            table = vco.tuning(corner, mode, steps, loop.TUNE_POINTS, tag=f"{tag}_lock", span=loop.TUNE_RAMP)
-            for band in steps:
-                curve = [table[(band, level)] for level in loop.TUNE_POINTS]
-                at_mid[band] = loop.interpolate(loop.TUNE_POINTS, curve, vmid)
-            steps = band_steps(at_mid)
-        bands[mode] = lock_band(at_mid)
-        measured[mode] = at_mid
-    return bands, measured
+
+    def mode_walk(mode):
+        curves = {}
+
+        def ramp(band):
+            table = vco.tuning(corner, mode, [band], loop.TUNE_POINTS, tag=f"{tag}_lock", span=loop.TUNE_RAMP)
+            curves[band] = [table[(band, level)] for level in loop.TUNE_POINTS]
+            return loop.interpolate(loop.TUNE_POINTS, curves[band], vmid)
+
+        return (*walk(ramp), curves)
+
+    # the two modes walk side by side when the cores allow
+    with ThreadPoolExecutor(max(1, min(len(MODES), vco.JOBS))) as pool:
+        walks = {mode: pool.submit(mode_walk, mode) for mode in MODES}
+        walks = {mode: run.result() for mode, run in walks.items()}
+    return ({mode: walks[mode][0] for mode in MODES}, {mode: walks[mode][1] for mode in MODES},
+            {mode: walks[mode][2] for mode in MODES})
 
 
 def initial_conditions(initial):
@@ -1117,7 +1139,7 @@ def oscillator_noise(corner, mode, band, vtune_i):
 
 def bench(corner):
     cpu = loop.children_cpu()
-    bands, measured = lock_bands(corner, "vco_noise")
+    bands, measured, _ = lock_bands(corner, "vco_noise")
     results = {mode: analyse(corner, mode, bands[mode], PLANS["full"], "vco_noise") for mode in MODES}
 
     print(f"note = {NOTE}")

@@ -910,6 +910,93 @@ is given deck by deck.
    fresh clone of dbdc1b5 held to 2 cores took 147 minutes and 16,679
    CPU-seconds against the 120 minutes allowed, so further cuts are needed.
 
+10.11 Tuning tables of the bands that the calibration enters
+   The model bench ramped all 16 bands in both modes for its tables, 32
+   ramps a corner, although the model's runs from reset enter only the
+   bands that the logic's search tries: the band nearest 4 GHz, its
+   neighbours and the trial bands of the search (band 8 first). The model
+   now reads a table only where a run needs it, and a run from reset that
+   enters a band without one stops with "missing_band = B" and exit
+   status 3 (model/main.cpp); the bench ramps that band and runs the model
+   again (benches/loop.py reset_with_tables). The band nearest 4 GHz comes
+   from the walk that the vco_noise bench uses (10.13), so both benches
+   judge the same band. At tt_27C_1v80 the model stage ramped 4 bands a
+   mode (3 and 2 on the walk, 8 and 4 for the search) instead of 16, and
+   printed the same figures to the last digit (single bench runs of
+   2026-12-24); its ngspice runs read 1,115 CPU-seconds with the 16 bands,
+   752 with a walk from band 4 and 697 with the walk from band 3 (10.13)
+   and the save lines of 10.12. The model from reset with the 16-band table of the
+   earlier run and with the tables of the bands it asked for printed the
+   same lock time, band, codes and errors in both modes. Taken.
+
+10.12 Saved vectors
+   ngspice keeps every node voltage and source current of a run unless a
+   save line names what to keep. benches/ngspice.py now adds a save line of
+   the vectors that a deck's control block reads (with_saves), unless the
+   deck saves already, writes a raw file, prints "all" or runs an analysis
+   other than tran, op, ac and dc. A measure of a vector left out fails
+   the run, which a unit test holds. A tuning ramp of the model bench at
+   tt_27C_1v80, four copies of each run side by side on eight cores, read
+   21.3 CPU-seconds on the average without the save line and 19.7 with it
+   (8% less), and 25% less memory; run alone, the same deck read 16.5 to
+   21.9 CPU-seconds from one run to the next either way. The vco bench at
+   tt printed the same 72 figures with the save lines. Taken.
+
+10.13 One band walk for every bench, from band 3
+   The loop and spur stages chose their band from ramps of bands 4 and 11,
+   an interpolated guess and its neighbours (10.5), and the vco_noise
+   bench walked one band at a time from band 4. Every bench now walks from
+   band 3 (vco_noise.walk), the band nearest 4 GHz at vdd/2, or next to it,
+   in both modes at every corner (2 or 3 in the CI run of dbdc1b5). The
+   walk ends in the same band from any start. At tt_27C_1v80 the loop
+   stage ran 4 band ramps instead of 9 (2 a mode), with the same bands and
+   lock estimates. Taken.
+
+10.14 The lock window left out of the loop stage
+   The loop stage measured the detector's lock window (a 76 ns run of the
+   detector and pumps, 65 to 95 CPU-seconds at tt) for the parameter file
+   of its model comparison, whose runs hold fixed codes and never sample
+   the late and early flags. The window is now an entry that only the runs
+   with the control logic need (model/params.hpp): the reset and case
+   scenarios fail without it, and the loop's step runs no longer schedule
+   the flags' samples. Taken.
+
+10.15 Mismatch samples of the divider no longer than their measure
+   A mismatch sample runs the divider chain at 4 GHz for its quadrature at
+   the 40th 2 GHz cycle, and its last measure falls at 24.5 ns
+   (tt_27C_1v80), but each ran 36 ns like the runs that time the whole
+   chain. The samples now stop at 28 ns, which cuts about a fifth of the
+   divider bench's 20 samples; their power figures, which no row reads,
+   now average 20 to 28 ns. Taken.
+
+10.16 Ramps at 0.2 V a window
+   Two windows of the tuning ramps into one, 0.2 V a window, cut a vco
+   bench ramp from 16.7 to 10.7 CPU-seconds, but moved the frequency at
+   vdd/2 by 4 to 7 MHz against the ramp at 0.1 V a window, and at ff the
+   equivalent voltage reached only 1.38 V against the grid's 1.4 V (bands
+   0 and 15 at each corner, kit headers of the three corners, 2026-12-24).
+   Not taken.
+
+10.17 A shorter start on every ramp
+   The ramps hold their first level for 8 ns while the tank starts. At 5
+   and 4 ns they read 7% and 11% less CPU time, but the frequency at
+   0.4 V moved by up to 1.8 MHz at tt (band 0), because the bias nodes are
+   still settling there; at the middle and top of the range it moved under
+   0.7 MHz. Not taken.
+
+10.18 Shorter levels on the staircases
+   The staircase decks of the trim and lock point hold each level 24 ns and
+   time 40 cycles after 12 ns. Levels of 18 ns timing 20 cycles read 25%
+   less CPU time but moved the frequency after the 0.4 V steps of vtune_p
+   by 0.7 to 0.9 MHz at all three corners, since the tail of the settling
+   weighs more in an earlier window; 16 and 14 ns moved it by 2 and 4 MHz.
+   Not taken.
+
+10.19 A longer maximum time step
+   At 7.5 and 10 ps against 5 ps, a tuning ramp of the model bench at tt
+   read 9% and 33% less CPU time, but its period 0.16% and 0.39% long (6
+   and 15 MHz at 4 GHz). Not taken.
+
 11. Crossings of the ranges
 ---------------------------
 

@@ -125,7 +125,7 @@ void Loop::process(const Event& event) {
             reference_edges.push_back(t_);
             inputs.clk_ref = true;
             set_up(true);
-            schedule(t_ + params_.pfd_window, Kind::late_sample);
+            if (params_.pfd_window > 0) schedule(t_ + params_.pfd_window, Kind::late_sample);
             schedule(t_ + period / 2, Kind::ref_fall);
             evaluate_logic();
             if (on_reference) on_reference(ref_count_);
@@ -169,7 +169,7 @@ void Loop::process(const Event& event) {
                     fbi_rise.push_back(t_);
                     feedback_edges.push_back(t_);
                     set_dn(true);
-                    schedule(t_ + params_.pfd_window, Kind::early_sample);
+                    if (params_.pfd_window > 0) schedule(t_ + params_.pfd_window, Kind::early_sample);
                     break;
                 case 1: inputs.fbq = true; fbq_rise.push_back(t_); break;
                 case 2: inputs.fbi = false; fbi_fall.push_back(t_); break;

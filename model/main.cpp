@@ -22,7 +22,8 @@ const char* usage =
     "       pll_model PARAMS linear --mode M --band B --kp K --ki K --vtune-i V\n"
     "       pll_model PARAMS spur   --mode M --band B --kp K --ki K --vtune-i V [--vtune-p V] [--cycles N]\n"
     "       pll_model CASE   case [--trace CSV]\n"
-    "       (reset also takes --trace CSV, one row a reference cycle)\n";
+    "       (reset also takes --trace CSV, one row a reference cycle; it stops with missing_band = B\n"
+    "        and exit status 3 at the first band without a tuning table)\n";
 
 class Options {
 public:
@@ -101,6 +102,7 @@ int run(int argc, char** argv) {
         Options options(argc, argv, 3, {"trace"});
         Case run = read_case(file);
         Params params(run.raw);
+        params.require_all_bands(run.mode);
         auto logic = make_control_logic();
         Results results = run_logic(params, run, *logic, options.text("trace", ""));
         std::cout << "# case " << run.name << ": " << run.title << "\n";
@@ -122,7 +124,15 @@ int run(int argc, char** argv) {
         run.mode = mode_from_name(options.text("mode"));
         run.cycles = options.count("cycles", 100, 1000000, 2500);
         auto logic = make_control_logic();
-        Results results = run_logic(params, run, *logic, options.text("trace", ""));
+        Results results;
+        try {
+            results = run_logic(params, run, *logic, options.text("trace", ""));
+        } catch (const MissingBand& missing) {
+            // the model bench ramps this band and runs again
+            std::cout << "missing_band = " << missing.band << "\n";
+            std::cerr << "pll_model: " << missing.what() << "\n";
+            return 3;
+        }
         Results shown;
         for (const char* name : {"lock_time_us", "lock_error_ps", "band", "kp", "ki", "cal_fail", "lock", "phase_error_ps",
                                  "phase_mean_ps", "vtune_i", "lock_rises", "lock_falls", "run_us"})

@@ -74,7 +74,7 @@ const std::map<std::string, Entry>& schema() {
 
 const std::vector<std::string> required = {
     "vdd", "temp", "f_ref", "n_div", "r_p", "c_p", "c_i", "vcm", "v_lo", "v_mid", "v_hi", "vp_lo", "vp_hi",
-    "preset_settle", "startup", "pfd_reset", "pfd_window", "div_delay", "cp_v",
+    "preset_settle", "startup", "pfd_reset", "div_delay", "cp_v",
 };
 
 std::string family(const std::string& key) { return key.substr(0, key.find(' ')); }
@@ -324,7 +324,8 @@ Params::Params(const RawParams& raw) : origin_(raw.origin) {
     if (preset_settle_p < 0) throw ParamError(where + ": preset_settle_p must not be negative");
     startup = scalar("startup");
     pfd_reset = positive("pfd_reset");
-    pfd_window = positive("pfd_window");
+    pfd_window = optional("pfd_window", 0);
+    if (raw.entries.count("pfd_window") && !(pfd_window > 0)) throw ParamError(where + ": pfd_window must be positive");
     pfd_delay = optional("pfd_delay", 0);
     div_delay = scalar("div_delay");
     for (double value : {startup, pfd_delay, div_delay})
@@ -419,7 +420,18 @@ Table Params::int_leak() const {
 // ----------------------------------------------------------------------------
 // Tuning
 // ----------------------------------------------------------------------------
+MissingBand::MissingBand(const std::string& origin, Mode mode, int band)
+    : ParamError(origin + ": no tuning table for band " + std::to_string(band) + " in " + mode_name(mode) + " mode"),
+      mode(mode),
+      band(band) {}
+
 bool Params::has_band(Mode mode, int band) const { return tune_[static_cast<int>(mode)].count(band) > 0; }
+
+const Table& Params::tuning(Mode mode, int band) const {
+    auto found = tune_[static_cast<int>(mode)].find(band);
+    if (found == tune_[static_cast<int>(mode)].end()) throw MissingBand(origin_, mode, band);
+    return found->second;
+}
 
 bool Params::has_proportional(Mode mode) const { return !tune_p_[static_cast<int>(mode)].empty(); }
 
@@ -432,6 +444,10 @@ void Params::require_band(Mode mode, int band) const {
 
 void Params::require_all_bands(Mode mode) const {
     for (int band = 0; band < 16; ++band) require_band(mode, band);
+}
+
+void Params::require_window() const {
+    if (!(pfd_window > 0)) throw ParamError(origin_ + ": missing entry 'pfd_window'");
 }
 
 void Params::require_noise(Mode mode) const {
@@ -450,17 +466,17 @@ double Params::proportional_offset(Mode mode, int band, double vtune_i, double v
         if (std::abs(row->first - band) < std::abs(nearest->first - band)) nearest = row;
     const Table& table = nearest->second;
     double f_table = table.at(vcm);
-    double f_here = tune_[static_cast<int>(mode)].at(band).at(vtune_i);
+    double f_here = tuning(mode, band).at(vtune_i);
     double ratio = f_here / f_table;
     return (table.at(vtune_p) - f_table) * ratio * ratio * ratio;
 }
 
 double Params::frequency(Mode mode, int band, double vtune_i, double vtune_p) const {
-    return tune_[static_cast<int>(mode)].at(band).at(vtune_i) + proportional_offset(mode, band, vtune_i, vtune_p);
+    return tuning(mode, band).at(vtune_i) + proportional_offset(mode, band, vtune_i, vtune_p);
 }
 
 double Params::integral_gain(Mode mode, int band, double vtune_i) const {
-    return tune_[static_cast<int>(mode)].at(band).slope(vtune_i, 0.02);
+    return tuning(mode, band).slope(vtune_i, 0.02);
 }
 
 double Params::proportional_gain(Mode mode, int band, double vtune_i) const {

@@ -23,7 +23,6 @@
 //   preset_settle  s           time constant of a preset on vtune_i
 //   startup        s           bias start-up time after en
 //   pfd_reset      s           detector reset pulse
-//   pfd_window     s           late and early window
 //   div_delay      s           oscillator phase crossing to fbi at the detector
 //   cp_v           V ...       pump output voltages of the current tables
 //   cp_prop_up B   A ...       proportional pump, bit B (0 to 5), at each cp_v
@@ -39,6 +38,7 @@
 //   tune_p_v           V ...        vtune_p points
 //   tune_p_dual B      Hz ...       band B at each tune_p_v, vtune_i at v_mid
 //   tune_p_fallback B  Hz ...
+//   pfd_window         s            late and early window, for the logic's lock detector
 //   vco_pn_dual        dBc/Hz Hz    phase noise at 1 MHz, 1/f^3 corner
 //   vco_pn_fallback    dBc/Hz Hz
 //   cp_prop_noise      A^2/Hz Hz    output noise with up and down on, trimmed
@@ -54,8 +54,14 @@
 //   cp_int_leak        A ...
 //   preset_settle_p    s            time constant of a preset on vtune_p
 //
-// A reset scenario needs every band of its mode, the others only the band
-// they run. The proportional table of band B is moved to band b by the ratio
+// The reset and case scenarios, which run the control logic, need pfd_window;
+// without it the late and early flags are never sampled. A case scenario
+// needs every band of its mode, and the step, spur and
+// linear scenarios the band they run. A reset scenario needs only the bands
+// that its calibration enters: at the first band without a table it stops
+// with MissingBand, which the command line reports as "missing_band = B" and
+// exit status 3, so that the model bench ramps that band and runs again. The
+// proportional table of band B is moved to band b by the ratio
 // (f_b / f_B)^3, with f the integral table at v_mid, because the tank
 // frequency goes as C^-1/2. R_p is switched out while a vtune_p preset is
 // asserted. Without preset_settle_p, that preset has the same source
@@ -97,6 +103,15 @@ enum class Mode { dual = 0, fallback = 1 };
 
 const char* mode_name(Mode mode);
 Mode mode_from_name(const std::string& name);
+
+// A run entered a band whose tuning table the file does not give
+class MissingBand : public ParamError {
+public:
+    MissingBand(const std::string& origin, Mode mode, int band);
+
+    Mode mode;
+    int band;
+};
 
 // ----------------------------------------------------------------------------
 // Entries as read, before they are checked
@@ -159,6 +174,7 @@ public:
     bool has_proportional(Mode mode) const;
     void require_band(Mode mode, int band) const;
     void require_all_bands(Mode mode) const;
+    void require_window() const;
     void require_noise(Mode mode) const;
 
     double frequency(Mode mode, int band, double vtune_i, double vtune_p) const;
@@ -170,6 +186,7 @@ public:
 
 private:
     double proportional_offset(Mode mode, int band, double vtune_i, double vtune_p) const;
+    const Table& tuning(Mode mode, int band) const;
 
     std::array<std::map<int, Table>, 2> tune_;
     std::array<std::map<int, Table>, 2> tune_p_;

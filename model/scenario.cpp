@@ -164,7 +164,7 @@ Case parse_case(std::istream& in, const std::string& path) {
 // Runs with the control logic
 // ----------------------------------------------------------------------------
 Results run_logic(const Params& params, const Case& run, Logic& logic, const std::string& trace) {
-    params.require_all_bands(run.mode);
+    params.require_window();
     const double period = 1 / params.f_ref;
 
     Loop loop(params, logic);

@@ -303,6 +303,19 @@ void params_tests() {
         Params params(parse_text(edited("tune_dual       15", "")));
         throws<ParamError>([&] { params.require_all_bands(Mode::dual); }, "band 15 missing");
         params.require_band(Mode::dual, 7);
+        try {
+            params.frequency(Mode::dual, 15, 0.9, 0.9);
+            check(false, "a missing band must throw");
+        } catch (const MissingBand& missing) {
+            check(missing.band == 15 && missing.mode == Mode::dual, "missing band names band 15, dual mode");
+        }
+        throws<MissingBand>([&] { params.integral_gain(Mode::dual, 15, 0.9); }, "gain of band 15 missing");
+        near(params.frequency(Mode::dual, 14, 0.9, 0.9), Params::read(nominal).frequency(Mode::dual, 14, 0.9, 0.9), 0,
+             "other bands unchanged");
+        Params windowless(parse_text(edited("pfd_window", "")));
+        throws<ParamError>([&] { windowless.require_window(); }, "window missing for the logic");
+        Params::read(nominal).require_window();
+        throws<ParamError>([] { Params(parse_text(edited("pfd_window", "pfd_window 0"))); }, "zero window");
         Params quiet(parse_text(edited("vco_pn_fallback", "")));
         throws<ParamError>([&] { quiet.require_noise(Mode::fallback); }, "fallback noise missing");
     });

@@ -9,64 +9,6 @@ from pathlib import Path
 import loop
 
 
-def band_frequencies(top=4.35e9, bottom=3.70e9, bands=16):
-    """Bands whose capacitance rises linearly with the code, so 1/f^2 does too."""
-    return {b: (top ** -2 + (bottom ** -2 - top ** -2) * b / (bands - 1)) ** -0.5 for b in range(bands)}
-
-
-# ----------------------------------------------------------------------------
-# Band search
-# ----------------------------------------------------------------------------
-class BandSearch(unittest.TestCase):
-    def test_guess_from_end_bands(self):
-        bands = band_frequencies()
-        nearest = min(bands, key=lambda b: abs(bands[b] - 4e9))
-        self.assertEqual(loop.band_guess(bands[0], bands[15]), nearest)
-
-    def test_guess_from_middle_bands(self):
-        for top, bottom in ((4.35e9, 3.70e9), (4.15e9, 3.55e9), (4.60e9, 3.85e9)):
-            bands = band_frequencies(top, bottom)
-            nearest = min(bands, key=lambda b: abs(bands[b] - 4e9))
-            first, last = loop.START_BANDS
-            self.assertEqual(loop.band_guess(bands[first], bands[last], first=first, last=last), nearest)
-
-    def test_guess_from_middle_bands_in_either_order(self):
-        bands = band_frequencies()
-        self.assertEqual(loop.band_guess(bands[11], bands[4], first=11, last=4),
-                         loop.band_guess(bands[4], bands[11], first=4, last=11))
-
-    def test_guess_from_one_band_fails(self):
-        with self.assertRaises(ValueError):
-            loop.band_guess(4.1e9, 3.9e9, first=5, last=5)
-
-    def test_guess_is_clamped(self):
-        self.assertEqual(loop.band_guess(3.9e9, 3.5e9), 0)
-        self.assertEqual(loop.band_guess(4.6e9, 4.2e9), 15)
-
-    def test_guess_without_range_fails(self):
-        with self.assertRaises(ValueError):
-            loop.band_guess(4e9, 4e9)
-        with self.assertRaises(ValueError):
-            loop.band_guess(float("nan"), 4e9)
-
-    def test_neighbours_requested(self):
-        self.assertEqual(loop.next_bands({0: 4.4e9, 15: 3.7e9, 7: 4.01e9}), [6, 8])
-
-    def test_settled_when_neighbours_known(self):
-        self.assertEqual(loop.next_bands({6: 4.06e9, 7: 4.01e9, 8: 3.96e9}), [])
-
-    def test_search_walks_past_a_wrong_guess(self):
-        bands = band_frequencies()
-        measured = {0: bands[0], 15: bands[15], 3: bands[3]}
-        while missing := loop.next_bands(measured):
-            measured |= {b: bands[b] for b in missing}
-        nearest = min(measured, key=lambda b: abs(measured[b] - 4e9))
-        self.assertEqual(nearest, min(bands, key=lambda b: abs(bands[b] - 4e9)))
-
-    def test_end_band_has_one_neighbour(self):
-        self.assertEqual(loop.next_bands({0: 4.02e9, 15: 3.7e9}), [1])
-
-
 # ----------------------------------------------------------------------------
 # Tuning fits
 # ----------------------------------------------------------------------------
@@ -327,6 +269,50 @@ class Tables(unittest.TestCase):
     def test_lock_out_of_reach_fails(self):
         with self.assertRaises(ValueError):
             loop.table_lock([0.4, 1.4], [3.8e9, 3.9e9])
+
+
+class LazyTables(unittest.TestCase):
+    """reset_with_tables against a stand-in model that needs bands 8, 4 and 3 in turn."""
+
+    NEEDS = (8, 4, 3)
+
+    def run_search(self, tables, needs=NEEDS):
+        written, ramped = [], []
+
+        def write(current):
+            written.append(sorted(current))
+            return "params"
+
+        def reset(_):
+            missing = [band for band in needs if band not in tables]
+            return {"missing_band": float(missing[0])} if missing else {"lock_time_us": 9.5}
+
+        def ramp(band):
+            ramped.append(band)
+            return [float(band)]
+
+        return loop.reset_with_tables(tables, write, reset, ramp), written, ramped
+
+    def test_ramps_each_band_asked_for_once_in_order(self):
+        tables = {2: [2.0]}
+        values, written, ramped = self.run_search(tables)
+        self.assertEqual(values, {"lock_time_us": 9.5})
+        self.assertEqual(ramped, [8, 4, 3])
+        self.assertEqual(written, [[2], [2, 8], [2, 4, 8], [2, 3, 4, 8]])
+        self.assertEqual(sorted(tables), [2, 3, 4, 8])
+
+    def test_no_ramp_when_every_band_is_given(self):
+        values, written, ramped = self.run_search({8: [8.0], 4: [4.0], 3: [3.0]})
+        self.assertEqual((ramped, len(written)), ([], 1))
+
+    def test_band_asked_for_again_fails(self):
+        with self.assertRaises(loop.ngspice.Failure):
+            loop.reset_with_tables({8: [8.0]}, lambda _: "p", lambda _: {"missing_band": 8.0}, lambda b: [0.0])
+
+    def test_band_outside_the_bank_fails(self):
+        for band in (16.0, -1.0, 2.5):
+            with self.assertRaises(loop.ngspice.Failure):
+                loop.reset_with_tables({}, lambda _: "p", lambda _, b=band: {"missing_band": b}, lambda b: [0.0])
 
 
 class NoiseEntries(unittest.TestCase):

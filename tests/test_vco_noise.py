@@ -299,6 +299,24 @@ class Bands(unittest.TestCase):
             self.assertEqual(vn.lock_band(measured), 5)
             self.assertEqual(len(measured), ramps)
 
+    def test_walk_ramps_one_band_at_a_time_from_its_start(self):
+        full = {band: (4.3e9 ** -2 + band * (3.6e9 ** -2 - 4.3e9 ** -2) / 15) ** -0.5 for band in range(16)}
+        for start, order in ((vn.START_BAND, [3, 4, 5, 6]), (8, [8, 7, 6, 5])):
+            ramped = []
+
+            def ramp(band):
+                ramped.append(band)
+                return full[band]
+
+            band, measured = vn.walk(ramp, start)
+            self.assertEqual((band, ramped, sorted(measured)), (5, order, sorted(order)))
+
+    def test_walk_fails_on_a_garbled_ramp(self):
+        with self.assertRaises(ValueError):
+            vn.walk(lambda band: math.nan)
+        with self.assertRaises(ValueError):
+            vn.walk(lambda band: 4.1e9 + band * 1e7)
+
     def test_end_band_needs_no_band_beyond(self):
         self.assertEqual(vn.lock_band({0: 3.99e9}), 0)
         self.assertEqual(vn.lock_band({15: 4.02e9}), 15)
