@@ -493,6 +493,6 @@ stated.
   high passives and cold, and their tank current followed the bias
   resistor from 5.3 to 12.1 mA; the crossings have not been run on these
   cells (doc/corners.rst).
-* A CI run takes 38 minutes and 4.2 CPU-hours on 8 cores against an aim
-  of 30 minutes and 2.5 CPU-hours, and 147 minutes on 2 cores against the
+* A CI run takes 33 minutes and 3.3 CPU-hours on 8 cores against an aim
+  of 30 minutes and 2.5 CPU-hours, and 110 minutes on 2 cores, within the
   120 allowed (README section 1.1).

@@ -772,12 +772,13 @@ tank current than 8 mA, or a tuning gain split that the loop can accept
 10. Run time of CI
 ------------------
 
-A CI run takes 4.2 CPU-hours against the 2.5 it aims at (15,066
+A CI run took 4.2 CPU-hours against the 2.5 it aims at (15,066
 CPU-seconds, fresh-clone run of dbdc1b5 alone on 8 cores; 14,145 in the
-run of d0266ef, before the cuts below and the buffer load of 10.10). The model
-bench is the largest single cost, since the pump fault runs it a second
-time at every corner, and a third of its time goes to the tuning ramps of
-all 16 bands in both modes that the band search needs. Besides the move of
+run of d0266ef, before the cuts below and the buffer load of 10.10), and
+3.3 CPU-hours after the cuts of 10.11 to 10.15 (10.20). The model
+bench was the largest single cost, since the pump fault ran it a second
+time at every corner (until 10.4), and a third of its time went to the
+tuning ramps of all 16 bands in both modes (until 10.11). Besides the move of
 the bank fault (9.7), two cuts were tried and not taken at first (10.1,
 10.2). The later ones (10.3 onward) were measured with single benches at
 single corners on two cores of a machine shared with other work, where the
@@ -996,6 +997,24 @@ is given deck by deck.
    At 7.5 and 10 ps against 5 ps, a tuning ramp of the model bench at tt
    read 9% and 33% less CPU time, but its period 0.16% and 0.39% long (6
    and 15 MHz at 4 GHz). Not taken.
+
+10.20 Where the CI run stands after these cuts
+   Fresh clones of 827e89c, which holds 10.11 to 10.15, were green with
+   the same verdicts and the same table of rows as the run of dbdc1b5:
+   alone on 8 cores in 33 minutes (1997 s) and 11,878 CPU-seconds, and
+   held to 2 cores (taskset -c 0,1) in 110 minutes (6612 s) and 12,363
+   CPU-seconds, within the 120 minutes allowed. The 8-core run is still
+   above the 30 minutes, and at 3.3 CPU-hours above the 2.5, that CI aims
+   at.
+   In CPU-seconds a corner at tt, ss and ff, the model bench read 784, 885
+   and 804 against 1,316, 1,478 and 1,357, and the divider's samples 561
+   against about 820 in all; the loop bench read 1,326, 672 and 859, within
+   the spread that one deck shows from run to run, since its settling and
+   step runs, which no cut touched, are most of it. What is left is mostly
+   decks that the rows need whole: the 32 ramps of the vco bench at each
+   corner, the loop's settling and step runs, the noise bench's kick runs,
+   and the spur bench that the pump fault runs again. It stays in
+   signoff/pending (ci_cpu_time).
 
 11. Crossings of the ranges
 ---------------------------

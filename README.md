@@ -29,7 +29,7 @@ detects lock and holds the registers, and a C++ event-driven loop model
 ## 1. Results
 
 Every figure in this section comes from one run unless it says otherwise:
-the CI run of 2026-12-23, `.ci/run` on a fresh clone of commit dbdc1b5
+the CI run of 2026-12-24, `.ci/run` on a fresh clone of commit 827e89c
 alone on 8 cores, which ran `signoff run signoff/bank.toml` and `signoff
 run signoff/pll.toml` with every bench at its corners. "Schematic" means
 the hand-written cells simulated with junction areas and, in the undrawn
@@ -97,21 +97,25 @@ control logic routes in 18,388 µm² of standard cells on a 38,134 µm² die
 
 ### 1.1 CPU time
 
-The run above took 2286 s (38 minutes) of wall time and 15,066
-CPU-seconds (4.2 CPU-hours, `time` of `.ci/run`, user and system), nproc 8.
-Its benches read, in CPU-seconds a corner at tt / ss / ff: vco 905 / 897 /
-980, vco_noise 577 / 579 / 558, model 1316 / 1478 / 1357, spur 301 / 281 /
-262, loop 1555 / 838 / 886; the divider's 20 samples about 820 in all and
-the flow 575. That is above the 2.5 CPU-hours and 30 minutes that CI aims
-at (signoff/pending ci_cpu_time). The oscillator decks now carry the
-divider's buffers, which made each about 50% heavier (doc/failures.rst
-7.11 and 10.10).
+The run above took 1997 s (33 minutes) of wall time and 11,878
+CPU-seconds (3.3 CPU-hours, `time` of `.ci/run`, user and system), nproc 8.
+Its benches read, in CPU-seconds a corner at tt / ss / ff: vco 725 / 717 /
+815, vco_noise 510 / 519 / 533, model 784 / 885 / 804, spur 229 / 200 /
+217, loop 1326 / 672 / 859; the divider's 20 samples 561 in all. Against
+the run of dbdc1b5 (15,066 CPU-seconds, 38 minutes) the model bench ramps
+only the bands that the calibration enters, every deck saves only the
+vectors it reads, every bench walks to its band from band 3, the loop
+stage leaves out the lock window that its runs never read, and the
+divider's samples stop after their last measure (doc/failures.rst 10.11
+to 10.15), with every row figure the same. That is still above the 30
+minutes and 2.5 CPU-hours that CI aims at (signoff/pending ci_cpu_time).
 
 A second fresh clone of the same commit, held to 2 cores (`taskset -c
-0,1`, so that every pool was sized for 2) and run alone after the first,
-was green with the same verdicts in 8837 s (147 minutes) of wall time and
-16,679 CPU-seconds. That is over the 120 minutes that CI must keep to on 2
-cores; it stands in signoff/pending (ci_cpu_time) until the run is cut.
+0,1`, so that every pool was sized for 2), ran before it, beside a third
+clone held to the other 6 cores: both were green with the same verdicts
+and the same table. The 2-core run took 6612 s (110 minutes) of wall time
+and 12,363 CPU-seconds, within the 120 minutes that CI must keep to on 2
+cores; the 6-core run took 2558 s (43 minutes) and 13,300 CPU-seconds.
 
 ### 1.2 Runs outside CI
 
