@@ -1034,10 +1034,12 @@ def model_stage(corner):
                            "--kp", trims[mode]["kp"], "--ki", trims[mode]["ki"],
                            "--vtune-i", f"{points[mode]['vtune_i']:.6f}")
         for key, source in (("lock_time_us", reset), ("bandwidth_mhz", linear), ("peaking_db", linear),
-                            ("jitter_ps", linear)):
+                            ("jitter_ps", linear), ("crossover_mhz", linear), ("phase_margin_deg", linear),
+                            ("pole_mhz", linear)):
             if key not in source:
                 raise ngspice.Failure(f"pll_model printed no {key} in {mode} mode")
             figures[f"{mode}_{key}"] = source[key]
+        figures[f"{mode}_pole_over_crossover"] = linear["pole_mhz"] / linear["crossover_mhz"]
         figures[f"{mode}_band"] = points[mode]["band"]
         figures[f"{mode}_tabled_bands"] = len(tables[mode])
         figures[f"{mode}_kp"] = trims[mode]["kp"]

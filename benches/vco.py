@@ -13,12 +13,12 @@ direct current flows through the bias resistor. The curve is then
 interpolated onto the 0.1 V grid. The proportional curve is taken the same
 way on vtune_p.
 
-A ramp still reads low against held levels: in band 5 at tt_27C_1v80 it gave
-3.4, 8.6 and 5.4 MHz less than a settled run at 0.5, 0.84 and 1.2 V, and half
-that at half the ramp rate. The integral varactor's displacement current moves
-the ladder taps that bias the proportional varactors by about 20 mV, which the
-equivalent voltage does not see. A bench that needs the lock point to a few
-MHz holds each level instead (oscillator_deck).
+A ramp still reads low against held levels. On the cells before the varactor
+taps were filtered, band 5 at tt_27C_1v80 gave 3.4, 8.6 and 5.4 MHz less than
+a settled run at 0.5, 0.84 and 1.2 V, and half that at half the ramp rate,
+because the integral varactor's displacement current moved the taps of the
+proportional varactors. A bench that needs the lock point to a few MHz holds
+each level instead (oscillator_deck).
 
 Both modes are probed in the dual-tank band nearest 4 GHz with both tuning
 inputs at vcm, and the figures that compare the modes refuse two probes of
@@ -118,7 +118,7 @@ PEAK_WINDOW  = (0.85, 1.15)   # of f0 or 2 f0, where no common-mode peak may lie
 # ----------------------------------------------------------------------------
 # Xv is cells/vco.sp and Xdiv the divider that loads it. Each varactor is
 # named by its gate node, its well and the node that biases its gate.
-INTEGRAL     = ("xv.xcore.vi1", "xv.xcore.wi", "xv.xcore.vbmid")
+INTEGRAL     = ("xv.xcore.vi1", "xv.xcore.wi", "xv.xcore.vbi")
 PROPORTIONAL = ("xv.xcore.vp11", "xv.xcore.wp", "xv.xcore.vbmid")
 TANK_CELLS   = [("xv.xcore", "vco_core"), ("xv.xbank", "bank")]
 PROBE_NETS   = {"d1": "v(d1)", "d2": "v(d2)", "g1": "v(xv.g1)", "g2": "v(xv.g2)", "itank": "i(Vitank)"}
@@ -149,9 +149,16 @@ KICK_V        = 0.06
 
 TIE = "X{name} vss vss vdd vdd {hi} {lo} sky130_fd_sc_hd__conb_1"
 
+# The trim reads the proportional chord over vcm +- 0.4 V, and the loop sees
+# the local gain at vcm. The bias scales the pump unit by this ratio of chord
+# to local gain (cells/bias.sp, reference divider), so the trimmed loop gain
+# holds on the local gain, and the trim's error is the chord's departure from
+# it.
+CHORD_RATIO = 0.885
+
 # Varactor gate taps of the core's ladder as fractions of vdd
-LADDER = {"vbhi": 0.78, "vbmid": 0.6, "vblo": 0.42}
-VARACTOR_TAPS = {"vi": "vbmid", "vp0": "vblo", "vp1": "vbmid", "vp2": "vbhi"}
+LADDER = {"vbhi": 0.78, "vbmid": 0.6, "vblo": 0.42, "vbi": 0.6}
+VARACTOR_TAPS = {"vi": "vbi", "vp0": "vblo", "vp1": "vbmid", "vp2": "vbhi"}
 
 
 # ----------------------------------------------------------------------------
@@ -886,7 +893,9 @@ def run_band(corner, mode, band, which="i", levels=GRID, extra_load=None, tag="v
     _, values = simulate(corner, name, text, minutes=20, expect=expect)
     points = window_points(values, count)
     frequency, gain = curve(points, levels, f"{name}")
-    result = {"f": frequency, "gain": gain, "points": points, "cpu_s": values["ngspice_cpu_s"]}
+    result = {"f": frequency, "gain": gain, "points": points, "cpu_s": values["ngspice_cpu_s"],
+              "swing": min(window_swing(values[f"d_sin{k}"], values[f"d_cos{k}"], values[f"tb{k}"] - values[f"ta{k}"])
+                           for k in range(count))}
     if pairs:
         result["thick"] = peak(values, "hv", len(pairs["thick"]))
         result["thin"] = peak(values, "lv", len(pairs["thin"]))
@@ -971,6 +980,7 @@ def mode_figures(mode, sweeps, probe_result, near, chord, local, evens):
         f"{mode}_kvp_chord_mhz_v": chord / 1e6,
         f"{mode}_kvp_local_mhz_v": local / 1e6,
         f"{mode}_kvp_chord_error_pct": 100 * (chord / local - 1),
+        f"{mode}_kvp_trim_error_pct": 100 * (chord / (CHORD_RATIO * local) - 1),
         f"{mode}_probe_f_ghz": probe_result["f"] / 1e9,
         f"{mode}_drain_fundamental_v": probe_result["swing"],
         f"{mode}_settle_pct": 100 * probe_result["settle"],
@@ -989,6 +999,10 @@ def mode_figures(mode, sweeps, probe_result, near, chord, local, evens):
         f"{mode}_peak_thick_v": max(sweeps[band]["thick"] for band in range(16)),
         f"{mode}_peak_thin_v": max(sweeps[band]["thin"] for band in range(16)),
     }
+    # start-up at both ends of the bank: the least drain fundamental along the ramp
+    for band in (0, 15):
+        if "swing" in sweeps[band]:
+            figures[f"{mode}_b{band}_swing_min_v"] = sweeps[band]["swing"]
     if probe_result["band"] in evens:
         figures[f"{mode}_even_over_2f0"] = evens[probe_result["band"]]
     if len(evens) == 16:
@@ -998,8 +1012,10 @@ def mode_figures(mode, sweeps, probe_result, near, chord, local, evens):
 
 
 def combined_figures(figures, vdd):
-    """Peak terminal voltages over their ratings, across the modes."""
+    """Peak terminal voltages over their ratings, the least k_vi and the worst trim error, across the modes."""
     return {
+        "kvi_min_mhz_v": min(figures[f"{m}_kvi_min_span_mhz"] / (GRID[-1] - GRID[0]) for m in MODES),
+        "kvp_trim_error_max_pct": max(abs(figures[f"{m}_kvp_trim_error_pct"]) for m in MODES),
         "peak_thick_over_rating": rating_ratio([figures[f"{m}_peak_thick_v"] for m in MODES], RATING_THICK_V),
         "peak_thin_over_rating": rating_ratio([figures[f"{m}_peak_thin_v"] for m in MODES], vdd),
         "rating_thick_v": RATING_THICK_V,

@@ -6,10 +6,10 @@
 * the odd mode sees one half per side and so does the even mode.
 
 .subckt coil_p a b ct vss
-Ra   a    xa   4.935    $ differential Q 10.0 at 4 GHz with the substrate branch
-La   xa   ct   2n
-Lb   ct   xb   2n
-Rb   xb   b    4.935
+Ra   a    xa   4.555    $ differential Q 10.0 at 4 GHz with the substrate branch
+La   xa   ct   1.846n   $ with coil_s at the same scale, bands from 3.63 to 4.32 GHz at tt
+Lb   ct   xb   1.846n
+Rb   xb   b    4.555
 
 * substrate
 Coa  a    sa   8f

@@ -6,10 +6,10 @@
 * the odd mode sees one half per side and so does the even mode.
 
 .subckt coil_s a b ct vss
-Ra   a    xa   3.178    $ differential Q 10.0 at 4 GHz with the substrate branch
-La   xa   ct   1.27234n
-Lb   ct   xb   1.27234n
-Rb   xb   b    3.178
+Ra   a    xa   2.933    $ differential Q 10.0 at 4 GHz with the substrate branch
+La   xa   ct   1.17437n   $ 0.636 of coil_p, which holds the gate gain
+Lb   ct   xb   1.17437n
+Rb   xb   b    2.933
 
 * substrate
 Coa  a    sa   5.1f

@@ -1,12 +1,13 @@
 * ----------------------------------------------------------------------------
 * lpf.sp               Dual-path loop filter with preset switches
 * ----------------------------------------------------------------------------
-* The proportional node carries R_p and C_p in parallel to vcm, and the
-* integral node carries C_i to ground. Transmission gates, decoded from the
-* two preset fields by kit gates, force either node to one of three ladder
-* voltages. A transmission gate in series with R_p opens while preset_p is
-* asserted, so the ladder charges C_p alone and the proportional preset holds
-* exactly the ladder voltage with no current through R_p.
+* The proportional node carries R_p to vcm, and the varactor load on it acts
+* as C_p. The integral node carries C_i to ground. Transmission gates, decoded
+* from the two preset fields by kit gates, force either node to one of three
+* ladder voltages. A transmission gate in series with R_p opens while
+* preset_p is asserted, so the ladder charges vtune_p alone and the
+* proportional preset holds exactly the ladder voltage with no current
+* through R_p.
 
 .subckt lpf vtune_p vtune_i vcm preset_p0 preset_p1 preset_i0 preset_i1 v_lo v_mid v_hi vp_lo vp_hi vdd vss
 
@@ -17,10 +18,10 @@ Xrp       rp_mid vcm vss sky130_fd_pr__res_high_po w=0.35 l=9.4        $ 10.3 ko
 Xrp_tgn   vtune_p p_run rp_mid vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ about 0.4 kohm at tt
 Xrp_tgp   vtune_p p_run_n rp_mid vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58     $ small, vtune_p sits near vcm
 
-* C_p is sized for 0.58 pF at vtune_p together with the pump output, the
-* switches and a proportional varactor load of 0.10 pF, which is assumed until
-* the oscillator bench reports its value.
-Xcp       vtune_p vcm sky130_fd_pr__cap_mim_m3_1 w=13.8 l=13.8         $ 0.39 pF
+* No C_p is drawn. The proportional varactors load vtune_p with 0.66 to
+* 1.15 pF (loop bench, ss to ff), more than the 0.58 pF that puts the third
+* pole at 8 fc with R_p, so their own capacitance with the pump output and
+* the switches is the pole's capacitor.
 
 * ----------------------------------------------------------------------------
 * Integral path

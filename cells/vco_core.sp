@@ -52,12 +52,12 @@ XRgct       gct     vg_osc  vss  sky130_fd_pr__res_high_po w=0.7 l=2.19   $ 1.5 
 * ----------------------------------------------------------------------------
 * Integral varactor
 * ----------------------------------------------------------------------------
-XCci1       g1      vi1     sky130_fd_pr__cap_mim_m3_1 w=20.5 l=20.5   $ k_vi of 110 MHz/V at ff_n40C_1v89 within vdd
-XCci2       g2      vi2     sky130_fd_pr__cap_mim_m3_1 w=20.5 l=20.5
-XVi1        vi1     wi      vss  sky130_fd_pr__cap_var_lvt w=3 l=0.3 vm=95   $ short units for Q, vm sets the count
-XVi2        vi2     wi      vss  sky130_fd_pr__cap_var_lvt w=3 l=0.3 vm=95
-XRbi1       vi1     vbmid   vss  sky130_fd_pr__res_high_po w=0.7 l=2.95   $ gate bias, about 2 kohm for its noise
-XRbi2       vi2     vbmid   vss  sky130_fd_pr__res_high_po w=0.7 l=2.95
+XCci1       g1      vi1     sky130_fd_pr__cap_mim_m3_1 w=21.76 l=21.76   $ scaled with the varactor, same divider ratio
+XCci2       g2      vi2     sky130_fd_pr__cap_mim_m3_1 w=21.76 l=21.76
+XVi1        vi1     wi      vss  sky130_fd_pr__cap_var_lvt w=3 l=0.3 vm=107   $ short units for Q; span for a tt range of 1.19
+XVi2        vi2     wi      vss  sky130_fd_pr__cap_var_lvt w=3 l=0.3 vm=107
+XRbi1       vi1     vbi     vss  sky130_fd_pr__res_high_po w=1.58 l=2.95   $ gate bias, about 1 kohm for its noise
+XRbi2       vi2     vbi     vss  sky130_fd_pr__res_high_po w=1.58 l=2.95
 
 * ----------------------------------------------------------------------------
 * Proportional varactor p0
@@ -66,8 +66,8 @@ XCcp01      g1      vp01    sky130_fd_pr__cap_mim_m3_1 w=14.5 l=14.5   $ k_vp ne
 XCcp02      g2      vp02    sky130_fd_pr__cap_mim_m3_1 w=14.5 l=14.5
 XVp01       vp01    wp      vss  sky130_fd_pr__cap_var_lvt w=3 l=0.3 vm=31
 XVp02       vp02    wp      vss  sky130_fd_pr__cap_var_lvt w=3 l=0.3 vm=31
-XRbp01      vp01    vblo    vss  sky130_fd_pr__res_high_po w=0.35 l=2.95
-XRbp02      vp02    vblo    vss  sky130_fd_pr__res_high_po w=0.35 l=2.95
+XRbp01      vp01    vblo    vss  sky130_fd_pr__res_high_po w=0.7 l=2.95   $ gate bias, about 1.7 kohm for its noise
+XRbp02      vp02    vblo    vss  sky130_fd_pr__res_high_po w=0.7 l=2.95
 
 * ----------------------------------------------------------------------------
 * Proportional varactor p1
@@ -76,8 +76,8 @@ XCcp11      g1      vp11    sky130_fd_pr__cap_mim_m3_1 w=14.5 l=14.5
 XCcp12      g2      vp12    sky130_fd_pr__cap_mim_m3_1 w=14.5 l=14.5
 XVp11       vp11    wp      vss  sky130_fd_pr__cap_var_lvt w=3 l=0.3 vm=31
 XVp12       vp12    wp      vss  sky130_fd_pr__cap_var_lvt w=3 l=0.3 vm=31
-XRbp11      vp11    vbmid   vss  sky130_fd_pr__res_high_po w=0.35 l=2.95
-XRbp12      vp12    vbmid   vss  sky130_fd_pr__res_high_po w=0.35 l=2.95
+XRbp11      vp11    vbmid   vss  sky130_fd_pr__res_high_po w=0.7 l=2.95
+XRbp12      vp12    vbmid   vss  sky130_fd_pr__res_high_po w=0.7 l=2.95
 
 * ----------------------------------------------------------------------------
 * Proportional varactor p2
@@ -86,28 +86,37 @@ XCcp21      g1      vp21    sky130_fd_pr__cap_mim_m3_1 w=14.5 l=14.5
 XCcp22      g2      vp22    sky130_fd_pr__cap_mim_m3_1 w=14.5 l=14.5
 XVp21       vp21    wp      vss  sky130_fd_pr__cap_var_lvt w=3 l=0.3 vm=31
 XVp22       vp22    wp      vss  sky130_fd_pr__cap_var_lvt w=3 l=0.3 vm=31
-XRbp21      vp21    vbhi    vss  sky130_fd_pr__res_high_po w=0.35 l=2.95
-XRbp22      vp22    vbhi    vss  sky130_fd_pr__res_high_po w=0.35 l=2.95
+XRbp21      vp21    vbhi    vss  sky130_fd_pr__res_high_po w=0.7 l=2.95
+XRbp22      vp22    vbhi    vss  sky130_fd_pr__res_high_po w=0.7 l=2.95
 
 * ----------------------------------------------------------------------------
 * Well feeds
 * ----------------------------------------------------------------------------
-XRwi        vtune_i wi      vss  sky130_fd_pr__res_high_po w=0.7 l=0.94   $ well feed, about 1 kohm for its noise
-XRwp        vtune_p wp      vss  sky130_fd_pr__res_high_po w=0.7 l=0.94
+XRwi        vtune_i wi      vss  sky130_fd_pr__res_high_po w=15 l=1.06    $ well feed, 50 ohm for its noise; the well is an odd-mode ground
+XRwp        vtune_p wp      vss  sky130_fd_pr__res_high_po w=15 l=1.06
 
 * ----------------------------------------------------------------------------
 * Varactor gate bias ladder
 * ----------------------------------------------------------------------------
-XRl_vbhi    vdd     vbhi    vss  sky130_fd_pr__res_high_po w=2.12 l=1.638   $ vbhi at 0.78 vdd, 0.9 mA ladder
-XRl_vbmid   vbhi    vbmid   vss  sky130_fd_pr__res_high_po w=2.12 l=1.108   $ vbmid at 0.6 vdd
-XRl_vblo    vbmid   vblo    vss  sky130_fd_pr__res_high_po w=2.12 l=1.108   $ vblo at 0.42 vdd
-XRl_vss     vblo    vss     vss  sky130_fd_pr__res_high_po w=2.12 l=4.249   $ every tap under 0.5 kohm, for its noise
-XCl_vbhi_0  vbhi    vss     sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21   $ decoupling
-XCl_vbhi_1  vbhi    vss     sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-XCl_vbmid_0 vbmid   vss     sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21   $ decoupling
-XCl_vbmid_1 vbmid   vss     sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-XCl_vblo_0  vblo    vss     sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21   $ decoupling
-XCl_vblo_1  vblo    vss     sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+* No current flows into a varactor gate, so every tap reaches its varactors
+* through an RC filter whose corner lies near 10 kHz, and the ladder itself
+* runs at 20 uA. The filters settle within 0.2 ms of vdd. The integral gates
+* carry the largest FM gain and have a filter of their own, so the integral
+* ramp's displacement current never moves the proportional taps.
+XRl_top     vdd     lhi     vss  sky130_fd_pr__res_high_po w=0.35 l=21.44   $ lhi at 0.78 vdd, 20 uA ladder
+XRl_hi      lhi     lmid    vss  sky130_fd_pr__res_high_po w=0.35 l=17.38   $ lmid at 0.6 vdd
+XRl_lo      lmid    llo     vss  sky130_fd_pr__res_high_po w=0.35 l=17.38   $ llo at 0.42 vdd
+XRl_bot     llo     vss     vss  sky130_fd_pr__res_high_po w=0.35 l=41.76
+
+* tap filters
+XRl_vbhi    lhi     vbhi    vss  sky130_fd_pr__res_high_po w=0.35 l=1000   $ 0.9 Mohm
+XRl_vbmid   lmid    vbmid   vss  sky130_fd_pr__res_high_po w=0.35 l=1000
+XRl_vblo    llo     vblo    vss  sky130_fd_pr__res_high_po w=0.35 l=1000
+XRl_vbi     lmid    vbi     vss  sky130_fd_pr__res_high_po w=0.35 l=1000
+XCl_vbhi    vbhi    vss     sky130_fd_pr__cap_mim_m3_1 w=71 l=71     $ 10 pF, about 0.3 kohm of noise at 1 MHz
+XCl_vbmid   vbmid   vss     sky130_fd_pr__cap_mim_m3_1 w=71 l=71
+XCl_vblo    vblo    vss     sky130_fd_pr__cap_mim_m3_1 w=71 l=71
+XCl_vbi     vbi     vss     sky130_fd_pr__cap_mim_m3_1 w=100 l=100   $ 20 pF, 63 ohm of noise at 1 MHz
 
 * ----------------------------------------------------------------------------
 * Wire estimates
@@ -125,6 +134,10 @@ Cw_wp        wp       vss  2f
 Cw_vbhi      vbhi     vss  2f
 Cw_vbmid     vbmid    vss  2f
 Cw_vblo      vblo     vss  2f
+Cw_vbi       vbi      vss  2f
+Cw_lhi       lhi      vss  2f
+Cw_lmid      lmid     vss  2f
+Cw_llo       llo      vss  2f
 Cw_cts       cts      vss  2f
 Cw_gct       gct      vss  2f
 .ends vco_core

@@ -30,7 +30,7 @@ The block diagram below shows the signal path.
 
 .. code-block:: text
 
-    ref 125M -> pfd (late, early) -+-> cp_prop -> R_p || C_p to vcm -> vtune_p -+
+    ref 125M -> pfd (late, early) -+-> cp_prop -> R_p to vcm --------> vtune_p -+
                                    +-> cp_int --> C_i ----------------> vtune_i -+
                                                                                  v
                       band[3:0], mode ------------> vco (coil_p, coil_s, vco_core, bank)
@@ -76,7 +76,7 @@ section 4.
      - 0 to vdd
    * - kp[5:0], ki[4:0]
      - input
-     - proportional pump in 6.25 µA units, integral pump in 1.25 µA units
+     - proportional pump in 5.53 µA units, integral pump in 1.11 µA units (tt)
      - 0 to vdd
    * - preset_p[1:0], preset_i[1:0]
      - input
@@ -290,8 +290,9 @@ The blocks below make up the top level.
      - Topology
      - Bench
    * - bias
-     - beta multiplier with start-up, V/R pump reference, tank source with a
-       2 MΩ filter and settle switch, preset ladder
+     - beta multiplier with start-up, V/R pump reference, V/R tank reference
+       feeding the tank source and the gate-bias replica, each with a 2 MΩ
+       filter and settle switch, preset ladders
      - model bench (start-up, presets)
    * - pfd
      - NAND tri-state with reset delay, late and early samplers
@@ -301,11 +302,12 @@ The blocks below make up the top level.
        folded-cascode dump buffer, 6-bit and 5-bit codes
      - model bench (pump tables, mismatch, noise)
    * - lpf
-     - R_p and C_p to vcm, C_i, preset transmission gates
+     - R_p to vcm with the varactor load as C_p, C_i, preset transmission
+       gates
      - model bench (filter, presets)
    * - vco
      - dual-tank core: nfet_g5v0d10v5 pair (W 200 µm) at 10 mA, drain coil
-       2 nH and gate coil 1.27 nH a side of differential Q 10, floating Cp,
+       1.85 nH and gate coil 1.17 nH a side of differential Q 10, floating Cp,
        4-bit bank and Cp mode switch in nfet_g5v0d10v5 (drawn, section 7.2),
        a drain centre-tap switch that removes the even mode in fallback,
        thin-oxide varactors on the gates behind MIM dividers

@@ -197,10 +197,10 @@ cells, the waveforms that the vco bench saved at tt_27C_1v80 in both modes,
 the noise of vco_noise by source, and a fresh-clone CI run. A separate sweep
 of about fifteen oscillator cores tested whether the clipping rows can be met,
 and one reviewer who had only the specification, the limits and the revised
-plan read the revision. DR-19, DR-22, DR-24 to DR-28, DR-31 and DR-32 belong
-to the revision that follows this one (tank current, range at the crossings,
-tuning path, loop repairs), and each stands in signoff/pending until it is
-done.
+plan read the revision. DR-19, DR-22, DR-24 to DR-28, DR-31 and DR-32 were
+taken up by the revision that followed (tank current, range at the
+crossings, tuning path, loop repairs). Their fixes are given below, and
+what they left short stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -233,10 +233,12 @@ done.
    * - DR-19
      - The tuning path, not the core, sets the phase noise at tt.
      - major
-     - Following revision: lower resistances, filtering or a lower k_vp with
-       a finer trim count.
+     - Well feeds of 50 Ω, every varactor tap filtered through 0.9 MΩ and
+       10 to 20 pF, gate bias resistors halved (doc/failures.rst 2.21);
+       k_vp kept near 200 MHz/V.
      - vco_noise prints the core and tuning-path sums in both modes at every
-       corner; signoff/pending tuning_path_noise.
+       corner; the shortfall against 3 dB stands in signoff/pending
+       tuning_path_noise.
    * - DR-20
      - The gate leads its driving drain by about 40°, so the oscillation sits
        off the drain tank's peak.
@@ -262,9 +264,11 @@ done.
      - The tank current spreads from 5.3 to 12.1 mA over the crossings while
        the gate bias follows another reference.
      - major
-     - Following revision: tank current and replica from one reference,
-       within ±20%.
-     - signoff/pending crossing_tank_current.
+     - Tank current and replica from one V/R reference of its own in the
+       bias cell (doc/failures.rst 5.9 to 5.11).
+     - vco bench tank current at every corner; make crossings records the
+       tank current and the start-up swing of bands 0 and 15 in both modes
+       (doc/corners.rst).
    * - DR-23
      - The out_of_reach records were sentences, so signoff reported "there
        is no file" for each in every run.
@@ -274,22 +278,23 @@ done.
    * - DR-24
      - A lower k_vp breaks the gain trim unless the count gets finer.
      - critical
-     - Following revision: k_vp stays near 200 MHz/V unless the trim count
-       gets finer.
-     - signoff/pending tuning_path_noise.
+     - k_vp stays near 200 MHz/V, so the count is not made finer.
+     - Loop and spur benches print the trim's count difference at every
+       corner.
    * - DR-25
      - The range misses the crossings at the top with fast devices and high
        passives.
      - major
-     - Following revision: tt range from 3.63 GHz or less to 4.30 GHz or
-       more.
-     - signoff/pending crossing_range_high.
+     - Coils scaled by 0.923 and the integral varactor grown from 95 to 107
+       units (doc/failures.rst 2.22).
+     - Range rows of the vco bench at every corner; make crossings
+       (doc/corners.rst).
    * - DR-26
      - More gate swing shrinks k_vi below its floor at ff.
      - major
-     - Following revision: freed capacitance goes to the integral varactor;
-       least k_vi at least 110 MHz/V as a row.
-     - signoff/pending kvi_floor.
+     - The integral varactor grew with the range; the least k_vi over the
+       bands and modes is held as a row.
+     - Row vco_kvi_floor at every corner (vco bench).
    * - DR-27
      - 11 mA of tank current does not fit 33 mW.
      - minor
@@ -298,8 +303,8 @@ done.
    * - DR-28
      - A 1 ns settling step drives vtune_p out of range once R_p grows.
      - minor
-     - Following revision: a 250 ps step if k_vp is lowered.
-     - signoff/pending tuning_path_noise.
+     - k_vp was not lowered, so the settling run keeps its 1 ns step.
+     - Loop bench settling run at every corner.
    * - DR-29
      - The coils were Q 12, not the specified Q 10.
      - critical
@@ -317,13 +322,17 @@ done.
    * - DR-31
      - C_p omits the varactor load, so the third pole sits near 3.8·fc.
      - minor
-     - Following revision: C_p sized with the measured load.
-     - signoff/pending loop_pole.
+     - No C_p is drawn, since the measured load alone exceeds the plan's
+       0.58 pF (doc/failures.rst 4.18).
+     - Model bench figures pole_mhz, pole_over_crossover and
+       phase_margin_deg in both modes at every corner; the shortfall
+       against 8·fc stands in signoff/pending loop_pole.
    * - DR-32
      - The chord gain of the proportional varactor misses its 5% bound.
      - minor
-     - Following revision: linearise, or trim on the gain the loop sees.
-     - signoff/pending kvp_chord.
+     - The pump reference is scaled by the chord-to-local ratio of 0.885,
+       so the trim works on the gain the loop sees (doc/failures.rst 2.20).
+     - Row vco_kvp_trim at every corner (vco bench).
    * - DR-33
      - vco_noise could judge a band that the loop does not use.
      - minor

@@ -217,6 +217,49 @@ closed loop; section 9 covers the drawn bank, its DRC, LVS and extraction.
    µS over the corners, extracted bank), and the dual-tank even mode holds
    at 0.985 to 1.045 of 2·f0 in the band nearest 4 GHz.
 
+2.20 Chord gain that tap spacing does not linearise
+   The proportional chord over vcm ± 0.4 V read 12.5% under the local gain
+   at vcm in band 2 at tt (schematic oscillator, extracted bank). Spreading
+   the three taps from 0.32 V to 0.36, 0.40 and 0.43 V apart moved it only
+   to 12.8, 12.4 and 10.5% under. The gate swing reaches each varactor
+   through its MIM divider at about 0.5 V, which smears every pair's C-V
+   over about ±0.7 V, wider than the tap spacing. A smaller divider ratio
+   (MIM 10 µm, 62 units a varactor) read 4.8% under, but k_vp fell to
+   117 MHz/V and the varactor load on vtune_p doubled. The trim now works on
+   the gain that the loop sees: the chord reads 0.86 to 0.90 of the local
+   gain over the corners, so the pump reference is scaled by 0.885
+   (cells/bias.sp), and row vco_kvp_trim holds the chord over 0.885 times
+   the local gain within 5%.
+
+2.21 Tuning path above the core
+   At tt the varactor gate bias (−121.7 dBc/Hz), the bias ladder (−121.8)
+   and the well feeds (−122.4) summed 5 to 7 dB above the core's sources.
+   The integral varactor carries the largest FM gain (about 118 MHz/V a
+   gate), so its 1.9 kΩ gate resistors and the ladder tap they share set
+   most of it. The well feeds are now 50 Ω, since the well of a floating
+   pair is a ground for the odd mode. Each ladder tap reaches its varactors
+   through 0.9 MΩ and 10 or 20 pF, because no current flows into a varactor
+   gate, and the ladder itself runs at 20 µA instead of 0.9 mA. The gate
+   bias resistors are halved. The vco_noise bench then reads the tuning path
+   3.0 dB under the core at tt and 3.1 dB under at ss_105C_1v71 in
+   dual-tank mode (schematic oscillator, extracted bank, single bench runs).
+   Halving the gate resistors costs swing: the drain fundamental fell from
+   2.12 to 1.77 V at tt and from 1.63 to 1.09 V at ss_105C_1v71, where the
+   tank current is now 8.7 mA (5.10), the gate lead rose from 18 to 22°, and the drain
+   no longer clips at ss_105C_1v71. The phase noise at 1 MHz still improved,
+   from −116.1 to −117.9 dBc/Hz at tt and from −115.0 to −116.7 at
+   ss_105C_1v71.
+
+2.22 Range re-centred for the crossings
+   The tt bands ran from 3.508 to 4.157 GHz (ratio 1.185), and the
+   crossings move the ends by up to 6.9% against tt. Both coils are scaled
+   by 0.923 with their series resistance, so each keeps Q 10.0 at 4 GHz
+   and the gate gain and the even mode keep their ratios, and the integral
+   varactor grows from 95 to 107 units with its MIM, so the span grows and
+   the divider ratio holds. The tt bands run from 3.626 to 4.321 GHz (ratio
+   1.192), and the least k_vi over the bands is 125 MHz/V at ff_n40C_1v89
+   (vco bench, extracted bank).
+
 3. Dividers and buffers
 -----------------------
 
@@ -387,6 +430,28 @@ closed loop; section 9 covers the drawn bank, its DRC, LVS and extraction.
    a ripple of 39.7 mV and -34.9 dBc at ss_105C_1v71, against the -40 dBc
    of the row spur_bench.
 
+4.18 Third pole below its place
+   C_p (0.39 pF) was sized for 0.1 pF of varactor load, while the
+   proportional varactors load vtune_p with 0.66 to 1.15 pF, so the pole
+   sat near 3.8 times the crossover and the phase margin at 66 to 69°. No
+   C_p is drawn now, and the varactor load is the pole's capacitor. The
+   model bench at tt reads the pole at 15.9 MHz, 6.2 times the 2.58 MHz
+   crossover, with a phase margin of 72°. The plan's 8 times needs R_p
+   lower and the pump unit higher in the same ratio, which this revision
+   does not do. The detector and pump benches model the varactor loads as
+   MIMs of the measured 0.88 and 0.85 pF instead of 0.17 and 0.34 pF.
+
+4.19 Static phase offset near its budget at ss
+   The settled loop at ss_105C_1v71 locks with a mean phase error of
+   11.5 ps against the 12 ps of row phase_offset (6.2 ps on the cells
+   before this revision). The loop bench books about 28 nA of charge on
+   vtune_i beyond the pump tables in band 6, which the integral pump (Ki 24,
+   27 µA) must balance with about 9 ps of phase. Neither of this revision's
+   loop changes moved it: with the pump reference back at 0.149 vdd the
+   offset read 11.45 ps, and with C_p back in the filter 10.53 ps (loop
+   bench, ss_105C_1v71, single runs). The larger integral varactor and the
+   band now chosen carry the leak.
+
 5. Bias
 -------
 
@@ -443,6 +508,32 @@ closed loop; section 9 covers the drawn bank, its DRC, LVS and extraction.
    carries 3 to 5.5 µA and kicks the core within 10 ns. With 5.7 the pump
    reference settles in 0.126 to 0.220 µs over the sign-off corners and the
    crossings, and no DC level of the cell moved in its sixth digit.
+
+5.9 Tank reference follower out of headroom
+   The first tank reference sank its follower current straight into the
+   tank mirror's diode, Xtank_dio. At ss_n40C_1v71 that diode needs about
+   1.48 V of Vsg, so tank_gate sat at 0.23 V, the follower went into
+   triode and the forced node stayed at 0.220 V against a reference of
+   0.255 V. The follower now feeds a diode of long PMOS fingers (1.30 V at
+   that corner), whose copies drive the replica and an NMOS turnaround into
+   Xtank_dio.
+
+5.10 Tank current spread of a long forced resistor
+   With four R_p-sized copies (w = 0.35 µm, l = 9.8 µm) as the forced
+   resistor, the tank current at rest read +19.4% of tt at ff_n40C_1v89,
+   where low passives, -40 °C and 1.89 V all raise VDD/R. The body of
+   res_high_po spreads about 14% and has a temperature coefficient of
+   +514 ppm/K, while the contact heads spread 12.5% with none. Two short
+   segments (l = 0.52 µm), about half head resistance, bring the same
+   corner to +17.2% and ss_105C_1v71 from -15.4% to -13.8% (schematic).
+
+5.11 Temperature coefficient of res_xhigh_po not simulated
+   A res_xhigh_po segment in the tank reference divider was meant to give
+   the divider ratio a positive temperature coefficient. The kit models its
+   body as a voltage-dependent resistor expression, and in ngspice its
+   resistance did not move between -40 °C and 105 °C (88.5 kΩ at
+   ss_n40C_1v71 and ss_105C_1v71), so the model gives no such coefficient
+   to design with. The divider is all res_high_po.
 
 6. Benches
 ----------

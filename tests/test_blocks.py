@@ -278,11 +278,12 @@ class FilterDeck(unittest.TestCase):
             finally:
                 os.environ.clear()
                 os.environ.update(saved)
-        # R_p is 10.7 kohm with its switch, C_i four 1 pF units, C_p 0.39 pF with the pump outputs
+        # R_p is 10.7 kohm with its switch and C_i four 1 pF units; with no C_p drawn, the pump
+        # outputs and the switches leave about 0.1 pF on vtune_p
         self.assertAlmostEqual(values["r_p"] / 10.7e3, 1.0, delta=0.08)
         self.assertAlmostEqual(values["c_i"] / 4.0e-12, 1.0, delta=0.08)
-        self.assertGreater(values["c_p"], 0.39e-12)
-        self.assertLess(values["c_p"], 0.6e-12)
+        self.assertGreater(values["c_p"], 0.07e-12)
+        self.assertLess(values["c_p"], 0.14e-12)
 
 
 if __name__ == "__main__":

@@ -262,6 +262,30 @@ class ModeFigures(unittest.TestCase):
         self.assertAlmostEqual(figures["dual_kvp_chord_error_pct"], -5.0, places=6)
         self.assertNotIn("dual_even_over_2f0_min", figures)
 
+    def test_start_swing_of_the_end_bands(self):
+        bands = sweeps()
+        bands[0]["swing"], bands[15]["swing"] = 1.2, 0.4
+        figures = self.figures(bands)
+        self.assertEqual(figures["dual_b0_swing_min_v"], 1.2)
+        self.assertEqual(figures["dual_b15_swing_min_v"], 0.4)
+        self.assertNotIn("dual_b0_swing_min_v", self.figures(sweeps()))
+
+    def test_trim_error_against_the_chord_ratio(self):
+        local = 300e6
+        figures = vco.mode_figures("dual", sweeps(), PROBE, 7, vco.CHORD_RATIO * local, local, {7: 1.0})
+        self.assertAlmostEqual(figures["dual_kvp_trim_error_pct"], 0.0, places=9)
+        figures = vco.mode_figures("dual", sweeps(), PROBE, 7, vco.CHORD_RATIO * local * 1.05, local, {7: 1.0})
+        self.assertAlmostEqual(figures["dual_kvp_trim_error_pct"], 5.0, places=6)
+
+    def test_least_span_of_the_bands(self):
+        low = [4.4e9 - 60e6 * band for band in range(16)]
+        spans = [150e6] * 16
+        spans[11] = 95e6
+        bands = {b: {"f": [low[b] + spans[b] * k / 10 for k in range(11)], "gain": [2.0] * 11, "thick": 3.0,
+                     "thin": 1.5} for b in range(16)}
+        figures = vco.mode_figures("dual", bands, PROBE, 7, 300e6, 290e6, {})
+        self.assertAlmostEqual(figures["dual_kvi_min_span_mhz"], 95.0, places=6)
+
     def test_even_mode_of_the_probed_band(self):
         # fallback is probed in the dual-tank band, which need not be its own nearest
         figures = vco.mode_figures("fallback", sweeps(), PROBE | {"band": 5}, 7, 300e6, 290e6, {5: 1.02})
@@ -277,10 +301,26 @@ class ModeFigures(unittest.TestCase):
 class CombinedFigures(unittest.TestCase):
     base = {"dual_peak_thick_v": 4.4, "fallback_peak_thick_v": 3.3, "dual_peak_thin_v": 1.5, "fallback_peak_thin_v": 1.9}
 
+    base |= {"dual_kvi_min_span_mhz": 130.0, "fallback_kvi_min_span_mhz": 140.0,
+             "dual_kvp_trim_error_pct": -4.0, "fallback_kvp_trim_error_pct": 3.0}
+
     def test_known_ratios(self):
         figures = vco.combined_figures(self.base, 1.89)
         self.assertAlmostEqual(figures["peak_thick_over_rating"], 0.8, places=12)
         self.assertAlmostEqual(figures["peak_thin_over_rating"], 1.9 / 1.89, places=12)
+
+    def test_least_kvi_and_worst_trim_error_in_either_order(self):
+        swapped = self.base | {"dual_kvi_min_span_mhz": 140.0, "fallback_kvi_min_span_mhz": 130.0,
+                               "dual_kvp_trim_error_pct": 3.0, "fallback_kvp_trim_error_pct": -4.0}
+        for figures in (vco.combined_figures(self.base, 1.8), vco.combined_figures(swapped, 1.8)):
+            self.assertAlmostEqual(figures["kvi_min_mhz_v"], 130.0, places=9)
+            self.assertAlmostEqual(figures["kvp_trim_error_max_pct"], 4.0, places=9)
+
+    def test_missing_mode_fails(self):
+        base = dict(self.base)
+        del base["fallback_kvi_min_span_mhz"]
+        with self.assertRaises(KeyError):
+            vco.combined_figures(base, 1.8)
 
 
 class NodeSets(unittest.TestCase):

@@ -15,7 +15,7 @@ detects lock and holds the registers, and a C++ event-driven loop model
 (model/) clocks that logic around the blocks' measured figures.
 
 ```
- ref 125M ─► pfd (late, early) ─┬─► cp_prop ─► R_p ‖ C_p to vcm ─► vtune_p ─┐
+ ref 125M ─► pfd (late, early) ─┬─► cp_prop ─► R_p to vcm ───────► vtune_p ─┐
                                 └─► cp_int ──► C_i ─────────────► vtune_i ─┤
                                                                            ▼
                     band[3:0], mode ───────────────► vco (coil_p, coil_s, vco_core, bank)
