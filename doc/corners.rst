@@ -14,7 +14,8 @@ bench that runs the detector, pump, filter, preset and start-up
 measurements of benches/blocks.py alone). The vco bench simulates the
 extracted bank, and every other figure is schematic. The divider bench ran
 two fixed-seed mismatch samples at each crossing, the others the nominal
-devices.
+devices. The figures below come from the run of commit fe8cce2 (section
+5).
 
 1. Corners
 ----------
@@ -55,7 +56,9 @@ The crossings are named as the sign-off corners are.
 
 The vco bench simulates the capacitance extraction of the drawn bank with
 the other cells as schematic. Its range and technique rows read as follows,
-dual-tank / fallback.
+dual-tank / fallback. The tank current is given against its 10.01 mA at
+tt_27C_1v80, and the start-up swing is the least differential drain
+fundamental along the whole tuning ramp of the band.
 
 .. list-table::
    :header-rows: 1
@@ -65,102 +68,108 @@ dual-tank / fallback.
      - ff_105C_1v71
      - ss_lowrc_105C_1v71
      - ff_highrc_n40C_1v89
-   * - Lowest frequency (GHz, at most 3.90)
-     - 3.498 / 3.499
-     - 3.743 / 3.743
-     - 3.856 / 3.856
-     - 3.384 / 3.383
-   * - Highest frequency (GHz, at least 4.10)
-     - 4.158 / 4.170
-     - 4.257 / 4.267
-     - 4.379 / 4.391
-     - **4.020 / 4.035**
+   * - Lowest frequency (GHz, at most 3.88)
+     - 3.534 / 3.535
+     - 3.750 / 3.752
+     - 3.860 / 3.860
+     - 3.418 / 3.424
+   * - Highest frequency (GHz, at least 4.12)
+     - 4.298 / 4.330
+     - 4.368 / 4.385
+     - 4.495 / 4.518
+     - 4.153 / 4.176
    * - Least overlap (MHz)
-     - 76 / 79
-     - 72 / 76
-     - 75 / 77
-     - 69 / 77
-   * - Tank current (mA)
-     - **5.27**
-     - 11.12
-     - 12.07
-     - **5.49**
+     - 116 / 123
+     - 114 / 118
+     - 121 / 127
+     - 106 / 115
+   * - Tank current (mA, against tt)
+     - 8.53 (−14.8%)
+     - 10.00 (−0.1%)
+     - 10.83 (+8.2%)
+     - 9.29 (−7.2%)
+   * - Start-up swing, band 0 (V)
+     - 1.45 / 1.39
+     - 2.28 / 2.22
+     - 1.96 / 1.92
+     - 1.95 / 1.88
+   * - Start-up swing, band 15 (V)
+     - 0.93 / 0.90
+     - 1.64 / 1.61
+     - 1.25 / 1.19
+     - 1.35 / 1.34
    * - Least G over bands and tuning ends
-     - 0.92 / 0.92
-     - 0.70 / 0.70
-     - 0.79 / 0.79
-     - 0.84 / 0.84
+     - 0.76 / 0.75
+     - 0.58 / 0.57
+     - 0.69 / 0.68
+     - 0.64 / 0.64
    * - Clipping fraction
-     - 0.32 / 0.29
-     - 0 / 0.06
+     - 0.23 / 0.23
      - 0 / 0
-     - 0.27 / 0.25
-   * - Even mode over 2·f0, band nearest 4 GHz
-     - 0.968 / 0.925
-     - 1.054 / 1.022
-     - 1.009 / 0.984
-     - 1.023 / 0.967
+     - 0 / 0
+     - 0.20 / 0.19
+   * - Even mode over 2·f0, band nearest 4 GHz (every band)
+     - 1.002 (0.959 to 1.081)
+     - 1.080 (1.027 to 1.119)
+     - 1.067 (0.989 to 1.072)
+     - 1.017 (1.008 to 1.138)
+   * - Fallback common-mode impedance at 2·f0 over dual
+     - 0.39
+     - 0.44
+     - 0.41
+     - 0.41
    * - Drain second harmonic, dual over fallback
-     - 1.35
-     - 1.21
-     - 1.22
-     - 1.30
+     - 2.74
+     - 2.40
+     - 2.57
+     - 2.74
    * - Thick and thin peak over rating
-     - 0.37 and 0.78
-     - 0.53 and 0.93
-     - 0.48 and 0.90
-     - 0.42 and 0.81
-   * - Least k_vi span (MHz)
-     - 108 / 110
-     - 104 / 107
-     - 110 / 112
-     - 104 / 108
+     - 0.43 and 0.85
+     - 0.47 and 0.88
+     - 0.45 and 0.87
+     - 0.47 and 0.89
+   * - Least k_vi (MHz/V, at least 110)
+     - 150 / 156
+     - 148 / 151
+     - 159 / 163
+     - 141 / 148
+   * - Trim error of the chord (%, within ±5)
+     - +1.5 / −0.2
+     - +0.2 / +1.6
+     - +0.3 / −0.2
+     - +1.6 / +3.0
    * - CPU (s)
-     - 376
-     - 407
-     - 429
-     - 387
+     - 515
+     - 521
+     - 622
+     - 642
 
-Extraction moves every band down by 2.3 to 3.8% (doc/bank_shift.rst), so
-the lowest frequency clears 3.90 GHz at every crossing, by 44 MHz at
-ss_lowrc_105C_1v71, and the top of the range falls short instead. Two
-findings stand in signoff/pending:
+Every band starts and holds its swing in both modes, and 3.90 to 4.10 GHz
+is covered with at least 20 MHz to spare at every crossing: the bottom
+clears by 40 MHz at ss_lowrc_105C_1v71 and the top by 53 MHz at
+ff_highrc_n40C_1v89. The tank current stays within −14.8% to +8.2% of tt
+here, and within −13.4% to +14.4% at the sign-off corners (8.67 mA at
+ss_105C_1v71 and 11.45 mA at ff_n40C_1v89), against ±20%. The gate gain
+and clipping rows are missed at every crossing, for the reason given in
+doc/failures.rst (sections 2.8 and 8), and the drain no longer clips at
+the two hot crossings (2.21).
 
-- The tank current follows the bias core's resistor, so it runs from
-  5.3 mA (high passives, cold) to 12.1 mA (low passives, hot) against 8 mA.
-- With fast devices and high passives at −40 °C the highest band reaches
-  4.020 GHz (4.035 GHz in fallback), 80 MHz short of 4.10 GHz. The same
-  bank gives 3.856 GHz at the bottom with slow devices and low passives.
-  Between these two crossings the bands move by 9% against each other, so
-  the range must reach a ratio of about 1.15 at every corner, and it
-  reaches 1.136 at ss_lowrc_105C_1v71. The bank needs about 1% more
-  tuning ratio and a new centre. That moves every band at the sign-off
-  corners too and was not attempted in this revision.
-
-An earlier run of these crossings read 11.2 GHz at the top of the range
-at ff_highrc_n40C_1v89, which was first taken for a parasitic mode. The
-oscillation had died in bands 5 to 15, and the bench counted zero
-crossings of a residue below 0.1 mV. The cause was the bench's start
-kick, which centred the gates on a gate bias estimated from process and
-temperature alone (1.113 V there, against the bias cell's own 1.039 V with
-high passives). The 2 MΩ filter of the bias cell held vg_osc at the
-estimate for microseconds, and the pair took the whole 5.5 mA in triode.
-The bench now centres the kick on the operating point of vg_osc in the
-same deck, fails a window whose drain swing is below 50 mV, and reads the
-terminal stress only while vtune_i lies within the supply, since no pump
-drives it beyond (doc/failures.rst 6.13). The table above comes from the
-bench so mended.
-
-The gate gain and second-harmonic rows are missed at every crossing, and
-the clipping row at the two hot ones, for the reason given in
-doc/failures.rst (sections 2.8 and 8).
+On the cells before this revision (commit ae7ac56 with the oscillator
+bench of 90b13fc), the top of the range reached only 4.020 GHz at
+ff_highrc_n40C_1v89 and the tank current ran from 5.27 to 12.07 mA,
+because it followed the beta multiplier's resistor (doc/failures.rst 11.1
+and 11.2). An earlier run of those cells read 11.2 GHz at the top of the
+range at ff_highrc_n40C_1v89, because the bench's start kick centred the
+gates on an estimated gate bias and the oscillation died. The bench now
+centres the kick on the operating point of vg_osc in the same deck, fails
+a window whose drain swing is below 50 mV, and reads the terminal stress
+only while vtune_i lies within the supply (doc/failures.rst 6.13).
 
 3. Divider chain (divider bench)
 --------------------------------
 
 The chain divides by 2 and by 32 at every crossing. The two mismatch
-samples at 4 GHz read as follows, the same figures as before div4 drove
-fbi and fbq through kit clock buffers.
+samples at 4 GHz read as follows.
 
 .. list-table::
    :header-rows: 1
@@ -181,10 +190,10 @@ fbi and fbq through kit clock buffers.
      - 2.02 to 2.26
      - 1.64
    * - CPU (s, both samples)
-     - 57
-     - 58
-     - 67
-     - 59
+     - 45
+     - 44
+     - 48
+     - 50
 
 4. Detector, pumps, filter and bias (blocks bench)
 --------------------------------------------------
@@ -206,10 +215,10 @@ as follows.
      - 244
      - 152
    * - Static offset at vdd/2 (ps)
-     - −2.6
+     - −2.1
      - +3.9
-     - −3.7
-     - +3.6
+     - −4.0
+     - +3.5
    * - Late and early thresholds (ps)
      - +124 and −131
      - +105 and −105
@@ -217,47 +226,46 @@ as follows.
      - +75 and −90
    * - Proportional mismatch (%, at most 5)
      - 3.8
-     - 3.2
-     - 2.6
+     - 3.4
+     - 2.7
      - 2.9
    * - Integral mismatch (%, at most 5)
      - 4.7
-     - 4.1
-     - 4.1
-     - 3.7
+     - 4.3
+     - 3.9
+     - 3.8
    * - Preset settling (ns)
-     - 61
-     - 35
-     - 38
-     - 55
+     - 112
+     - 69
+     - 71
+     - 110
    * - Start-up (ns, at most 250)
-     - 201
-     - 153
-     - 171
-     - 164
+     - 218
+     - 166
+     - 185
+     - 181
    * - CPU (s)
-     - 147
-     - 120
-     - 124
-     - 170
+     - 166
+     - 148
+     - 148
+     - 201
 
 The reset pulse spreads 1.74 times from ff_highrc_n40C_1v89 to ss_n40C_1v71,
 which the 150 to 250 ps window cannot hold (doc/failures.rst 4.16), and it
-stands in signoff/pending. The pumps hold their match at every crossing
-since their enables were changed (doc/failures.rst 4.14 and 4.15), and the
-bias settles within 0.25 µs (5.7 and 5.8).
+stands in signoff/pending. The pumps hold their match at every crossing,
+and the bias settles within 0.25 µs. Preset settling takes longer than on
+the cells before this revision (61 ns at ss_n40C_1v71), because the bench
+now loads the tuning nodes with the measured varactor loads of 0.88 and
+0.85 pF (doc/failures.rst 4.18), and it stays within the 0.25 µs of BIAS.
 
 5. Runs
 -------
 
-The blocks figures come from `signoff sim benches/crossings.toml blocks` at
-each crossing on commit ae7ac56, 561 CPU-seconds on two cores. The vco and
-divider figures come from runs with the oscillator bench of commit 90b13fc,
-which starts the oscillator about its own gate bias, on the cells of
-ae7ac56 except the bias cell, whose pump reference and start-up leg were
-being changed at the time; every DC level of that cell, the oscillator's
-gate bias and tank current among them, is the same to six digits in each
-version. The vco bench simulated the capacitance extraction of
-build/bank/bank.gds with the other cells as schematic, and the divider
-bench holds no bank. The four vco runs took 1,599 CPU-seconds and the
-divider runs 241, on three to four cores of an 8-core machine.
+Every figure above comes from `make crossings` on commit fe8cce2, run on
+four cores of an 8-core machine beside the three runs of make loop-whole:
+the vco bench on the capacitance extraction of build/bank/bank.gds with the
+other cells as schematic, the divider bench with its two mismatch samples
+and the blocks bench on the schematic. The vco runs took 2,300
+CPU-seconds, the divider runs 187 and the blocks runs 662. The command
+ends with a non-zero status because signoff sim reports the vco_clipping
+and vco_gate_gain rows as missed at every crossing; no bench failed.

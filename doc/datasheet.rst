@@ -186,7 +186,7 @@ Apply vdd and a running reference, then release rst_n. The enable bit
 resets to 1, so the sequencer leaves IDLE at once: BIAS holds the pumps off
 and the divider in reset for 0.256 µs while the bias settles, SEARCH finds
 the band in 5.6 µs, TRIM sets Kp and Ki in 2.35 µs, and ACQUIRE releases the
-filter presets. The loop model locks 9.0 to 10.6 µs after reset at every
+filter presets. The loop model locks 9.0 to 9.9 µs after reset at every
 corner in both modes (section 6.3). The phases run during calibration, but
 their frequency is off by up to one band (about 44 MHz at the oscillator),
 so the PHY must gate its clock tree until lock (register 0x4 bit 0, or the
@@ -461,40 +461,48 @@ stated.
 
 * The oscillator does not clip hard. With coils of differential Q 10 and
   10 mA of tank current, the drain is within 0.2 V of ground with its
-  device in triode for 0.075 (ss_105C_1v71) to 0.238 (ff_n40C_1v89) of the
-  cycle against 0.25, and the least gate gain G is 0.62 to 0.79 against 2
+  device in triode for 0 (ss_105C_1v71) to 0.22 (ff_n40C_1v89) of the
+  cycle against 0.25, and the least gate gain G is 0.58 to 0.75 against 2
   (vco bench). Three recorded attempts (doc/attempts/) show the rows out
-  of reach inside the power limit. The even mode sits at 0.98 to 1.05 of
-  2·f0 in dual-tank mode, the drain second harmonic is 2.85 to 3.10 times
-  that of fallback, and every device stays within its voltage rating.
+  of reach inside the power limit. The filtered varactor bias of this
+  revision lowered the swing further (doc/failures.rst 2.21). The even mode
+  sits at 1.02 to 1.08 of 2·f0 in dual-tank mode, the drain second
+  harmonic is 2.42 to 2.88 times that of fallback, and every device stays
+  within its voltage rating.
 * Since the drain does not clip, the dual-tank mode's phase-noise advantage
-  over fallback is −0.2 to +2.0 dB, against the 3 dB stretch goal
+  over fallback is −1.3 to 0.0 dB, against the 3 dB stretch goal
   (vco_noise bench, estimate).
-* The tuning path sets the phase noise: the varactor ladder, gate-bias
-  resistors and well feeds sum to 4.9 to 6.8 dB above the core's sources
-  at 1 MHz at every corner and mode (−117.2 against −123.5 dBc/Hz at tt in
-  dual-tank mode), against an aim of 3 dB under it. Phase noise still meets
-  −108 dBc/Hz with 7 dB to spare.
-* The integral gain is 127 MHz/V at ff_n40C_1v89 in dual-tank mode and
-  about 155 MHz/V at tt and ss (vco bench, band nearest 4 GHz); no row
-  holds its floor of 110 MHz/V yet.
-* C_p of the loop filter is sized for about 0.1 pF of varactor load, while
-  the proportional varactor loads vtune_p with 0.66 to 1.15 pF (model
-  bench), so the filter's third pole sits near 3.8 times the bandwidth and
-  the phase margin is below the planned 80°. Bandwidth and peaking meet
-  their limits (section 6).
-* The proportional varactor's chord gain over vcm ± 0.4 V reads 8.1 to
-  14.2% under its gain at vcm (vco bench), against the planned 5%, so the
-  gain trim sets Kp above its nominal by about that share.
-* The gate coil is 1.27 nH and the drain coil 2 nH a side, chosen from the
-  gate's capacitance budget and the even-mode alignment.
-* The trim's nominal count step n0 is 25, so that the trimmed bandwidth
-  sits near the middle of 3 to 5 MHz (section 4).
-* At the crossings of the ranges, outside the sign-off corners, the cells
-  before the coils of Q 10 missed 4.10 GHz at the top with fast devices,
-  high passives and cold, and their tank current followed the bias
-  resistor from 5.3 to 12.1 mA; the crossings have not been run on these
-  cells (doc/corners.rst).
-* A CI run takes 33 minutes and 3.3 CPU-hours on 8 cores against an aim
-  of 30 minutes and 2.5 CPU-hours, and 110 minutes on 2 cores, within the
-  120 allowed (README section 1.1).
+* The tuning path (varactor gate bias, bias ladder and well feeds) sums to
+  3.0 to 4.9 dB under the core's sources at 1 MHz in dual-tank mode, but
+  only 0.3 to 3.2 dB under in fallback (0.3 dB at ff_n40C_1v89), against
+  an aim of 3 dB under at every corner and mode (vco_noise bench,
+  estimate). What remains is the varactor gate bias resistors, and halving
+  them again would cost more drain swing (doc/failures.rst 2.21).
+* No C_p is drawn, since the proportional varactors alone load vtune_p with
+  0.65 to 1.11 pF (loop bench, ss to ff), more than the 0.58 pF that the
+  plan's pole needs. The third pole therefore sits at 5.6 to 6.9 times the crossover
+  against the planned 8 times, and the phase margin is 70 to 73° (model
+  bench). Bandwidth and peaking meet their limits (section 6).
+* The proportional varactor's chord gain over vcm ± 0.4 V reads 10.1 to 14.3%
+  under its gain at vcm (vco bench). The pump reference is scaled by 0.885
+  so that the trim works on the local gain, and row vco_kvp_trim holds the
+  remaining error within ±5%.
+* The static phase offset at ss_105C_1v71 is 11.5 ps against the
+  12 ps of row phase_offset (loop bench), set by charge on vtune_i beyond
+  the pump tables (doc/failures.rst 4.19).
+* Supply power at ff_n40C_1v89 is 36.6 mW, above the 36 mW that the
+  specification sets at tt, because the tank current follows vdd/R and
+  reads 11.5 mA there (loop bench).
+* The gate coil is 1.17 nH and the drain coil 1.85 nH a side, chosen from
+  the gate's capacitance budget, the even-mode alignment and the range at
+  the crossings.
+* The trim's nominal count step n0 is 25, and its count difference is 16
+  to 18 at the sign-off corners, under the 20 that the plan sets for a
+  lower k_vp (section 4).
+* At the crossings of the ranges (doc/corners.rst, make crossings on commit
+  fe8cce2) the ranges, the tank current and start-up hold, and the
+  detector's reset pulse reaches 264 ps at ss_n40C_1v71 against 250.
+* A CI run took 69 minutes and 4.0 CPU-hours on 4 cores beside other
+  runs. On the cells before this revision it took 33 to 43 minutes on 8
+  cores and 110 minutes on 2, within the 120 allowed, against an aim of 30
+  minutes and 2.5 CPU-hours (README section 1.1).

@@ -1116,14 +1116,16 @@ is given deck by deck.
    3.856 GHz (vco bench, extracted bank, doc/corners.rst). The bands move
    by 9% between these two crossings, more than between the sign-off
    corners, whose devices and passives move together. The range needs a
-   ratio of about 1.15 at every corner and has 1.136 at ss_lowrc. A fix is
-   a bank with about 1% more tuning ratio and a centre about 2% higher. Not
-   attempted in this revision, since it moves every band at every corner.
+   ratio of about 1.15 at every corner and has 1.136 at ss_lowrc. Fixed by
+   a higher centre and a larger integral span (2.22): the crossings now
+   reach 3.860 GHz at the bottom and 4.153 GHz at the top (doc/corners.rst).
 
 11.2 Tank current that follows the bias resistor
    The tank current is a mirror of the beta multiplier, whose current
    follows its res_high_po source resistor, so it runs from 5.3 mA (high
    passives, −40 °C) to 12.1 mA (low passives, 105 °C) against 8 mA. The
    oscillator starts and keeps its range at both ends, but its swing and
-   power follow. A reference that does not follow the resistor is needed.
-   Not attempted in this revision.
+   power follow. Fixed by a V/R reference that feeds both the tank source
+   and the gate-bias replica (5.9 to 5.11): the tank current now stays
+   within −14.8% to +14.4% of tt over the crossings and the sign-off
+   corners (doc/corners.rst).
