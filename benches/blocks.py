@@ -575,8 +575,9 @@ PRESET_START = 200e-9
 # field codes: 01 low, 10 middle, 11 high, 00 released
 PRESET_STEPS = [("mid", "cm", 0b10, 0b10), ("lo", "lo", 0b01, 0b01), ("hi", "hi", 0b11, 0b11), ("mid", "cm", 0b10, 0b10)]
 # Varactor loads on the tuning nodes as kit MIMs, sized to the loads that
-# the loop bench measures on the oscillator at tt (0.88 pF on vtune_p and
-# 0.85 pF on vtune_i), since cells/lpf.sp has no C_p of its own
+# the model bench measured on the oscillator at tt before the range was
+# re-centred (0.88 pF on vtune_p, 0.85 pF on vtune_i; 0.85 and 0.81 pF on
+# the cells of fe8cce2), since cells/lpf.sp has no C_p of its own
 VARACTOR_P = (20.7, 20.7)
 VARACTOR_I = (20.3, 20.3)
 

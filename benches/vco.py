@@ -605,14 +605,22 @@ def probe_deck(corner, mode, band, name, f_expected, devices):
 # ----------------------------------------------------------------------------
 # Measurements
 # ----------------------------------------------------------------------------
-def window_points(values, count):
-    """(equivalent tuning voltage, frequency, gate gain) of each timed window."""
-    points = []
+def window_swings(values, count):
+    """Differential drain fundamental of each timed window; a window without whole cycles fails."""
+    swings = []
     for k in range(count):
         span = values[f"tb{k}"] - values[f"ta{k}"]
         if not span > 0:
             raise Failure(f"window {k}: no whole cycles")
-        swing = window_swing(values[f"d_sin{k}"], values[f"d_cos{k}"], span)
+        swings.append(window_swing(values[f"d_sin{k}"], values[f"d_cos{k}"], span))
+    return swings
+
+
+def window_points(values, count):
+    """(equivalent tuning voltage, frequency, gate gain) of each timed window."""
+    points = []
+    for k, swing in enumerate(window_swings(values, count)):
+        span = values[f"tb{k}"] - values[f"ta{k}"]
         if swing < SWING_FLOOR_V:
             raise Failure(f"window {k}: drain swing {swing * 1e3:.3g} mV is below {SWING_FLOOR_V * 1e3:.0f} mV, "
                           "so the oscillation has died")
@@ -894,8 +902,7 @@ def run_band(corner, mode, band, which="i", levels=GRID, extra_load=None, tag="v
     points = window_points(values, count)
     frequency, gain = curve(points, levels, f"{name}")
     result = {"f": frequency, "gain": gain, "points": points, "cpu_s": values["ngspice_cpu_s"],
-              "swing": min(window_swing(values[f"d_sin{k}"], values[f"d_cos{k}"], values[f"tb{k}"] - values[f"ta{k}"])
-                           for k in range(count))}
+              "swing": min(window_swings(values, count))}
     if pairs:
         result["thick"] = peak(values, "hv", len(pairs["thick"]))
         result["thin"] = peak(values, "lv", len(pairs["thin"]))

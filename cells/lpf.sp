@@ -18,8 +18,8 @@ Xrp       rp_mid vcm vss sky130_fd_pr__res_high_po w=0.35 l=9.4        $ 10.3 ko
 Xrp_tgn   vtune_p p_run rp_mid vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ about 0.4 kohm at tt
 Xrp_tgp   vtune_p p_run_n rp_mid vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58     $ small, vtune_p sits near vcm
 
-* No C_p is drawn. The proportional varactors load vtune_p with 0.66 to
-* 1.15 pF (loop bench, ss to ff), more than the 0.58 pF that puts the third
+* No C_p is drawn. The proportional varactors load vtune_p with 0.65 to
+* 1.11 pF (loop bench, ss to ff), more than the 0.58 pF that puts the third
 * pole at 8 fc with R_p, so their own capacitance with the pump output and
 * the switches is the pole's capacitor.
 

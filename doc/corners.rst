@@ -255,8 +255,8 @@ which the 150 to 250 ps window cannot hold (doc/failures.rst 4.16), and it
 stands in signoff/pending. The pumps hold their match at every crossing,
 and the bias settles within 0.25 µs. Preset settling takes longer than on
 the cells before this revision (61 ns at ss_n40C_1v71), because the bench
-now loads the tuning nodes with the measured varactor loads of 0.88 and
-0.85 pF (doc/failures.rst 4.18), and it stays within the 0.25 µs of BIAS.
+now loads the tuning nodes with varactor loads of 0.88 and 0.85 pF
+(doc/failures.rst 4.18), and it stays within the 0.25 µs of BIAS.
 
 5. Runs
 -------

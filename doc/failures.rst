@@ -439,7 +439,8 @@ closed loop; section 9 covers the drawn bank, its DRC, LVS and extraction.
    crossover, with a phase margin of 72°. The plan's 8 times needs R_p
    lower and the pump unit higher in the same ratio, which this revision
    does not do. The detector and pump benches model the varactor loads as
-   MIMs of the measured 0.88 and 0.85 pF instead of 0.17 and 0.34 pF.
+   MIMs of 0.88 and 0.85 pF, as the model bench measured them at tt before
+   the range was re-centred, instead of 0.17 and 0.34 pF.
 
 4.19 Static phase offset near its budget at ss
    The settled loop at ss_105C_1v71 locks with a mean phase error of
