@@ -6,7 +6,8 @@ KIT_SPICE = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.s
 PYTHON   ?= python3
 CORNER   ?= tt_27C_1v80
 
-.PHONY: all kit layout bank-shift model model-test flow test signoff sim loop-whole crossings plots datasheet clean
+.PHONY: all kit layout bank-shift model model-test flow test signoff sim loop-whole crossings noise-bands plots \
+        datasheet clean
 
 all: kit layout model
 
@@ -50,9 +51,14 @@ flow:
 test: kit model-test
 	$(PYTHON) tests/run.py
 
-# Whole sign-off, as CI runs it
-signoff: kit
-	signoff run signoff/pll.toml
+# Whole sign-off, every configuration, as CI runs it
+signoff: kit layout model
+	status=0; \
+	for config in signoff/*.toml; do \
+	    case $$config in *.limits.toml) continue ;; esac; \
+	    signoff run $$config || status=1; \
+	done; \
+	exit $$status
 
 # One bench at one corner, while designing (make sim BENCH=vco CORNER=ss_105C_1v71)
 sim: kit
@@ -80,6 +86,13 @@ crossings: kit
 	    done; \
 	done; \
 	exit $$status
+
+# Phase noise by source at both ends of the bank, both modes, outside CI
+# (NOISE_BANDS="3 9" picks other bands)
+noise-bands: kit layout
+	for corner in tt_27C_1v80 ss_105C_1v71 ff_n40C_1v89; do \
+	    signoff sim benches/noise_bands.toml vco_noise --corner $$corner --out build/noise_bands/$$corner || exit 1; \
+	done
 
 # Committed plots, from the last signoff run's folders
 plots: layout

@@ -11,7 +11,6 @@ shortens that run for a trial.
 import csv
 import math
 import os
-import resource
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -20,6 +19,9 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import ngspice  # noqa: E402
 import phase  # noqa: E402
+import blocks  # noqa: E402
+import noise  # noqa: E402
+import tuning  # noqa: E402
 import vco  # noqa: E402
 
 ROOT = ngspice.ROOT
@@ -29,17 +31,8 @@ F_TARGET  = 4.000e9
 F_REF     = 125e6
 PERIOD    = 1 / F_REF
 N_DIV     = 32
-N0        = 25                        # trim count step at the nominal gain, as the logic
-COUNTS_HZ = 4 * 128 / (N_DIV * F_REF)  # counts a window per Hz of oscillator
 WINDOW    = 40
 
-TUNE_SPAN      = 0.2                  # V either side of vdd/2 for the band ramps
-SETTLED_SPAN   = 0.1                  # V either side of the lock estimate, held levels
-PROP_TABLE     = (-0.2, -0.1, 0.1, 0.2)  # V about vcm, proportional table steps beside the trim's
-TUNE_POINTS    = [round(0.4 + 0.1 * k, 1) for k in range(11)]
-TUNE_RAMP      = (0.3, 1.7)           # V, vtune_i ramp that covers TUNE_POINTS; the
-                                      # equivalent voltage lags it by up to 0.21 V at ff
-RAMP_MARGIN    = 0.25                 # V of ramp beyond the band search points
 SETTLE_STEP    = 1e-9                 # reference after the first feedback edge
 SETTLE_CYCLES  = 240
 SETTLE_MAX_DT  = 1e-9
@@ -57,46 +50,6 @@ WHOLE_MINUTES  = 420
 # ----------------------------------------------------------------------------
 # Pure steps
 # ----------------------------------------------------------------------------
-def quadratic(points, values):
-    """f(x) = a + b*(x - x1) + c*(x - x1)^2 through three points, x1 the middle one."""
-    if len(points) != 3 or len(values) != 3:
-        raise ValueError("a quadratic needs exactly three points")
-    if any(not math.isfinite(v) for v in (*points, *values)):
-        raise ValueError("a tuning point is not a number")
-    x0, x1, x2 = points
-    f0, f1, f2 = values
-    if not x0 < x1 < x2:
-        raise ValueError("tuning points must rise")
-    slope_low = (f1 - f0) / (x1 - x0)
-    slope_high = (f2 - f1) / (x2 - x1)
-    c = (slope_high - slope_low) / (x2 - x0)
-    b = slope_low + c * (x1 - x0)
-    return {"x1": x1, "a": f1, "b": b, "c": c}
-
-
-def solve(fit, target):
-    """x where the fit reaches target, nearest the middle point, with the slope and curvature there."""
-    a, b, c = fit["a"], fit["b"], fit["c"]
-    discriminant = b * b + 4 * c * (target - a)
-    if discriminant < 0 or b == 0:
-        raise ValueError(f"the fit never reaches {target:.6g}")
-    root = 2 * (target - a) / (b + math.copysign(math.sqrt(discriminant), b))
-    return {"x": fit["x1"] + root, "slope": b + 2 * c * root, "curvature": c}
-
-
-def count_difference(f_low, f_high):
-    """Count difference of the trim, as the logic's 128-cycle windows would read it."""
-    return round((f_high - f_low) * COUNTS_HZ)
-
-
-def trim_codes(dn, n0=N0):
-    """Kp and Ki from the trim's count difference, as the logic sets them."""
-    if dn < n0 / 4:
-        raise ValueError(f"trim count difference {dn} is below n0/4, so the logic sets cal_fail")
-    kp = round(32 * n0 / dn)
-    if not 8 <= kp <= 63:
-        raise ValueError(f"trim gives Kp {kp}, outside 8 to 63, so the logic sets cal_fail")
-    return kp, min(31, (kp + 1) // 2)
 
 
 def chain_delay(stages):
@@ -181,128 +134,6 @@ def codes_for(band, mode, kp=0, ki=0):
     codes |= {f"ki{bit}": (ki >> bit) & 1 for bit in range(5)}
     codes |= {"preset_p0": 0, "preset_p1": 0, "preset_i0": 0, "preset_i1": 0, "en": 1}
     return codes
-
-
-def nearest_band(corner, mode, tag="lock"):
-    """Band nearest F_TARGET at vdd/2, by the walk of the other benches, and a first lock estimate.
-
-    The ramps are short, about vdd/2 only. A ramp reads a few MHz low,
-    because the varactor current moves the bias ladder taps of the
-    proportional varactors while vtune_i ramps, so it only chooses the band
-    and a first lock estimate.
-    """
-    import vco_noise
-    v_mid = corner.vdd / 2
-    points = [v_mid - TUNE_SPAN, v_mid, v_mid + TUNE_SPAN]
-    ramp = (points[0] - RAMP_MARGIN, points[-1] + RAMP_MARGIN)
-    curves = {}
-
-    def measure(band):
-        table = vco.tuning(corner, mode, [band], points, tag=f"{tag}_{mode}", span=ramp)
-        curves[band] = [table[(band, v)] for v in points]
-        return curves[band][1]
-
-    try:
-        band, _ = vco_noise.walk(measure)
-        estimate = solve(quadratic(points, curves[band]), F_TARGET)["x"]
-    except ValueError as error:
-        raise ngspice.Failure(f"{mode}: {error}")
-    return band, estimate
-
-
-def settled_levels(estimate, levels):
-    """(vtune_i, vtune_p) pairs of the staircase: the lock fit about estimate, then the trim steps."""
-    fit = [(estimate + k * SETTLED_SPAN, levels["vcm"]) for k in (-1, 0, 1)]
-    return fit + trim_levels(levels)
-
-
-def trim_levels(levels):
-    """The trim's steps of vtune_p with vtune_i at its v_mid preset, as the logic takes them."""
-    return [(levels["v_mid"], levels[key]) for key in ("vp_lo", "vcm", "vp_hi")]
-
-
-def table_levels(levels):
-    """Further steps of vtune_p near vcm for the model's proportional table.
-
-    The trim's steps lie 0.4 V apart, and the proportional curve bends enough
-    over that span (133 MHz/V below vcm and 191 above it at ff_n40C_1v89)
-    that a table of those three points alone gives the model the wrong gain
-    for the small excursions of lock.
-    """
-    return [(levels["v_mid"], levels["vcm"] + dv) for dv in PROP_TABLE]
-
-
-def with_table(codes, pairs, frequencies):
-    """The trim's codes with its proportional table widened by the steps of table_levels."""
-    table = sorted(zip(codes["levels"] + [vp for _, vp in pairs], codes["curve"] + list(frequencies)))
-    return codes | {"levels": [vp for vp, _ in table], "curve": [f for _, f in table]}
-
-
-def settled_frequencies(values, count):
-    """Frequency of each held level of the staircase deck, from its timed crossings."""
-    out = []
-    for k in range(count):
-        span = values.get(f"tb{k}", math.nan) - values.get(f"ta{k}", math.nan)
-        if not span > 0:
-            raise ngspice.Failure(f"staircase level {k}: no whole cycles timed")
-        out.append(8 * vco.CYCLES / span)
-    return out
-
-
-def lock_fit(points, frequencies, margin=SETTLED_SPAN / 2):
-    """Lock voltage, slope and curvature from three settled points about the estimate."""
-    lock = solve(quadratic(points, frequencies), F_TARGET)
-    if not points[0] - margin <= lock["x"] <= points[-1] + margin:
-        raise ValueError(f"settled curve reaches {F_TARGET / 1e9:.3f} GHz at {lock['x']:.3f} V, "
-                         f"beyond {points[0]:.3f} to {points[-1]:.3f} V")
-    return lock
-
-
-def staircase(corner, mode, band, pairs, name):
-    """Frequency of the oscillator with its divider load at each held (vtune_i, vtune_p) pair."""
-    text = vco.oscillator_deck(corner, mode, band, [vi for vi, _ in pairs], [vp for _, vp in pairs], tag=name)
-    expect = [f"{key}{k}" for k in range(len(pairs)) for key in ("ta", "tb")]
-    _, values = ngspice.simulate(corner, name, text, minutes=20, expect=expect)
-    return settled_frequencies(values, len(pairs))
-
-
-def trim_from(mode, band, pairs, frequencies):
-    """Kp and Ki from the settled trim steps, with the proportional fit about vcm."""
-    order = [vp for _, vp in pairs]
-    dn = count_difference(frequencies[0], frequencies[2])
-    try:
-        kp, ki = trim_codes(dn)
-    except ValueError as error:
-        raise ngspice.Failure(f"{mode} band {band}: {error}")
-    fit = quadratic(order, frequencies)
-    return {"levels": order, "curve": list(frequencies), "dn": dn, "kp": kp, "ki": ki, "kvp": fit["b"],
-            "qvp": fit["c"]}
-
-
-def settled_trim(corner, mode, band, levels, more=()):
-    """The trim of one band from held levels, as the logic takes it, and the frequency at any further levels."""
-    pairs, extra = trim_levels(levels), table_levels(levels)
-    frequencies = staircase(corner, mode, band, pairs + extra + list(more), f"trim_{mode}_b{band}")
-    table = len(pairs) + len(extra)
-    codes = with_table(trim_from(mode, band, pairs, frequencies[:3]), extra, frequencies[3:table])
-    return codes | {"more": frequencies[table:]}
-
-
-def settled_point(corner, mode, band, estimate, levels):
-    """Lock point and trim of the lock band, from held tuning levels after the oscillator has settled."""
-    pairs, extra = settled_levels(estimate, levels), table_levels(levels)
-    frequencies = staircase(corner, mode, band, pairs + extra, f"settled_{mode}_b{band}")
-    points, curve = [vi for vi, _ in pairs[:3]], frequencies[:3]
-    try:
-        lock = lock_fit(points, curve)
-    except ValueError as error:
-        raise ngspice.Failure(f"{mode} band {band}: {error}")
-    if not 0.4 <= lock["x"] <= 1.4:
-        raise ngspice.Failure(f"{mode}: band {band} reaches {F_TARGET / 1e9:.3f} GHz at vtune_i "
-                              f"{lock['x']:.3f} V, outside 0.4 to 1.4 V")
-    point = {"band": band, "points": points, "curve": curve, "vtune_i": lock["x"], "kvi": lock["slope"],
-             "qvi": lock["curvature"], "estimate": estimate}
-    return point, with_table(trim_from(mode, band, pairs[3:], frequencies[3:6]), extra, frequencies[6:])
 
 
 def loads_deck(corner, mode, band, vtune_i):
@@ -608,7 +439,7 @@ def table_current(voltages, bits, code, v):
     """Current of a whole code at v, from the per-bit tables."""
     if not 0 <= code < 1 << len(bits):
         raise ValueError(f"code {code} does not fit {len(bits)} bits")
-    return sum(interpolate(voltages, bits[bit], v) for bit in range(len(bits)) if (code >> bit) & 1)
+    return sum(tuning.interpolate(voltages, bits[bit], v) for bit in range(len(bits)) if (code >> bit) & 1)
 
 
 def pump_leaks(pumps, codes, settled, r_p, reset, period=PERIOD):
@@ -824,7 +655,6 @@ def measure_blocks(corner, code_checks=True, window=True):
     The loop stage leaves out the pump codes' check and the detector's lock
     window, which only the model bench's runs with the control logic use.
     """
-    import blocks
     return {"pumps": blocks.pump_tables(corner, code_checks), "detector": blocks.detector(corner, window),
             "filter": blocks.filter_values(corner), "presets": blocks.presets(corner),
             "startup": blocks.startup(corner)["startup_s"]}
@@ -834,8 +664,8 @@ def measure_blocks(corner, code_checks=True, window=True):
 # Loop stage
 # ----------------------------------------------------------------------------
 def loop_mode(corner, mode, blocks_figures, delays, whole):
-    band, estimate = nearest_band(corner, mode)
-    point, codes = settled_point(corner, mode, band, estimate, blocks_figures["presets"])
+    band, estimate = tuning.nearest_band(corner, mode)
+    point, codes = tuning.settled_point(corner, mode, band, estimate, blocks_figures["presets"])
     loads = oscillator_loads(corner, mode, band, point["vtune_i"])
     result = {"band": band, "kp": codes["kp"], "ki": codes["ki"], "trim_dn": codes["dn"],
               "vtune_i_lock_v": point["vtune_i"], "kvi_mhz_v": point["kvi"] / 1e6, "kvp_mhz_v": codes["kvp"] / 1e6,
@@ -890,14 +720,8 @@ def loop_mode(corner, mode, blocks_figures, delays, whole):
     return result
 
 
-def children_cpu():
-    """CPU seconds of every finished child process: ngspice runs and the loop model."""
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 def loop_stage(corner):
-    cpu = children_cpu()
+    cpu = ngspice.children_cpu()
     whole = os.environ.get("LOOP_WHOLE") == "1"
     modes = ["dual", "fallback"] if corner.process == "tt" else ["dual"]
     blocks_figures = measure_blocks(corner, code_checks=False, window=False)
@@ -917,7 +741,7 @@ def loop_stage(corner):
             figures[key] = pick(present)
     figures["power_mw"] = results["dual"]["power_mw"]
     figures["div_delay_ps"] = delays["div_delay"] * 1e12
-    figures["cpu_s"] = children_cpu() - cpu
+    figures["cpu_s"] = ngspice.children_cpu() - cpu
     ngspice.report(figures)
     if any("errors" not in result and result.get("step_count_error") for result in results.values()):
         raise ngspice.Failure("feedback edges missing or extra in the transistor run")
@@ -926,34 +750,11 @@ def loop_stage(corner):
 # ----------------------------------------------------------------------------
 # Model stage
 # ----------------------------------------------------------------------------
-MODES = ("dual", "fallback")
-
-
-def interpolate(points, values, x):
-    """Piecewise-linear value at x, from rising points."""
-    if not points[0] <= x <= points[-1]:
-        raise ValueError(f"{x:.4g} lies outside {points[0]:.4g} to {points[-1]:.4g}")
-    for (x0, y0), (x1, y1) in zip(zip(points, values), zip(points[1:], values[1:])):
-        if x0 <= x <= x1:
-            return y0 + (y1 - y0) * (x - x0) / (x1 - x0)
-    raise ValueError("points do not rise")
-
-
-def table_lock(points, curve, target=F_TARGET):
-    """vtune_i where a piecewise-linear tuning curve crosses target, nearest the middle of the range."""
-    roots = []
-    for (x0, f0), (x1, f1) in zip(zip(points, curve), zip(points[1:], curve[1:])):
-        if f0 != f1 and min(f0, f1) <= target <= max(f0, f1):
-            roots.append(x0 + (target - f0) * (x1 - x0) / (f1 - f0))
-    if not roots:
-        raise ValueError(f"the curve never reaches {target / 1e9:.3f} GHz")
-    middle = (points[0] + points[-1]) / 2
-    return min(roots, key=lambda x: abs(x - middle))
 
 
 def noise_entries(pump_noise, oscillators, dividers):
     entries = ["noise, estimates from .noise and the impulse sensitivity function"]
-    for mode in MODES:
+    for mode in tuning.MODES:
         entries.append((f"vco_pn_{mode}", oscillators[mode]["pn_1mhz_dbc"], oscillators[mode]["flicker_corner_hz"]))
     for name, kind in (("cp_prop_noise", "prop"), ("cp_int_noise", "int")):
         entries.append((name, pump_noise[f"{kind}_on_white_a2_per_hz"], pump_noise[f"{kind}_on_flicker_corner_hz"]))
@@ -964,37 +765,36 @@ def noise_entries(pump_noise, oscillators, dividers):
 
 
 def model_stage(corner):
-    import blocks
-    import spur
-    import vco_noise
-
-    cpu = children_cpu()
+    cpu = ngspice.children_cpu()
     blocks_figures = measure_blocks(corner)
     levels = blocks_figures["presets"]
     delays = divider_delay(corner)
-    spur_corner = corner.name.startswith("ss")
 
-    # the band nearest 4 GHz at vdd/2 in each mode, by the walk that the
-    # vco_noise bench shares, and the trim in that band; the reset runs below
-    # add the tables of the bands that the calibration enters
-    bands, _, tables = vco_noise.lock_bands(corner, "model")
+    # the band nearest 4 GHz at vdd/2 in each mode, and the trim in that
+    # band with the gain about lock for the spur; the reset runs below add
+    # the tables of the bands that the calibration enters
+    bands, _, tables = tuning.lock_bands(corner, "model")
     points, trims = {}, {}
-    for mode in MODES:
+    for mode in tuning.MODES:
         band = bands[mode]
         try:
-            vtune_i = table_lock(TUNE_POINTS, tables[mode][band])
+            vtune_i = tuning.table_lock(tuning.TUNE_POINTS, tables[mode][band])
         except ValueError as error:
             raise ngspice.Failure(f"{mode} band {band}: {error}")
         points[mode] = {"band": band, "vtune_i": vtune_i}
-        gain = spur.gain_levels(vtune_i, levels) if spur_corner and mode == "dual" else ()
-        trims[mode] = settled_trim(corner, mode, band, levels, gain)
+        gain = tuning.gain_levels(vtune_i, levels) if mode == "dual" else ()
+        trims[mode] = tuning.settled_trim(corner, mode, band, levels, gain)
     loads = oscillator_loads(corner, "dual", points["dual"]["band"], points["dual"]["vtune_i"])
 
-    # noise of the blocks at the trimmed codes
+    # the corner's one noise measurement: both modes at their lock points,
+    # and the blocks at the trimmed codes
+    with ThreadPoolExecutor(max(1, min(len(tuning.MODES), vco.JOBS))) as pool:
+        runs = {mode: pool.submit(noise.analyse, corner, mode, points[mode]["band"], noise.PLAN, "noise",
+                                  points[mode]["vtune_i"]) for mode in tuning.MODES}
+        oscillators = {mode: run.result() for mode, run in runs.items()}
     pump_noise = blocks.pump_noise(corner, trims["dual"]["kp"], trims["dual"]["ki"])
-    oscillators = {mode: vco_noise.oscillator_noise(corner, mode, points[mode]["band"], points[mode]["vtune_i"])
-                   for mode in MODES}
-    dividers = vco_noise.divider_noise(corner)
+    dividers = noise.divider_noise(corner)
+    noise.write_sources(corner.folder / "noise_sources.csv", oscillators)
 
     # parameter file, with the tables measured so far
     params = corner.folder / f"model_{corner.name}.params"
@@ -1002,12 +802,12 @@ def model_stage(corner):
     def write(_=None):
         entries = block_entries(corner, blocks_figures, loads, delays)
         entries += ["tuning, vtune_p at vcm; the bands of the walk and of the calibration's search",
-                    ("tune_v", *TUNE_POINTS)]
-        for mode in MODES:
+                    ("tune_v", *tuning.TUNE_POINTS)]
+        for mode in tuning.MODES:
             entries += [(f"tune_{mode}", band, *tables[mode][band]) for band in sorted(tables[mode])]
         entries += ["proportional tuning of the lock band, settled, vtune_i at v_mid",
                     ("tune_p_v", *trims["dual"]["levels"])]
-        for mode in MODES:
+        for mode in tuning.MODES:
             entries.append((f"tune_p_{mode}", points[mode]["band"], *trims[mode]["curve"]))
         entries += noise_entries(pump_noise, oscillators, dividers)
         params.write_text(param_lines(entries))
@@ -1015,20 +815,20 @@ def model_stage(corner):
 
     def ramp(mode):
         def one(band):
-            table = vco.tuning(corner, mode, [band], TUNE_POINTS, tag=f"model_{mode}", span=TUNE_RAMP)
-            return [table[(band, v)] for v in TUNE_POINTS]
+            table = vco.tuning(corner, mode, [band], tuning.TUNE_POINTS, tag=f"model_{mode}", span=tuning.TUNE_RAMP)
+            return [table[(band, v)] for v in tuning.TUNE_POINTS]
         return one
 
     # the model from reset, with a table for each band that its search enters
     resets = {mode: reset_with_tables(tables[mode], write,
                                       lambda path, mode=mode: run_model(corner, path, "reset", mode, missing=True),
                                       ramp(mode))
-              for mode in MODES}
+              for mode in tuning.MODES}
     write()
 
     # and about the trimmed point
     figures = {}
-    for mode in MODES:
+    for mode in tuning.MODES:
         reset = resets[mode]
         linear = run_model(corner, params, "linear", mode, "--band", points[mode]["band"],
                            "--kp", trims[mode]["kp"], "--ki", trims[mode]["ki"],
@@ -1044,17 +844,29 @@ def model_stage(corner):
         figures[f"{mode}_tabled_bands"] = len(tables[mode])
         figures[f"{mode}_kp"] = trims[mode]["kp"]
         figures[f"{mode}_ki"] = trims[mode]["ki"]
-        figures[f"{mode}_pn_1mhz_dbc"] = oscillators[mode]["pn_1mhz_dbc"]
         figures |= {f"{mode}_model_{key}": reset[key] for key in ("band", "kp", "ki") if key in reset}
+    figures |= noise.mode_figures(oscillators)
+    figures |= {"div_noise_dbc": dividers["div_noise_dbc"], "out_noise_dbc": dividers["out_noise_dbc"]}
+
+    # reference spur from the transistor ripple at the lock point, with the model's own beside it
+    dual, lock = trims["dual"], points["dual"]["vtune_i"]
+    kvp = tuning.lock_gain(tuning.gain_levels(lock, levels), dual["more"])
+    ripple = blocks.ref_spur(corner, kvp, dual["kp"], dual["ki"], lock, levels["vcm"])
+    model_spur = run_model(corner, params, "spur", "dual", "--band", points["dual"]["band"], "--kp", dual["kp"],
+                           "--ki", dual["ki"], "--vtune-i", f"{lock:.6f}")
+    if "ref_spur_dbc" not in model_spur:
+        raise ngspice.Failure("pll_model printed no ref_spur_dbc in its spur scenario")
+    figures |= {
+        "ref_spur_dbc": ripple["spur_dbc"],
+        "model_ref_spur_dbc": model_spur["ref_spur_dbc"],
+        "ref_spur_model_minus_transistor_db": model_spur["ref_spur_dbc"] - ripple["spur_dbc"],
+        "spur_kvp_mhz_v": kvp / 1e6,
+        "spur_ripple_p_mv": ripple["ripple_p_v"] * 1e3,
+        "spur_ripple_i_mv": ripple["ripple_i_v"] * 1e3,
+        "spur_offset_ps": ripple["offset_s"] * 1e12,
+    }
 
     # detector and pump rows, and what the model was given
-    if spur_corner:
-        lock = points["dual"]["vtune_i"]
-        kvp = spur.lock_gain(spur.gain_levels(lock, levels), trims["dual"]["more"])
-        ripple = spur.reference_spur(corner, kvp, trims["dual"]["kp"], trims["dual"]["ki"], lock, levels)
-        figures["ref_spur_dbc"] = ripple["spur_dbc"]
-        figures["spur_kvp_mhz_v"] = kvp / 1e6
-        figures["spur_ripple_p_mv"] = ripple["ripple_p_v"] * 1e3
     detector = blocks_figures["detector"]
     pumps = blocks_figures["pumps"]
     figures |= {
@@ -1070,9 +882,11 @@ def model_stage(corner):
         "div_delay_ps": delays["div_delay"] * 1e12,
         "c_vtune_i_ff": loads["c_vtune_i"] * 1e15,
         "c_vtune_p_ff": loads["c_vtune_p"] * 1e15,
-        "cpu_s": children_cpu() - cpu,
+        "cpu_s": ngspice.children_cpu() - cpu,
     }
-    print("note = jitter and phase noise are estimates from .noise and the impulse sensitivity function")
+    print(f"note = {noise.NOTE}; jitter is an estimate from the same noise")
+    for line in noise.replaced_lines(oscillators):
+        print(line)
     ngspice.report(figures)
 
 

@@ -9,6 +9,7 @@ the bench with a non-zero exit, so a figure is never printed from a broken run.
 """
 import os
 import re
+import resource
 import subprocess
 import sys
 import threading
@@ -191,6 +192,12 @@ def simulate(corner, name, text, minutes=30, expect=()):
     with CPU_LOCK, open(corner.folder / "ngspice_cpu.txt", "a") as ledger:
         ledger.write(f"{name} {values['ngspice_cpu_s']:.2f}\n")
     return output, values
+
+
+def children_cpu():
+    """CPU seconds of every finished child process: ngspice runs and the loop model."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def report(figures):

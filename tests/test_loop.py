@@ -7,6 +7,7 @@ import unittest
 from pathlib import Path
 
 import loop
+import tuning
 
 
 # ----------------------------------------------------------------------------
@@ -16,40 +17,40 @@ class Fits(unittest.TestCase):
     def test_quadratic_known_answer(self):
         points = [0.7, 0.9, 1.1]
         values = [3.9e9 + 150e6 * (v - 0.9) + 40e6 * (v - 0.9) ** 2 for v in points]
-        fit = loop.quadratic(points, values)
+        fit = tuning.quadratic(points, values)
         self.assertAlmostEqual(fit["b"], 150e6, delta=1)
         self.assertAlmostEqual(fit["c"], 40e6, delta=1)
         self.assertAlmostEqual(fit["a"], 3.9e9, delta=1)
 
     def test_points_must_rise(self):
         with self.assertRaises(ValueError):
-            loop.quadratic([0.9, 0.7, 1.1], [1, 2, 3])
+            tuning.quadratic([0.9, 0.7, 1.1], [1, 2, 3])
         with self.assertRaises(ValueError):
-            loop.quadratic([0.7, 0.9], [1, 2])
+            tuning.quadratic([0.7, 0.9], [1, 2])
         with self.assertRaises(ValueError):
-            loop.quadratic([0.7, 0.9, 1.1], [1, float("nan"), 3])
+            tuning.quadratic([0.7, 0.9, 1.1], [1, float("nan"), 3])
 
     def test_lock_voltage_on_rising_curve(self):
-        fit = loop.quadratic([0.7, 0.9, 1.1], [3.97e9, 3.99e9, 4.01e9])
-        lock = loop.solve(fit, 4e9)
+        fit = tuning.quadratic([0.7, 0.9, 1.1], [3.97e9, 3.99e9, 4.01e9])
+        lock = tuning.solve(fit, 4e9)
         self.assertAlmostEqual(lock["x"], 1.0, delta=1e-9)
         self.assertAlmostEqual(lock["slope"], 100e6, delta=1)
 
     def test_lock_voltage_on_falling_curve(self):
-        fit = loop.quadratic([0.7, 0.9, 1.1], [4.01e9, 3.99e9, 3.97e9])
-        self.assertAlmostEqual(loop.solve(fit, 4e9)["x"], 0.8, delta=1e-9)
+        fit = tuning.quadratic([0.7, 0.9, 1.1], [4.01e9, 3.99e9, 3.97e9])
+        self.assertAlmostEqual(tuning.solve(fit, 4e9)["x"], 0.8, delta=1e-9)
 
     def test_root_nearest_the_middle(self):
         points = [0.7, 0.9, 1.1]
         values = [4e9 + 200e6 * (v - 0.9) - 300e6 * (v - 0.9) ** 2 for v in points]
-        lock = loop.solve(loop.quadratic(points, values), 4.01e9)
+        lock = tuning.solve(tuning.quadratic(points, values), 4.01e9)
         self.assertLess(abs(lock["x"] - 0.9), 0.1)
         self.assertAlmostEqual(4e9 + 200e6 * (lock["x"] - 0.9) - 300e6 * (lock["x"] - 0.9) ** 2, 4.01e9, delta=1)
 
     def test_unreachable_target_fails(self):
-        fit = loop.quadratic([0.7, 0.9, 1.1], [3.9e9, 3.95e9, 3.9e9])
+        fit = tuning.quadratic([0.7, 0.9, 1.1], [3.9e9, 3.95e9, 3.9e9])
         with self.assertRaises(ValueError):
-            loop.solve(fit, 4.1e9)
+            tuning.solve(fit, 4.1e9)
 
 
 # ----------------------------------------------------------------------------
@@ -58,38 +59,38 @@ class Fits(unittest.TestCase):
 class Trim(unittest.TestCase):
     def test_count_difference(self):
         # 242 MHz over the trim steps is 31 counts of 7.8125 MHz
-        self.assertEqual(loop.count_difference(3.9e9, 3.9e9 + 242.2e6), 31)
-        self.assertEqual(loop.count_difference(3.9e9 + 242.2e6, 3.9e9), -31)
+        self.assertEqual(tuning.count_difference(3.9e9, 3.9e9 + 242.2e6), 31)
+        self.assertEqual(tuning.count_difference(3.9e9 + 242.2e6, 3.9e9), -31)
 
     def test_nominal_codes(self):
-        self.assertEqual(loop.trim_codes(31, n0=31), (32, 16))
+        self.assertEqual(tuning.trim_codes(31, n0=31), (32, 16))
 
     def test_logic_n0(self):
         # the logic's n0 of 25 at the measured 21 counts of the tt oscillator
-        self.assertEqual(loop.N0, 25)
-        self.assertEqual(loop.trim_codes(21), (38, 19))
+        self.assertEqual(tuning.N0, 25)
+        self.assertEqual(tuning.trim_codes(21), (38, 19))
 
     def test_double_gain_halves_kp(self):
-        self.assertEqual(loop.trim_codes(50), (16, 8))
-        self.assertEqual(loop.trim_codes(25), (32, 16))
+        self.assertEqual(tuning.trim_codes(50), (16, 8))
+        self.assertEqual(tuning.trim_codes(25), (32, 16))
 
     def test_ki_held_at_31(self):
-        self.assertEqual(loop.trim_codes(13), (62, 31))
+        self.assertEqual(tuning.trim_codes(13), (62, 31))
 
     def test_low_count_is_cal_fail(self):
         with self.assertRaises(ValueError):
-            loop.trim_codes(6)
+            tuning.trim_codes(6)
         with self.assertRaises(ValueError):
-            loop.trim_codes(0)
+            tuning.trim_codes(0)
         with self.assertRaises(ValueError):
-            loop.trim_codes(-25)
+            tuning.trim_codes(-25)
 
     def test_kp_range(self):
-        self.assertEqual(loop.trim_codes(100)[0], 8)
+        self.assertEqual(tuning.trim_codes(100)[0], 8)
         with self.assertRaises(ValueError):
-            loop.trim_codes(110)
+            tuning.trim_codes(110)
         with self.assertRaises(ValueError):
-            loop.trim_codes(12)
+            tuning.trim_codes(12)
 
 
 # ----------------------------------------------------------------------------
@@ -99,35 +100,35 @@ class Settled(unittest.TestCase):
     levels = {"vcm": 0.9, "v_mid": 0.901, "vp_lo": 0.5, "vp_hi": 1.3}
 
     def test_staircase_levels(self):
-        pairs = loop.settled_levels(0.8, self.levels)
+        pairs = tuning.settled_levels(0.8, self.levels)
         self.assertEqual([round(vi, 6) for vi, _ in pairs], [0.7, 0.8, 0.9, 0.901, 0.901, 0.901])
         self.assertEqual([vp for _, vp in pairs], [0.9, 0.9, 0.9, 0.5, 0.9, 1.3])
 
     def test_frequencies_from_crossings(self):
         # 40 cycles at 4.0 and at 3.9 GHz
         values = {"ta0": 20e-9, "tb0": 30e-9, "ta1": 44e-9, "tb1": 44e-9 + 40 / 3.9e9}
-        frequencies = loop.settled_frequencies(values, 2)
+        frequencies = tuning.settled_frequencies(values, 2)
         self.assertAlmostEqual(frequencies[0], 4.0e9, delta=1)
         self.assertAlmostEqual(frequencies[1], 3.9e9, delta=1)
 
     def test_missing_or_reversed_crossing_fails(self):
         with self.assertRaises(Exception):
-            loop.settled_frequencies({"ta0": 20e-9}, 1)
+            tuning.settled_frequencies({"ta0": 20e-9}, 1)
         with self.assertRaises(Exception):
-            loop.settled_frequencies({"ta0": 30e-9, "tb0": 20e-9}, 1)
+            tuning.settled_frequencies({"ta0": 30e-9, "tb0": 20e-9}, 1)
 
     def test_lock_fit(self):
         points = [0.7, 0.8, 0.9]
         curve = [3.98e9 + 200e6 * (v - 0.7) for v in points]
-        lock = loop.lock_fit(points, curve)
+        lock = tuning.lock_fit(points, curve)
         self.assertAlmostEqual(lock["x"], 0.8, delta=1e-9)
         self.assertAlmostEqual(lock["slope"], 200e6, delta=1)
 
     def test_trim_from_held_steps(self):
         # 206 MHz/V over vp_lo to vp_hi is 164.8 MHz, 21 counts, so Kp 38 and Ki 19
-        pairs = loop.trim_levels(self.levels)
+        pairs = tuning.trim_levels(self.levels)
         frequencies = [4.0e9 + 206e6 * (vp - 0.9) for _, vp in pairs]
-        codes = loop.trim_from("dual", 6, pairs, frequencies)
+        codes = tuning.trim_from("dual", 6, pairs, frequencies)
         self.assertEqual((codes["dn"], codes["kp"], codes["ki"]), (21, 38, 19))
         self.assertAlmostEqual(codes["kvp"], 206e6, delta=1)
         self.assertEqual(codes["levels"], [0.5, 0.9, 1.3])
@@ -135,11 +136,11 @@ class Settled(unittest.TestCase):
     def test_table_merges_steps_in_order(self):
         # the trim's three steps and the four table steps give one rising table;
         # the codes and the fitted gain stay the trim's
-        pairs = loop.trim_levels(self.levels)
-        codes = loop.trim_from("dual", 6, pairs, [4.0e9 + 206e6 * (vp - 0.9) for _, vp in pairs])
-        extra = loop.table_levels(self.levels)
+        pairs = tuning.trim_levels(self.levels)
+        codes = tuning.trim_from("dual", 6, pairs, [4.0e9 + 206e6 * (vp - 0.9) for _, vp in pairs])
+        extra = tuning.table_levels(self.levels)
         bent = [4.0e9 + 300e6 * (vp - 0.9) for _, vp in extra]
-        table = loop.with_table(codes, extra, bent)
+        table = tuning.with_table(codes, extra, bent)
         self.assertEqual([round(v, 3) for v in table["levels"]], [0.5, 0.7, 0.8, 0.9, 1.0, 1.1, 1.3])
         self.assertAlmostEqual(table["curve"][2], 4.0e9 - 30e6, delta=1)
         self.assertAlmostEqual(table["curve"][0], 4.0e9 - 82.4e6, delta=1)
@@ -147,14 +148,14 @@ class Settled(unittest.TestCase):
         self.assertEqual(codes["levels"], [0.5, 0.9, 1.3])
 
     def test_trim_out_of_range_fails(self):
-        pairs = loop.trim_levels(self.levels)
+        pairs = tuning.trim_levels(self.levels)
         with self.assertRaises(Exception):
-            loop.trim_from("dual", 6, pairs, [4.0e9 + 30e6 * (vp - 0.9) for _, vp in pairs])
+            tuning.trim_from("dual", 6, pairs, [4.0e9 + 30e6 * (vp - 0.9) for _, vp in pairs])
 
     def test_lock_beyond_the_levels_fails(self):
         points = [0.7, 0.8, 0.9]
         with self.assertRaises(ValueError):
-            loop.lock_fit(points, [3.90e9 + 200e6 * (v - 0.7) for v in points])
+            tuning.lock_fit(points, [3.90e9 + 200e6 * (v - 0.7) for v in points])
 
 
 # ----------------------------------------------------------------------------
@@ -249,26 +250,26 @@ class ModelDifference(unittest.TestCase):
 
 class Tables(unittest.TestCase):
     def test_interpolate(self):
-        self.assertAlmostEqual(loop.interpolate([0.4, 0.5, 0.6], [1.0, 3.0, 4.0], 0.45), 2.0, places=9)
+        self.assertAlmostEqual(tuning.interpolate([0.4, 0.5, 0.6], [1.0, 3.0, 4.0], 0.45), 2.0, places=9)
 
     def test_interpolate_outside_fails(self):
         with self.assertRaises(ValueError):
-            loop.interpolate([0.4, 0.5], [1.0, 3.0], 0.6)
+            tuning.interpolate([0.4, 0.5], [1.0, 3.0], 0.6)
 
     def test_lock_on_rising_and_falling_curves(self):
         points = [0.4, 0.6, 0.8, 1.0, 1.2, 1.4]
         rising = [3.90e9, 3.94e9, 3.98e9, 4.02e9, 4.06e9, 4.10e9]
-        self.assertAlmostEqual(loop.table_lock(points, rising), 0.9, places=9)
-        self.assertAlmostEqual(loop.table_lock(points, list(reversed(rising))), 0.9, places=9)
+        self.assertAlmostEqual(tuning.table_lock(points, rising), 0.9, places=9)
+        self.assertAlmostEqual(tuning.table_lock(points, list(reversed(rising))), 0.9, places=9)
 
     def test_lock_nearest_the_middle(self):
         points = [0.4, 0.6, 0.8, 1.0, 1.2, 1.4]
         folded = [3.99e9, 4.01e9, 4.02e9, 4.03e9, 4.01e9, 3.99e9]
-        self.assertAlmostEqual(loop.table_lock(points, folded), 0.5, places=9)
+        self.assertAlmostEqual(tuning.table_lock(points, folded), 0.5, places=9)
 
     def test_lock_out_of_reach_fails(self):
         with self.assertRaises(ValueError):
-            loop.table_lock([0.4, 1.4], [3.8e9, 3.9e9])
+            tuning.table_lock([0.4, 1.4], [3.8e9, 3.9e9])
 
 
 class LazyTables(unittest.TestCase):

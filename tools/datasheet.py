@@ -186,34 +186,34 @@ def oscillator(run):
 
 def phase_noise(run):
     rows = [
-        per_corner(run, "vco_noise", "L(1 MHz), dual / fallback (dBc/Hz)", "{mode}_pn_1mhz_dbc", 1),
-        per_corner(run, "vco_noise", "Flicker corner, dual / fallback (kHz)", "{mode}_flicker_corner_hz", 0),
-        per_corner(run, "vco_noise", "Advantage of dual-tank over fallback (dB)", "advantage_db", 2, [None]),
-        per_corner(run, "vco_noise", "Band, dual / fallback", "{mode}_band", 0),
-        per_corner(run, "vco_noise", "Core and tank sum (dBc/Hz)", "{mode}_core_dbc", 1),
-        per_corner(run, "vco_noise", "Tuning path sum (dBc/Hz)", "{mode}_tuning_path_dbc", 1),
+        per_corner(run, "model", "L(1 MHz), dual / fallback (dBc/Hz)", "{mode}_pn_1mhz_dbc", 1),
+        per_corner(run, "model", "Flicker corner, dual / fallback (kHz)", "{mode}_flicker_corner_hz", 0),
+        per_corner(run, "model", "Advantage of dual-tank over fallback (dB)", "pn_advantage_db", 2, [None]),
+        per_corner(run, "model", "Band, dual / fallback", "{mode}_band", 0),
+        per_corner(run, "model", "Core and tank sum (dBc/Hz)", "{mode}_core_dbc", 1),
+        per_corner(run, "model", "Tuning path sum (dBc/Hz)", "{mode}_tuning_path_dbc", 1),
     ]
     rows[1] = [rows[1][0]] + [" / ".join(number(float(part.replace("−", "-")) / 1e3, 0) for part in cell.split(" / "))
                               for cell in rows[1][1:]]
-    return table("Phase noise comes from the vco_noise bench and is an estimate: the impulse sensitivity "
-                 "function of the simulated waveforms from charge kicks in one transient, with .noise at "
-                 "the bias points of the cycle, in the band that the model bench locks in.",
+    return table("Phase noise comes from the noise stage of the model bench and is an estimate: the impulse "
+                 "sensitivity function of the simulated waveforms from charge kicks in one transient, with "
+                 ".noise at the bias points of the cycle, in the band that the model bench locks in.",
                  ["Figure"] + CORNERS, rows)
 
 
 def noise_sources(run, corner="tt_27C_1v80"):
-    figures = run.figures("vco_noise", corner)
+    figures = run.figures("model", corner)
     names = sorted({key[len("dual_src_"):-len("_dbc")] for key in figures if key.startswith("dual_src_")},
                    key=lambda name: figures[f"dual_src_{name}_dbc"], reverse=True)
     if not names:
-        raise Missing(f"vco_noise printed no source at {corner}")
+        raise Missing(f"the model bench printed no noise source at {corner}")
     rows = [[name.replace("_", " ").capitalize(),
-             number(run.value("vco_noise", corner, f"dual_src_{name}_dbc"), 1),
-             number(run.value("vco_noise", corner, f"fallback_src_{name}_dbc"), 1)] for name in names]
-    rows.append(["Sum", number(run.value("vco_noise", corner, "dual_pn_1mhz_dbc"), 1),
-                 number(run.value("vco_noise", corner, "fallback_pn_1mhz_dbc"), 1)])
-    return table(f"Each source's share of the phase noise at 1 MHz offset at {corner} (vco_noise bench, "
-                 "estimate) is listed below in dBc/Hz, largest first in dual-tank mode.",
+             number(run.value("model", corner, f"dual_src_{name}_dbc"), 1),
+             number(run.value("model", corner, f"fallback_src_{name}_dbc"), 1)] for name in names]
+    rows.append(["Sum", number(run.value("model", corner, "dual_pn_1mhz_dbc"), 1),
+                 number(run.value("model", corner, "fallback_pn_1mhz_dbc"), 1)])
+    return table(f"Each source's share of the phase noise at 1 MHz offset at {corner} (noise stage of the "
+                 "model bench, estimate) is listed below in dBc/Hz, largest first in dual-tank mode.",
                  ["Source", "Dual-tank", "Fallback"], rows)
 
 
@@ -222,16 +222,14 @@ def loop_model(run):
     for corner in CORNERS:
         codes.append(" / ".join(", ".join(number(run.value("model", corner, f"{mode}_{key}"), 0)
                                           for key in ("band", "kp", "ki")) for mode in MODES))
-    spur = [number(run.value("model", corner, "ref_spur_dbc"), 1) if corner.startswith("ss") else "—"
-            for corner in CORNERS]
     rows = [
         ["Band, Kp, Ki after calibration"] + codes,
         per_corner(run, "model", "Closed-loop bandwidth (MHz)", "{mode}_bandwidth_mhz", 2),
         per_corner(run, "model", "Closed-loop peaking (dB)", "{mode}_peaking_db", 2),
         per_corner(run, "model", "Lock time from reset (µs)", "{mode}_lock_time_us", 2),
         per_corner(run, "model", "Random jitter, 10 kHz to 62.5 MHz (ps rms, estimate)", "{mode}_jitter_ps", 2),
-        ["Reference spur, model bench (dBc)"] + spur,
-        per_corner(run, "spur", "Reference spur, spur bench (dBc)", "ref_spur_dbc", 1, [None]),
+        per_corner(run, "model", "Reference spur, transistor ripple (dBc)", "ref_spur_dbc", 1, [None]),
+        per_corner(run, "model", "Reference spur, loop model (dBc)", "model_ref_spur_dbc", 1, [None]),
         per_corner(run, "model", "Detector reset pulse (ps)", "pfd_reset_ps", 0, [None]),
         per_corner(run, "model", "Detector offset (ps)", "pfd_offset_ps", 2, [None]),
         per_corner(run, "model", "Proportional pump mismatch (%)", "cp_prop_mismatch_pct", 2, [None]),

@@ -119,7 +119,7 @@ def waveforms(run, out):
 
 
 def phase_noise(run, out):
-    rows = read(run / "spec" / "vco_noise" / CORNER / "vco_noise_sources.csv")
+    rows = read(run / "spec" / "model" / CORNER / "noise_sources.csv")
     floor = -160.0
     levels = {mode: [max(float(row[f"{mode}_dbc"]), floor) if row[f"{mode}_dbc"] != "nan" else floor
                      for row in rows] for mode in ("dual", "fallback")}
@@ -137,8 +137,8 @@ def phase_noise(run, out):
     axis.set_xlabel("contribution to L(1 MHz) (dBc/Hz)")
     axis.legend(fontsize=8, loc="lower right")
     figure.suptitle(f"Oscillator phase noise by source, estimate from the ISF and .noise,\n"
-                    f"{netlist(run / 'spec' / 'vco_noise' / CORNER)}, "
-                    f"vco_noise bench at {CORNER}", fontsize=9)
+                    f"{netlist(run / 'spec' / 'model' / CORNER)}, "
+                    f"noise stage of the model bench at {CORNER}", fontsize=9)
     figure.tight_layout()
     figure.savefig(out / "phase_noise.png", dpi=90)
 

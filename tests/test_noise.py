@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# test_vco_noise.py    Known answers for the phase-noise estimate
+# test_noise.py        Known answers for the phase-noise estimate
 # ----------------------------------------------------------------------------
 import math
 import unittest
@@ -7,11 +7,11 @@ from pathlib import Path
 
 import numpy as np
 
-import vco_noise as vn
+import noise
 from ngspice import Failure
 
 ROOT = Path(__file__).resolve().parent.parent
-CASES = ROOT / "tests" / "cases" / "vco_noise"
+CASES = ROOT / "tests" / "cases" / "noise"
 PERIOD = 250e-12
 KT_300 = 4 * 1.380649e-23 * 300.0
 
@@ -28,7 +28,7 @@ def kicked_crossings(isf, count=20, drift=2e-15, ring=400e-15):
     -isf(x) * q * T / (2 pi), and the first two crossings after it carry a
     large ringing that the fit must leave out.
     """
-    kicks = vn.kick_schedule(PERIOD, count, 0)
+    kicks = noise.kick_schedule(PERIOD, count, 0)
     span = int((kicks[-1][0] + 12 * PERIOD) / PERIOD)
     cycle = np.arange(span)
     times = cycle * PERIOD + drift * (cycle / 40.0) ** 2
@@ -36,7 +36,7 @@ def kicked_crossings(isf, count=20, drift=2e-15, ring=400e-15):
     for time, _, node, charge, _ in kicks:
         first = int(np.searchsorted(times, time))
         phase = 2 * math.pi * (time - times[first - 1]) / (times[first] - times[first - 1])
-        mapped = (phase + (math.pi if node in (vn.DRAINS[1], vn.GATES[1]) else 0.0)) % (2 * math.pi)
+        mapped = (phase + (math.pi if node in (noise.DRAINS[1], noise.GATES[1]) else 0.0)) % (2 * math.pi)
         h = isf(mapped)
         times[first:] -= h * charge * PERIOD / (2 * math.pi)
         times[first] += ring * math.copysign(1, charge)
@@ -48,14 +48,14 @@ def kicked_crossings(isf, count=20, drift=2e-15, ring=400e-15):
 class Crossings(unittest.TestCase):
     def test_sine_crossings_at_known_times(self):
         time = np.arange(0, 2e-9, 1e-12)
-        found = vn.rising_crossings(time, np.sin(2 * math.pi * (time - 37e-12) / PERIOD))
+        found = noise.rising_crossings(time, np.sin(2 * math.pi * (time - 37e-12) / PERIOD))
         expected = 37e-12 + PERIOD * np.arange(found.size)
         self.assertLess(np.max(np.abs(found - expected)), 1e-17)
 
     def test_falling_edges_are_not_taken(self):
         time = np.arange(0, 1e-9, 1e-12)
-        rising = vn.rising_crossings(time, np.sin(2 * math.pi * time / PERIOD))
-        falling = vn.rising_crossings(time, -np.sin(2 * math.pi * time / PERIOD))
+        rising = noise.rising_crossings(time, np.sin(2 * math.pi * time / PERIOD))
+        falling = noise.rising_crossings(time, -np.sin(2 * math.pi * time / PERIOD))
         self.assertAlmostEqual((falling[0] - rising[0]) / PERIOD % 1.0, 0.5, places=6)
 
     def test_garbled_waveform_fails(self):
@@ -63,37 +63,37 @@ class Crossings(unittest.TestCase):
         value = np.sin(2 * math.pi * time / PERIOD)
         value[100] = math.nan
         with self.assertRaises(ValueError):
-            vn.rising_crossings(time, value)
+            noise.rising_crossings(time, value)
         with self.assertRaises(ValueError):
-            vn.rising_crossings(time[:-1], np.sin(time))
+            noise.rising_crossings(time[:-1], np.sin(time))
 
 
 class KickJumps(unittest.TestCase):
     def test_sinusoidal_isf_recovered_with_its_rms(self):
         times, kicks, truth = kicked_crossings(sinusoid_isf)
-        jumps = vn.kick_jumps(times, [k[0] for k in kicks])
+        jumps = noise.kick_jumps(times, [k[0] for k in kicks])
         for (phase, shift), (true_phase, h), (_, _, _, charge, _) in zip(jumps, truth, kicks):
             self.assertAlmostEqual(phase, true_phase, places=3)
             self.assertAlmostEqual(shift / charge / 4e11, h / 4e11, places=2)
-        samples = [((p + (math.pi if k[2] in (vn.DRAINS[1], vn.GATES[1]) else 0)) % (2 * math.pi), s / k[3])
+        samples = [((p + (math.pi if k[2] in (noise.DRAINS[1], noise.GATES[1]) else 0)) % (2 * math.pi), s / k[3])
                    for (p, s), k in zip(jumps, kicks) if k[1] == "drain"]
-        series, residual = vn.isf_from(samples, 6)
-        self.assertAlmostEqual(vn.isf_rms(series) / math.sqrt((4e11 ** 2 + 1.5e11 ** 2) / 2), 1.0, places=2)
+        series, residual = noise.isf_from(samples, 6)
+        self.assertAlmostEqual(noise.isf_rms(series) / math.sqrt((4e11 ** 2 + 1.5e11 ** 2) / 2), 1.0, places=2)
         self.assertLess(residual, 0.02)
 
     def test_delay_reads_as_a_negative_phase(self):
         times = np.arange(200) * PERIOD
         times[100:] += 1e-15
-        phase, shift = vn.kick_jumps(times, [99.5 * PERIOD], ring=2, knots=40)[0]
+        phase, shift = noise.kick_jumps(times, [99.5 * PERIOD], ring=2, knots=40)[0]
         self.assertAlmostEqual(phase, math.pi, places=6)
         self.assertAlmostEqual(shift, -2 * math.pi * 1e-15 / PERIOD, places=9)
 
     def test_kick_without_crossings_after_it_fails(self):
         times = np.arange(50) * PERIOD
         with self.assertRaises(ValueError):
-            vn.kick_jumps(times, [48.5 * PERIOD])
+            noise.kick_jumps(times, [48.5 * PERIOD])
         with self.assertRaises(ValueError):
-            vn.kick_jumps(times[::-1], [20.5 * PERIOD])
+            noise.kick_jumps(times[::-1], [20.5 * PERIOD])
 
 
 def charge(points, start=-1.0, stop=1.0):
@@ -106,9 +106,9 @@ def charge(points, start=-1.0, stop=1.0):
 
 class KickCurrents(unittest.TestCase):
     def test_each_kick_carries_its_charge_and_draws_it_back(self):
-        kicks = vn.kick_schedule(PERIOD, 6, 0)
-        shapes = vn.kick_currents(kicks, PERIOD, back=2)
-        self.assertEqual(sorted(shapes), sorted(vn.DRAINS + vn.GATES))
+        kicks = noise.kick_schedule(PERIOD, 6, 0)
+        shapes = noise.kick_currents(kicks, PERIOD, back=2)
+        self.assertEqual(sorted(shapes), sorted(noise.DRAINS + noise.GATES))
         for time, _, node, q, _ in kicks:
             points = shapes[node]
             self.assertAlmostEqual(charge(points, time - 4e-12, time + 3e-12) / q, 1.0, delta=0.002)
@@ -119,220 +119,134 @@ class KickCurrents(unittest.TestCase):
     def test_overlapping_kicks_fail(self):
         kicks = [(1e-9, "drain", "d1", 1e-15, 0), (1.1e-9, "drain", "d1", -1e-15, 1)]
         with self.assertRaises(ValueError):
-            vn.kick_currents(kicks, PERIOD, back=2)
+            noise.kick_currents(kicks, PERIOD, back=2)
 
 
 class Probes(unittest.TestCase):
     def test_pulse_and_doublet_charges(self):
-        pulse = vn.probe_shape(10e-9, 2e-6, "pulse")
-        self.assertAlmostEqual(charge(pulse, 0, 1e-6) / (2e-6 * (vn.PROBE_WIDTH - vn.PROBE_EDGE)), 1.0, places=9)
-        doublet = vn.probe_shape(10e-9, 2e-6, "doublet")
+        pulse = noise.probe_shape(10e-9, 2e-6, "pulse")
+        self.assertAlmostEqual(charge(pulse, 0, 1e-6) / (2e-6 * (noise.PROBE_WIDTH - noise.PROBE_EDGE)), 1.0, places=9)
+        doublet = noise.probe_shape(10e-9, 2e-6, "doublet")
         self.assertAlmostEqual(charge(doublet, 0, 1e-6) / 1e-14, 0.0, places=9)
-        self.assertGreater(charge(doublet, 0, 10e-9 + vn.PROBE_WIDTH / 2), 0.0)
+        self.assertGreater(charge(doublet, 0, 10e-9 + noise.PROBE_WIDTH / 2), 0.0)
         with self.assertRaises(ValueError):
-            vn.probe_shape(10e-9, 2e-6, "ramp")
+            noise.probe_shape(10e-9, 2e-6, "ramp")
 
     def test_every_varactor_gate_and_well_is_read(self):
-        read = {node for *_, reads in vn.PROBES for node, _ in reads}
+        read = {node for *_, reads in noise.PROBES for node, _ in reads}
         for node in ("vi1", "vi2", "vp01", "vp02", "vp11", "vp12", "vp21", "vp22", "wi", "wp"):
             self.assertIn(f"xv.xcore.{node}", read)
-        for *_, reads in vn.PROBES:
+        for *_, reads in noise.PROBES:
             self.assertAlmostEqual(sum(share for _, share in reads), 1.0, places=12)
 
 
 class Isf(unittest.TestCase):
     def test_fit_and_rms_of_known_series(self):
         x = np.linspace(0, 2 * math.pi, 24, endpoint=False)
-        series = vn.fourier_fit(x, 1e10 + sinusoid_isf(x), 4)
+        series = noise.fourier_fit(x, 1e10 + sinusoid_isf(x), 4)
         self.assertAlmostEqual(series[0] / 1e10, 1.0, places=6)
-        amplitudes = vn.harmonic_amplitudes(series)
+        amplitudes = noise.harmonic_amplitudes(series)
         self.assertAlmostEqual(amplitudes[1] / 4e11, 1.0, places=6)
         self.assertAlmostEqual(amplitudes[2] / 1.5e11, 1.0, places=6)
         rms = math.sqrt(1e20 + (16e22 + 2.25e22) / 2)
-        self.assertAlmostEqual(vn.isf_rms(series) / rms, 1.0, places=6)
-        doubled = vn.fourier_fit(x, 2 * (1e10 + sinusoid_isf(x)), 4)
-        self.assertAlmostEqual(vn.isf_rms(doubled) / rms, 2.0, places=6)
+        self.assertAlmostEqual(noise.isf_rms(series) / rms, 1.0, places=6)
+        doubled = noise.fourier_fit(x, 2 * (1e10 + sinusoid_isf(x)), 4)
+        self.assertAlmostEqual(noise.isf_rms(doubled) / rms, 2.0, places=6)
 
     def test_samples_bunched_in_half_the_cycle_fail(self):
         x = np.linspace(0, math.pi, 16, endpoint=False)
         with self.assertRaises(ValueError):
-            vn.isf_from(list(zip(x, sinusoid_isf(x))), 4)
+            noise.isf_from(list(zip(x, sinusoid_isf(x))), 4)
         x = np.linspace(0, 2 * math.pi, 16, endpoint=False)
-        series, residual = vn.isf_from(list(zip(x, sinusoid_isf(x))), 4)
+        series, residual = noise.isf_from(list(zip(x, sinusoid_isf(x))), 4)
         self.assertLess(residual, 1e-9)
 
     def test_mapped_kick_phases_step_through_the_cycle(self):
-        kicks = [k for k in vn.kick_schedule(PERIOD, 16, 0) if k[1] == "drain"]
-        mapped = [((t - vn.KICK_START) / PERIOD + (0.5 if node == vn.DRAINS[1] else 0.0)) % 1
+        kicks = [k for k in noise.kick_schedule(PERIOD, 16, 0) if k[1] == "drain"]
+        mapped = [((t - noise.KICK_START) / PERIOD + (0.5 if node == noise.DRAINS[1] else 0.0)) % 1
                   for t, _, node, _, _ in kicks]
         self.assertTrue(np.allclose(mapped, np.arange(16) / 16))
-        self.assertEqual([k[2] for k in kicks[:2]], list(vn.DRAINS))
+        self.assertEqual([k[2] for k in kicks[:2]], list(noise.DRAINS))
         self.assertEqual([math.copysign(1, k[3]) for k in kicks[:3]], [1, -1, 1])
 
     def test_too_few_samples_fail(self):
         with self.assertRaises(ValueError):
-            vn.fourier_fit([0.1, 0.2, 0.3], [1.0, 2.0, 3.0], 2)
+            noise.fourier_fit([0.1, 0.2, 0.3], [1.0, 2.0, 3.0], 2)
 
     def test_linearity_of_half_kicks(self):
         x = np.linspace(0, 2 * math.pi, 20, endpoint=False)
-        series = vn.fourier_fit(x, sinusoid_isf(x), 4)
+        series = noise.fourier_fit(x, sinusoid_isf(x), 4)
         half = [(4.4, sinusoid_isf(4.4)), (4.7, sinusoid_isf(4.7)), (5.0, sinusoid_isf(5.0))]
-        self.assertAlmostEqual(vn.linearity(half, series), 1.0, places=6)
-        self.assertAlmostEqual(vn.linearity([(p, 0.5 * h) for p, h in half], series), 0.5, places=6)
+        self.assertAlmostEqual(noise.linearity(half, series), 1.0, places=6)
+        self.assertAlmostEqual(noise.linearity([(p, 0.5 * h) for p, h in half], series), 0.5, places=6)
         # a kick on the flank, where the fit is small, is not counted
         flank = half + [(3.3, 5 * sinusoid_isf(3.3))]
-        self.assertAlmostEqual(vn.linearity(flank, series), 1.0, places=6)
-        self.assertIsNone(vn.linearity([], series))
+        self.assertAlmostEqual(noise.linearity(flank, series), 1.0, places=6)
+        self.assertIsNone(noise.linearity([], series))
 
 
 class PhaseNoise(unittest.TestCase):
     def test_white_source_known_level(self):
         # constant ISF of 1e11 rad/C and 1e-22 A^2/Hz: rate power 1, L = -10 log10(2 (2 pi 1 MHz)^2)
-        power, flicker = vn.cyclostationary_power(np.full(8, 1e11), np.full(8, 1e-22), np.zeros(8))
+        power, flicker = noise.cyclostationary_power(np.full(8, 1e11), np.full(8, 1e-22), np.zeros(8))
         self.assertAlmostEqual(power, 1.0, places=9)
         self.assertEqual(flicker, 0.0)
-        self.assertAlmostEqual(vn.phase_noise_dbc(power), -138.974, places=3)
-        self.assertAlmostEqual(vn.phase_noise_dbc(2 * power) - vn.phase_noise_dbc(power), 3.0103, places=4)
-        self.assertAlmostEqual(vn.phase_noise_dbc(power, 10e6) - vn.phase_noise_dbc(power), -20.0, places=6)
+        self.assertAlmostEqual(noise.phase_noise_dbc(power), -138.974, places=3)
+        self.assertAlmostEqual(noise.phase_noise_dbc(2 * power) - noise.phase_noise_dbc(power), 3.0103, places=4)
+        self.assertAlmostEqual(noise.phase_noise_dbc(power, 10e6) - noise.phase_noise_dbc(power), -20.0, places=6)
 
     def test_effective_isf_of_a_modulated_source(self):
         x = 2 * math.pi * np.arange(64) / 64
         # white: mean(sin^2 x * (1 + cos x)) = 1/2; flicker: mean((1 + sin x) * (1 + sin x))^2 = 9/4
-        white, flicker = vn.cyclostationary_power(np.sin(x), 1 + np.cos(x), np.zeros(64))
+        white, flicker = noise.cyclostationary_power(np.sin(x), 1 + np.cos(x), np.zeros(64))
         self.assertAlmostEqual(white, 0.5, places=9)
-        _, flicker = vn.cyclostationary_power(1 + np.sin(x), np.zeros(64), (1 + np.sin(x)) ** 2)
+        _, flicker = noise.cyclostationary_power(1 + np.sin(x), np.zeros(64), (1 + np.sin(x)) ** 2)
         self.assertAlmostEqual(flicker, 2.25, places=9)
-        _, shifted = vn.cyclostationary_power(1 + np.sin(x), np.zeros(64), (1 - np.sin(x)) ** 2)
+        _, shifted = noise.cyclostationary_power(1 + np.sin(x), np.zeros(64), (1 - np.sin(x)) ** 2)
         self.assertAlmostEqual(shifted, 0.25, places=9)
 
     def test_harmonic_weights(self):
-        self.assertAlmostEqual(vn.harmonic_power([7.0, 2.0, 1.0], [3.0, 5.0]), 0.5 * (4 * 3 + 5), places=12)
+        self.assertAlmostEqual(noise.harmonic_power([7.0, 2.0, 1.0], [3.0, 5.0]), 0.5 * (4 * 3 + 5), places=12)
         with self.assertRaises(ValueError):
-            vn.harmonic_power([1.0, 1.0], [1.0, 1.0])
+            noise.harmonic_power([1.0, 1.0], [1.0, 1.0])
         with self.assertRaises(ValueError):
-            vn.harmonic_power([1.0, 1.0], [-1.0])
+            noise.harmonic_power([1.0, 1.0], [-1.0])
 
     def test_fm_conversion_of_a_bias_resistor(self):
         # 10 kohm at 300 K on a node of 100 MHz/V: S_f = 1.6568 Hz^2/Hz, L = S_f / (2 f^2)
         density = KT_300 * 1e4
-        level = vn.phase_noise_dbc(vn.fm_power(100e6, density))
+        level = noise.phase_noise_dbc(noise.fm_power(100e6, density))
         self.assertAlmostEqual(level, 10 * math.log10((1e8) ** 2 * density / 2e12), places=9)
         self.assertAlmostEqual(level, -120.818, places=3)
-        self.assertAlmostEqual(vn.phase_noise_dbc(vn.fm_power(-100e6, density)), level, places=12)
-        self.assertAlmostEqual(vn.phase_noise_dbc(vn.fm_power(200e6, density)) - level, 6.0206, places=4)
+        self.assertAlmostEqual(noise.phase_noise_dbc(noise.fm_power(-100e6, density)), level, places=12)
+        self.assertAlmostEqual(noise.phase_noise_dbc(noise.fm_power(200e6, density)) - level, 6.0206, places=4)
 
     def test_missing_or_garbled_power_fails(self):
         for bad in (0.0, -1.0, math.nan):
             with self.assertRaises(ValueError):
-                vn.phase_noise_dbc(bad)
+                noise.phase_noise_dbc(bad)
         with self.assertRaises(ValueError):
-            vn.cyclostationary_power(np.ones(4), -np.ones(4), np.zeros(4))
+            noise.cyclostationary_power(np.ones(4), -np.ones(4), np.zeros(4))
         with self.assertRaises(ValueError):
-            vn.cyclostationary_power(np.ones(4), np.ones(3), np.zeros(4))
+            noise.cyclostationary_power(np.ones(4), np.ones(3), np.zeros(4))
 
     def test_flicker_corner(self):
-        self.assertAlmostEqual(vn.flicker_corner(4.0, 1.0), 250e3, places=6)
+        self.assertAlmostEqual(noise.flicker_corner(4.0, 1.0), 250e3, places=6)
         with self.assertRaises(ValueError):
-            vn.flicker_corner(0.0, 1.0)
+            noise.flicker_corner(0.0, 1.0)
 
 
 class Replacement(unittest.TestCase):
     def test_closed_switch_gives_4kt_over_ron(self):
-        self.assertAlmostEqual(vn.replaced_thermal(1 / 250.0, 26.85) / (KT_300 / 250.0), 1.0, places=9)
-        self.assertAlmostEqual(vn.replaced_thermal(1 / 250.0, 26.85), 6.6271e-23, delta=1e-27)
+        self.assertAlmostEqual(noise.replaced_thermal(1 / 250.0, 26.85) / (KT_300 / 250.0), 1.0, places=9)
+        self.assertAlmostEqual(noise.replaced_thermal(1 / 250.0, 26.85), 6.6271e-23, delta=1e-27)
 
     def test_which_densities_are_replaced(self):
-        self.assertTrue(vn.needs_replacing(-6.8e-21))
-        self.assertTrue(vn.needs_replacing(math.nan))
-        self.assertFalse(vn.needs_replacing(1.2e-21))
+        self.assertTrue(noise.needs_replacing(-6.8e-21))
+        self.assertTrue(noise.needs_replacing(math.nan))
+        self.assertFalse(noise.needs_replacing(1.2e-21))
         with self.assertRaises(ValueError):
-            vn.replaced_thermal(-1e-3, 27.0)
-
-
-class Bands(unittest.TestCase):
-    def test_nearest_band_in_either_order(self):
-        self.assertEqual(vn.nearest_band({6: 4.031e9, 7: 3.975e9}), 7)
-        self.assertEqual(vn.nearest_band({7: 3.975e9, 6: 4.031e9}), 7)
-        self.assertEqual(vn.nearest_band({8: 3.98e9, 9: 4.02e9}), 8)
-        self.assertEqual(vn.nearest_band({9: 4.02e9, 8: 3.98e9}), 8)
-
-    def test_garbled_bands_fail(self):
-        with self.assertRaises(ValueError):
-            vn.nearest_band({})
-        with self.assertRaises(ValueError):
-            vn.nearest_band({3: math.nan, 4: 4e9})
-
-    def test_target_between_two_bands(self):
-        # 4.012 and 3.971 GHz about 4 GHz: band 3 is 12 MHz off, band 4 29 MHz
-        table = {3: 4.012e9, 4: 3.971e9}
-        self.assertEqual(vn.band_steps(table), [])
-        self.assertEqual(vn.lock_band(table), 3)
-        self.assertEqual(vn.lock_band({3: 4.029e9, 4: 3.988e9}), 4)
-        # equally far: the lower band, as the model bench takes it
-        self.assertEqual(vn.lock_band({3: 4.02e9, 4: 3.98e9}), 3)
-
-    def test_only_the_neighbour_towards_the_target_is_needed(self):
-        self.assertEqual(vn.band_steps({4: 4.009e9}), [5])
-        self.assertEqual(vn.band_steps({4: 3.991e9}), [3])
-        self.assertEqual(vn.band_steps({4: 4.009e9, 5: 3.969e9}), [])
-        self.assertEqual(vn.band_steps({4: 4.031e9, 5: 3.991e9}), [])
-        self.assertEqual(vn.band_steps({4: 4.071e9, 5: 4.031e9}), [6])
-        with self.assertRaises(ValueError):
-            vn.lock_band({4: 4.009e9})
-
-    def test_either_neighbour_nearer_in_both_orders(self):
-        # the nearer band above the target, then below it
-        above = {4: 4.009e9, 5: 3.969e9}
-        below = {4: 4.031e9, 5: 3.991e9}
-        for table, band in ((above, 4), (below, 5)):
-            self.assertEqual(vn.lock_band(table), band)
-            self.assertEqual(vn.lock_band(dict(reversed(table.items()))), band)
-
-    def test_walk_reaches_the_band_of_a_full_table(self):
-        # 1/f^2 linear in the code from 4.30 to 3.60 GHz; all sixteen bands pick band 5
-        full = {band: (4.3e9 ** -2 + band * (3.6e9 ** -2 - 4.3e9 ** -2) / 15) ** -0.5 for band in range(16)}
-        self.assertEqual(vn.nearest_band(full), 5)
-        for start, ramps in ((4, 3), (5, 2), (6, 2), (0, 7), (15, 11)):
-            measured = {start: full[start]}
-            while steps := vn.band_steps(measured):
-                measured |= {band: full[band] for band in steps}
-            self.assertEqual(vn.lock_band(measured), 5)
-            self.assertEqual(len(measured), ramps)
-
-    def test_walk_ramps_one_band_at_a_time_from_its_start(self):
-        full = {band: (4.3e9 ** -2 + band * (3.6e9 ** -2 - 4.3e9 ** -2) / 15) ** -0.5 for band in range(16)}
-        for start, order in ((vn.START_BAND, [3, 4, 5, 6]), (8, [8, 7, 6, 5])):
-            ramped = []
-
-            def ramp(band):
-                ramped.append(band)
-                return full[band]
-
-            band, measured = vn.walk(ramp, start)
-            self.assertEqual((band, ramped, sorted(measured)), (5, order, sorted(order)))
-
-    def test_walk_fails_on_a_garbled_ramp(self):
-        with self.assertRaises(ValueError):
-            vn.walk(lambda band: math.nan)
-        with self.assertRaises(ValueError):
-            vn.walk(lambda band: 4.1e9 + band * 1e7)
-
-    def test_end_band_needs_no_band_beyond(self):
-        self.assertEqual(vn.lock_band({0: 3.99e9}), 0)
-        self.assertEqual(vn.lock_band({15: 4.02e9}), 15)
-        self.assertEqual(vn.band_steps({15: 3.98e9}), [14])
-
-    def test_missing_band_fails(self):
-        table = {2: 4.055e9, 3: 4.021e9, 5: 3.930e9}
-        self.assertEqual(vn.band_steps(table), [4])
-        with self.assertRaises(ValueError):
-            vn.lock_band(table)
-
-    def test_rising_frequency_fails(self):
-        with self.assertRaises(ValueError):
-            vn.lock_band({3: 4.012e9, 4: 4.015e9, 5: 3.95e9})
-        with self.assertRaises(ValueError):
-            vn.band_steps({3: 4.012e9, 4: 4.012e9})
+            noise.replaced_thermal(-1e-3, 27.0)
 
 
 class BankBooking(unittest.TestCase):
@@ -345,15 +259,15 @@ class BankBooking(unittest.TestCase):
     }
 
     def extracted(self, *extra):
-        lines = vn.netlist_lines(CASES / "bank_extracted.spice")
+        lines = noise.netlist_lines(CASES / "bank_extracted.spice")
         return lines[:-1] + list(extra) + lines[-1:]
 
     def test_each_extracted_device_in_its_group(self):
-        self.assertEqual(vn.bank_groups(self.extracted()), self.EXTRACTED)
+        self.assertEqual(noise.bank_groups(self.extracted()), self.EXTRACTED)
 
     def test_schematic_names_give_the_same_groups(self):
-        lines = vn.netlist_lines(ROOT / "cells" / "bank.sp") + vn.netlist_lines(vn.KIT_CELLS)
-        groups = vn.bank_groups(lines)
+        lines = noise.netlist_lines(ROOT / "cells" / "bank.sp") + noise.netlist_lines(noise.KIT_CELLS)
+        groups = noise.bank_groups(lines)
         self.assertEqual(groups["xmmode"], "mode switch")
         self.assertEqual(groups["xrcpm"], "cp midpoint bias")
         for bit in range(4):
@@ -369,7 +283,7 @@ class BankBooking(unittest.TestCase):
         self.assertEqual(list(groups.values()).count("bank switches"), 8)
 
     def test_noise_names_land_in_their_groups(self):
-        extracted = vn.bank_groups(self.extracted())
+        extracted = noise.bank_groups(self.extracted())
         for device, group in (("m.xv.xbank.x20.msky130_fd_pr__nfet_g5v0d10v5", "mode switch"),
                               ("m.xv.xbank.x29.msky130_fd_pr__nfet_g5v0d10v5", "mode switch"),
                               ("m.xv.xbank.x4.msky130_fd_pr__nfet_g5v0d10v5", "bank switches"),
@@ -377,18 +291,18 @@ class BankBooking(unittest.TestCase):
                               ("r.xv.xbank.x109.x0.rbody", "cp midpoint bias"),
                               ("r.xv.xbank.x0.x0.rhead", "bank bias"),
                               ("m.xv.xbank.x26.msky130_fd_pr__nfet_01v8", "bank bias")):
-            self.assertEqual(vn.group_of(device, extracted), group, device)
-        schematic = vn.bank_groups(vn.netlist_lines(ROOT / "cells" / "bank.sp") + vn.netlist_lines(vn.KIT_CELLS))
+            self.assertEqual(noise.group_of(device, extracted), group, device)
+        schematic = noise.bank_groups(noise.netlist_lines(ROOT / "cells" / "bank.sp") + noise.netlist_lines(noise.KIT_CELLS))
         for device, group in (("m.xv.xbank.xmmode.msky130_fd_pr__nfet_g5v0d10v5", "mode switch"),
                               ("m.xv.xbank.xmg3.msky130_fd_pr__nfet_g5v0d10v5", "bank switches"),
                               ("r.xv.xbank.xrcpm.rbody", "cp midpoint bias"),
                               ("m.xv.xbank.xinv2.x1.msky130_fd_pr__pfet_01v8_hvt", "bank bias")):
-            self.assertEqual(vn.group_of(device, schematic), group, device)
+            self.assertEqual(noise.group_of(device, schematic), group, device)
         # x1 is a capacitor and x2 is not in the cut netlist; x10 must not be read as x1
         for device in ("m.xv.xbank.x2.msky130_fd_pr__nfet_g5v0d10v5", "r.xv.xbank.x1.x0.rbody",
                        "r.xv.xbank.x1090.x0.rbody"):
             with self.assertRaises(Failure):
-                vn.group_of(device, extracted)
+                noise.group_of(device, extracted)
 
     def test_unknown_device_fails_with_its_name(self):
         for line, name in (("X300 sd1 band1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5", "x300"),
@@ -397,12 +311,12 @@ class BankBooking(unittest.TestCase):
                            ("R303 da1 nb1 5", "r303"),
                            ("X304 band0 vss vss vdd vdd nb0 sky130_fd_sc_hd__inv_1", "x304")):
             with self.assertRaises(Failure) as caught:
-                vn.bank_groups(self.extracted(line))
+                noise.bank_groups(self.extracted(line))
             self.assertIn(name, str(caught.exception))
 
     def test_missing_bank_fails(self):
         with self.assertRaises(Failure):
-            vn.bank_groups(vn.netlist_lines(CASES / "bank_extracted.spice"), "vco_core")
+            noise.bank_groups(noise.netlist_lines(CASES / "bank_extracted.spice"), "vco_core")
 
 
 class CoreBooking(unittest.TestCase):
@@ -417,54 +331,54 @@ class CoreBooking(unittest.TestCase):
                               ("r.xv.xcore.xrcts.rbody", "core passives"),
                               ("m.xv.xcore.xinvc.x0.msky130_fd_pr__nfet_01v8", "core passives"),
                               ("r.xv.xcore.xrbi1.rbody", "varactor gate bias")):
-            self.assertEqual(vn.group_of(device, {}), group, device)
+            self.assertEqual(noise.group_of(device, {}), group, device)
 
     def test_switch_counts_in_the_core(self):
-        self.assertIn("centre-tap switch", vn.FAMILIES["core"])
+        self.assertIn("centre-tap switch", noise.FAMILIES["core"])
 
     def test_switches_of_the_core_are_found(self):
         body = ["XM1 d1 g1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=200 l=0.5",
                 "XMct cts sct vss vss sky130_fd_pr__nfet_g5v0d10v5 w=300 l=0.5",
                 "XCcts itank cts sky130_fd_pr__cap_mim_m3_1 w=16 l=16",
                 "Xinvc mode vss vss vdd vdd nmode_c sky130_fd_sc_hd__inv_1"]
-        self.assertEqual(vn.mosfets(body[1:], "xv.xcore"),
+        self.assertEqual(noise.mosfets(body[1:], "xv.xcore"),
                          [("xv.xcore.xmct", "cts", "vss", "sky130_fd_pr__nfet_g5v0d10v5")])
-        self.assertEqual(len(vn.mosfets(body, "xv.xcore")), 2)
+        self.assertEqual(len(noise.mosfets(body, "xv.xcore")), 2)
 
     def test_core_switch_takes_4kt_gds_through_its_probe(self):
         # the probe's output density times gds times the probe resistance: 2e-30 * 0.08 * 1e9
-        switches = [("xv.xbank.xmmode", "xv.xbank.cpm", "vss", vn.PAIR_MODEL),
-                    ("xv.xcore.xmct", "xv.xcore.cts", "vss", vn.PAIR_MODEL)]
-        device = f"m.xv.xcore.xmct.m{vn.PAIR_MODEL}"
-        output = f"@{device}[gds] = 8.0e-02\n@m.xv.xbank.xmmode.m{vn.PAIR_MODEL}[gds] = 4.0e-02\n"
+        switches = [("xv.xbank.xmmode", "xv.xbank.cpm", "vss", noise.PAIR_MODEL),
+                    ("xv.xcore.xmct", "xv.xcore.cts", "vss", noise.PAIR_MODEL)]
+        device = f"m.xv.xcore.xmct.m{noise.PAIR_MODEL}"
+        output = f"@{device}[gds] = 8.0e-02\n@m.xv.xbank.xmmode.m{noise.PAIR_MODEL}[gds] = 4.0e-02\n"
         terms = {"rprobe0": {"thermal": [5e-30]}, "rprobe1": {"thermal": [2e-30]}}
-        self.assertAlmostEqual(vn.replacement(device, terms, output, switches) / 1.6e-22, 1.0, places=9)
+        self.assertAlmostEqual(noise.replacement(device, terms, output, switches) / 1.6e-22, 1.0, places=9)
         with self.assertRaises(Failure):
-            vn.replacement(device, {"rprobe0": terms["rprobe0"]}, output, switches)
+            noise.replacement(device, {"rprobe0": terms["rprobe0"]}, output, switches)
         with self.assertRaises(Failure):
-            vn.replacement(device, terms, output, switches[:1])
+            noise.replacement(device, terms, output, switches[:1])
 
 
 class Sums(unittest.TestCase):
     def test_families_add_in_power(self):
         sources = {"cross-coupled pair": -120.0, "drain coil and substrate": -120.0, "varactor well feeds": -126.0,
                    "varactor gate bias": -130.0, "cp midpoint bias": -130.0, "bank bias": -100.0}
-        sums = vn.family_sums(sources)
+        sums = noise.family_sums(sources)
         self.assertAlmostEqual(sums["core"], -120.0 + 10 * math.log10(2), places=9)
         self.assertAlmostEqual(sums["tuning_path"], 10 * math.log10(10 ** -12.6 + 2 * 10 ** -13), places=9)
         self.assertAlmostEqual(sums["tuning_path"], -123.456, places=3)
 
     def test_empty_family_or_garbled_level_fails(self):
         with self.assertRaises(ValueError):
-            vn.family_sums({"cross-coupled pair": -120.0})
+            noise.family_sums({"cross-coupled pair": -120.0})
         with self.assertRaises(ValueError):
-            vn.family_sums({"cross-coupled pair": math.nan, "varactors": -130.0})
+            noise.family_sums({"cross-coupled pair": math.nan, "varactors": -130.0})
 
     def test_every_group_in_one_family_at_most(self):
-        named = [group for groups in vn.FAMILIES.values() for group in groups]
+        named = [group for groups in noise.FAMILIES.values() for group in groups]
         self.assertEqual(len(named), len(set(named)))
-        self.assertIn("cp midpoint bias", vn.FAMILIES["tuning_path"])
-        self.assertIn(vn.PAIR_GROUP, vn.FAMILIES["core"])
+        self.assertIn("cp midpoint bias", noise.FAMILIES["tuning_path"])
+        self.assertIn(noise.PAIR_GROUP, noise.FAMILIES["core"])
 
 
 class Gains(unittest.TestCase):
@@ -478,7 +392,7 @@ class Gains(unittest.TestCase):
         for names in (("gate", "well"), ("well", "gate")):
             columns = {name: {"gate": gate, "well": well}[name] for name in names}
             order = windows if names[0] == "gate" else windows[::-1]
-            gains = vn.frequency_gains(time, frequency, columns, order, 1e-9)
+            gains = noise.frequency_gains(time, frequency, columns, order, 1e-9)
             self.assertAlmostEqual(gains["gate"] / -2e8, 1.0, places=4)
             self.assertAlmostEqual(gains["well"] / 2.3e8, 1.0, places=4)
 
@@ -489,61 +403,61 @@ class Gains(unittest.TestCase):
         # a disturbance within 1 ns of the middle step only, left out through its edge
         frequency = frequency + 5e6 * ((time >= 7.5e-9) & (time < 8.5e-9))
         window = (2e-9, 14e-9, 5e-9, 7.5e-9, 10e-9)
-        gains = vn.frequency_gains(time, frequency, {"gate": gate}, [window], 1e-9)
+        gains = noise.frequency_gains(time, frequency, {"gate": gate}, [window], 1e-9)
         self.assertAlmostEqual(gains["gate"] / -2e8, 1.0, places=6)
 
     def test_probe_that_moved_nothing_fails(self):
         time = np.arange(0, 20e-9, 250e-12)
         with self.assertRaises(ValueError):
-            vn.frequency_gains(time, np.full(time.size, 4e9), {"flat": np.zeros(time.size)},
+            noise.frequency_gains(time, np.full(time.size, 4e9), {"flat": np.zeros(time.size)},
                                [(2e-9, 12e-9, 4e-9, 8e-9)], 1e-9)
 
     def test_cycle_means_of_an_offset_sine(self):
         time = np.arange(0, 2e-9, 1e-12)
-        crossings = vn.rising_crossings(time, np.sin(2 * math.pi * time / PERIOD))
-        means = vn.cycle_means(time, 0.7 + 0.5 * np.sin(2 * math.pi * time / PERIOD), crossings)
+        crossings = noise.rising_crossings(time, np.sin(2 * math.pi * time / PERIOD))
+        means = noise.cycle_means(time, 0.7 + 0.5 * np.sin(2 * math.pi * time / PERIOD), crossings)
         self.assertLess(np.max(np.abs(means - 0.7)), 1e-6)
 
 
 class NoiseFiles(unittest.TestCase):
     def test_terms_of_a_transistor_and_a_resistor(self):
-        terms = vn.noise_terms(vn.read_raw(CASES / "noise_terms.spectrum"))
+        terms = noise.noise_terms(noise.read_raw(CASES / "noise_terms.spectrum"))
         self.assertEqual(sorted(terms), ["m.xp0.msky130_fd_pr__nfet_g5v0d10v5", "r.xr1.rbody"])
-        white, flicker, channel = vn.split_terms(terms["m.xp0.msky130_fd_pr__nfet_g5v0d10v5"], 1e6)
+        white, flicker, channel = noise.split_terms(terms["m.xp0.msky130_fd_pr__nfet_g5v0d10v5"], 1e6)
         self.assertAlmostEqual(channel, -6.0e-21, delta=1e-30)
         self.assertAlmostEqual(flicker, 1.0e-21, delta=1e-30)
         self.assertAlmostEqual(white, 1.0e-21, delta=1e-30)
-        self.assertTrue(vn.needs_replacing(channel))
-        self.assertEqual(vn.group_of("m.xbias.xtank_out.msky130_fd_pr__pfet_01v8", {}), "tank current source")
-        self.assertEqual(vn.group_of("r.xv.xlp.rsa", {}), "drain coil and substrate")
-        self.assertEqual(vn.group_of("r.xv.xcore.xrwi.rbody", {}), "varactor well feeds")
-        self.assertEqual(vn.group_of("m.xv.xcore.xm1.msky130_fd_pr__nfet_g5v0d10v5", {}), vn.PAIR_GROUP)
+        self.assertTrue(noise.needs_replacing(channel))
+        self.assertEqual(noise.group_of("m.xbias.xtank_out.msky130_fd_pr__pfet_01v8", {}), "tank current source")
+        self.assertEqual(noise.group_of("r.xv.xlp.rsa", {}), "drain coil and substrate")
+        self.assertEqual(noise.group_of("r.xv.xcore.xrwi.rbody", {}), "varactor well feeds")
+        self.assertEqual(noise.group_of("m.xv.xcore.xm1.msky130_fd_pr__nfet_g5v0d10v5", {}), noise.PAIR_GROUP)
 
     def test_garbled_or_missing_file_fails(self):
         with self.assertRaises(Failure):
-            vn.read_raw(CASES / "garbled.spectrum")
+            noise.read_raw(CASES / "garbled.spectrum")
         with self.assertRaises(Failure):
-            vn.read_raw(CASES / "absent.spectrum")
+            noise.read_raw(CASES / "absent.spectrum")
 
 
 class EdgeJitter(unittest.TestCase):
     def test_known_floor(self):
         # 100 fs on every 125 MHz edge: (2 pi f)^2 sigma^2 / f
-        level = vn.jitter_floor_dbc(1e-26, 125e6)
+        level = noise.jitter_floor_dbc(1e-26, 125e6)
         self.assertAlmostEqual(level, 10 * math.log10((2 * math.pi * 125e6) ** 2 * 1e-26 / 125e6), places=9)
         self.assertAlmostEqual(level, -163.07, places=2)
-        self.assertAlmostEqual(vn.jitter_floor_dbc(4e-26, 125e6) - level, 6.0206, places=4)
+        self.assertAlmostEqual(noise.jitter_floor_dbc(4e-26, 125e6) - level, 6.0206, places=4)
         with self.assertRaises(ValueError):
-            vn.jitter_floor_dbc(1e-26, 0.0)
+            noise.jitter_floor_dbc(1e-26, 0.0)
 
     def test_transition_of_a_node(self):
         # 1e-22 A^2/Hz on a node charged by 100 uA at 10 V/ns over 1.8 V: 90 ps to the crossing
-        variance = vn.transition_variance(1e-22, 100e-6, 1e10, 1.8)
+        variance = noise.transition_variance(1e-22, 100e-6, 1e10, 1.8)
         self.assertAlmostEqual(variance / (1e-22 * 90e-12 / (2 * 1e-8)), 1.0, places=9)
-        self.assertAlmostEqual(vn.transition_variance(1e-22, -100e-6, -1e10, 1.8), variance, places=40)
-        self.assertAlmostEqual(vn.transition_variance(1e-22, 200e-6, 1e10, 1.8) / variance, 0.25, places=9)
+        self.assertAlmostEqual(noise.transition_variance(1e-22, -100e-6, -1e10, 1.8), variance, places=40)
+        self.assertAlmostEqual(noise.transition_variance(1e-22, 200e-6, 1e10, 1.8) / variance, 0.25, places=9)
         with self.assertRaises(ValueError):
-            vn.transition_variance(1e-22, 0.0, 1e10, 1.8)
+            noise.transition_variance(1e-22, 0.0, 1e10, 1.8)
 
 
 if __name__ == "__main__":
