@@ -33,7 +33,7 @@ PERIOD    = 1 / F_REF
 N_DIV     = 32
 WINDOW    = 40
 
-SETTLE_STEP    = 1e-9                 # reference after the first feedback edge
+SETTLE_STEP    = 100e-12              # reference after the first feedback edge, from settled_start
 SETTLE_CYCLES  = 240
 SETTLE_MAX_DT  = 1e-9
 STEP_SHIFT     = 250e-12              # feedback early, beyond the settled offset
@@ -344,7 +344,30 @@ def place_reference(corner, feedback, lead):
     ]
 
 
-def settle_deck(corner, mode, point, codes, loads, delays, cycles):
+def settled_start(point, codes, detector, r_p, vcm):
+    """vtune_i and vtune_p of the settled loop, estimated before the settling run.
+
+    The proportional pump's net charge at the detector's static offset, scaled
+    from the detector bench's codes to the trimmed Kp, flows through R_p and
+    sets vtune_p. vtune_i then holds the oscillator at F_TARGET. From the lock
+    voltages, vtune_i settles 13 to 20 mV away, and the loop's slowest mode
+    (36 to 65 cycles) had not removed that by cycle 240. This estimate lies
+    within 2 mV.
+    """
+    values = (detector["gain_prop_a"], detector["offset_s"], detector["offset_prop_s"], r_p, vcm)
+    if any(not math.isfinite(value) for value in values) or not r_p > 0:
+        raise ngspice.Failure("settled start: a detector or filter value is not a number")
+    charge = detector["gain_prop_a"] * (detector["offset_s"] - detector["offset_prop_s"]) * codes["kp"] / blocks.KP
+    shift_p = r_p * charge / PERIOD
+    pull = codes["kvp"] * shift_p + codes["qvp"] * shift_p ** 2
+    try:
+        shift_i = tuning.solve({"x1": 0.0, "a": 0.0, "b": point["kvi"], "c": point["qvi"]}, -pull)["x"]
+    except ValueError as error:
+        raise ngspice.Failure(f"settled start: {error}")
+    return {"vtune_i": point["vtune_i"] + shift_i, "vtune_p": vcm + shift_p}
+
+
+def settle_deck(corner, mode, point, codes, loads, delays, cycles, start):
     vdd = corner.vdd
     behaviour = (f"f0={F_TARGET:.9e} vi0={point['vtune_i']:.6f} kvi={point['kvi']:.6e} qvi={point['qvi']:.6e} "
                  f"kvp={codes['kvp']:.6e} qvp={codes['qvp']:.6e} "
@@ -383,7 +406,7 @@ def settle_deck(corner, mode, point, codes, loads, delays, cycles):
         *[f"Cw_{net} {net} vss {value}f" for net, value in LOOP_WIRES],
         *logic_loads(["fbi", "late", "early"]),
         "",
-        f".ic v(vtune_i)={point['vtune_i']:.6f}",
+        f".ic v(vtune_i)={start['vtune_i']:.6f} v(vtune_p)={start['vtune_p']:.6f}",
         detector_reset(corner, "xpfd"),
         ".option method=trap",
         ".control",
@@ -420,9 +443,9 @@ def cycle_rows(values, errors, prefix="e"):
              "vp": values[f"{prefix}_vp{k}"]} for k, error in enumerate(errors)]
 
 
-def settle(corner, mode, point, codes, loads, delays):
+def settle(corner, mode, point, codes, loads, delays, start):
     name = f"settle_{mode}"
-    text = settle_deck(corner, mode, point, codes, loads, delays, SETTLE_CYCLES)
+    text = settle_deck(corner, mode, point, codes, loads, delays, SETTLE_CYCLES, start)
     expect = ["ref_lag", "final_rp", "mean_vp", "mean_vi", "mean_vcm"]
     _, values = ngspice.simulate(corner, name, text, minutes=RUN_MINUTES, expect=expect)
     errors = phase.errors(values, "e", SETTLE_CYCLES, PERIOD)
@@ -679,7 +702,9 @@ def loop_mode(corner, mode, blocks_figures, delays, whole):
                              cycles, f"whole_{mode}", WHOLE_MINUTES)
         settled = None
     else:
-        settled = settle(corner, mode, point, codes, loads, delays)
+        start = settled_start(point, codes, blocks_figures["detector"], blocks_figures["filter"]["r_p"],
+                              blocks_figures["presets"]["vcm"])
+        settled = settle(corner, mode, point, codes, loads, delays, start)
         result |= {key: settled[key] for key in ("phase_error_ps", "phase_drift_ps", "phase_offset_ps",
                                                  "phase_mean_ps", "settle_step_ps", "settle_cpu_s")}
 

@@ -12,10 +12,12 @@ points. The sum follows Hajimiri and Lee's effective ISF.
 
 Each kick draws its charge back over the next two cycles, so it reads the ISF
 less its mean, which comes from the tank current probe instead. The phase is
-read 5 to 8 cycles after each kick. The bias nodes settle further over the
-next 40 cycles or so, which adds about 10% to the ISF's rms in a run at
-ss_105C_1v71 with kicks 48 cycles apart, read against an undisturbed run. The
-estimate leaves that part out.
+read from the third cycle after each kick on, with the decay of the amplitude
+that the kick disturbed fitted out. Against seven kicks placed 36 cycles
+apart in a run at tt_27C_1v80 and read 24 cycles later on an undisturbed
+run, the readings differ by 9% of the ISF's rms, kick by kick, and their rms
+is 7% lower, so the shares of the ISF-borne sources may read about 0.6 dB
+low.
 
 Each mode runs in the band that the model bench locks in: the band whose
 frequency at vtune_i = vdd/2 is nearest 4 GHz on the model bench's own band
@@ -113,13 +115,21 @@ FAMILIES = {
 # ----------------------------------------------------------------------------
 # Run plans
 # ----------------------------------------------------------------------------
-PLAN = {"kicks": 16, "half": 4, "harmonics": 6, "phases": 32, "steps": 200}
-KICK_CHARGE  = {"drain": 10e-15, "gate": 5e-15}
-KICK_SPACING = 8                  # cycles from kick to kick
+# Four harmonics, since the drain ISF's fifth and sixth read about 1% of its
+# rms, and 28 kicks a site, three for each of the fit's nine coefficients
+PLAN = {"kicks": 28, "half": 8, "harmonics": 4, "phases": 32, "steps": 200}
+KICK_CHARGE  = {"drain": 20e-15, "gate": 10e-15}
+KICK_SPACING = 6                  # cycles from kick to kick
 KICK_BACK    = 2                  # whole cycles over which a kick's charge is drawn back
-KICK_RING    = 5                  # crossings after a kick left out of the fit
-KICK_START   = 6e-9
-KICK_TAIL    = 10                 # cycles after the last kick
+KICK_RING    = 6                  # rising and falling crossings after a kick left out of the fit
+KICK_KNOTS   = 32                 # crossings between knots of the drift spline
+KICK_LEAD    = 24                 # crossings before the first kick in the fit
+KICK_GUARD   = 4e-12              # a kick's pulse starts 3 ps before its time
+KICK_START   = 10e-9
+KICK_TAIL    = 8                  # cycles after the last kick
+KICK_LAP     = 0.15               # cycles by which the phase comb laps itself
+TAIL_RATIO   = 0.73               # amplitude decay a cycle, exp(-pi/Q) for coils of Q 10
+TAIL_ORDER   = 2                  # harmonics of the decay's size over the kick phase
 SLOW_STEP    = 5e-12
 SLOW_SETTLE  = 14e-9
 PROBE_WIDTH  = 5e-9
@@ -161,40 +171,88 @@ def rising_crossings(time, value):
     return np.array(out)
 
 
-def kick_jumps(crossings, kicks, ring=3, knots=24, lead=12):
-    """Phase of each kick in the cycle and the phase it left behind, in radians.
+def kick_jumps(rising, falling, kicks, ring=KICK_RING, knots=KICK_KNOTS, ratio=TAIL_RATIO, tail=TAIL_ORDER,
+               lead=KICK_LEAD, guard=KICK_GUARD):
+    """Phase of each kick in its cycle and the phase it left behind once settled, in radians.
 
-    The crossing times are fitted at once as a smooth drift plus one step at
-    each kick: a cubic with a knot every `knots` cycles, which takes the slow
-    settling of the bias nodes, and the steps, which are the kicks' phase
-    shifts. The fit starts `lead` crossings before the first kick, and the
-    first `ring` crossings after a kick are left out while the amplitude
-    settles. A phase advance reads positive.
+    rising and falling are the crossing times of the differential drain
+    voltage, and kicks holds (time, site, offset, charge) of each kick,
+    where offset maps the kick's phase onto the first node of its site (pi
+    for d2 or g2). Both kinds of crossing are read, so that a kick on the
+    second node is read on the same half cycles as its mirror image on the
+    first. They are fitted at once as a smooth drift, an offset of the
+    falling crossings, one step at each kick, and the decay of the amplitude
+    that each kick disturbed: per site, charge * a(phase) * ratio^(m/2) on
+    the m-th crossing after a kick, with a() a Fourier series of `tail`
+    harmonics. The steps are then the settled phase shifts. The drift is a
+    cubic with a knot every `knots` crossings, the first `ring` crossings
+    after a kick are left out, and the fit starts `lead` crossings before
+    the first kick. A phase advance reads positive.
+
+    A crossing within `guard` before a kick's time already carries part of
+    its pulse, so it counts as the kick's first and is left out, and the
+    phase is taken from the rising crossing before it.
     """
-    crossings = finite(crossings, "crossings")
-    kicks = finite(kicks, "kick times")
-    if np.any(np.diff(crossings) <= 0) or np.any(np.diff(kicks) <= 0):
+    rising, falling = finite(rising, "rising crossings"), finite(falling, "falling crossings")
+    if not kicks:
+        raise ValueError("no kicks to read")
+    times, offsets, charges = (finite([kick[k] for kick in kicks], what) for k, what in
+                               ((0, "kick times"), (2, "kick offsets"), (3, "kick charges")))
+    sites = [kick[1] for kick in kicks]
+    if np.any(np.diff(rising) <= 0) or np.any(np.diff(falling) <= 0) or np.any(np.diff(times) <= 0):
         raise ValueError("crossings and kicks must rise")
-    crossings = crossings[max(0, np.searchsorted(crossings, kicks[0]) - lead):]
-    after = np.searchsorted(crossings, kicks)
+    if not 0 < ratio < 1 or np.any(charges == 0):
+        raise ValueError("the tail ratio must lie between 0 and 1 and every kick must carry charge")
+
+    # kick phases from the rising crossings
+    before = np.searchsorted(rising, times - guard)
+    if before[0] < 2 or before[-1] >= rising.size:
+        raise ValueError("too few crossings around the kicks")
+    period = rising[before - 1] - rising[before - 2]
+    phase = 2 * math.pi * (times - rising[before - 1]) / period
+
+    # both kinds of crossing in time order, which must alternate from the fit's start
+    crossings = np.concatenate([rising, falling])
+    falls = np.concatenate([np.zeros(rising.size), np.ones(falling.size)])
+    order = np.argsort(crossings)
+    start = max(0, np.searchsorted(crossings[order], times[0] - guard) - lead)
+    crossings, falls = crossings[order][start:], falls[order][start:]
+    if np.any(np.diff(falls) == 0):
+        raise ValueError("rising and falling crossings do not alternate")
+    after = np.searchsorted(crossings, times - guard)
     if after[0] < 4 or after[-1] + ring + 4 > crossings.size or np.any(np.diff(after) < ring + 2):
         raise ValueError("too few crossings around the kicks")
+
+    # drift and the falling offset
     count = np.arange(crossings.size, dtype=float)
-    keep = np.ones(crossings.size, dtype=bool)
-    for first in after:
-        keep[first:first + ring] = False
     scale = count / count[-1]
     places = np.arange(knots, crossings.size - knots / 2, knots) / count[-1]
-    columns = [scale ** p for p in range(4)] + [np.clip(scale - place, 0, None) ** 3 for place in places]
-    columns += [(count >= first).astype(float) for first in after]
+    columns = [scale ** p for p in range(4)] + [np.clip(scale - place, 0, None) ** 3 for place in places] + [falls]
+
+    # steps
+    first = len(columns)
+    columns += [(count >= index).astype(float) for index in after]
+
+    # tails, one Fourier series of the mapped phase per site, counted from the kick's time
+    since = count[None, :] - np.searchsorted(crossings, times)[:, None]
+    decay = np.where(since >= 0, ratio ** (np.clip(since, 0, None) / 2), 0.0)
+    weight = charges / np.max(np.abs(charges))
+    mapped = phase + offsets
+    for site in dict.fromkeys(sites):
+        mine = np.array([name == site for name in sites])
+        basis = [np.ones_like(mapped)] + [f(n * mapped) for n in range(1, tail + 1) for f in (np.cos, np.sin)]
+        columns += [(weight * mine * term) @ decay for term in basis]
+
+    keep = np.ones(crossings.size, dtype=bool)
+    for index in after:
+        keep[index:index + ring] = False
     design = np.column_stack(columns)[keep]
-    steps = np.linalg.lstsq(design, crossings[keep], rcond=None)[0][-kicks.size:]
-    out = []
-    for kick, first, step in zip(kicks, after, steps):
-        period = crossings[first - 1] - crossings[first - 2]
-        phase = 2 * math.pi * (kick - crossings[first - 1]) / period
-        out.append((phase % (2 * math.pi), -2 * math.pi * step / period))
-    return out
+    norms = np.linalg.norm(design, axis=0)
+    if np.any(norms == 0):
+        raise ValueError("a kick has no crossing left in the fit")
+    solution = np.linalg.lstsq(design / norms, crossings[keep], rcond=None)[0] / norms
+    steps = solution[first:first + len(kicks)]
+    return [(p % (2 * math.pi), -2 * math.pi * step / span) for p, step, span in zip(phase, steps, period)]
 
 
 def fourier_fit(phase, value, harmonics):
@@ -692,47 +750,77 @@ def kick_currents(kicks, period, back=KICK_BACK):
 def kick_schedule(period, count, half):
     """(time, kind, node, charge, index) of each kick, one every KICK_SPACING cycles.
 
-    Drain kicks alternate between d1 and d2 and gate kicks between g1 and g2,
-    alternating in sign, and successive kicks step through the cycle as seen
-    from d1 and g1 (a kick on d2 half a cycle later). The sign then
-    alternates with the phase step, which moves the error of any slow drift
-    to the highest harmonic that the kicks resolve, beyond the fit. A period
-    a little off the kick run's own then only stretches the steps, whereas
-    two interleaved combs of phases (d1 and d2 apart) could fall onto each
-    other. The half-charge kicks, a quarter of a cycle apart, sit between the
-    two blocks, away from the ends of the drift fit.
+    Each site gets count full kicks, whose phases as seen from d1 or g1 step
+    through the cycle (a kick on d2 half a cycle later), and `half`
+    half-charge kicks, each a repeat of an evenly chosen full kick on the
+    same node and phase, right after it. Drain and gate kicks alternate in
+    time. The sign turns from one kick of a site to the next, so the slow
+    settling of the bias nodes that each kick leaves largely cancels, and
+    the error of a slow drift lands near harmonic count/2, beyond the fit.
+    The nodes run 1, 2, 2, 1, so each takes both signs.
+
+    The phases step by (1 + KICK_LAP) / count of a cycle, so the comb laps
+    itself by KICK_LAP cycles and leaves no gap when the run's period is a
+    little off the one given: 30 fs moves the last kick by 0.07 cycles.
     """
-    repeats = [round(j * count / half) for j in range(half)] if half else []
-    sequence = [("drain", k) for k in range(count)] + [("drain_half", k) for k in repeats]
-    sequence += [("gate_half", k) for k in repeats] + [("gate", k) for k in range(count)]
+    if count < 8 or count % 4 or not 0 <= half <= count:
+        raise ValueError(f"{count} full and {half} half kicks make no schedule")
+    repeats = {round(j * count / half) for j in range(half)} if half else set()
+    order = []
+    for k in range(count):
+        order.append((k, False))
+        if k in repeats:
+            order.append((k, True))
     kicks = []
-    for slot, (kind, k) in enumerate(sequence):
-        side = kind.split("_")[0]
+    sequence = [(k, is_half, side) for k, is_half in order for side in ("drain", "gate")]
+    for slot, (k, is_half, side) in enumerate(sequence):
         nodes = DRAINS if side == "drain" else GATES
-        time = KICK_START + (slot * KICK_SPACING + (k / count + 0.5 * (k % 2)) % 1) * period
-        charge = KICK_CHARGE[side] * (0.5 if kind.endswith("half") else 1.0) * (-1) ** k
-        kicks.append((time, kind, nodes[k % 2], charge, k))
+        second = k % 4 in (1, 2)
+        offset = (k * (1 + KICK_LAP) / count + 0.5 * second) % 1
+        time = KICK_START + (slot * KICK_SPACING + offset) * period
+        charge = KICK_CHARGE[side] * (0.5 if is_half else 1.0) * (-1) ** k
+        kicks.append((time, f"{side}_half" if is_half else side, nodes[second], charge, k))
     return kicks
 
 
+def trap_period(period, step, target):
+    """Period of an oscillation run at step `target`, from one run at `step` (trapezoidal dispersion).
+
+    The trapezoidal rule lengthens a period T by (2 pi h / T)^2 / 12 at a
+    step h, which is 0.13% at 5 ps and 4 GHz.
+    """
+    if not period > 0 or not step > 0 or not target > 0:
+        raise ValueError("period and steps must be positive")
+    stretch = lambda h: 1 + (2 * math.pi * h / period) ** 2 / 12
+    return period * stretch(target) / stretch(step)
+
+
 def kick_run(corner, mode, band, period, plan, initial, tag, vtune_i=None):
-    """ISF samples of the drain and gate nodes, mapped onto d1 and g1, in rad/C."""
+    """ISF samples of the drain and gate nodes, mapped onto d1 and g1, in rad/C, and the CPU seconds.
+
+    period is the slow run's, at SLOW_STEP. The kicks are timed on the
+    period that the finer step of this run will give.
+    """
     name = f"{tag}_kick_{mode}_b{band}"
-    kicks = kick_schedule(period, plan["kicks"], plan["half"])
+    step = math.floor(period / plan["steps"] * 1e15) * 1e-15
+    kicks = kick_schedule(trap_period(period, SLOW_STEP, step), plan["kicks"], plan["half"])
     shapes = kick_currents(kicks, period)
     sources = [f"Ikick_{k} 0 {node} {pwl(points)}" for k, (node, points) in enumerate(shapes.items())]
     sources.append(initial_conditions(initial))
     stop = kicks[-1][0] + KICK_TAIL * period
-    step = math.floor(period / plan["steps"] * 1e15) * 1e-15
     text = oscillator_text(corner, mode, band, stop, step, sources + [".save v(d1) v(d2)"],
                            write_lines(name, DRAINS), name, vtune_i)
-    time, data, cpu = waveform(corner, name, text, 2, minutes=30)
-    edges = rising_crossings(time, data[:, 0] - data[:, 1])
-    jumps = kick_jumps(edges, [kick[0] for kick in kicks], ring=KICK_RING)
+    time, data, cpu = waveform(corner, name, text, 2, minutes=40)
+    rising = rising_crossings(time, data[:, 0] - data[:, 1])
+    falling = rising_crossings(time, data[:, 1] - data[:, 0])
+    if rising.size < 20:
+        raise Failure(f"{name}: the oscillator did not run")
+    offsets = [math.pi if node in (DRAINS[1], GATES[1]) else 0.0 for _, _, node, _, _ in kicks]
+    jumps = kick_jumps(rising, falling, [(at, kind.split("_")[0], offset, charge)
+                                         for (at, kind, _, charge, _), offset in zip(kicks, offsets)])
     samples = {"drain": [], "gate": [], "drain_half": [], "gate_half": []}
-    for (_, kind, node, charge, _), (phase, shift) in zip(kicks, jumps):
-        mapped = phase + (math.pi if node in (DRAINS[1], GATES[1]) else 0.0)
-        samples[kind].append((mapped % (2 * math.pi), shift / charge))
+    for (_, kind, _, charge, _), offset, (phase, shift) in zip(kicks, offsets, jumps):
+        samples[kind].append(((phase + offset) % (2 * math.pi), shift / charge))
     return samples, cpu
 
 
@@ -752,22 +840,31 @@ def isf_from(samples, harmonics):
     return series, float(np.sqrt(np.mean(residual ** 2)) / isf_rms(series))
 
 
-def linearity(samples, series):
+def half_ratio(samples, series):
     """Half-charge kicks against the fit of the full ones, per unit charge (1 when linear).
 
-    Only kicks where the fit is within a factor of two of its peak count,
-    because a kick on a steep flank reads the slope of the ISF rather than
-    the size of the response.
+    A least-squares gain over all half kicks, so each counts with the square
+    of the fit where it sits, and a kick on a flank, where a small error of
+    phase reads as a large one of size, counts little.
     """
     if not samples:
-        return None
+        raise ValueError("no half-charge kicks to compare")
     phase, value = (finite(x, "half kicks") for x in zip(*samples))
     full = fourier_value(series, phase)
-    peak = np.max(np.abs(fourier_value(series, np.linspace(0, 2 * math.pi, 256, endpoint=False))))
-    flat = np.abs(full) >= 0.5 * peak
-    if not np.any(flat):
-        return None
-    return float(np.sum(value[flat] * full[flat]) / np.sum(full[flat] ** 2))
+    if not np.sum(full ** 2) > 0:
+        raise ValueError("the fit is zero at every half kick")
+    return float(np.sum(value * full) / np.sum(full ** 2))
+
+
+def worst_residual(residuals):
+    """Largest fit residual of the sites and modes; a missing or not-a-number value fails."""
+    return float(np.max(finite(list(residuals), "fit residuals")))
+
+
+def ratio_span(ratios):
+    """(least, largest) half-kick ratio of the sites and modes; a missing or not-a-number value fails."""
+    values = finite(list(ratios), "half-kick ratios")
+    return float(np.min(values)), float(np.max(values))
 
 
 # ----------------------------------------------------------------------------
@@ -962,29 +1059,28 @@ def analyse(corner, mode, band, plan, tag, vtune_i=None):
     """Phase noise at 1 MHz of one mode and band, with every source's share."""
     lines = netlist_lines(corner.netlist)
     bank = bank_groups(lines + netlist_lines(KIT_CELLS))
-    initial, cpu = start_levels(corner, mode, band, tag, vtune_i)
+    cpu = {}
+    initial, cpu["start"] = start_levels(corner, mode, band, tag, vtune_i)
     slow = slow_run(corner, mode, band, initial, tag, vtune_i)
-    cpu += slow["cpu"]
-    samples, used = kick_run(corner, mode, band, slow["period"], plan, slow["start"], tag, vtune_i)
-    cpu += used
+    cpu["slow"] = slow["cpu"]
+    samples, cpu["kick"] = kick_run(corner, mode, band, slow["period"], plan, slow["start"], tag, vtune_i)
     drain, drain_residual = isf_from(samples["drain"], plan["harmonics"])
     gate, gate_residual = isf_from(samples["gate"], plan["harmonics"])
 
     # The mean of the drain ISF is the low-frequency path through the centre
-    # tap, taken from the probe's static gain rather than the 2 ns after a kick.
+    # tap, taken from the probe's static gain, since the kicks draw their
+    # charge back.
     slow_mean = 2 * math.pi * slow["gains"]["tank_current"]
     drain_full = (slow_mean, drain[1], drain[2])
 
     phases = plan["phases"]
-    white, flicker, replaced, used = pair_noise(corner, lines, slow["samples"], phases, f"{tag}_{mode}")
-    cpu += used
+    white, flicker, replaced, cpu["pair"] = pair_noise(corner, lines, slow["samples"], phases, f"{tag}_{mode}")
     isf = fourier_value(drain_full, 2 * math.pi * np.arange(phases) / phases)
     pair_white, pair_flicker = cyclostationary_power(isf, white, flicker)
     powers = {PAIR_GROUP: [2 * pair_white, 2 * pair_flicker]}
 
-    table, fm, swapped, used = network_noise(corner, mode, band, lines, slow["levels"], slow["gains"],
-                                             slow["frequency"], plan["harmonics"], tag, vtune_i)
-    cpu += used
+    table, fm, swapped, cpu["network"] = network_noise(corner, mode, band, lines, slow["levels"], slow["gains"],
+                                                       slow["frequency"], plan["harmonics"], tag, vtune_i)
     drain_amp, gate_amp = harmonic_amplitudes(drain), harmonic_amplitudes(gate)
     for device in set(table) | set(fm):
         group = group_of(device, bank)
@@ -1005,6 +1101,7 @@ def analyse(corner, mode, band, plan, tag, vtune_i=None):
         "pn_1mhz_dbc": phase_noise_dbc(white_total + flicker_total),
         "flicker_corner_hz": flicker_corner(white_total, flicker_total),
         "sources": {group: phase_noise_dbc(sum(p)) for group, p in powers.items() if sum(p) > 0},
+        "flicker_sources": {group: phase_noise_dbc(p[1]) for group, p in powers.items() if p[1] > 0},
         "bank_devices": {group: list(bank.values()).count(group) for group in sorted(set(bank.values()))},
         "frequency": slow["frequency"],
         "gains": slow["gains"],
@@ -1014,8 +1111,10 @@ def analyse(corner, mode, band, plan, tag, vtune_i=None):
         "drain_kick_mean": drain[0],
         "drain_fit_residual": drain_residual,
         "gate_fit_residual": gate_residual,
-        "drain_linearity": linearity(samples["drain_half"], drain),
-        "gate_linearity": linearity(samples["gate_half"], gate),
+        "drain_half_ratio": half_ratio(samples["drain_half"], drain),
+        "gate_half_ratio": half_ratio(samples["gate_half"], gate),
+        "drain_harmonics": harmonic_amplitudes(drain_full),
+        "gate_harmonics": harmonic_amplitudes(gate),
         "replaced": replaced + [f"{device.split('.', 1)[1].rsplit('.', 1)[0]} at its operating point"
                                 for device in swapped],
         "cpu": cpu,
@@ -1040,9 +1139,10 @@ def mode_figures(results):
         figures[f"{mode}_flicker_corner_hz"] = result["flicker_corner_hz"]
         figures[f"{mode}_replaced_points"] = len(result["replaced"])
         for key in ("drain_isf_rms", "gate_isf_rms", "drain_kick_mean", "drain_fit_residual", "gate_fit_residual",
-                    "drain_linearity", "gate_linearity"):
-            if result[key] is not None:
-                figures[f"{mode}_{key}"] = result[key]
+                    "drain_half_ratio", "gate_half_ratio"):
+            figures[f"{mode}_{key}"] = result[key]
+        for run, seconds in result["cpu"].items():
+            figures[f"{mode}_cpu_{run}_s"] = seconds
         for label, gain in result["gains"].items():
             figures[f"{mode}_gain_{label}"] = gain
         for label, swing in result["swings"].items():
@@ -1054,6 +1154,12 @@ def mode_figures(results):
         figures[f"{mode}_tuning_path_dbc"] = sums["tuning_path"]
         figures[f"{mode}_tuning_under_core_db"] = sums["core"] - sums["tuning_path"]
     figures["pn_advantage_db"] = results["fallback"]["pn_1mhz_dbc"] - results["dual"]["pn_1mhz_dbc"]
+
+    # worst ISF fit over both modes and both sites
+    residuals = [results[mode][f"{site}_fit_residual"] for mode in MODES for site in ("drain", "gate")]
+    ratios = [results[mode][f"{site}_half_ratio"] for mode in MODES for site in ("drain", "gate")]
+    figures["isf_fit_residual_max"] = worst_residual(residuals)
+    figures["isf_half_ratio_min"], figures["isf_half_ratio_max"] = ratio_span(ratios)
     return figures
 
 

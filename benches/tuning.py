@@ -38,9 +38,9 @@ GAIN_STEP      = 0.1                  # V of vtune_p either side of vcm, gain ab
 START_BAND = 8
 
 # Rise of (F_TARGET / f)^2 a band code at vdd/2, which predicts the second
-# band of a walk. It read 0.016 at ff_n40C_1v89, 0.018 at tt_27C_1v80 and
-# 0.021 at ss_105C_1v71 (loop bench ramps, bands 3 to 8). A wrong value costs
-# a ramp, never the band.
+# band of a walk. Over bands 3 to 8 it read 0.016 at ff_n40C_1v89, 0.019 to
+# 0.020 at tt_27C_1v80 and 0.022 at ss_105C_1v71 (loop bench ramps). A wrong
+# value costs a ramp, never the band.
 BAND_STEP = 0.019
 
 
@@ -293,8 +293,8 @@ def lock_bands(corner, tag):
 
     Both benches walk (walk) and ramp with vco.tuning over
     TUNE_RAMP, read on TUNE_POINTS, so each band reads the same
-    frequency in both. The walk ramps one band at a time towards the target
-    until the nearest band is certain. Returns ({mode: band},
+    frequency in both. The walk starts where the calibration's search
+    starts, so that search finds band 8 tabled. Returns ({mode: band},
     {mode: {band: Hz at vdd/2}}, {mode: {band: [Hz at each point]}}).
     """
     vmid = corner.vdd / 2

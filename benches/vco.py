@@ -79,15 +79,18 @@ RATING_THICK_V = 5.5
 # ----------------------------------------------------------------------------
 # Time base
 # ----------------------------------------------------------------------------
-T_STEP       = 5e-12          # 50 steps a cycle
-T_START      = 8e-9           # start-up at the first ramp level
-T_WINDOW     = 1.6e-9         # one timed window, 0.1 V of ramp
-CYCLES       = 5              # cycles timed in a window
-RAMP_I       = (0.2, 1.85)    # beyond the grid, because the varactor nodes lag
-RAMP_P       = (-0.6, 0.9)    # about vcm
-HOLD_S       = 24e-9          # level time of the staircase deck kept for other benches
-SETTLE_S     = 12e-9
-JOBS         = len(os.sched_getaffinity(0)) if hasattr(os, "sched_getaffinity") else os.cpu_count() or 2
+T_STEP        = 5e-12          # 50 steps a cycle
+T_START       = 8e-9           # start-up at the first ramp level
+T_WINDOW      = 1.6e-9         # one timed window, 0.1 V of ramp
+CYCLES        = 5              # cycles timed in a window
+RAMP_I        = (0.2, 1.85)    # beyond the grid, because the varactor nodes lag
+RAMP_P        = (-0.6, 0.9)    # about vcm
+HOLD_S        = 24e-9          # staircase level: the first, or after a large step (level_times)
+SETTLE_S      = 12e-9
+HOLD_STEP_S   = 20e-9          # staircase level after a small step
+SETTLE_STEP_S = 8e-9
+SMALL_STEP_V  = (0.15, 0.65)   # largest vtune_i and vtune_p step into a short level
+JOBS          = len(os.sched_getaffinity(0)) if hasattr(os, "sched_getaffinity") else os.cpu_count() or 2
 
 # ----------------------------------------------------------------------------
 # Waveform probe
@@ -141,6 +144,15 @@ DIVIDER_NETS = {"d1", "d2", "ip", "in", "qp", "qn", "nb_cml"}
 # time: a decayed residue still crosses zero, at the frequency of whatever
 # rings last, and must never read as a tuning point
 SWING_FLOOR_V = 0.05
+
+# Newton tolerances of the ramps' transient. The 5 ps maximum step sets every
+# time step, so these set only when an iteration counts as converged: against
+# ngspice's 1e-3 and 1 uV they took 5 to 9% fewer iterations and moved no
+# ramp frequency by more than 0.09 MHz, no gate gain by more than 1e-4 and no
+# peak voltage by more than 0.3 mV. They are set just before the tran line,
+# because the operating point and AC run of a dual-tank ramp took up to 2,500
+# more gmin steps under them.
+RAMP_OPTIONS  = "option reltol=5e-3 vntol=1e-5"
 
 # Start kick of the gates about their bias. A larger kick drives tens of
 # milliamperes through the gate coil at t = 0, and the operating point with it
@@ -381,12 +393,35 @@ def pwl(points):
     return "PWL(" + " ".join(f"{t:.6e} {v:.5f}" for t, v in points) + ")"
 
 
-def levels_pwl(levels, start):
-    """Hold each level for HOLD_S, with 0.5 ns ramps, after the start-up interval."""
-    points = [(0.0, levels[0]), (start + HOLD_S, levels[0])]
-    for k, level in enumerate(levels[1:], 1):
-        edge = start + k * HOLD_S
-        points += [(edge + 0.5e-9, level), (edge + HOLD_S, level)]
+def level_times(vtune_i, vtune_p):
+    """(start, settle) of each staircase level, HOLD_S long unless the step into it is small.
+
+    A level entered by steps within SMALL_STEP_V is held HOLD_STEP_S and
+    timed SETTLE_STEP_S after its edge. Such levels read within 0.13 MHz of
+    full-length ones at all three corners, while a level entered by vtune_i
+    falling 0.5 V or 1.0 V read 0.23 to 0.49 MHz high, so larger steps and
+    the first level keep HOLD_S and SETTLE_S.
+    """
+    if not vtune_i or len(vtune_i) != len(vtune_p):
+        raise Failure(f"staircase of {len(vtune_i)} vtune_i and {len(vtune_p)} vtune_p levels")
+    if not all(math.isfinite(level) for level in (*vtune_i, *vtune_p)):
+        raise Failure("staircase level is not a number")
+    times, edge = [], T_START
+    for k in range(len(vtune_i)):
+        small = k > 0 and (abs(vtune_i[k] - vtune_i[k - 1]) <= SMALL_STEP_V[0] + 1e-9
+                           and abs(vtune_p[k] - vtune_p[k - 1]) <= SMALL_STEP_V[1] + 1e-9)
+        hold, settle = (HOLD_STEP_S, SETTLE_STEP_S) if small else (HOLD_S, SETTLE_S)
+        times.append((edge, settle))
+        edge += hold
+    return times, edge
+
+
+def levels_pwl(levels, times, stop):
+    """Each level from its start to the next, with 0.5 ns ramps, after the start-up interval."""
+    ends = [start for start, _ in times[1:]] + [stop]
+    points = [(0.0, levels[0]), (ends[0], levels[0])]
+    for level, (start, _), end in zip(levels[1:], times[1:], ends[1:]):
+        points += [(start + 0.5e-9, level), (end, level)]
     return pwl(points)
 
 
@@ -431,16 +466,17 @@ def circuit(corner, mode, band, vtune_i, vtune_p, extra_load=None, enable=1, kic
 
 
 def oscillator_deck(corner, mode, band, vtune_i, vtune_p, extra_load=None, tag="vco"):
-    """Staircase deck: each tuning level held for HOLD_S, CYCLES * 8 cycles timed near the end of each."""
+    """Staircase deck: each tuning level held (level_times), CYCLES * 8 cycles timed near the end of each."""
     steps = max(len(vtune_i), len(vtune_p))
     vtune_i = list(vtune_i) + [vtune_i[-1]] * (steps - len(vtune_i))
     vtune_p = list(vtune_p) + [vtune_p[-1]] * (steps - len(vtune_p))
-    stop = T_START + steps * HOLD_S
-    lines = circuit(corner, mode, band, levels_pwl(vtune_i, T_START), levels_pwl(vtune_p, T_START), extra_load)
+    times, stop = level_times(vtune_i, vtune_p)
+    lines = circuit(corner, mode, band, levels_pwl(vtune_i, times, stop), levels_pwl(vtune_p, times, stop),
+                    extra_load)
     lines += [".control", "set num_threads=1", f"tran {T_STEP:.3e} {stop:.4e} 0 {T_STEP:.3e}",
               "let vdif = v(d1) - v(d2)"]
-    for k in range(steps):
-        begin = T_START + k * HOLD_S + SETTLE_S
+    for k, (start, settle) in enumerate(times):
+        begin = start + settle
         lines.append(f"meas tran ta{k} when vdif=0 rise=1 from={begin:.4e}")
         lines.append(f"meas tran tb{k} when vdif=0 rise={8 * CYCLES + 1} from={begin:.4e}")
     lines.append(".endc")
@@ -500,7 +536,7 @@ def sweep_deck(corner, mode, band, which, extra_load=None, tag="vco", pairs=None
         vectors = device_vectors(devices)
         # no save line: ngspice.with_saves names every vector that these lines read
         lines += [*operating_lines(vectors), *cm_lines(tag, EVEN_GRID)]
-    lines += [f"tran {T_STEP:.3e} {stop:.4e} 0 {T_STEP:.3e}"]
+    lines += [RAMP_OPTIONS, f"tran {T_STEP:.3e} {stop:.4e} 0 {T_STEP:.3e}"]
     lines += window_measures(count, INTEGRAL if which == "i" else PROPORTIONAL)
     if pairs:
         # stress is read while the ramp lies within the supply, since no pump drives a tuning node beyond it

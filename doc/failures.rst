@@ -652,6 +652,171 @@ closed loop; section 9 covers the drawn bank, its DRC, LVS and extraction.
    ss_105C_1v71 in dual-tank mode, and its channel noise is positive at
    both, so nothing is replaced.
 
+6.16 Drain kicks in the start-up drift
+   The drain fit residual of the model bench's noise stage read 0.62 in
+   dual-tank mode and 0.59 in fallback at tt_27C_1v80 (band 6, vtune_i
+   0.893 and 0.846 V, plan of 16 kicks a site, working tree of 36e9623),
+   and the half kicks read 0.81 of the full ones. The drain kicks came
+   first, from 6 ns on, while the run still settled from its start levels.
+   In a run of the same deck without kicks the period sat 1593, 374, 85,
+   24 and 10 fs off its settled value in the first five 8-cycle blocks,
+   and the drift spline, with a knot every 24 crossings, could not follow
+   it. Read at the kick times by the same fit, that run showed steps of
+   104 fs rms at the drain kicks (the first two -224 and -301 fs) against
+   137 fs rms for the real ones, and 0.9 fs at the gate kicks, which came
+   later. Kicks of twice the charge read a drain residual of 0.38, as
+   expected of an error that does not scale with the charge. With a knot
+   every 12 crossings the same kick run reads a drain residual of 0.03.
+   The kicks now start at 10 ns, and the spline has a knot every 16
+   cycles.
+
+6.17 Kick response set by the time step
+   The same kick run at 100, 200 and 400 steps a cycle (tt_27C_1v80,
+   dual-tank, band 6) gave per-kick phase shifts that differ, per unit
+   charge, by 21 and 23 fs rms (drain and gate) between 100 and 400 steps
+   and by 4.2 and 4.7 fs between 200 and 400, against steps of 82 and
+   45 fs rms. The difference goes with the square of the step. At 100
+   steps, kicks of twice the charge read the same within 3 to 4 fs per
+   unit charge, so the error lies in the simulated response, not in the
+   readout, and a larger kick does not help. Gear integration of order 2
+   is worse (20 fs at 200 steps, 67 to 79 fs at 100), triangular kicks of
+   10 ps change nothing (18 to 21 fs between 100 and 200 steps), and
+   quintic instead of cubic crossings move the readings by 0.1 fs at 200
+   steps. Kick sources of zero charge, which keep every breakpoint, read
+   the same floor as no kicks at all, 1.9 fs at the drain and 1.0 fs at
+   the gate. The gate residual reads 0.23, 0.07 and 0.06 at 100, 200 and
+   400 steps, for 181, 309 and 692 s of CPU. The kick runs stay at 200
+   steps. Shifting every kick by one period moves the readings by 0.3%,
+   so the error at 200 steps is a fixed function of the kick phase.
+
+6.18 Kick size against the readout floor
+   Per unit charge, kicks of 4 times today's charge (40 fC at the drain,
+   20 fC at the gate) read within 3.6 fs (2%) and 1.0 fs (1%) of kicks of
+   twice the charge (tt_27C_1v80, dual-tank, band 6). The kicks are now
+   20 fC at the drain and 10 fC at the gate, whose shifts of 165 and 90 fs
+   rms stand far above the floor of 6.17. The gate's half kicks read 1.09
+   to 1.12 of the fit at one, two and four times the charge alike, which
+   is no nonlinearity but the node asymmetry of the readout (6.22).
+
+6.19 Readings before the phase settles
+   Drain kicks 48 cycles apart, read against the run without kicks
+   (tt_27C_1v80, dual-tank, band 6), ring for 4 or 5 crossings and then
+   move a further 8 to 14 fs, on shifts of 35 to 136 fs, at 0.7 to 0.85 a
+   cycle. Read on crossings 5 to 8, as before, they were 3 to 12 fs off
+   the value 12 to 16 cycles after the kick. The fit now carries for each
+   site the decay of the disturbed amplitude, charge * a(phase) *
+   0.73^cycles, with a() a Fourier series of two harmonics and 0.73 the
+   exp(-pi/Q) of coils of Q 10, and it reads from the third cycle after
+   each kick. Eight kicks of the new plan placed 36 cycles apart (a scratch run)
+   give the reference: the new readings differ from their values 12 to 16
+   cycles after the kick by 10% of the ISF's rms, kick by kick, against
+   22 to 25% without the decay term. A second, slower decay (0.85 to 0.93
+   a cycle) brought the fit residual down to 0.01 but moved the readings
+   by 0.4 to 5 times the ISF's rms from the reference, so it is not used.
+
+6.20 No room elsewhere in the noise stage
+   A slow run at a 10 ps step instead of 5 ps costs 74 s instead of 121 s
+   but turns the tank current gain from 1.13 to -2.21 GHz/A and the phase
+   noise at 1 MHz from -118.21 to -115.88 dBc/Hz (tt_27C_1v80, dual-tank,
+   band 6, kick samples of the same run). At 2.5 ps the gains stay within
+   5% and the phase noise reads -118.28 dBc/Hz, so 5 ps is needed and
+   enough. Without the divider and its buffers the kick run costs 167 s
+   instead of 309 s, but the period moves from 249.05 to 247.45 ps and the
+   drain ISF's rms from 2.17 to 2.76e11 rad/C, so the divider stays. The
+   .noise runs take 1 to 2 s (pair) and 10 to 16 s (network) a mode.
+
+6.21 Kick signs that followed the bias tails
+   A first plan of 40 full and 6 half kicks a site, 6 cycles apart, drain
+   and gate alternating, with the sign turning every second kick of a
+   site, read drain and gate residuals of 0.11 and 0.12 in dual-tank mode
+   at tt_27C_1v80 (a scratch run of noise.analyse). The readings were off by 20 to 30 fs against
+   the sign of the kicks 12 cycles before: each kick's slow bias tail,
+   which follows its charge, added up over two kicks of one sign. The sign
+   now turns with every kick of a site, on nodes in the order 1, 2, 2, 1.
+   The fallback run of that plan failed its gap check (0.50 rad), because
+   its period came out at 249.013 ps against the 248.985 ps that the
+   trapezoidal correction predicted from the slow run's 249.294 ps (the
+   correction held to 4 fs in dual-tank mode). The phase comb now laps
+   itself by 0.15 cycles.
+
+6.22 Second node read half a cycle off
+   With the sign turning every kick (a scratch run at tt_27C_1v80) the residuals
+   read 0.09 and 0.13 in dual-tank mode and 0.08 and 0.10 in fallback. Each
+   node fitted alone read 0.03 to 0.06, but d1 and d2 (g1 and g2) differed
+   by 10 to 15% of the rms in their mean and in sin(phase), while the
+   differential waveform is symmetric within 0.00015 of a cycle. Read on
+   rising crossings only, a kick on the second node is read half a cycle
+   off its mirror image on the first, and the decay that is still running
+   reads differently. The fit now takes rising and falling crossings, with
+   an offset for the falling ones, and the same run reads 0.016 and 0.026
+   in dual-tank mode and 0.044 and 0.051 in fallback, with the node
+   difference within 0.03 and half-kick ratios of 0.98 to 1.06.
+
+6.23 Crossings inside the kick pulse
+   The plan of 6.22 read drain and gate residuals of 0.17 in dual-tank mode
+   at ss_105C_1v71 and half-kick ratios of 1.18 and 0.80 in fallback (scratch
+   runs, band 6, vtune_i at vdd/2). Almost all of the residual sat on the
+   two kicks nearest a zero crossing (0.5 and 0.9 of the rms). A kick's
+   pulse starts 3 ps before its time, so a crossing within those 3 ps
+   already carried part of the kick but was read as one before it. A
+   crossing up to 4 ps before a kick's time now counts as the kick's first
+   and is left out, and the decay is still counted from the kick's time.
+   Read again, the same waveforms give residuals of 0.016 to 0.039 and
+   half-kick ratios of 0.98 to 1.06 at tt_27C_1v80, ss_105C_1v71 and
+   ff_n40C_1v89 in both modes.
+
+6.24 Flicker corner from a garbled drain ISF
+   The flicker corner read 444 kHz in dual-tank mode and 250 kHz in
+   fallback at tt_27C_1v80 (16 kicks a site, model bench), the opposite of
+   what a tuned even mode should give. Nearly all of it was the pair's
+   flicker, whose effective ISF is the cycle mean of ISF * sqrt(S_flicker).
+   The drifting drain samples of 6.16 gave the drain ISF 4th to 6th
+   harmonics of 1.0 to 1.6e11 rad/C, where the new readout finds 0.02 to
+   0.04e11, and they lifted that mean from 1.09 to 4.28 (units of 1e-11) in
+   dual-tank mode. The new plan reads 33 and 38 kHz at tt_27C_1v80, 33 and
+   60 kHz at ss_105C_1v71 and 38 and 21 kHz at ff_n40C_1v89 (dual-tank and
+   fallback). In every case the fundamental term of that mean (-2.0 to
+   -3.5) is partly cancelled by the second-harmonic term and by the mean
+   through the centre tap. The even mode raises the drain ISF's second
+   harmonic (0.71 to 0.93e11 rad/C against 0.23 to 0.40e11 in fallback),
+   whose term cancels more (0.74 to 1.13 against 0.17 to 1.06), but it also
+   lowers the tank current gain (1.13 against 3.16 GHz/A at tt_27C_1v80),
+   so the centre tap cancels less (0.50 against 1.45). With the
+   common-mode impedance at 2 f0 peaking at 37 ohm, the even mode cannot
+   remove the fundamental term, and the two modes end within a factor of
+   two of each other. The corner is a difference of terms. A 3% change of
+   the drain ISF (6.23) moved it from 19 to 38 kHz in fallback at
+   tt_27C_1v80, so it is known to about a factor of two.
+
+6.25 Kick runs over their former cost
+   The plan of 40 full and 6 half kicks a site, 6 cycles apart, costs 577
+   and 593 s of CPU for the kick runs in dual-tank mode and fallback at
+   tt_27C_1v80 (scratch runs of noise.analyse on the working tree of 36e9623), against 333 and 325 s for the former plan of 16
+   kicks a site run in the same hour on the same cores (309 and
+   305 s on a lighter machine). At ss_105C_1v71 and ff_n40C_1v89 the kick
+   runs cost 636 and 618 s and 562 and 644 s. Neither a coarser step
+   (6.17), a coarser slow run (6.20) nor the .noise runs leave the room. A
+   plan of 20 full and 4 half kicks a site, read the same way, costs 338
+   and 329 s and reads residuals of 0.016 and 0.022 (dual-tank) and 0.011
+   and 0.024 (fallback) with half-kick ratios of 0.93 to 1.04 at
+   tt_27C_1v80 (scratch runs), but it fits 13 coefficients from 20 samples.
+
+6.26 Four harmonics and 28 kicks a site
+   The plan of 6.25 fits six harmonics, whose fifth and sixth read about
+   1% of the drain ISF's rms. Fitting four harmonics (nine coefficients)
+   needs 27 kicks a site for three samples each. A plan of 28 full and 4
+   half kicks a site read drain and gate residuals of 0.016 to 0.051 and
+   half-kick ratios of 0.88 to 1.10 at tt_27C_1v80, ss_105C_1v71 and
+   ff_n40C_1v89 in both modes (band 6, vtune_i of the lock at tt and vdd/2
+   at ss and ff, scratch runs of noise.analyse), with the phase noise at
+   1 MHz within 0.1 dB of the six-harmonic plan at every corner and mode,
+   for kick runs of 320 to 382 CPU-seconds against 562 to 644. The lowest
+   ratio, 0.877 on the gate in fallback at tt_27C_1v80, came from only four
+   half kicks, so the plan takes eight: 28 full and 8 half kicks a site
+   read 0.91 to 1.06 at tt_27C_1v80 and 0.96 and 1.03 in fallback at
+   ff_n40C_1v89, residuals of 0.021 to 0.050, and kick runs of 362 to 397
+   CPU-seconds. Taken.
+
 7. Control logic and model
 --------------------------
 
@@ -1107,6 +1272,189 @@ is given deck by deck.
    corner, the loop's settling and step runs, the noise bench's kick runs,
    and the spur bench that the pump fault runs again. It stays in
    signoff/pending (ci_cpu_time).
+
+10.21 A walk that predicts the band, from band 8
+   The walk ramped one band at a time from band 3, chosen when the lock band
+   was 2 or 3. Since the range was re-centred the lock band is 6 to 8, so
+   each walk ramped three or four bands more than it needed. The walk now
+   starts in band 8, where the calibration's search starts (BAND_START of
+   rtl/pll_ctrl.sv), ramps the band where (4 GHz / f)² reaches 1, taken as
+   linear in the band code, and then the neighbour that band_steps still
+   needs. The slope is 0.019 a code from one band (0.016 to 0.022 over bands
+   3 to 8 at the three corners), and the secant of the two bands nearest
+   4 GHz from two. The end band is still the one that band_steps and
+   lock_band prove nearest, so a poor prediction costs a ramp and never the
+   band, and a garbled or rising table fails as before.
+
+   The table below gives the loop bench's walk ramps of both runs.
+
+   ============= ================ ============== ============ ============
+   Corner        Bands, before    Bands, after   CPU before   CPU after
+   ============= ================ ============== ============ ============
+   tt_27C_1v80   3 to 7 each mode 8, 6, 7 each   344.3 s      229.4 s
+   ss_105C_1v71  3 to 6           8, 5, 6        124.3 s      113.1 s
+   ff_n40C_1v89  3 to 8           8, 7           186.7 s      80.9 s
+   ============= ================ ============== ============ ============
+
+   The lock bands are the same (6 and 7 at tt, 6 at ss, 8 at ff), and the
+   lock band's ramp is the same deck, which read the same frequency at
+   vdd/2 to five digits (4.00488 GHz, dual-tank band 6 at tt). The loop
+   figures of the after runs moved only through the vco bench's ramp
+   tolerances in the same decks (lock vtune_i 0.856589 against 0.856642 V,
+   dual-tank at tt), and their settling figures with them (10.22).
+
+   In the model bench the walk's bands also serve the calibration's search.
+   On the tables of a model bench run at tt of 2026-12-24, the walk
+   and the bands that pll_model then asks for come to 8, 6, 7, 4, 5 in
+   dual-tank mode and 8, 6, 7, 4 in fallback, 5 and 4 ramps against 6 and
+   6, with the same lock times (9.48 and 9.272 µs), bands (6, 6) and Kp
+   (50, 47). A model bench run with the new walk was not made. Taken.
+
+10.22 Settling run from a nearer start
+   The settling run was meant to get shorter from a smaller phase step. Its
+   last 40 cycles turned out to lie on the loop's slowest mode: fits of the
+   error's tail give a time constant of 46 to 48 cycles at tt, 65 at ss and
+   36 at ff. The same deck run for 600 cycles at each corner (same start,
+   lock voltages and a 1 ns step) settles well past
+   what cycle 240 shows, as the table below gives (phase error, drift and
+   offset in ps).
+
+   ============== ====================== ======================
+   Run            240 cycles, bench      600 cycles, last 40
+   ============== ====================== ======================
+   tt, dual-tank  7.94, 0.95, 6.41       8.54, 0.04, 8.48
+   tt, fallback   7.76, 1.09, 6.55       9.35, 0.06, 9.25
+   ss, dual-tank  13.69, 1.38, 11.50     18.46, 0.06, 17.95
+   ff, dual-tank  0.50, 0.47, 0.04       0.83, 0.02, 0.56
+   ============== ====================== ======================
+
+   On the settled loop the offset at ss_105C_1v71 is 17.95 ps against the
+   12 ps of row phase_offset, which the 240-cycle run passes at 11.50 ps.
+   The first 240 cycles of the 600-cycle run and the bench's own run of the
+   same deck differ only in the stop time, and their figures differ by up
+   to 1.27 ps (error), 0.40 ps (drift) and 0.25 ps (offset), which is what
+   this run can state. In the tt fallback run the settled mean also jumps
+   by 0.75 ps between two steady patterns (cycles 300 to 480 and 560 on).
+   The after run at ss moved the drift from 1.38 to 2.52 ps and the offset
+   from 11.50 to 11.13 ps on a lock point 0.02 mV away.
+
+   A nearer start was tried: vtune_p at vcm less R_p times the proportional
+   pump's net charge at the detector's offset (detector bench line, scaled
+   from Kp 32 to the trimmed code), and vtune_i where the oscillator then
+   sits at 4 GHz. That start lies within 0.9 to 3.2 mV of the settled
+   voltages, against 13 to 24 mV for the lock voltages. Each start was run
+   for 480 or 400 cycles, and the table below gives the first cycle count
+   from which every longer run agrees with the 600-cycle run within 1.3 ps
+   of error, 0.4 ps of drift and 0.5 ps of offset.
+
+   ===================== ============ ============ ============ ============
+   Start                 tt dual      tt fallback  ss dual      ff dual
+   ===================== ============ ============ ============ ============
+   lock voltages, 1 ns   296          511          438          265
+   lock voltages, 250 ps 246          not run      not run      not run
+   estimate, 250 ps      208          404          385          201
+   estimate, 100 ps      155          268          217          168
+   ===================== ============ ============ ============ ============
+
+   A cycle costs 2.4 to 3.0 CPU-seconds in every variant. The best start
+   needs 268 cycles in fallback mode and 217 at ss, so no run of that
+   agreement is shorter than the present 240 cycles in every configuration,
+   and any of them moves the offset rows by 0.3 to 6.3 ps towards their
+   settled values, beyond what a cut may move. The 100 ps step (a first
+   error of 61 ps at ss) is also only 3.4 times the settled offset there.
+   Not taken.
+
+   With the estimated start, a 100 ps step and 240 cycles, the figures read
+   8.41, 0.02 and 8.37 ps (tt dual-tank), 8.72, 0.10 and 8.53 (tt
+   fallback), 18.14, 0.00 and 17.76 (ss) and 0.40, 0.01 and 0.36 (ff),
+   within 0.2 ps of the settled offset except the fallback's second
+   pattern. That start is now the bench's, as a repair of the measurement
+   rather than a cut: the settling run keeps its 240 cycles, and the row
+   phase_offset reads the settled offset, 17.8 ps at ss_105C_1v71 against
+   its 12 ps, which stands in signoff/pending.
+
+10.23 One staircase level shared by the lock fit and the trim
+   The settled staircase holds ten levels: three of vtune_i for the lock
+   fit, the trim's three of vtune_p at v_mid and four table levels. With
+   the lock fit's levels on a 0.1 V grid through v_mid, one of them is the
+   trim's middle level (v_mid, vcm) whenever the lock lies within 0.15 V of
+   v_mid, so nine levels do. Read from the trim's level, which follows the
+   step to vp_lo, that point lies 0.05 to 0.17 MHz under the lock fit
+   through its neighbours (before and after runs). The nine-level staircase
+   (with the same day's vco bench levels) read 198 to
+   239 CPU-seconds against 269 to 318 for the ten levels of the after runs,
+   with the same trim codes and kvp within 0.3%, but it moved the lock
+   point by -1.03 mV (tt dual-tank), -4.55 mV (tt fallback), +1.13 mV (ss)
+   and -6.75 mV (ff), and kvi by up to 3.2 MHz/V, against 0.06 mV between
+   the ten-level staircases of the before and after runs. Not taken.
+
+10.24 The spur run moved into the model bench
+   The spur bench walked to its own lock band, held its own staircase and
+   ran the transistor ripple at every corner (about 300 CPU-seconds a
+   corner, CI run of 2a62b90), and the pump fault reran it at all three
+   corners. The model bench already holds the lock band, the trim's
+   staircase and the gain about lock, so it now runs the ripple deck at
+   every corner (spur and spur_offset decks, 197 CPU-seconds at
+   ss_105C_1v71 in a scratch run of blocks.ref_spur) and the spur bench is
+   gone. The pump fault now reruns the model bench at ss_105C_1v71 alone.
+   Taken.
+
+10.25 A shorter spur run
+   The ripple deck runs 12 reference cycles from its lock point and reads
+   the last 4. At ss_105C_1v71 (lock point 0.85 V, Kp 44, Ki 22, 200 MHz/V,
+   scratch runs of blocks.ref_spur) 8 and 6 cycles read 124.5 and 100.8
+   CPU-seconds against 155.4, but the ripple read 3.71 and 3.33 mV against
+   4.02 mV (-56.6 and -57.5 dBc against -55.9), because vtune_p is still
+   settling onto the pumps' lock current over the first cycles. Not taken.
+
+10.26 Newton tolerances of the ramps
+   Every ramp step is the 5 ps maximum step, so reltol and vntol decide only
+   when an iteration has converged. With reltol=5e-3 and vntol=1e-5 the
+   model bench's table ramp (fallback band 3) took 3.33, 3.25 and 3.42
+   Newton iterations a time point at tt, ss and ff against 3.67, 3.46 and
+   3.73 with ngspice's defaults, and moved no frequency on the grid by more
+   than 0.05 MHz; the vco bench's ramp (dual-tank band 3) took 9.3%, 5.7%
+   and 9.2% fewer and moved frequencies by 0.08 MHz at most, gate gains by
+   1e-4, peak voltages by 0.3 mV and the even-mode ratio not at all. As a
+   netlist line the options also made the operating point and the AC run
+   step gmin longer, so they are set in the control block just before the
+   tran line (RAMP_OPTIONS of benches/vco.py, every sweep_deck: vco bench,
+   model tables, band walks). reltol=1e-2 saved 2% more and was left out
+   for margin. On the staircases the same options moved levels by up to
+   0.22 MHz, so the staircases and the noise stage's decks keep the
+   defaults. Scratch decks on two cores of a loaded machine, where the same
+   deck read up to 30% more or less CPU from run to run, so the cut is
+   given in iterations. Taken.
+
+10.27 Staircase levels after small steps
+   A level of 40 ns timed at several delays after its edge read within
+   0.16 MHz of its last 40 cycles from 8 ns after the 0.4 and 0.6 V steps
+   of vtune_p and within 0.05 MHz after 0.1 V steps, but levels entered by
+   vtune_i falling 0.5 or 1.0 V read 0.23 to 0.49 MHz high at 8 ns. A level
+   is now held 20 ns and timed from 8 ns when vtune_i enters it by 0.15 V
+   or less and vtune_p by 0.65 V or less; the first level and larger steps
+   keep 24 and 12 ns (level_times of benches/vco.py). The loop bench's
+   ten-level settled staircase then read -0.043 to +0.107 MHz (tt), -0.042
+   to +0.084 (ss) and -0.044 to +0.128 (ff) against 24/12 ns levels, and
+   went from 49,663 to 42,462 time points and 184,603 to 157,824 Newton
+   iterations at tt (14.5% fewer). A one-level deck is unchanged. Taken.
+
+10.28 Cuts of the oscillator decks not taken
+   Device bypass (options bypass=1) read 30% less CPU on the model ramp but
+   bent the curve by +-0.45 MHz, and by up to 6 MHz beside vntol=1e-7, so
+   its error has no bound. Nodesets from the bias cell's operating point
+   cut the gmin stepping of each operating point (up to 4,700 iterations
+   at tt) to 9 iterations but moved ramps by +1.8 to +6.5 MHz: vg_osc, held
+   behind its 2 Mohm filter, ends 3.2 mV lower and the run parts within
+   0.5 ns. Two coarse-then-fine AC runs for the even mode read the same
+   ratio but each ac command takes a fresh operating point, which cost more
+   than the sweep saved. Every peak terminal voltage lies in a ramp's first
+   window and the windows above 1.5 V serve the stress reading to vdd, so
+   the ramps keep their spans. A start from the oscillating levels (as the
+   noise stage's start_levels) settles 2 ns sooner but moves the settled
+   frequency by 3.2 to 3.6 MHz, because the first level sets the
+   disturbance that vg_osc holds; the same offset of a few MHz rides on
+   every oscillator deck's figures. Not taken.
 
 11. Crossings of the ranges
 ---------------------------

@@ -7,6 +7,7 @@ import unittest
 from pathlib import Path
 
 import loop
+from ngspice import Failure
 import tuning
 
 
@@ -365,6 +366,41 @@ class ParameterFile(unittest.TestCase):
             with self.assertRaises(Exception):
                 loop.read_columns(path, 2)
 
+
+
+# ----------------------------------------------------------------------------
+# Settled start
+# ----------------------------------------------------------------------------
+class SettledStart(unittest.TestCase):
+    point = {"vtune_i": 0.86, "kvi": 230e6, "qvi": 0.0}
+    codes = {"kp": 64, "kvp": 175e6, "qvp": 0.0}
+    # -8 fC a cycle at the offset at Kp 32: -16 fC at Kp 64, -2 uA, 10 mV under vcm through 5 kohm
+    detector = {"gain_prop_a": 2e-4, "offset_s": 1e-12, "offset_prop_s": 41e-12}
+
+    def test_known_answer(self):
+        start = loop.settled_start(self.point, self.codes, self.detector, 5e3, 0.9)
+        self.assertAlmostEqual(start["vtune_p"], 0.89, delta=1e-9)
+        self.assertAlmostEqual(start["vtune_i"], 0.86 + 0.01 * 175 / 230, delta=1e-9)
+
+    def test_charge_of_the_other_sign(self):
+        detector = self.detector | {"offset_s": 81e-12}
+        start = loop.settled_start(self.point, self.codes, detector, 5e3, 0.9)
+        self.assertAlmostEqual(start["vtune_p"], 0.91, delta=1e-9)
+        self.assertLess(start["vtune_i"], 0.86)
+
+    def test_curvature_taken(self):
+        point = self.point | {"qvi": -2e9}
+        start = loop.settled_start(point, self.codes, self.detector, 5e3, 0.9)
+        shift = start["vtune_i"] - 0.86
+        self.assertAlmostEqual(230e6 * shift - 2e9 * shift ** 2, 175e6 * 0.01, delta=1)
+
+    def test_garbled_input_fails(self):
+        with self.assertRaises(Failure):
+            loop.settled_start(self.point, self.codes, self.detector | {"offset_s": math.nan}, 5e3, 0.9)
+        with self.assertRaises(Failure):
+            loop.settled_start(self.point, self.codes, self.detector, 0.0, 0.9)
+        with self.assertRaises(Failure):
+            loop.settled_start(self.point | {"kvi": 0.0}, self.codes, self.detector, 5e3, 0.9)
 
 if __name__ == "__main__":
     unittest.main()

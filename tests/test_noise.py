@@ -21,28 +21,41 @@ def sinusoid_isf(x, a=4e11, b=1.5e11):
     return a * np.sin(x) + b * np.cos(2 * x)
 
 
-def kicked_crossings(isf, count=20, drift=2e-15, ring=400e-15):
-    """Crossing times of an oscillator kicked by kick_schedule, with a slow drift and a ring after each kick.
+def tail_shape(x, a=1.5e11, b=-0.8e11):
+    """a(x) = a cos x + b sin 2x, the size of the decaying part of a kick's response."""
+    return a * np.cos(x) + b * np.sin(2 * x)
 
-    A kick of charge q at phase x shifts every later crossing by
-    -isf(x) * q * T / (2 pi), and the first two crossings after it carry a
-    large ringing that the fit must leave out.
+
+def kicked_crossings(isf, count=24, half=0, drift=2e-15, ring=400e-15, tail=None, ratio=noise.TAIL_RATIO,
+                     skew=30e-15):
+    """Rising and falling crossings of an oscillator kicked by kick_schedule, with drift, ring and a decaying tail.
+
+    A kick of charge q at mapped phase x shifts every later crossing by
+    -isf(x) * q * T / (2 pi) once settled. Before that, the m-th crossing
+    after it (rising and falling counted) carries a further
+    -tail(x) * q * T / (2 pi) * ratio^(m/2), and the first two a large
+    ringing that the fit must leave out. Falling crossings sit skew late.
     """
-    kicks = noise.kick_schedule(PERIOD, count, 0)
-    span = int((kicks[-1][0] + 12 * PERIOD) / PERIOD)
-    cycle = np.arange(span)
-    times = cycle * PERIOD + drift * (cycle / 40.0) ** 2
-    truth = []
-    for time, _, node, charge, _ in kicks:
+    kicks = noise.kick_schedule(PERIOD, count, half)
+    span = 2 * int((kicks[-1][0] + 12 * PERIOD) / PERIOD)
+    index = np.arange(span)
+    times = index * PERIOD / 2 + drift * (index / 80.0) ** 2 + skew * (index % 2)
+    truth, read = [], []
+    for time, kind, node, charge, _ in kicks:
         first = int(np.searchsorted(times, time))
-        phase = 2 * math.pi * (time - times[first - 1]) / (times[first] - times[first - 1])
-        mapped = (phase + (math.pi if node in (noise.DRAINS[1], noise.GATES[1]) else 0.0)) % (2 * math.pi)
+        rise = first - 1 - (first - 1) % 2
+        phase = 2 * math.pi * (time - times[rise]) / (times[rise + 2] - times[rise])
+        offset = math.pi if node in (noise.DRAINS[1], noise.GATES[1]) else 0.0
+        mapped = (phase + offset) % (2 * math.pi)
         h = isf(mapped)
         times[first:] -= h * charge * PERIOD / (2 * math.pi)
+        if tail is not None:
+            times[first:] -= tail(mapped) * charge * PERIOD / (2 * math.pi) * ratio ** (np.arange(span - first) / 2)
         times[first] += ring * math.copysign(1, charge)
         times[first + 1] -= 0.5 * ring * math.copysign(1, charge)
         truth.append((phase, h))
-    return times, kicks, truth
+        read.append((time, kind.split("_")[0], offset, charge))
+    return times[0::2], times[1::2], kicks, truth, read
 
 
 class Crossings(unittest.TestCase):
@@ -69,31 +82,86 @@ class Crossings(unittest.TestCase):
 
 
 class KickJumps(unittest.TestCase):
-    def test_sinusoidal_isf_recovered_with_its_rms(self):
-        times, kicks, truth = kicked_crossings(sinusoid_isf)
-        jumps = noise.kick_jumps(times, [k[0] for k in kicks])
-        for (phase, shift), (true_phase, h), (_, _, _, charge, _) in zip(jumps, truth, kicks):
+    def check(self, rising, falling, truth, read, scale=4e11):
+        jumps = noise.kick_jumps(rising, falling, read)
+        for (phase, shift), (true_phase, h), (_, _, _, q) in zip(jumps, truth, read):
             self.assertAlmostEqual(phase, true_phase, places=3)
-            self.assertAlmostEqual(shift / charge / 4e11, h / 4e11, places=2)
-        samples = [((p + (math.pi if k[2] in (noise.DRAINS[1], noise.GATES[1]) else 0)) % (2 * math.pi), s / k[3])
-                   for (p, s), k in zip(jumps, kicks) if k[1] == "drain"]
+            self.assertAlmostEqual(shift / q / scale, h / scale, places=2)
+        return jumps
+
+    def test_sinusoidal_isf_recovered_with_its_rms(self):
+        rising, falling, kicks, truth, read = kicked_crossings(sinusoid_isf)
+        jumps = self.check(rising, falling, truth, read)
+        samples = [((p + offset) % (2 * math.pi), s / q) for (p, s), (_, site, offset, q) in zip(jumps, read)
+                   if site == "drain"]
         series, residual = noise.isf_from(samples, 6)
         self.assertAlmostEqual(noise.isf_rms(series) / math.sqrt((4e11 ** 2 + 1.5e11 ** 2) / 2), 1.0, places=2)
         self.assertLess(residual, 0.02)
 
+    def test_decaying_tail_is_fitted_out(self):
+        rising, falling, kicks, truth, read = kicked_crossings(sinusoid_isf, tail=tail_shape)
+        self.check(rising, falling, truth, read)
+        # read as if the tail had died within a crossing, part of it stays in the steps
+        plain = noise.kick_jumps(rising, falling, read, ratio=1e-3)
+        error = [abs(s / q - h) for (_, s), (_, h), (_, _, _, q) in zip(plain, truth, read)]
+        self.assertGreater(max(error), 0.05 * 4e11)
+
+    def test_doubled_isf_and_turned_sign_are_read(self):
+        rising, falling, kicks, truth, read = kicked_crossings(lambda x: 2 * sinusoid_isf(x), tail=tail_shape)
+        double = self.check(rising, falling, truth, read, scale=8e11)
+        # the same kicks against the single ISF are a factor 2 apart
+        single = [sinusoid_isf((p + offset) % (2 * math.pi)) for (p, _), (_, _, offset, _) in zip(double, read)]
+        apart = [s / q / h for (_, s), (_, _, _, q), h in zip(double, read, single) if abs(h) > 2e11]
+        self.assertTrue(apart)
+        self.assertTrue(np.allclose(apart, 2.0, atol=0.02))
+        rising, falling, kicks, truth, read = kicked_crossings(lambda x: -sinusoid_isf(x))
+        self.check(rising, falling, truth, read)
+
     def test_delay_reads_as_a_negative_phase(self):
-        times = np.arange(200) * PERIOD
-        times[100:] += 1e-15
-        phase, shift = noise.kick_jumps(times, [99.5 * PERIOD], ring=2, knots=40)[0]
+        times = np.arange(400) * PERIOD / 2
+        times[200:] += 1e-15
+        phase, shift = noise.kick_jumps(times[0::2], times[1::2], [(99.5 * PERIOD, "drain", 0.0, 1e-15)],
+                                        ring=4, knots=80)[0]
         self.assertAlmostEqual(phase, math.pi, places=6)
         self.assertAlmostEqual(shift, -2 * math.pi * 1e-15 / PERIOD, places=9)
 
+    def test_crossing_within_the_pulse_is_left_out(self):
+        # a crossing 1 ps before the kick's time carries half of its shift, since the pulse starts 3 ps early
+        times = np.arange(400) * PERIOD / 2
+        kick = times[200] + 1e-12
+        times[200] -= 100e-15
+        times[201:] -= 200e-15
+        phase, shift = noise.kick_jumps(times[0::2], times[1::2], [(kick, "drain", 0.0, 1e-15)], ring=4, knots=80)[0]
+        self.assertAlmostEqual(shift / (2 * math.pi * 200e-15 / PERIOD), 1.0, places=6)
+        self.assertAlmostEqual(phase, 2 * math.pi * 1e-12 / PERIOD, places=6)
+        _, unguarded = noise.kick_jumps(times[0::2], times[1::2], [(kick, "drain", 0.0, 1e-15)], ring=4, knots=80,
+                                        guard=0.0)[0]
+        self.assertLess(unguarded / shift, 0.95)
+
     def test_kick_without_crossings_after_it_fails(self):
-        times = np.arange(50) * PERIOD
+        times = np.arange(100) * PERIOD / 2
         with self.assertRaises(ValueError):
-            noise.kick_jumps(times, [48.5 * PERIOD])
+            noise.kick_jumps(times[0::2], times[1::2], [(48.5 * PERIOD, "drain", 0.0, 1e-15)])
         with self.assertRaises(ValueError):
-            noise.kick_jumps(times[::-1], [20.5 * PERIOD])
+            noise.kick_jumps(times[0::2][::-1], times[1::2], [(20.5 * PERIOD, "drain", 0.0, 1e-15)])
+
+    def test_garbled_kicks_or_crossings_fail(self):
+        times = np.arange(400) * PERIOD / 2
+        rising, falling = times[0::2], times[1::2]
+        kick = (99.5 * PERIOD, "drain", 0.0, 1e-15)
+        for kicks in ([], [kick[:3] + (0.0,)], [(kick[0], "drain", math.nan, 1e-15)],
+                      [kick, (60.5 * PERIOD, "drain", 0.0, 1e-15)]):
+            with self.assertRaises(ValueError):
+                noise.kick_jumps(rising, falling, kicks)
+        with self.assertRaises(ValueError):
+            noise.kick_jumps(rising, falling, [kick], ratio=1.0)
+        # a falling crossing lost: the kinds no longer alternate
+        with self.assertRaises(ValueError):
+            noise.kick_jumps(rising, np.delete(falling, 150), [kick])
+        bad = rising.copy()
+        bad[150] = math.nan
+        with self.assertRaises(ValueError):
+            noise.kick_jumps(bad, falling, [kick])
 
 
 def charge(points, start=-1.0, stop=1.0):
@@ -106,7 +174,7 @@ def charge(points, start=-1.0, stop=1.0):
 
 class KickCurrents(unittest.TestCase):
     def test_each_kick_carries_its_charge_and_draws_it_back(self):
-        kicks = noise.kick_schedule(PERIOD, 6, 0)
+        kicks = noise.kick_schedule(PERIOD, 8, 0)
         shapes = noise.kick_currents(kicks, PERIOD, back=2)
         self.assertEqual(sorted(shapes), sorted(noise.DRAINS + noise.GATES))
         for time, _, node, q, _ in kicks:
@@ -161,28 +229,151 @@ class Isf(unittest.TestCase):
         series, residual = noise.isf_from(list(zip(x, sinusoid_isf(x))), 4)
         self.assertLess(residual, 1e-9)
 
-    def test_mapped_kick_phases_step_through_the_cycle(self):
-        kicks = [k for k in noise.kick_schedule(PERIOD, 16, 0) if k[1] == "drain"]
-        mapped = [((t - noise.KICK_START) / PERIOD + (0.5 if node == noise.DRAINS[1] else 0.0)) % 1
-                  for t, _, node, _, _ in kicks]
-        self.assertTrue(np.allclose(mapped, np.arange(16) / 16))
-        self.assertEqual([k[2] for k in kicks[:2]], list(noise.DRAINS))
-        self.assertEqual([math.copysign(1, k[3]) for k in kicks[:3]], [1, -1, 1])
-
     def test_too_few_samples_fail(self):
         with self.assertRaises(ValueError):
             noise.fourier_fit([0.1, 0.2, 0.3], [1.0, 2.0, 3.0], 2)
 
-    def test_linearity_of_half_kicks(self):
+    def test_half_ratio_of_half_kicks(self):
         x = np.linspace(0, 2 * math.pi, 20, endpoint=False)
         series = noise.fourier_fit(x, sinusoid_isf(x), 4)
-        half = [(4.4, sinusoid_isf(4.4)), (4.7, sinusoid_isf(4.7)), (5.0, sinusoid_isf(5.0))]
-        self.assertAlmostEqual(noise.linearity(half, series), 1.0, places=6)
-        self.assertAlmostEqual(noise.linearity([(p, 0.5 * h) for p, h in half], series), 0.5, places=6)
-        # a kick on the flank, where the fit is small, is not counted
-        flank = half + [(3.3, 5 * sinusoid_isf(3.3))]
-        self.assertAlmostEqual(noise.linearity(flank, series), 1.0, places=6)
-        self.assertIsNone(noise.linearity([], series))
+        half = [(4.4, sinusoid_isf(4.4)), (4.7, sinusoid_isf(4.7)), (1.2, sinusoid_isf(1.2))]
+        self.assertAlmostEqual(noise.half_ratio(half, series), 1.0, places=6)
+        self.assertAlmostEqual(noise.half_ratio([(p, 0.5 * h) for p, h in half], series), 0.5, places=6)
+        self.assertAlmostEqual(noise.half_ratio([(p, -h) for p, h in half], series), -1.0, places=6)
+        # each kick counts with the square of the fit: 2 at the peak and 0 near a zero
+        mixed = [(math.pi / 2 - 0.05, 2 * sinusoid_isf(math.pi / 2 - 0.05)), (math.pi, 0.0)]
+        expected = 2 * sinusoid_isf(math.pi / 2 - 0.05) ** 2 / (sinusoid_isf(math.pi / 2 - 0.05) ** 2
+                                                                 + sinusoid_isf(math.pi) ** 2)
+        self.assertAlmostEqual(noise.half_ratio(mixed, series), expected, places=6)
+
+    def test_half_ratio_without_half_kicks_fails(self):
+        x = np.linspace(0, 2 * math.pi, 20, endpoint=False)
+        series = noise.fourier_fit(x, sinusoid_isf(x), 4)
+        with self.assertRaises(ValueError):
+            noise.half_ratio([], series)
+        with self.assertRaises(ValueError):
+            noise.half_ratio([(1.0, math.nan)], series)
+        with self.assertRaises(ValueError):
+            noise.half_ratio([(1.0, 1.0)], (0.0, [0.0], [0.0]))
+
+
+class Schedule(unittest.TestCase):
+    def test_mapped_phases_step_through_the_cycle(self):
+        kicks = noise.kick_schedule(PERIOD, 16, 4)
+        for side, nodes in (("drain", noise.DRAINS), ("gate", noise.GATES)):
+            full = [k for k in kicks if k[1] == side]
+            start = noise.KICK_START if side == "drain" else noise.KICK_START + noise.KICK_SPACING * PERIOD
+            mapped = [((t - start) / PERIOD + (0.5 if node == nodes[1] else 0.0)) % 1 for t, _, node, _, _ in full]
+            self.assertTrue(np.allclose(mapped, (np.arange(16) * (1 + noise.KICK_LAP) / 16) % 1))
+            self.assertEqual([k[2] for k in full[:5]], [nodes[0], nodes[1], nodes[1], nodes[0], nodes[0]])
+            self.assertEqual([math.copysign(1, k[3]) for k in full[:5]], [1, -1, 1, -1, 1])
+            self.assertAlmostEqual(full[0][3], noise.KICK_CHARGE[side], places=24)
+
+    def test_comb_laps_itself_when_the_period_is_off(self):
+        # a run 30 fs off the period given moves the last of 46 site kicks by about 0.07 cycles
+        def widest_gap(lap, error):
+            saved, noise.KICK_LAP = noise.KICK_LAP, lap
+            try:
+                kicks = noise.kick_schedule(PERIOD, 40, 6)
+            finally:
+                noise.KICK_LAP = saved
+            own = PERIOD + error
+            crossings = np.arange(0, kicks[-1][0] / own + 2) * own
+            widest = 0.0
+            for side in ("drain", "gate"):
+                phases = []
+                for t, kind, node, _, _ in kicks:
+                    if kind == side:
+                        before = crossings[np.searchsorted(crossings, t) - 1]
+                        second = node in (noise.DRAINS[1], noise.GATES[1])
+                        phases.append(((t - before) / own + 0.5 * second) % 1)
+                ordered = np.sort(phases)
+                widest = max(widest, np.max(np.diff(np.append(ordered, ordered[0] + 1))) * len(phases))
+            return widest
+
+        for error in (-30e-15, 30e-15):
+            self.assertLess(widest_gap(noise.KICK_LAP, error), 2.0)
+        # without the lap, a run with a longer period opens a gap at the comb's end
+        self.assertGreater(widest_gap(0.0, 30e-15), 2.5)
+
+    def test_sites_alternate_every_spacing(self):
+        kicks = noise.kick_schedule(PERIOD, 16, 4)
+        self.assertEqual(len(kicks), 2 * (16 + 4))
+        self.assertEqual([k[1].split("_")[0] for k in kicks[:4]], ["drain", "gate", "drain", "gate"])
+        slots = [(t - noise.KICK_START) / (noise.KICK_SPACING * PERIOD) for t, *_ in kicks]
+        self.assertTrue(np.allclose(np.floor(slots), np.arange(len(kicks))))
+        self.assertTrue(np.all(np.diff([t for t, *_ in kicks]) > 0))
+
+    def test_half_kicks_repeat_full_ones_at_half_charge(self):
+        kicks = noise.kick_schedule(PERIOD, 16, 4)
+        for side in ("drain", "gate"):
+            mine = [k for k in kicks if k[1].split("_")[0] == side]
+            halves = [j for j, k in enumerate(mine) if k[1].endswith("half")]
+            self.assertEqual(len(halves), 4)
+            self.assertEqual([mine[j][4] for j in halves], [0, 4, 8, 12])
+            for j in halves:
+                full = mine[j - 1]
+                self.assertEqual(full[4], mine[j][4])
+                self.assertEqual(full[2], mine[j][2])
+                self.assertAlmostEqual(mine[j][3] / full[3], 0.5, places=12)
+                phase = lambda k: ((k[0] - noise.KICK_START) / PERIOD) % 1
+                self.assertAlmostEqual(phase(mine[j]), phase(full), places=9)
+                self.assertEqual(math.copysign(1, mine[j][3]), math.copysign(1, full[3]))
+
+    def test_unusable_counts_fail(self):
+        for count, half in ((6, 0), (18, 2), (16, 17)):
+            with self.assertRaises(ValueError):
+                noise.kick_schedule(PERIOD, count, half)
+
+    def test_trapezoidal_period(self):
+        # 249.36 ps read at 5 ps is 249.051 ps at 1.246 ps, 0.124% shorter (the kick run read 249.051)
+        self.assertAlmostEqual(noise.trap_period(249.36e-12, 5e-12, 1.246e-12) / 249.0511e-12, 1.0, places=6)
+        self.assertAlmostEqual(noise.trap_period(PERIOD, 2e-12, 2e-12), PERIOD, places=24)
+        # from 1 ps to 5 ps at 250 ps: 24 c / (1 + c), c = (2 pi / 250)^2 / 12
+        self.assertAlmostEqual((noise.trap_period(PERIOD, 1e-12, 5e-12) / PERIOD - 1) / 1.26324e-3, 1.0, places=4)
+        self.assertLess(noise.trap_period(PERIOD, 5e-12, 1e-12), PERIOD)
+        with self.assertRaises(ValueError):
+            noise.trap_period(PERIOD, 0.0, 1e-12)
+
+
+class Worst(unittest.TestCase):
+    def test_largest_residual_in_either_order(self):
+        self.assertEqual(noise.worst_residual([0.04, 0.12, 0.07, 0.02]), 0.12)
+        self.assertEqual(noise.worst_residual([0.02, 0.07, 0.12, 0.04][::-1]), 0.12)
+        self.assertEqual(noise.worst_residual([0.3, 0.1]), 0.3)
+        self.assertEqual(noise.worst_residual([0.1, 0.3]), 0.3)
+
+    def test_ratio_span_in_either_order(self):
+        self.assertEqual(noise.ratio_span([0.93, 1.08, 1.01, 0.97]), (0.93, 1.08))
+        self.assertEqual(noise.ratio_span([0.97, 1.01, 1.08, 0.93]), (0.93, 1.08))
+        self.assertEqual(noise.ratio_span([1.2, -0.4]), (-0.4, 1.2))
+
+    def test_missing_or_not_a_number_fails(self):
+        for bad in ([], [0.1, math.nan], [None, 0.1]):
+            with self.assertRaises((ValueError, TypeError)):
+                noise.worst_residual(bad)
+            with self.assertRaises((ValueError, TypeError)):
+                noise.ratio_span(bad)
+
+    def test_mode_figures_pick_the_worst_site_and_mode(self):
+        def result(drain_residual, gate_residual, drain_ratio, gate_ratio):
+            return {"bank_devices": {}, "frequency": 4e9, "pn_1mhz_dbc": -118.0, "flicker_corner_hz": 1e5,
+                    "replaced": [], "drain_isf_rms": 2e11, "gate_isf_rms": 2e11, "drain_kick_mean": 1e9,
+                    "drain_fit_residual": drain_residual, "gate_fit_residual": gate_residual,
+                    "drain_half_ratio": drain_ratio, "gate_half_ratio": gate_ratio, "gains": {}, "swings": {},
+                    "sources": {"cross-coupled pair": -120.0, "varactors": -125.0},
+                    "cpu": {"start": 1.0, "kick": 2.0}}
+        figures = noise.mode_figures({"dual": result(0.05, 0.11, 0.97, 1.06),
+                                      "fallback": result(0.13, 0.04, 0.91, 1.02)})
+        self.assertEqual(figures["dual_gate_fit_residual"], 0.11)
+        self.assertEqual(figures["fallback_drain_half_ratio"], 0.91)
+        self.assertEqual(figures["isf_fit_residual_max"], 0.13)
+        self.assertEqual(figures["isf_half_ratio_min"], 0.91)
+        self.assertEqual(figures["isf_half_ratio_max"], 1.06)
+        self.assertEqual(figures["dual_cpu_kick_s"], 2.0)
+        with self.assertRaises(ValueError):
+            noise.mode_figures({"dual": result(0.05, math.nan, 0.97, 1.06),
+                                "fallback": result(0.13, 0.04, 0.91, 1.02)})
 
 
 class PhaseNoise(unittest.TestCase):

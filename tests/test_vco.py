@@ -665,6 +665,68 @@ class RampDeck(unittest.TestCase):
         self.assertIn("Vti vti_src 0 PWL(", text)
         self.assertNotIn("ac lin", text)
 
+    def test_newton_tolerances_in_ramps_alone(self):
+        devices = vco.pair_devices(CASES / "pair_core.sp")
+        for text in (vco.sweep_deck(self.Corner(), "fallback", 4, "p", tag="case")[0],
+                     vco.sweep_deck(self.Corner(), "dual", 4, "i", tag="case", devices=devices)[0]):
+            self.assertEqual(text.count(vco.RAMP_OPTIONS), 1)
+            self.assertIn(f"\n{vco.RAMP_OPTIONS}\ntran ", text)
+            self.assertNotIn("reltol", text.split(vco.RAMP_OPTIONS)[0])
+        self.assertNotIn("reltol", vco.probe_deck(self.Corner(), "dual", 4, "case", 4e9, devices))
+
+
+class StaircaseLevels(unittest.TestCase):
+    class Corner:
+        name = "tt_known"
+        vdd = 1.8
+        header = Path("header.spice")
+        netlist = Path("cells.spice")
+
+    def setUp(self):
+        vco.GATE_BIAS[self.Corner.name] = 1.15
+
+    def tearDown(self):
+        vco.GATE_BIAS.pop(self.Corner.name, None)
+
+    def test_short_levels_after_small_steps(self):
+        times, stop = vco.level_times([0.8, 0.9, 1.0, 1.0], [0.9, 0.9, 0.9, 0.3])
+        starts = [start * 1e9 for start, _ in times]
+        settles = [settle * 1e9 for _, settle in times]
+        for got, want in zip(starts + settles + [stop * 1e9], [8, 32, 52, 72, 12, 8, 8, 8, 92]):
+            self.assertAlmostEqual(got, want, places=6)
+
+    def test_large_steps_keep_full_levels(self):
+        # vtune_i by 0.5 V either way, or vtune_p by 0.8 V
+        for vtune_i, vtune_p in (([0.9, 0.4, 0.4], [0.9] * 3), ([0.4, 0.9, 0.9], [0.9] * 3),
+                                 ([0.9] * 3, [0.5, 1.3, 1.3])):
+            times, stop = vco.level_times(vtune_i, vtune_p)
+            self.assertAlmostEqual(times[1][0], 32e-9, places=15)
+            self.assertAlmostEqual(times[1][1], 12e-9, places=15)
+            self.assertAlmostEqual(times[2][0], 56e-9, places=15)
+            self.assertAlmostEqual(times[2][1], 8e-9, places=15)
+            self.assertAlmostEqual(stop, 76e-9, places=15)
+
+    def test_single_level_keeps_its_length(self):
+        times, stop = vco.level_times([0.9], [0.9])
+        self.assertEqual(len(times), 1)
+        self.assertAlmostEqual(times[0][1], 12e-9, places=15)
+        self.assertAlmostEqual(stop, 32e-9, places=15)
+
+    def test_garbled_levels_fail(self):
+        for vtune_i, vtune_p in (([], []), ([0.9, 1.0], [0.9]), ([0.9, math.nan], [0.9, 0.9])):
+            with self.assertRaises(Failure):
+                vco.level_times(vtune_i, vtune_p)
+
+    def test_deck_times_each_level(self):
+        text = vco.oscillator_deck(self.Corner(), "dual", 4, [0.8, 0.9, 1.4], [0.9], tag="case")
+        self.assertIn("Vti vti_src 0 PWL(0.000000e+00 0.80000 3.200000e-08 0.80000 3.250000e-08 0.90000 "
+                      "5.200000e-08 0.90000 5.250000e-08 1.40000 7.600000e-08 1.40000)", text)
+        self.assertIn("tran 5.000e-12 7.6000e-08 0 5.000e-12", text)
+        for k, begin in enumerate(("2.0000e-08", "4.0000e-08", "6.4000e-08")):
+            self.assertIn(f"meas tran ta{k} when vdif=0 rise=1 from={begin}", text)
+            self.assertIn(f"meas tran tb{k} when vdif=0 rise=41 from={begin}", text)
+        self.assertNotIn(vco.RAMP_OPTIONS, text)
+
 
 # ----------------------------------------------------------------------------
 # Common-mode impedance
