@@ -24,13 +24,11 @@ COUNTS_HZ = 4 * 128 / (N_DIV * F_REF)  # counts a window per Hz of oscillator
 BANDS     = 16
 MODES     = ("dual", "fallback")
 
-TUNE_SPAN      = 0.2                  # V either side of vdd/2 for the band ramps
 SETTLED_SPAN   = 0.1                  # V either side of the lock estimate, held levels
 PROP_TABLE     = (-0.2, -0.1, 0.1, 0.2)  # V about vcm, proportional table steps beside the trim's
 TUNE_POINTS    = [round(0.4 + 0.1 * k, 1) for k in range(11)]
 TUNE_RAMP      = (0.3, 1.7)           # V, vtune_i ramp that covers TUNE_POINTS; the
                                       # equivalent voltage lags it by up to 0.21 V at ff
-RAMP_MARGIN    = 0.25                 # V of ramp beyond the band search points
 GAIN_STEP      = 0.1                  # V of vtune_p either side of vcm, gain about lock
 
 # First band of every walk. The calibration's search starts in band 8 too
@@ -262,29 +260,33 @@ def lock_band(frequencies, target=F_TARGET, bands=BANDS):
 # ----------------------------------------------------------------------------
 # Runs
 # ----------------------------------------------------------------------------
-def nearest_band(corner, mode, tag="lock"):
-    """Band nearest F_TARGET at vdd/2, by the walk of the other benches, and a first lock estimate.
-
-    The ramps are short, about vdd/2 only. A ramp reads a few MHz low,
-    because the varactor current moves the bias ladder taps of the
-    proportional varactors while vtune_i ramps, so it only chooses the band
-    and a first lock estimate.
-    """
-    v_mid = corner.vdd / 2
-    points = [v_mid - TUNE_SPAN, v_mid, v_mid + TUNE_SPAN]
-    ramp = (points[0] - RAMP_MARGIN, points[-1] + RAMP_MARGIN)
+def mode_walk(corner, mode, tag):
+    """Walk of one mode over TUNE_RAMP, read on TUNE_POINTS: (band, {band: Hz at vdd/2}, {band: curve})."""
+    vmid = corner.vdd / 2
     curves = {}
 
-    def measure(band):
-        table = vco.tuning(corner, mode, [band], points, tag=f"{tag}_{mode}", span=ramp)
-        curves[band] = [table[(band, v)] for v in points]
-        return curves[band][1]
+    def ramp(band):
+        table = vco.tuning(corner, mode, [band], TUNE_POINTS, tag=f"{tag}_lock", span=TUNE_RAMP)
+        curves[band] = [table[(band, level)] for level in TUNE_POINTS]
+        return interpolate(TUNE_POINTS, curves[band], vmid)
 
+    return (*walk(ramp), curves)
+
+
+def nearest_band(corner, mode, tag="model"):
+    """Band nearest F_TARGET at vdd/2, by the model bench's walk, and a first lock estimate from its table.
+
+    The loop bench walks with the model bench's ramps, the same decks, so
+    the deck runner gives the second bench the first one's results. A ramp
+    reads a few MHz low, because the varactor current moves the bias ladder
+    taps of the proportional varactors while vtune_i ramps, so it only
+    chooses the band and a first lock estimate.
+    """
+    band, _, curves = mode_walk(corner, mode, tag)
     try:
-        band, _ = walk(measure)
-        estimate = solve(quadratic(points, curves[band]), F_TARGET)["x"]
+        estimate = table_lock(TUNE_POINTS, curves[band])
     except ValueError as error:
-        raise ngspice.Failure(f"{mode}: {error}")
+        raise ngspice.Failure(f"{mode} band {band}: {error}")
     return band, estimate
 
 
@@ -297,21 +299,9 @@ def lock_bands(corner, tag):
     starts, so that search finds band 8 tabled. Returns ({mode: band},
     {mode: {band: Hz at vdd/2}}, {mode: {band: [Hz at each point]}}).
     """
-    vmid = corner.vdd / 2
-
-    def mode_walk(mode):
-        curves = {}
-
-        def ramp(band):
-            table = vco.tuning(corner, mode, [band], TUNE_POINTS, tag=f"{tag}_lock", span=TUNE_RAMP)
-            curves[band] = [table[(band, level)] for level in TUNE_POINTS]
-            return interpolate(TUNE_POINTS, curves[band], vmid)
-
-        return (*walk(ramp), curves)
-
     # the two modes walk side by side when the cores allow
     with ThreadPoolExecutor(max(1, min(len(MODES), vco.JOBS))) as pool:
-        walks = {mode: pool.submit(mode_walk, mode) for mode in MODES}
+        walks = {mode: pool.submit(mode_walk, corner, mode, tag) for mode in MODES}
         walks = {mode: run.result() for mode, run in walks.items()}
     return ({mode: walks[mode][0] for mode in MODES}, {mode: walks[mode][1] for mode in MODES},
             {mode: walks[mode][2] for mode in MODES})

@@ -168,8 +168,9 @@ covers each finding.
      - major
      - vco_noise and the model take 4kT·g_ds at such bias points and print
        each device and point replaced.
-     - tests/test_vco_noise.py (one closed switch gives 4kT/R_on); the
-       vco_noise bench prints the replaced devices at every corner.
+     - tests/test_noise.py (one closed switch gives 4kT/R_on); the noise
+       stage of the model bench prints the replaced devices at every
+       corner.
    * - DR-15
      - A 100 kΩ bias resistor on a varactor node at 105 °C gives about
        -103.5 dBc/Hz at 1 MHz on its own, which the kicks on the drains and
@@ -178,8 +179,8 @@ covers each finding.
      - Every resistor that biases a varactor or feeds its well is under
        about 7 kΩ (here under 2 kΩ), and the tuning path is counted in the
        jitter budget.
-     - vco_noise sources "varactor gate bias", "varactor bias ladder" and
-       "well feeds" at every corner, and row pn_dual.
+     - Noise stage sources "varactor gate bias", "varactor bias ladder" and
+       "well feeds" at every corner (model bench), and row pn_dual.
    * - DR-16
      - ACQUIRE times out inside the loop's own tolerance: a half-step
        residual with the zero at 0.4 times nominal takes 5.1 µs against the
@@ -236,9 +237,9 @@ what they left short stands in signoff/pending.
      - Well feeds of 50 Ω, every varactor tap filtered through 0.9 MΩ and
        10 to 20 pF, gate bias resistors halved (doc/failures.rst 2.21);
        k_vp kept near 200 MHz/V.
-     - vco_noise prints the core and tuning-path sums in both modes at every
-       corner; the shortfall against 3 dB stands in signoff/pending
-       tuning_path_noise.
+     - The noise stage of the model bench prints the core and tuning-path
+       sums in both modes at every corner; the shortfall against 3 dB
+       stands in signoff/pending tuning_path_noise.
    * - DR-20
      - The gate leads its driving drain by about 40°, so the oscillation sits
        off the drain tank's peak.
@@ -279,7 +280,7 @@ what they left short stands in signoff/pending.
      - A lower k_vp breaks the gain trim unless the count gets finer.
      - critical
      - k_vp stays near 200 MHz/V, so the count is not made finer.
-     - Loop and spur benches print the trim's count difference at every
+     - Loop and model benches print the trim's count difference at every
        corner.
    * - DR-25
      - The range misses the crossings at the top with fast devices and high
@@ -317,8 +318,9 @@ what they left short stands in signoff/pending.
        booked the extracted bank's devices as bank bias.
      - major
      - Midpoint bias of about 5 kΩ; bank noise booked by model and nets.
-     - tests/test_vco_noise.py on a trimmed extraction; vco_noise group
-       "cp midpoint bias" at every corner; bank bench g_cm_dual_us.
+     - tests/test_noise.py on a trimmed extraction; noise stage group
+       "cp midpoint bias" at every corner (model bench); bank bench
+       g_cm_dual_us.
    * - DR-31
      - C_p omits the varactor load, so the third pole sits near 3.8·fc.
      - minor
@@ -336,6 +338,7 @@ what they left short stands in signoff/pending.
    * - DR-33
      - vco_noise could judge a band that the loop does not use.
      - minor
-     - vco_noise picks its band by the model bench's rule and prints it.
-     - tests/test_vco_noise.py band choice on known tables; vco_noise
-       figures dual_band and fallback_band.
+     - The noise stage now runs inside the model bench in the band that
+       bench locks in (one band walk, benches/tuning.py).
+     - tests/test_tuning.py band choice and walk on known tables; model
+       bench figures dual_band and fallback_band.

@@ -660,6 +660,14 @@ class RampDeck(unittest.TestCase):
         self.assertLess(text.index("\nac lin"), text.index("\ntran "))
         self.assertIn("wrdata case_cm.txt mag(v(d1)+v(d2))/2", text)
 
+    def test_walk_ramp_text_does_not_name_its_bench(self):
+        # the model and loop benches run the same walk decks, which the deck runner then runs once
+        span = (0.3, 1.7)
+        model, _ = vco.sweep_deck(self.Corner(), "dual", 8, "i", tag="model_lock_dual_b8_i", span=span)
+        loop, _ = vco.sweep_deck(self.Corner(), "dual", 8, "i", tag="loop_lock_dual_b8_i", span=span)
+        self.assertEqual(model, loop)
+        self.assertNotEqual(model, vco.sweep_deck(self.Corner(), "dual", 7, "i", tag="x", span=span)[0])
+
     def test_plain_ramp_unchanged(self):
         text, _ = vco.sweep_deck(self.Corner(), "dual", 4, "i", tag="case")
         self.assertIn("Vti vti_src 0 PWL(", text)

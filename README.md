@@ -188,7 +188,7 @@ last signoff run.
 | cells/ | one hand-written SPICE subcircuit a block; vco.sp and pll_top.sp are the levels above the leaves |
 | rtl/ | pll_ctrl.sv, the control logic |
 | model/ | the C++ loop model around the Verilated logic, and its tests |
-| benches/ | command benches (vco.py, vco_noise.py, divider.py, loop.py for model and loop, spur.py, logic.py, flow.py), the deck runner, the phase measurement, and the configurations of the longer sweeps |
+| benches/ | command benches (vco.py, divider.py, loop.py for model and loop, logic.py, flow.py), the modules below them (tuning.py: tuning fits, band walk and staircases; noise.py: the noise stage; blocks.py; ngspice.py, the deck runner; the phase measurement), vco_noise.py for `make noise-bands`, and the configurations of the longer sweeps |
 | benches/behavioural/ | behavioural oscillator and divider for the settling run of the two-run form |
 | benches/*.sp | block characterisation decks (bias, detector and pumps) |
 | tests/ | unit tests of the measurements (`make test`); cases/ holds the logic cases, faults/ the planted test bugs |
