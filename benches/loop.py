@@ -672,13 +672,9 @@ def block_entries(corner, blocks_figures, loads, delays):
     return entries
 
 
-def measure_blocks(corner, code_checks=True, window=True):
-    """Detector, pumps, filter, presets and start-up at the corner.
-
-    The loop stage leaves out the pump codes' check and the detector's lock
-    window, which only the model bench's runs with the control logic use.
-    """
-    return {"pumps": blocks.pump_tables(corner, code_checks), "detector": blocks.detector(corner, window),
+def measure_blocks(corner):
+    """Detector, pumps, filter, presets and start-up at the corner."""
+    return {"pumps": blocks.pump_tables(corner), "detector": blocks.detector(corner),
             "filter": blocks.filter_values(corner), "presets": blocks.presets(corner),
             "startup": blocks.startup(corner)["startup_s"]}
 
@@ -688,7 +684,10 @@ def measure_blocks(corner, code_checks=True, window=True):
 # ----------------------------------------------------------------------------
 def loop_mode(corner, mode, blocks_figures, delays, whole):
     band, estimate = tuning.nearest_band(corner, mode)
-    point, codes = tuning.settled_point(corner, mode, band, estimate, blocks_figures["presets"])
+    # the gain levels only make the staircase the model bench's own
+    presets = blocks_figures["presets"]
+    gain = tuning.gain_levels(estimate, presets) if mode == "dual" else ()
+    point, codes = tuning.settled_point(corner, mode, band, estimate, presets, gain)
     loads = oscillator_loads(corner, mode, band, point["vtune_i"])
     result = {"band": band, "kp": codes["kp"], "ki": codes["ki"], "trim_dn": codes["dn"],
               "vtune_i_lock_v": point["vtune_i"], "kvi_mhz_v": point["kvi"] / 1e6, "kvp_mhz_v": codes["kvp"] / 1e6,
@@ -749,7 +748,11 @@ def loop_stage(corner):
     cpu = ngspice.children_cpu()
     whole = os.environ.get("LOOP_WHOLE") == "1"
     modes = ["dual", "fallback"] if corner.process == "tt" else ["dual"]
-    blocks_figures = measure_blocks(corner, code_checks=False, window=False)
+    # the model bench's block decks, which the deck runner runs once for both
+    # benches; the loop's fixed-code runs never sample the late and early flags
+    blocks_figures = measure_blocks(corner)
+    blocks_figures["detector"] = {key: value for key, value in blocks_figures["detector"].items()
+                                  if key not in ("window_s", "late_threshold_s", "early_threshold_s")}
     delays = divider_delay(corner)
 
     # the modes are independent runs, side by side when the cores allow
@@ -808,7 +811,7 @@ def model_stage(corner):
             raise ngspice.Failure(f"{mode} band {band}: {error}")
         points[mode] = {"band": band, "vtune_i": vtune_i}
         gain = tuning.gain_levels(vtune_i, levels) if mode == "dual" else ()
-        trims[mode] = tuning.settled_trim(corner, mode, band, levels, gain)
+        _, trims[mode] = tuning.settled_point(corner, mode, band, vtune_i, levels, gain)
     loads = oscillator_loads(corner, "dual", points["dual"]["band"], points["dual"]["vtune_i"])
 
     # the corner's one noise measurement: both modes at their lock points,

@@ -328,19 +328,16 @@ def trim_from(mode, band, pairs, frequencies):
             "qvp": fit["c"]}
 
 
-def settled_trim(corner, mode, band, levels, more=()):
-    """The trim of one band from held levels, as the logic takes it, and the frequency at any further levels."""
-    pairs, extra = trim_levels(levels), table_levels(levels)
-    frequencies = staircase(corner, mode, band, pairs + extra + list(more), f"trim_{mode}_b{band}")
-    table = len(pairs) + len(extra)
-    codes = with_table(trim_from(mode, band, pairs, frequencies[:3]), extra, frequencies[3:table])
-    return codes | {"more": frequencies[table:]}
+def settled_point(corner, mode, band, estimate, levels, more=()):
+    """Lock point and trim of the lock band from held tuning levels, and the frequency at any further levels.
 
-
-def settled_point(corner, mode, band, estimate, levels):
-    """Lock point and trim of the lock band, from held tuning levels after the oscillator has settled."""
+    The model and loop benches hold the same staircase in a band (the lock
+    fit about the table's estimate, the trim's steps, the table's steps and,
+    in dual-tank mode, the gain about lock), so the deck runner runs it once
+    for both.
+    """
     pairs, extra = settled_levels(estimate, levels), table_levels(levels)
-    frequencies = staircase(corner, mode, band, pairs + extra, f"settled_{mode}_b{band}")
+    frequencies = staircase(corner, mode, band, pairs + extra + list(more), f"settled_{mode}_b{band}")
     points, curve = [vi for vi, _ in pairs[:3]], frequencies[:3]
     try:
         lock = lock_fit(points, curve)
@@ -351,5 +348,7 @@ def settled_point(corner, mode, band, estimate, levels):
                               f"{lock['x']:.3f} V, outside 0.4 to 1.4 V")
     point = {"band": band, "points": points, "curve": curve, "vtune_i": lock["x"], "kvi": lock["slope"],
              "qvi": lock["curvature"], "estimate": estimate}
-    return point, with_table(trim_from(mode, band, pairs[3:], frequencies[3:6]), extra, frequencies[6:])
+    table = len(pairs) + len(extra)
+    codes = with_table(trim_from(mode, band, pairs[3:], frequencies[3:6]), extra, frequencies[6:table])
+    return point, codes | {"more": frequencies[table:]}
 

@@ -270,8 +270,8 @@ The plots below come from the same run at tt_27C_1v80 (`make plots`).
 
 .. figure:: plots/phase_noise.png
 
-   Phase noise at 1 MHz offset by source in both modes (vco_noise bench,
-   estimate).
+   Phase noise at 1 MHz offset by source in both modes (model bench, its
+   noise stage, estimate).
 
 .. figure:: plots/lock_transient.png
 
@@ -311,7 +311,7 @@ The blocks below make up the top level.
        4-bit bank and Cp mode switch in nfet_g5v0d10v5 (drawn, section 7.2),
        a drain centre-tap switch that removes the even mode in fallback,
        thin-oxide varactors on the gates behind MIM dividers
-     - vco and vco_noise benches
+     - vco bench, and the model bench's noise stage
    * - div_cml
      - CML master-slave divide-by-two, I and Q
      - divider bench

@@ -817,6 +817,44 @@ closed loop; section 9 covers the drawn bank, its DRC, LVS and extraction.
    ff_n40C_1v89, residuals of 0.021 to 0.050, and kick runs of 362 to 397
    CPU-seconds. Taken.
 
+6.27 Kick spacing of 5 and 4 cycles
+   The kick runs were tried 5 and 4 cycles apart instead of 6, with the
+   plan of 6.26 and the readout unchanged (scratch runs of noise.analyse
+   on the working tree of 1c9ee41, band 6, vtune_i 0.893 and 0.846 V at
+   tt_27C_1v80 and vdd/2 at ss_105C_1v71 and ff_n40C_1v89, every spacing
+   of a corner run side by side on the same six cores). A kick on the
+   second node sits half a cycle off, so kicks of successive slots come
+   up to 0.46 cycles closer than the spacing. At 5 they are at least 4.54
+   cycles apart, which leaves three crossings read between kicks after
+   the six left out, and the schedule and the readout run as they are. At
+   4 the closest kicks are 3.54 cycles apart and the readout stops on too
+   few crossings around the kicks, so those runs delayed by a whole cycle
+   every kick that came less than 4 cycles after the one before. Rounding
+   also delayed some kicks that were exactly 4 cycles apart, which added
+   17 to 49 cycles a run.
+
+   At 5 cycles the residuals (0.021 to 0.064) and half-kick ratios (0.95
+   to 1.07) stay well inside their limits, but the readings move. The
+   ISF's rms rises by 1 to 10% at the drain and 9 to 18% at the gate, the
+   phase noise at 1 MHz rises by 0.04 to 0.37 dB (over 0.2 dB in dual-tank
+   mode at tt_27C_1v80 and ff_n40C_1v89 and in fallback at ff_n40C_1v89)
+   and the flicker corner of dual-tank mode at ss_105C_1v71 falls from
+   25.6 to 7.2 kHz. At 4 cycles the gate residual reads 0.170 in fallback
+   at ff_n40C_1v89, a half-kick ratio reads 0.857, and the phase noise
+   rises by 0.38 to 1.49 dB.
+
+   Six kicks a site of the same schedule, placed 36 cycles apart in a run
+   at tt_27C_1v80 and read the same way, give the reference. Against it,
+   the readings at 6 cycles differ by 7 to 10% of the ISF's rms at the
+   drain and 17 to 18% at the gate, kick by kick, and those at 5 cycles by
+   21 to 25% and 38%. The error of a shorter spacing is smooth over the
+   phase, so the residual and the half-kick ratio do not show it.
+
+   The six kick runs cost 2,550 CPU-seconds at 6 cycles, 2,263 at 5 and
+   2,092 at 4. A run at 5 cycles holds 85% of the time points of one at
+   6, because the 40 cycles before the first kick and the 8 after the last
+   do not shrink. Not taken.
+
 7. Control logic and model
 --------------------------
 
@@ -1455,6 +1493,70 @@ is given deck by deck.
    frequency by 3.2 to 3.6 MHz, because the first level sets the
    disturbance that vg_osc holds; the same offset of a few MHz rides on
    every oscillator deck's figures. Not taken.
+
+10.29 Decks run twice with the same input
+   The pump fault reruns the model bench at ss_105C_1v71, about 2,000
+   CPU-seconds of which the walk ramps, the trim staircases and the noise
+   stage's slow and kick runs hold only the oscillator, its bias and its
+   divider, which the fault does not touch. The deck runner
+   (benches/ngspice.py) now narrows each deck's netlist include to the
+   cells that its instances reach (every definition and top-level line
+   kept in order, so a cell left out can only stop a run), and stores a
+   finished deck that writes only by wrdata under the digest of all that
+   ngspice reads for it: its text, the corner's header, the cells, every
+   included file, and the program. A later deck with the same digest, in
+   any bench of the build or in the copy that a fault run makes of it,
+   gets the stored log and files; a run that failed any check is never
+   stored, a damaged entry is run again, and one key runs once at a time.
+   Two runs of the divider bench at tt_27C_1v80 (20 samples) read the same
+   figures, the second with every deck stored, in 4 s of wall time
+   against 183 s. The CPU of the fault run is stated with the CI run
+   (README section 1.1). Taken.
+
+10.30 The loop bench's walk on the model bench's ramps
+   The loop bench chose its band with short ramps of its own (vdd/2 +-
+   0.45 V), 81 to 229 CPU-seconds a corner after 10.21, while the model
+   bench walks the same bands with ramps over TUNE_RAMP. The loop bench now
+   walks with the model bench's ramps, the same decks, which the deck
+   runner runs once for both benches (10.29), and takes its first lock
+   estimate from the table, as the model bench does. The estimate only
+   places the settled staircase's three levels on their 0.1 V grid, and
+   the band is chosen by the same rule. Taken.
+
+10.31 A bound on ngspice runs side by side
+   signoff runs as many benches and corners at once as the run has cores,
+   and each bench runs its decks in a pool of that size, so a run of 8
+   cores held about 28 runnable ngspice processes. A bound on ngspice runs
+   to the run's cores was tried. One dual-tank ramp of the vco bench
+   (tt_27C_1v80, band 8) read 28.9 CPU-seconds alone, 38.2 and 36.0 with 2
+   and 4 copies at once, and 54.8 and 55.5 with 8 and 24 copies on the 8
+   cores of this machine: the cost of a busy machine lies in the cores
+   that run, not in the processes that wait, and the 24 copies took three
+   times the wall time of 8. Not taken. The same figures say that CPU time
+   read on 8 busy cores is about 1.45 times what 2 busy cores read, so
+   the CI run's CPU is given for both (README section 1.1).
+
+10.32 The loop bench's block decks
+   The loop stage ran the detector and the pump tables without the model
+   bench's lock window and code checks (10.6, 10.14), so its decks differed
+   from the model bench's and both ran at every corner: 211 CPU-seconds of
+   block decks in the loop bench at ss_105C_1v71 (scratch run of 62178c9).
+   The loop stage now runs the model bench's block decks, which the deck
+   runner runs once for both benches (10.29), and drops the window's
+   figures from its own parameter file, as before. Taken.
+
+10.33 One settled staircase for the model and loop benches
+   The loop bench held ten levels in the lock band (lock fit, trim, table)
+   and the model bench seven or ten (trim, table and, in dual-tank mode,
+   the gain about lock), 220 and 200 CPU-seconds in dual-tank mode at
+   ss_105C_1v71 (scratch runs of 62178c9). Both now hold one staircase,
+   the lock fit about the table's estimate, the trim, the table and in
+   dual-tank mode the gain levels (tuning.settled_point), which the deck
+   runner runs once. The model bench's trim now follows the lock fit's
+   levels instead of the start-up, and reads its codes from the same
+   levels as the loop bench. In fallback at ss_105C_1v71 and ff_n40C_1v89,
+   where the loop bench does not run, the model bench holds three levels
+   more than before. Taken.
 
 11. Crossings of the ranges
 ---------------------------
