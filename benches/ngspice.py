@@ -240,7 +240,7 @@ def cell_blocks(text):
 
 
 def cells_for(netlist_text, roots):
-    """The netlist with only the subcircuits that roots reach, every definition and top-level line kept in order.
+    """The netlist with only the subcircuits that roots reach, every definition and top-level line kept in order, without comments.
 
     A subcircuit that the deck names but the netlist lacks is left to
     ngspice, which fails on an unknown one, so a cell left out can only stop
@@ -258,7 +258,9 @@ def cells_for(netlist_text, roots):
             queue += [c for c in used_cells("\n".join(lines[first + 1:last])) if c in blocks and c not in keep]
     ranges = sorted(r for cell in keep for r in blocks[cell])
     chosen = set(top) | {index for first, last in ranges for index in range(first, last + 1)}
-    return "\n".join(line for index, line in enumerate(lines) if index in chosen) + "\n"
+    # comments go too, since signoff names the bench in the netlist's first line
+    return "\n".join(line for index, line in enumerate(lines)
+                     if index in chosen and line.strip() and not line.lstrip().startswith("*")) + "\n"
 
 
 def include_path(line, base):

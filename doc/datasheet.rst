@@ -273,6 +273,21 @@ The plots below come from the same run at tt_27C_1v80 (`make plots`).
    Phase noise at 1 MHz offset by source in both modes (model bench, its
    noise stage, estimate).
 
+The oscillator's flicker corner, where its 1/f³ phase noise meets the 1/f²
+part, reads @FLK@ (model bench, noise stage, estimate). Nearly all of
+it is the pair's flicker, which reaches the phase through the cycle mean of
+the drain ISF weighted by the pair's flicker at each phase. That mean is a
+difference of terms. The fundamental term is partly cancelled by the second
+harmonic's and by the tank current's path through the centre tap. The even
+mode at 2·f0 raises the drain ISF's second harmonic, which cancels more, but
+it also lowers the tank current's frequency gain (@GAIN@), so the centre tap
+cancels less. With the pair conducting,
+the drain common-mode impedance at 2·f0 peaks at only 37 Ω, so the even mode
+cannot remove the fundamental term, and the two modes end within a factor
+of about two of each other, in either order from corner to corner. A change
+of 3% in the drain ISF moves the corner by up to a factor of two, so it is
+known to about that (doc/failures.rst 6.24).
+
 .. figure:: plots/lock_transient.png
 
    Settling run and the ten-cycle transistor run with the loop model from

@@ -342,3 +342,108 @@ what they left short stands in signoff/pending.
        bench locks in (one band walk, benches/tuning.py).
      - tests/test_tuning.py band choice and walk on known tables; model
        bench figures dual_band and fallback_band.
+
+4. Review of the revised oscillator and the run time of CI
+-----------------------------------------------------------
+
+The landed design at commit 2a62b90 was read again: a fresh-clone CI run
+held to 6 cores (green in 50 minutes, 15,829 CPU-seconds), the CPU of every
+deck, the oscillator's common-mode AC runs, the noise by source and the
+kick fits of both noise benches, and an AC run of the coil cells. The
+findings below are those that the revision of the noise stage and of the
+run time takes up. DR-38, DR-39, DR-43 and DR-45 to DR-55 belong to the
+loop's revision against its supply and are not built yet; the phase
+offset of DR-39 stands in signoff/pending phase_offset.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR-34
+     - CI cannot land on a 2-core machine: 15,829 CPU-seconds at about 112
+       a minute is about 140 minutes, past the 120 in which a run must end.
+     - critical
+     - The vco_noise and spur benches are gone into the model bench, one
+       band walk serves the model and loop benches, ramps take looser
+       Newton tolerances, staircase levels after small steps are shorter,
+       and a deck with the same input runs once in a build and its fault
+       copies (doc/failures.rst 10.21, 10.24, 10.26, 10.27, 10.29, 10.30).
+     - @CI34@
+   * - DR-35
+     - The drain ISF was not measured: fit residuals of 0.24 to 0.73 of the
+       fit's rms, half-charge kicks reading 0.60, 0.94 and -0.48 of the
+       full ones, and 16 kicks fitting 13 coefficients.
+     - major
+     - Kicks start at 10 ns, after the start-up drift, with a knot of the
+       drift spline every 16 cycles (doc/failures.rst 6.16); 20 fC at the
+       drain and 10 fC at the gate, far above the readout's floor at 200
+       steps a cycle (6.17, 6.18); each reading from the third cycle after
+       its kick with the disturbed amplitude's decay fitted (6.19); signs
+       that turn every kick (6.21); rising and falling crossings (6.22);
+       crossings inside a kick's pulse left out (6.23); 28 full and 8 half
+       kicks a site for four harmonics, 3.1 samples a coefficient (6.26).
+     - Rows isf_fit_residual (at most 0.15), isf_half_ratio_low and
+       isf_half_ratio_high (0.85 to 1.15), both sites and modes, at every
+       corner (model bench): @CI35@. tests/test_noise.py
+       (classes KickJumps, Isf, Schedule, Worst).
+   * - DR-36
+     - Two benches measured the same oscillator noise and printed two
+       figures.
+     - major
+     - The model bench holds the corner's one noise measurement (its noise
+       stage, benches/noise.py) in the band it locks in, and the
+       phase-noise rows read it; vco_noise left signoff/pll.toml and runs
+       other bands as `make noise-bands`.
+     - Rows pn_dual and pn_advantage on model figures, and the jitter rows
+       from the same noise: @CI36@.
+   * - DR-37
+     - No circuit fault moved a row of the model bench.
+     - major
+     - The pump fault pump_dump_swap is aimed at spec:ref_spur, read at
+       ss_105C_1v71 by the model bench from the transistor ripple; the
+       spur bench is gone.
+     - @CI37@
+   * - DR-40
+     - The dual-tank mode seemed to upconvert more flicker than fallback
+       (364 against 123 kHz at tt).
+     - minor
+     - Restated after DR-35: those corners came from drifting drain samples
+       that gave the drain ISF false fourth to sixth harmonics
+       (doc/failures.rst 6.24). The datasheet (section 6) explains what
+       sets the corner in each mode.
+     - Noise stage flicker corners in both modes at every corner: @CI40@.
+   * - DR-41
+     - The CPU budget did not add up: five benches alone summed to 11,345
+       CPU-seconds against a 9,000 bound.
+     - major
+     - The binding bound is the 2-core landing, 11,000 CPU-seconds, with
+       cuts named inside the benches too (doc/failures.rst 10.21 to 10.31,
+       6.25 and 6.26 for the noise stage's kicks).
+     - The recorded CI runs, CPU of every bench at every corner (README
+       section 1.2).
+   * - DR-42
+     - A bench that failed on the ISF check would void every model row.
+     - major
+     - The ISF's residual and half ratio are figures held by project rows,
+       pending while unmet; the noise stage fails only where a site cannot
+       be fitted (too few samples, samples bunched in half the cycle, no
+       crossings after a kick).
+     - Rows isf_fit_residual, isf_half_ratio_low and isf_half_ratio_high;
+       tests/test_noise.py test_too_few_samples_fail,
+       test_samples_bunched_in_half_the_cycle_fail and
+       test_kick_without_crossings_after_it_fails.
+   * - DR-44
+     - A spur from the charge per reference cycle shows no transistor
+       ripple, so it cannot see a fault that only reshapes the pump
+       current within the cycle.
+     - major
+     - The row stays on the transistor ripple with the local gain, run by
+       the model bench at every corner, and the model's spur is printed
+       beside it (model_ref_spur_dbc, ref_spur_model_minus_transistor_db).
+     - Rows ref_spur and spur_every_corner and fault pump_dump_swap:
+       @CI44@.

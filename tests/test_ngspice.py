@@ -161,6 +161,9 @@ class Cells(unittest.TestCase):
         self.assertNotIn("spare", text)
         self.assertLess(text.index("2k"), text.index("4k"))
         self.assertEqual(ngspice.cells_for(NETLIST, {"spare"}).count(".subckt"), 1)
+        # netlists that differ only in their comments give the same cells
+        self.assertNotIn("* cells", text)
+        self.assertEqual(ngspice.cells_for("* The cells of bench loop\n" + NETLIST, {"top"}), text)
         self.assertNotIn(".subckt", ngspice.cells_for(NETLIST, {"kit_device"}))
 
     def test_control_block_names_no_cell(self):
@@ -241,6 +244,12 @@ class Stored(unittest.TestCase):
         self.assertIn("stored", self.ledger(second)[0])
         self.assertEqual((second.folder / "wave.txt").read_text(), (first.folder / "wave.txt").read_text())
         self.assertTrue((second.folder / "other.log").is_file())
+
+    def test_netlist_of_another_bench_is_stored(self):
+        self.run_in(self.corner("a", "* The cells of bench model\n" + NETLIST))
+        other = self.corner("b", "* The cells of bench loop\n" + NETLIST)
+        self.run_in(other)
+        self.assertIn("stored", self.ledger(other)[0])
 
     def test_unused_cell_changed_is_stored_used_cell_changed_runs(self):
         self.run_in(self.corner("a"))
