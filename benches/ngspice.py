@@ -14,6 +14,7 @@ import os
 import re
 import resource
 import shutil
+import signal
 import subprocess
 import sys
 import threading
@@ -47,8 +48,9 @@ WRDATA       = re.compile(r"^\s*wrdata\s+(\S+)", re.I)
 # control commands that write a file other than by wrdata, or run a program
 OTHER_OUTPUT = re.compile(r"^\s*(write|wrs2p|snsave|hardcopy|gnuplot|shell|sendraw|codemodel|osdi|source)\b|>", re.I)
 
-CPU_LOCK = threading.Lock()
-DIGESTS  = {}
+CPU_LOCK    = threading.Lock()
+DIGESTS     = {}
+WALL_FACTOR = 12          # wall clock behind a deck's CPU limit
 
 
 class Failure(RuntimeError):
@@ -450,20 +452,28 @@ def read_run(corner, name, expect):
 
 
 def run_deck(corner, name, path, minutes, expect):
-    """Run a written deck with ngspice and check its log."""
+    """Run a written deck with ngspice and check its log.
+
+    minutes bounds the run's CPU time, not its wall time, because a run of
+    8 cores held about 28 ngspice runs at once and a deck's wall time then
+    grew to several times its CPU time. A wall clock of WALL_FACTOR times as
+    long stays behind it, for a run that hangs without computing.
+    """
     log = corner.folder / f"{name}.log"
+    limit = max(1, round(minutes * 60))
     with open(log, "w") as stream:
         process = subprocess.Popen(["ngspice", "-b", path.name], cwd=corner.folder, stdout=stream,
                                    stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-        timer = threading.Timer(minutes * 60, process.kill)
+        timer = threading.Timer(limit * WALL_FACTOR, process.kill)
         timer.start()
         try:
+            resource.prlimit(process.pid, resource.RLIMIT_CPU, (limit, limit + 5))
             _, status, usage = os.wait4(process.pid, 0)
         finally:
             timer.cancel()
     process.returncode = os.waitstatus_to_exitcode(status)
-    if process.returncode == -9:
-        raise Failure(f"{name}: ngspice ran past {minutes} minutes")
+    if process.returncode in (-signal.SIGXCPU, -signal.SIGKILL):
+        raise Failure(f"{name}: ngspice ran past {minutes} CPU-minutes")
     if process.returncode != 0:
         raise Failure(f"{name}: ngspice exited {process.returncode}; see {name}.log")
     output, values = read_run(corner, name, expect)

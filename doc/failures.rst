@@ -1558,6 +1558,20 @@ is given deck by deck.
    where the loop bench does not run, the model bench holds three levels
    more than before. Taken.
 
+10.34 Time-outs of wall time under load
+   Two fresh clones ran side by side on one 8-core machine, 6bed8ac held to
+   6 cores and 42555ea held to 2. The first ended SIGNOFF FAIL with an
+   error line in its spec check: at tt_27C_1v80 the model bench's window
+   deck (about 140 CPU-seconds) ran past its 10 minutes, and at
+   ss_105C_1v71 the model bench had not finished after its 40 minutes,
+   because each of 6 cores carried about five ngspice runs and a bench
+   also waits for decks that another bench is running (10.29). In the
+   2-core run the model bench at tt_27C_1v80 stopped at its 40 minutes
+   too. A deck's limit now bounds its CPU time (RLIMIT_CPU), with a wall
+   clock twelve times as long behind it for a run that hangs, and the
+   benches' wall-clock time-outs in signoff/pll.toml are sized for 2 cores
+   (vco 60, divider 30, model and loop 120 minutes).
+
 11. Crossings of the ranges
 ---------------------------
 

@@ -294,5 +294,18 @@ class Stored(unittest.TestCase):
         self.assertEqual(marks.count(False), 1)
 
 
+class CpuLimit(unittest.TestCase):
+    def test_run_past_its_cpu_minutes_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            corner = types.SimpleNamespace(folder=Path(folder))
+            # about 20 CPU-seconds of transient against a limit of 1 second
+            long = TRAN.replace("tran 1p 1n", "tran 1f 100n 0 1f")
+            with self.assertRaises(ngspice.Failure) as caught:
+                ngspice.simulate(corner, "long", long, minutes=1 / 60, expect=["vb"])
+            self.assertIn("CPU-minutes", str(caught.exception))
+            # the same limit passes a short run
+            ngspice.simulate(corner, "short", TRAN, minutes=1 / 60, expect=["vb"])
+
+
 if __name__ == "__main__":
     unittest.main()
