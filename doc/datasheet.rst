@@ -274,13 +274,13 @@ The plots below come from the same run at tt_27C_1v80 (`make plots`).
    noise stage, estimate).
 
 The oscillator's flicker corner, where its 1/f³ phase noise meets the 1/f²
-part, reads @FLK@ (model bench, noise stage, estimate). Nearly all of
+part, reads 27, 28 and 50 kHz in dual-tank mode and 32, 54 and 12 kHz in fallback at tt_27C_1v80, ss_105C_1v71 and ff_n40C_1v89 (model bench, noise stage, estimate). Nearly all of
 it is the pair's flicker, which reaches the phase through the cycle mean of
 the drain ISF weighted by the pair's flicker at each phase. That mean is a
 difference of terms. The fundamental term is partly cancelled by the second
 harmonic's and by the tank current's path through the centre tap. The even
 mode at 2·f0 raises the drain ISF's second harmonic, which cancels more, but
-it also lowers the tank current's frequency gain (@GAIN@), so the centre tap
+it also lowers the tank current's frequency gain (1.17 against 3.17 GHz/A at tt_27C_1v80), so the centre tap
 cancels less. With the pair conducting,
 the drain common-mode impedance at 2·f0 peaks at only 37 Ω, so the even mode
 cannot remove the fundamental term, and the two modes end within a factor
@@ -485,13 +485,11 @@ stated.
   harmonic is 2.42 to 2.88 times that of fallback, and every device stays
   within its voltage rating.
 * Since the drain does not clip, the dual-tank mode's phase-noise advantage
-  over fallback is −1.3 to 0.0 dB, against the 3 dB stretch goal
-  (vco_noise bench, estimate).
+  over fallback is 0.30 dB (ss_105C_1v71) to 1.45 dB (ff_n40C_1v89), against the 3 dB stretch goal (model bench,
+  noise stage, estimate).
 * The tuning path (varactor gate bias, bias ladder and well feeds) sums to
-  3.0 to 4.9 dB under the core's sources at 1 MHz in dual-tank mode, but
-  only 0.3 to 3.2 dB under in fallback (0.3 dB at ff_n40C_1v89), against
-  an aim of 3 dB under at every corner and mode (vco_noise bench,
-  estimate). What remains is the varactor gate bias resistors, and halving
+  −1.42 (ff_n40C_1v89) to +2.38 dB (ss_105C_1v71) in dual-tank mode and −1.33 to +2.56 dB in fallback, a negative figure meaning above the core, under the core's sources at 1 MHz, against an aim of 3 dB under at
+  every corner and mode (model bench, noise stage, estimate). What remains is the varactor gate bias resistors, and halving
   them again would cost more drain swing (doc/failures.rst 2.21).
 * No C_p is drawn, since the proportional varactors alone load vtune_p with
   0.65 to 1.11 pF (loop bench, ss to ff), more than the 0.58 pF that the
@@ -502,9 +500,12 @@ stated.
   under its gain at vcm (vco bench). The pump reference is scaled by 0.885
   so that the trim works on the local gain, and row vco_kvp_trim holds the
   remaining error within ±5%.
-* The static phase offset at ss_105C_1v71 is 11.5 ps against the
-  12 ps of row phase_offset (loop bench), set by charge on vtune_i beyond
-  the pump tables (doc/failures.rst 4.19).
+* The mean phase error of the settled loop in lock at ss_105C_1v71 is
+  17.4 ps against the 12 ps of row phase_offset (loop bench). The settling
+  run now starts within a few millivolts of the settled tuning voltages;
+  the 11.5 ps that it read before came from a loop that had not settled
+  (doc/failures.rst 10.22). The offset is the integral pump's charge
+  balance in lock (doc/failures.rst 4.19).
 * Supply power at ff_n40C_1v89 is 36.6 mW, above the 36 mW that the
   specification sets at tt, because the tank current follows vdd/R and
   reads 11.5 mA there (loop bench).
@@ -517,7 +518,7 @@ stated.
 * At the crossings of the ranges (doc/corners.rst, make crossings on commit
   fe8cce2) the ranges, the tank current and start-up hold, and the
   detector's reset pulse reaches 264 ps at ss_n40C_1v71 against 250.
-* A CI run took 69 minutes and 4.0 CPU-hours on 4 cores beside other
-  runs. On the cells before this revision it took 33 to 43 minutes on 8
-  cores and 110 minutes on 2, within the 120 allowed, against an aim of 30
-  minutes and 2.5 CPU-hours (README section 1.1).
+* A fresh-clone CI run of 8e0be7f on 8 cores spent 23,574 CPU-seconds in
+  its vco, model, loop and divider benches on a day when the machine ran
+  slow, about 12,700 in the units of the review's run, against the 11,000
+  that a 2-core landing allows (README section 1.2).
