@@ -327,17 +327,20 @@ def digest(path, seen=()):
     if memo in DIGESTS and not run_file:
         return DIGESTS[memo]
     hasher = hashlib.sha256()
-    if path.is_relative_to(ROOT) or run_file:
-        data = path.read_bytes()
-        hasher.update(data)
-        text = data.decode(errors="replace")
+    inside = path.is_relative_to(ROOT) or run_file
+    if inside:
+        text = path.read_bytes().decode(errors="replace")
     else:
         hasher.update(f"{path} {state.st_size} {state.st_mtime_ns}".encode())
         text = path.read_text(errors="replace") if state.st_size < 50_000_000 else ""
+    # an include line counts by the digest of what it includes, not by its
+    # path, so a copy of the project (a fault's run) keys the same decks alike
     for line in text.splitlines():
         inner = include_path(line, path.parent)
         if inner is not None:
-            hasher.update(digest(inner, (*seen, path)).encode())
+            hasher.update(digest(inner, (*seen, path)).encode() + b"\n")
+        elif inside:
+            hasher.update(line.encode() + b"\n")
     DIGESTS[memo] = hasher.hexdigest()
     return DIGESTS[memo]
 

@@ -1510,8 +1510,11 @@ is given deck by deck.
    stored, a damaged entry is run again, and one key runs once at a time.
    Two runs of the divider bench at tt_27C_1v80 (20 samples) read the same
    figures, the second with every deck stored, in 4 s of wall time
-   against 183 s. The CPU of the fault run is stated with the CI run
-   (README section 1.1). Taken.
+   against 183 s. In the CI run of 8e0be7f the pump fault's copy still ran
+   every deck again, because the corner's header names the kit cells by
+   the project's absolute path, which differs in the copy; an include line
+   now counts by the digest of what it includes, which no run has checked
+   yet beyond the unit tests. Taken.
 
 10.30 The loop bench's walk on the model bench's ramps
    The loop bench chose its band with short ramps of its own (vdd/2 +-

@@ -251,6 +251,16 @@ class Stored(unittest.TestCase):
         self.run_in(other)
         self.assertIn("stored", self.ledger(other)[0])
 
+    def test_copy_of_the_project_is_stored(self):
+        # a header that includes a file by the path of another copy keys alike
+        for folder in ("a", "b"):
+            kit = self.base / f"kit_{folder}.sp"
+            kit.write_text("* kit\n.param lib=1\n")
+            corner = self.corner(folder)
+            corner.header.write_text(f'* header\n.include "{kit}"\n')
+            self.run_in(corner)
+        self.assertIn("stored", self.ledger(corner)[0])
+
     def test_unused_cell_changed_is_stored_used_cell_changed_runs(self):
         self.run_in(self.corner("a"))
         spare = self.corner("b", NETLIST.replace("3k", "30k"))
