@@ -142,7 +142,7 @@ time.
 
 The run above took 3,629 s of wall time for the spec check of
 signoff/pll.toml alone, on a day when this machine ran slow: the same
-oscillator ramp read 28.9 CPU-seconds alone at one hour and 47.9 an hour
+oscillator ramp read 28.9 CPU-seconds alone and 47.9 seventeen minutes
 later (doc/failures.rst 10.31). In CPU-seconds a corner at tt / ss / ff its
 benches read: vco 2,069 / 1,823 / 2,069, model 3,420 / 3,469 / 3,341 (the
 noise stage's kick runs about 630 a mode), loop 2,867 / 1,166 / 1,827, and
