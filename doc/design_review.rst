@@ -407,7 +407,7 @@ offset of DR-39 stands in signoff/pending phase_offset.
      - The pump fault pump_dump_swap is aimed at spec:ref_spur, read at
        ss_105C_1v71 by the model bench from the transistor ripple; the
        spur bench is gone.
-     - Fault pump_dump_swap on spec:ref_spur; a scratch run at ss_105C_1v71 read −30.5 dBc faulted against −55.9 normal (tests/faults/pump_dump_swap.patch). The fault's run in the CI run of 8e0be7f had not ended when this was written.
+     - Fault pump_dump_swap on spec:ref_spur; a scratch run at ss_105C_1v71 read −30.5 dBc faulted against −55.9 normal (tests/faults/pump_dump_swap.patch). The CI run of 8e0be7f caught it (faults 2 of 2).
    * - DR-40
      - The dual-tank mode seemed to upconvert more flicker than fallback
        (364 against 123 kHz at tt).

@@ -106,7 +106,8 @@ corners, where it fell, and the least and greatest values.
 | Share of the phase step removed in ten reference cycles, transistor run | at least 10 | 52.001 | % | tt_27C_1v80 | 52.001 | 72.486 | met on the schematic |
 
 signoff/bank.toml ended SIGNOFF PASS with both of its faults caught.
-signoff/pll.toml passed 46 of its 54 spec items and ended with an error
+signoff/pll.toml caught both of its faults (the pump fault on row
+ref_spur) and ended SIGNOFF FAIL, its spec check 46 of 54 with an error
 line: the flow bench had not finished within its 25-minute time-out under
 the load of that run, so its five rows have no value in the table. The
 flow's time-out is now 60 minutes and the logic bench's 40, which has not
@@ -140,8 +141,9 @@ time.
 
 ### 1.2 CPU time
 
-The run above took 3,629 s of wall time for the spec check of
-signoff/pll.toml alone, on a day when this machine ran slow: the same
+The run above took 5,583 s (93 minutes) of wall time and 26,585
+CPU-seconds (`time` of `.ci/run`, user and system; the spec check of
+signoff/pll.toml 3,629 s, the faults' check 1,865 s), on a day when this machine ran slow: the same
 oscillator ramp read 28.9 CPU-seconds alone and 47.9 seventeen minutes
 later (doc/failures.rst 10.31). In CPU-seconds a corner at tt / ss / ff its
 benches read: vco 2,069 / 1,823 / 2,069, model 3,420 / 3,469 / 3,341 (the
@@ -205,7 +207,7 @@ configuration `signoff/pll.toml`, and the drawn bank alone through
 bank bench and two faults). Only a run whose last line is `SIGNOFF PASS` is
 signed off, and only such a run may be released. `SIGNOFF OPEN` means that
 every failing item is listed in `signoff/pending`, the one list of unmet
-figures and unbuilt parts, which CI prints. In the CI run above, signoff/bank.toml ended SIGNOFF PASS, and signoff/pll.toml ended with an error line from the flow bench's time-out (section 1). The project as a
+figures and unbuilt parts, which CI prints. In the CI run above, signoff/bank.toml ended SIGNOFF PASS, and signoff/pll.toml ended SIGNOFF FAIL on an error line from the flow bench's time-out, with both of its faults caught (section 1). The project as a
 whole is not signed off.
 
 ## 3. Building and testing
