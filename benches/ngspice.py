@@ -476,7 +476,7 @@ def run_deck(corner, name, path, minutes, expect):
             timer.cancel()
     process.returncode = os.waitstatus_to_exitcode(status)
     if process.returncode in (-signal.SIGXCPU, -signal.SIGKILL):
-        raise Failure(f"{name}: ngspice ran past {minutes} CPU-minutes")
+        raise Failure(f"{name}: ngspice ran past {minutes} CPU-minutes or {minutes * WALL_FACTOR} wall-minutes")
     if process.returncode != 0:
         raise Failure(f"{name}: ngspice exited {process.returncode}; see {name}.log")
     output, values = read_run(corner, name, expect)
