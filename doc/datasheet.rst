@@ -182,12 +182,19 @@ ranges were run outside CI (doc/corners.rst).
 5.1 Start-up
 ~~~~~~~~~~~~
 
-Apply vdd and a running reference, then release rst_n. The enable bit
-resets to 1, so the sequencer leaves IDLE at once: BIAS holds the pumps off
-and the divider in reset for 0.256 µs while the bias settles, SEARCH finds
-the band in 5.6 µs, TRIM sets Kp and Ki in 2.35 µs, and ACQUIRE releases the
-filter presets. The loop model locks 9.0 to 9.9 µs after reset at every
-corner in both modes (section 6.3). The phases run during calibration, but
+Apply vdd and a running reference. Hold rst_n low for at least 0.2 ms after
+vdd is settled, so that the varactor gate bias filters of the oscillator
+settle, then release rst_n. These filters charge from vdd whether en is high
+or low. If reset is released sooner, the band search runs while the
+oscillator is still drifting, so the loop loses lock and recalibrates, and
+the lock time from reset is not met.
+
+The enable bit resets to 1, so the sequencer leaves IDLE at once: BIAS holds
+the pumps off and the divider in reset for 0.256 µs while the bias settles,
+SEARCH finds the band in 5.6 µs, TRIM sets Kp and Ki in 2.35 µs, and ACQUIRE
+releases the filter presets. The loop model, which starts with the filters
+settled, locks 9.1 to 9.9 µs after the release of rst_n at every corner in
+both modes (section 6.3). The phases run during calibration, but
 their frequency is off by up to one band (about 44 MHz at the oscillator),
 so the PHY must gate its clock tree until lock (register 0x4 bit 0, or the
 lock output) is set.

@@ -27,7 +27,8 @@ The logic connects to the top-level pins of cells/pll_top.sp as below.
      - 125 MHz reference
    * - rst_n
      - input
-     - asynchronous reset, active low, released on clk_ref
+     - asynchronous reset, active low, released on clk_ref; held low for
+       0.2 ms after vdd is settled (section 5.1)
    * - reg_we, reg_addr[2:0], reg_wdata[7:0]
      - input
      - register write, sampled on the rising edge of clk_ref
@@ -116,11 +117,10 @@ The trim reads n_lo at vp_lo and n_hi at vp_hi, and dn = n_hi − n_lo keeps
 its sign. It sets Kp = round(32 · n0 / dn), computed as
 (64 · n0 + dn) div (2 · dn), and Ki = min(31, (Kp + 1) div 2). The
 parameter n0 = 25 is the count step at which Kp 32 gives the nominal
-bandwidth: in the model bench (schematic tuning curves) the trims read dn
-about 18 to 22 counts at the three corners, giving Kp 36 to 44, and the
-bandwidth is 4.07 to 4.56 MHz, inside 3 to 5 MHz (model bench, CI run of
-2026-12-22). With n0 = 31 an earlier model run, whose proportional table
-held only the three trim points, read 4.8 MHz at tt, near the upper limit.
+bandwidth. Section 6.3 lists the Kp that the trim sets and the bandwidth
+that results at each corner in both modes. With n0 = 31 an earlier model
+run, whose proportional table held only the three trim points, read 4.8 MHz
+at tt, near the upper limit.
 
 ACQUIRE declares lock after 32 consecutive logic cycles with late and early
 both clear. In LOCKED, lock is lost when 4 of the last 32 logic cycles are
